@@ -1,0 +1,41 @@
+# SERTEL: build, simulate and check.  `make sensor` runs the whole sensor at typical; `make test` is what CI runs.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCH := $(wildcard cells/*.sch)
+NET := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCH))
+
+.PHONY: all netlist cosim sensor test clean
+-include mk/*.mk
+all: netlist cosim
+
+# Leaf cells: xschem schematics netlisted as subcircuits (the top of each file becomes .subckt).
+netlist: $(NET)
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@test -s $@ && grep -qi '^\.subckt $*\b' $@ || { echo "xschem did not netlist $<"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# The main job: trim at 30 C, then single codes at -20 and 85 C, whole sensor on transistors at typical.
+sensor: netlist cosim
+	signoff sim signoff/sertel.toml sensor --corner tt
+
+# Device count of the whole-sensor netlist (the cells as signoff supplies them, the top, the kit's cells).
+devices: netlist
+	@ls build/signoff/*/spec/sensor/tt/cells.spice >/dev/null 2>&1 || { echo "run make sensor first"; exit 1; }
+	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor/tt/cells.spice | head -1) spice/sertel.spice \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+# What CI runs: the project's own tests, then signoff on every configuration, then the pending list.
+test: netlist cosim
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/sertel.toml signoff/core.toml; do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	  echo "== signoff/pending: rows not yet met and parts not yet built"; cat signoff/pending; exit $$status

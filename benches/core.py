@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Core bench: the core alone at the tap that the trim selects, at -20, 30 and 85 C.
+
+The trim rule (the architecture, section "Controller"): the selected tap is the last (largest) tap whose delay from
+CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's process and supply. The bench finds
+that tap from a few 30 C runs, then runs the same tap at -20 and 85 C, and prints
+
+    tap = M                       the trimmed tap
+    delay_m20_ns, delay_30_ns, delay_85_ns    CKC rising to COUT rising at that tap
+    resolution_c_per_lsb = ...    the largest temperature step per LSB (10 ns / 512 = 19.53 ps) of delay between
+                                  -20/30 and 30/85 C
+    alpha = ...                   least-squares exponent of D ~ T^alpha (T in kelvin) over the three temperatures
+
+Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the core, schematic or extracted),
+runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
+extracted core. Run by signoff as a command bench (cell core); by hand: `python3 benches/core.py --help`.
+The stimulus follows the line's input stage: a pulse source with 60 ps edges through 50 Ohm and two sg13g2_inv_2
+inverters; VREF is 1.00 V through 10 kOhm; EN and the one-hot selects come from ideal logic levels (bridges);
+COUT drives the C path's mux leaf (nine tg on one node, one on) and a 4x inverter.
+"""
+import math
+import os
+import subprocess
+import sys
+
+PERIOD = 10e-9                 # bench clock, 100 MHz
+TRIM_LIMIT = 0.6 * PERIOD      # the trim keeps the last tap below 60% of the period
+LSB = PERIOD / 512             # 19.53 ps
+TEMPS = (-20.0, 30.0, 85.0)
+NTAPS = 24
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+T_STOP = 320e-9                # the regulator settles (within 0.2 mV) by about 250 ns; the last edges are measured
+
+
+# ---------------------------------------------------------------- measurement (product code, tested in tests/)
+def edges(times, values, level, rising=True):
+    """Times at which a waveform crosses level in the given direction, by linear interpolation between samples."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs at least two samples and one value per time")
+    out = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1], values[i]
+        if any(math.isnan(x) for x in (a, b, times[i - 1], times[i])):
+            raise ValueError("a waveform holds NaN")
+        if times[i] < times[i - 1]:
+            raise ValueError("waveform times must not go back")
+        crossed = (a < level <= b) if rising else (a > level >= b)
+        if crossed:
+            out.append(times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a))
+    return out
+
+
+def delay_of_edge(trig, targ, n):
+    """Delay of the n-th edge (0-based, negative counts from the end) of trig to the same-numbered edge of targ.
+
+    Edges pair by count: the circuit starts static, so the k-th output edge answers the k-th input edge. The
+    target must come after its trigger and before the trigger's next edge (a delay below one period)."""
+    if not trig or not targ:
+        raise ValueError("no edges to pair")
+    if abs(len(trig) - len(targ)) > 1:
+        raise ValueError(f"{len(trig)} input edges against {len(targ)} output edges: a pulse was lost or added")
+    k = n if n >= 0 else min(len(trig), len(targ)) + n
+    if not 0 <= k < min(len(trig), len(targ)):
+        raise ValueError(f"edge {n} is not in the run")
+    d = targ[k] - trig[k]
+    nxt = trig[k + 1] if k + 1 < len(trig) else math.inf
+    if d <= 0 or targ[k] >= nxt:
+        raise ValueError(f"output edge {k} does not lie between its input edge and the next")
+    return d
+
+
+def choose_tap(delays, limit=TRIM_LIMIT):
+    """The trim's tap: the largest tap whose delay lies below limit. delays maps tap -> delay (seconds).
+
+    The taps must be known around the answer: tap M below the limit, and tap M+1 known to be at or above it
+    (or M the last tap). Delays must rise with the tap."""
+    if not delays:
+        raise ValueError("no tap delays")
+    taps = sorted(delays)
+    for a, b in zip(taps, taps[1:]):
+        if not delays[b] > delays[a]:
+            raise ValueError(f"tap {b} is not later than tap {a}")
+    below = [t for t in taps if delays[t] < limit]
+    if not below:
+        raise ValueError("no known tap lies below the limit")
+    m = max(below)
+    if m != NTAPS and (m + 1) not in delays:
+        raise ValueError(f"tap {m + 1} is not known, so tap {m} cannot be shown to be the last below the limit")
+    return m
+
+
+def predict_tap(delays, limit=TRIM_LIMIT):
+    """A first guess of the trim's tap from two or more tap delays, taking the line as linear in the tap."""
+    taps = sorted(delays)
+    if len(taps) < 2:
+        raise ValueError("two taps are needed to predict")
+    a, b = taps[0], taps[-1]
+    cell = (delays[b] - delays[a]) / (b - a)
+    if cell <= 0:
+        raise ValueError("the line's delay does not rise with the tap")
+    m = a + math.floor((limit - delays[a]) / cell)
+    return min(max(m, 1), NTAPS)
+
+
+def resolution_c_per_lsb(delays, lsb=LSB):
+    """Largest temperature step per LSB of delay between neighbouring temperatures. delays maps temp (C) -> s.
+
+    A delay that does not rise with temperature has no resolution: the figure is then infinite."""
+    if len(delays) < 2:
+        raise ValueError("two temperatures are needed")
+    temps = sorted(delays)
+    worst = 0.0
+    for a, b in zip(temps, temps[1:]):
+        dd = delays[b] - delays[a]
+        step = math.inf if dd <= 0 else (b - a) * lsb / dd
+        worst = max(worst, step)
+    return worst
+
+
+def fit_alpha(delays):
+    """Least-squares alpha in D = G T^alpha over the given temperatures (C), with T in kelvin."""
+    if len(delays) < 2:
+        raise ValueError("two temperatures are needed")
+    xs = [math.log(t + 273.15) for t in delays]
+    ys = []
+    for t in delays:
+        if not delays[t] > 0:
+            raise ValueError("delays must be positive")
+        ys.append(math.log(delays[t]))
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxx = sum((x - mx) ** 2 for x in xs)
+    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (time, value pairs for each vector, in the order given) into {name: (t, v)}."""
+    cols = {n: ([], []) for n in names}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if not parts or not parts[0][0] in "0123456789-+.":
+                continue
+            if len(parts) != 2 * len(names):
+                raise ValueError(f"{path}: a row has {len(parts)} columns, not {2 * len(names)}")
+            for i, n in enumerate(names):
+                cols[n][0].append(float(parts[2 * i]))
+                cols[n][1].append(float(parts[2 * i + 1]))
+    if not cols[names[0]][0]:
+        raise ValueError(f"{path}: no data")
+    return cols
+
+
+# ---------------------------------------------------------------- decks
+def deck(header, netlist, vdd, tap, temp, out):
+    ms_src = "\n".join(f"vms{k} ms{k} 0 {'{vdd}' if k == tap else 0}\nvmsb{k} msb{k} 0 {0 if k == tap else '{vdd}'}"
+                       for k in range(1, NTAPS + 1))
+    pins_ms = " ".join(f"ms{k}" for k in range(1, NTAPS + 1))
+    pins_msb = " ".join(f"msb{k}" for k in range(1, NTAPS + 1))
+    load = "\n".join(f"xleaf{k} 0 leaf 0 vdd vdd 0 tg" for k in range(2, 10))
+    return f"""core bench: tap {tap} at {temp:g} C
+.include "{header}"
+.include "{netlist}"
+.include "{STDCELLS}"
+.temp {temp:g}
+* clock: a 60 ps pulse through 50 Ohm and the line's input stage of two kit inverters
+vck ck0 0 pulse(0 {{vdd}} 1n 60p 60p {PERIOD / 2 - 60e-12:.4g} {PERIOD:.4g})
+rck ck0 ck1 50
+xin1 ck2 ck1 vdd 0 sg13g2_inv_2
+xin2 ckc ck2 vdd 0 sg13g2_inv_2
+vdd vdd 0 {{vdd}}
+* the regulator's reference: 1.00 V through 10 kOhm, no load current
+vref vr 0 1.0
+rref vr vref 10k
+ven en 0 {{vdd}}
+{ms_src}
+xdut ckc vref en {pins_ms} {pins_msb} cout vreg vdd 0 core
+* COUT's load: the C path's mux leaf (nine tg on one node, this one on) and a 4x-minimum inverter
+xleaf1 cout leaf vdd 0 vdd 0 tg
+{load}
+xleafinv leafo leaf vdd 0 sg13g2_inv_4
+.save v(ckc) v(cout) v(vreg)
+.control
+tran 50p {T_STOP:.4g}
+wrdata {out} v(ckc) v(cout) v(vreg)
+.endc
+.end
+"""
+
+
+def simulate(env, tap, temp, tag):
+    folder = env["dir"]
+    name = f"core_t{tap}_{tag}"
+    out = os.path.join(folder, name + ".data")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck(env["header"], env["netlist"], env["vdd"], tap, temp, out))
+    if os.path.exists(out):
+        os.remove(out)
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(done.stdout + done.stderr)
+    bad = [l for l in (done.stdout + done.stderr).splitlines()
+           if l.lower().startswith(("error", "fatal")) or "timestep too small" in l.lower() or "aborted" in l.lower()]
+    if done.returncode != 0 or bad or not os.path.exists(out):
+        raise RuntimeError(f"ngspice failed on {path}: {bad[:2] or done.returncode}")
+    w = read_wrdata(out, ["ckc", "cout", "vreg"])
+    half = float(env["vdd"]) / 2
+    d = delay_of_edge(edges(*w["ckc"], half), edges(*w["cout"], half), -1)
+    d_prev = delay_of_edge(edges(*w["ckc"], half), edges(*w["cout"], half), -2)
+    vreg = w["vreg"][1][-1]
+    return d, d_prev, vreg
+
+
+def main(argv):
+    if "--help" in argv:
+        print(__doc__)
+        return 0
+    env = {}
+    for key in ("header", "netlist", "dir", "vdd"):
+        val = os.environ.get("SIGNOFF_" + key.upper())
+        if not val:
+            raise SystemExit(f"core bench: SIGNOFF_{key.upper()} is not set (run it through signoff)")
+        env[key] = val
+    cache = {}
+
+    def at30(tap):
+        if tap not in cache:
+            d, d_prev, vreg = simulate(env, tap, 30.0, "30")
+            if abs(d - d_prev) > 2e-12:
+                raise RuntimeError(f"tap {tap}: the last two edges differ by {abs(d - d_prev) * 1e12:.1f} ps: not settled")
+            cache[tap] = d
+            print(f"tap{tap}_30_ns = {d * 1e9:.5f}", flush=True)
+        return cache[tap]
+
+    # Two taps give the line's slope, a guess of the tap follows; then the taps next to it settle the trim.
+    at30(2)
+    at30(5)
+    m = predict_tap(cache)
+    for _ in range(NTAPS):
+        at30(m)
+        if m < NTAPS:
+            at30(m + 1)
+        if cache[m] >= TRIM_LIMIT:
+            m -= 1
+            if m < 1:
+                raise RuntimeError("even tap 1 is later than the trim limit")
+            continue
+        if m < NTAPS and cache[m + 1] < TRIM_LIMIT:
+            m += 1
+            continue
+        break
+    tap = choose_tap(cache)
+    delays = {30.0: cache[tap]}
+    for t in (-20.0, 85.0):
+        d, d_prev, _ = simulate(env, tap, t, f"{t:g}".replace("-", "m"))
+        if abs(d - d_prev) > 2e-12:
+            raise RuntimeError(f"tap {tap} at {t:g} C: the last two edges differ by {abs(d - d_prev) * 1e12:.1f} ps")
+        delays[t] = d
+    print(f"tap = {tap}")
+    print(f"delay_m20_ns = {delays[-20.0] * 1e9:.5f}")
+    print(f"delay_30_ns = {delays[30.0] * 1e9:.5f}")
+    print(f"delay_85_ns = {delays[85.0] * 1e9:.5f}")
+    print(f"slope_cold_ps_per_c = {(delays[30.0] - delays[-20.0]) / 50 * 1e12:.3f}")
+    print(f"slope_hot_ps_per_c = {(delays[85.0] - delays[30.0]) / 55 * 1e12:.3f}")
+    print(f"alpha = {fit_alpha(delays):.4f}")
+    print(f"resolution_c_per_lsb = {resolution_c_per_lsb(delays):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,164 @@
+"""One whole-sensor transient of SERTEL: deck, ngspice run and the figures of its first single code.
+
+Used by the command benches sensor, supply and ripple, and by `make sensor`. The deck includes signoff's header
+($SIGNOFF_HEADER: models, corner, vdd) and cells ($SIGNOFF_NETLIST: the analog blocks as signed off), then the
+co-simulated controller (spice/ctrl.spice) and the top (spice/sertel.spice). Every input reaches the sensor through a
+real source impedance with a real edge. The run stops once the first CODE_VALID has risen (or LOCK_FAIL has), so a
+run costs only the time to its first code.
+"""
+import dataclasses
+import os
+import subprocess
+from pathlib import Path
+
+import sertel_meas as sm
+
+ROOT = Path(__file__).resolve().parent.parent
+T_EN = 20e-9          # EN rises here, after RST_N (5 ns) and a LOAD pulse (8-12 ns)
+T_STOP = 3.2e-6       # the first_code row is 3 us from EN; a run that has no code by then has failed
+CONVERSION_S = 360e-9  # back-to-back conversions: 9 decisions of 4 clock cycles
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    temp: float                 # C
+    vdd: float                  # V at the supply source
+    trim: bool                  # TRIM input: 1 = production trim, 0 = measure
+    m_in: int = 0               # M_IN loaded with LOAD before EN (measure runs)
+    ripple_mv: float = 0.0      # peak-to-peak square ripple on the supply source, 12.5 MHz
+    vdd_step: tuple = ()        # (time, volts): the supply source moves to volts at time (supply bench)
+    codes: int = 1              # back-to-back single codes to wait for
+
+
+@dataclasses.dataclass
+class Result:
+    name: str
+    code: int
+    m: int
+    codes: list
+    first_code_us: float
+    residual_lsb: float
+    power_mw: float
+    t_valid: float
+    log: str
+
+
+def bits(prefix, count):
+    return [f"{prefix}{k}" for k in range(count)]
+
+
+def deck(run, header, netlist, folder):
+    """The ngspice deck of one run, written in folder."""
+    ctrl = (ROOT / "spice/ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "ctrl.spice").write_text(ctrl)
+    vdd = run.vdd
+    ports = (["VDD", "0", "CLK", "VREF", "RST_N", "EN", "TRIM"] + bits("M_IN", 5) + bits("NC_IN", 13) + ["LOAD"]
+             + bits("CODE", 9) + ["CODE_VALID"] + bits("AVG", 13) + ["AVG_VALID"] + bits("M", 5) + bits("NC", 13)
+             + ["LOCKED", "LOCK_FAIL"])
+    supply = f"dc {vdd}"
+    if run.ripple_mv:
+        half = run.ripple_mv / 2000
+        supply = f"pulse({vdd - half} {vdd + half} 0 1n 1n 39n 80n)"
+    elif run.vdd_step:
+        when, volts = run.vdd_step
+        supply = f"pwl(0 {vdd} {when} {vdd} {when + 1e-9} {volts})"
+    lines = [
+        f"* SERTEL whole-sensor run {run.name}: {'trim' if run.trim else 'measure'} at {run.temp} C, {vdd} V",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {folder / 'ctrl.spice'}",
+        f".include {ROOT / 'spice/sertel.spice'}",
+        f".temp {run.temp}",
+        f".param vdd={vdd}",
+        "* supply: the shared 1.2 V rail behind 0.5 Ohm of source resistance (its ripple, if any, is at the source)",
+        f"VSUP vsup 0 {supply}",
+        "RSUP vsup VDD 0.5",
+        "* bench clock: 100 MHz, 60 ps edges, 50 Ohm source",
+        f"VCLK clks 0 pulse(0 {vdd} 0 60p 60p 4.94n 10n)",
+        "RCLK clks CLK 50",
+        "* regulator reference: a reference's output, 1.00 V behind 10 kOhm, no load current",
+        "VREFS vrefs 0 1.0",
+        "RREF vrefs VREF 10k",
+        "* logic inputs from the radio: 100 ps edges through 100 Ohm",
+    ]
+    logic = {"RST_N": f"pwl(0 0 5n 0 5.1n {vdd})", "EN": f"pwl(0 0 {T_EN} 0 {T_EN + 1e-10} {vdd})",
+             "TRIM": f"dc {vdd if run.trim else 0}",
+             "LOAD": "dc 0" if run.trim else f"pwl(0 0 8n 0 8.1n {vdd} 12n {vdd} 12.1n 0)"}
+    for k in range(5):
+        logic[f"M_IN{k}"] = f"dc {vdd if (run.m_in >> k) & 1 else 0}"
+    for k in range(13):
+        logic[f"NC_IN{k}"] = "dc 0"
+    for node, wave in logic.items():
+        lines += [f"V{node} s_{node} 0 {wave}", f"R{node} s_{node} {node} 100"]
+    lines += ["XS " + " ".join(ports) + " sertel"]
+    saved = ["v(xs.d)", "v(xs.xcp.c)", "v(code_valid)", "v(locked)", "v(lock_fail)", "v(en)", "i(vsup)"]
+    saved += [f"v({b})" for b in bits("code", 9)] + [f"v(xs.ms{k})" for k in range(1, 25)]
+    lines += [".save " + " ".join(saved),
+              f".tran 100p {T_STOP + (run.codes - 1) * CONVERSION_S}",
+              ".control",
+              f"stop when v(code_valid) > {0.92 * vdd}",
+              f"stop when v(lock_fail) > {0.92 * vdd}",
+              "run",
+              "* then on to the last code wanted, and 1 ns past it so that every bus has settled",
+              f"let t_end = time[length(time) - 1] + {(run.codes - 1) * CONVERSION_S + 1e-9}",
+              "delete all",
+              "stop when time > $&t_end",
+              "resume",
+              "rusage all",
+              f"write {folder / 'run.raw'} " + " ".join(saved),
+              "quit",
+              ".endc",
+              ".end"]
+    path = folder / "run.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(run, folder):
+    """Start ngspice on the run's deck; returns the process."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(run, folder, process):
+    """Wait for the run and measure its first single code."""
+    if process.wait() != 0:
+        raise sm.MeasureError(f"ngspice failed on {run.name}; see {folder / 'run.log'}")
+    text = (folder / "run.log").read_text(errors="replace")
+    for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
+        if bad in text:
+            raise sm.MeasureError(f"{run.name}: ngspice printed '{bad}'; see {folder / 'run.log'}")
+    raw = sm.read_raw(folder / "run.raw")
+    t, vdd = raw["time"], run.vdd
+    if raw["v(lock_fail)"].max() > vdd / 2:
+        raise sm.MeasureError(f"{run.name}: LOCK_FAIL rose at {sm.first_rise(t, raw['v(lock_fail)'], vdd) * 1e6:.3f} us")
+    t_valid = sm.first_rise(t, raw["v(code_valid)"], vdd)
+    t_en = sm.first_rise(t, raw["v(en)"], vdd)
+    rises = sm.crossings(t, raw["v(code_valid)"], vdd / 2, "rise")
+    if len(rises) < run.codes:
+        raise sm.MeasureError(f"{run.name}: {len(rises)} codes, {run.codes} wanted")
+    codes = [sm.bus_at(t, [raw[f"v(code{k})"] for k in range(9)], when + 0.5e-9, vdd) for when in rises[:run.codes]]
+    code = codes[0]
+    m = sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in range(1, 25)], t_valid + 0.5e-9, vdd) + 1
+    # The last decision's edges: the reference and sensing edges at the phase detector two to three clock periods
+    # before CODE_VALID, while the trial code N | 1 was set (rtl/README.md gives the decision's timing).
+    # The trimmed tap M is read from the one-hot MS lines (the M port holds it only after the trim's 16 codes).
+    d_edges = sm.crossings(t, raw["v(xs.d)"], vdd / 2, "rise")
+    c_edges = sm.crossings(t, raw["v(xs.xcp.c)"], vdd / 2, "rise")
+    t_d = sm.edge_before(d_edges, t_valid - DECISION_LAG)
+    t_c = c_edges[abs(c_edges - t_d).argmin()]
+    residual = sm.residual_lsb(t_c, t_d, code, code | 1)
+    t_locked = sm.first_rise(t, raw["v(locked)"], vdd)
+    periods = int((t_valid - t_locked) / 10e-9)
+    if periods < 10:
+        raise sm.MeasureError(f"{run.name}: only {periods} clock periods from LOCKED to the first code")
+    power = sm.average_power_w(t, raw["i(vsup)"], vdd, t_valid - periods * 10e-9, t_valid)
+    return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid, str(folder / "run.log"))
+
+
+# The controller decides at a CLK edge E on EARLY as it was two edges earlier (two flip-flops), and CODE_VALID rises
+# at E. The reference edge that set EARLY for the last decision is therefore the last one before E - 2 periods.
+DECISION_LAG = 20e-9

@@ -1,0 +1,113 @@
+vreg: regulator loop gain at the sensing line's lightest and heaviest load
+* The loop is broken inside the regulator: the vreg leaf has its feedback input FB as a port (the core ties it to
+* VREG), and here a series AC source between VREG and FB injects the test signal. FB is a gate, so the voltage
+* injection is exact: loop gain T = -v(vreg)/v(fb).
+* Lightest load: the line idle (clock stopped): the real line, level shifter and mux hang on VREG, drawing leakage
+* only; the regulator's own 5 uA bleeder is the minimum load.
+* Heaviest load: the line running at 100 MHz draws C*V*f, linear in VREG, so its small-signal load is VREG/I; the
+* line's largest average current (ff, 85 C, from the core bench's run) is 125 uA: 150 uA with margin = 6.67 kOhm,
+* in parallel with the same idle line. Both regulators see VREF = 1.00 V through 10 kOhm and EN high.
+* Prints phase_margin_deg (the worse of the two), loop_gain_db (the lower DC loop gain), ugf_mhz (the heavier
+* load's, the faster loop), and each load's figures.
+.include ../build/xschem/vreg.spice
+.include ../build/xschem/scell.spice
+.include ../build/xschem/lvl_dn.spice
+.include ../build/xschem/tg.spice
+
+.subckt idle_line vreg vdd vss
+* the line as the core has it, clock held low: lvl_dn, 24 cells and the dummy, the 24:1 mux (tap 6 on)
+xdn vss t0 vreg vss lvl_dn
+xc1 t0 t1 vreg vss scell
+xc2 t1 t2 vreg vss scell
+xc3 t2 t3 vreg vss scell
+xc4 t3 t4 vreg vss scell
+xc5 t4 t5 vreg vss scell
+xc6 t5 t6 vreg vss scell
+xc7 t6 t7 vreg vss scell
+xc8 t7 t8 vreg vss scell
+xc9 t8 t9 vreg vss scell
+xc10 t9 t10 vreg vss scell
+xc11 t10 t11 vreg vss scell
+xc12 t11 t12 vreg vss scell
+xc13 t12 t13 vreg vss scell
+xc14 t13 t14 vreg vss scell
+xc15 t14 t15 vreg vss scell
+xc16 t15 t16 vreg vss scell
+xc17 t16 t17 vreg vss scell
+xc18 t17 t18 vreg vss scell
+xc19 t18 t19 vreg vss scell
+xc20 t19 t20 vreg vss scell
+xc21 t20 t21 vreg vss scell
+xc22 t21 t22 vreg vss scell
+xc23 t22 t23 vreg vss scell
+xc24 t23 t24 vreg vss scell
+xc25 t24 t25 vreg vss scell
+xm1 t1 muxo vss vdd vreg vss tg
+xm2 t2 muxo vss vdd vreg vss tg
+xm3 t3 muxo vss vdd vreg vss tg
+xm4 t4 muxo vss vdd vreg vss tg
+xm5 t5 muxo vss vdd vreg vss tg
+xm6 t6 muxo vdd vss vreg vss tg
+xm7 t7 muxo vss vdd vreg vss tg
+xm8 t8 muxo vss vdd vreg vss tg
+xm9 t9 muxo vss vdd vreg vss tg
+xm10 t10 muxo vss vdd vreg vss tg
+xm11 t11 muxo vss vdd vreg vss tg
+xm12 t12 muxo vss vdd vreg vss tg
+xm13 t13 muxo vss vdd vreg vss tg
+xm14 t14 muxo vss vdd vreg vss tg
+xm15 t15 muxo vss vdd vreg vss tg
+xm16 t16 muxo vss vdd vreg vss tg
+xm17 t17 muxo vss vdd vreg vss tg
+xm18 t18 muxo vss vdd vreg vss tg
+xm19 t19 muxo vss vdd vreg vss tg
+xm20 t20 muxo vss vdd vreg vss tg
+xm21 t21 muxo vss vdd vreg vss tg
+xm22 t22 muxo vss vdd vreg vss tg
+xm23 t23 muxo vss vdd vreg vss tg
+xm24 t24 muxo vss vdd vreg vss tg
+.ends
+
+vdd vdd 0 {vdd}
+vref vr 0 1.0
+rref vr vref 10k
+ven en 0 {vdd}
+
+* lightest load
+xl vref fbl en vregl vdd 0 vreg
+vinjl fbl vregl dc 0 ac 1
+xlinel vregl vdd 0 idle_line
+* heaviest load
+xh vref fbh en vregh vdd 0 vreg
+vinjh fbh vregh dc 0 ac 1
+xlineh vregh vdd 0 idle_line
+rlineh vregh 0 6.67k
+
+.control
+ac dec 40 1 2e9
+let tl = -v(vregl)/v(fbl)
+let th = -v(vregh)/v(fbh)
+let magl = db(tl)
+let magh = db(th)
+let phl = 180/pi*cph(tl)
+let phh = 180/pi*cph(th)
+meas ac gain_light_db find magl at=1
+meas ac gain_heavy_db find magh at=1
+meas ac ugf_light when magl=0 fall=1
+meas ac ugf_heavy when magh=0 fall=1
+meas ac phu_light find phl when magl=0 fall=1
+meas ac phu_heavy find phh when magh=0 fall=1
+let pm_light_deg = phu_light + 180
+let pm_heavy_deg = phu_heavy + 180
+let phase_margin_deg = min(pm_light_deg, pm_heavy_deg)
+let loop_gain_db = min(gain_light_db, gain_heavy_db)
+let ugf_mhz = ugf_heavy/1e6
+let ugf_light_mhz = ugf_light/1e6
+echo "pm_light_deg = $&pm_light_deg"
+echo "pm_heavy_deg = $&pm_heavy_deg"
+echo "ugf_light_mhz = $&ugf_light_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "loop_gain_db = $&loop_gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

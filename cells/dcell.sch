@@ -1,0 +1,50 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dcell: one non-inverting delay cell of the reference DLL: a current-starved inverter (NMOS starved by VCTRL, PMOS by VPB) and an output inverter.} -400 -400 0 0 0.25 0.25 {}
+T {Rising OUT: MID falls through MNS, so the rising-tap delay depends on VCTRL alone; falling OUT through MPS (VPB).} -400 -360 0 0 0.18 0.18 {}
+T {MPS starving PMOS at the rail: sets the falling-tap current, mirrored 1:1 from the cp bias branch} 60 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MPS l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 1 {name=l1 lab=np}
+C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=VPB}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -240 0 1 {name=l4 lab=VDD}
+T {MPW switch beside MID: twice MNW for hole mobility; minimum length so it never limits the starved current} 60 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=MID}
+C {lab_pin.sym} -20 -120 0 0 {name=l6 lab=IN}
+C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=np}
+C {lab_pin.sym} 20 -120 0 1 {name=l8 lab=VDD}
+T {MNW switch beside MID: minimum length, its drop stays under the starving device's saturation voltage} 60 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=MID}
+C {lab_pin.sym} -20 0 0 0 {name=l10 lab=IN}
+C {lab_pin.sym} 20 30 0 1 {name=l11 lab=nn}
+C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
+T {MNS starving NMOS at the rail: sets the rising-tap delay; its channel charge, shared with MID at each edge, bounds its area} 60 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNS l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l13 lab=nn}
+C {lab_pin.sym} -20 120 0 0 {name=l14 lab=VCTRL}
+C {lab_pin.sym} 20 150 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 120 0 1 {name=l16 lab=VSS}
+T {MPI output inverter: restores a sharp tap edge; gate area sets the threshold mismatch seen by the slow MID ramp} 460 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPI l=0.35u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=OUT}
+C {lab_pin.sym} 380 -60 0 0 {name=l18 lab=MID}
+C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 420 -60 0 1 {name=l20 lab=VDD}
+T {MNI output inverter: half the PMOS width, threshold near VDD/2; drives the next cell, a tapmux switch and a flop-path gate} 460 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNI l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l21 lab=OUT}
+C {lab_pin.sym} 380 60 0 0 {name=l22 lab=MID}
+C {lab_pin.sym} 420 90 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 60 0 1 {name=l24 lab=VSS}
+C {ipin.sym} -380 -200 0 0 {name=p1 lab=IN}
+C {opin.sym} -380 -180 0 1 {name=p2 lab=OUT}
+C {ipin.sym} -380 -160 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -380 -140 0 0 {name=p4 lab=VPB}
+C {iopin.sym} -380 -120 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -380 -100 0 1 {name=p6 lab=VSS}

@@ -1,0 +1,655 @@
+// Self-checking bench of the SERTEL controller (Icarus, fixed seeds), around sertel_edges, a behavioural model
+// of the sensing and reference edges and of the reference DLL's gear flops (rtl/tb/sertel_edges.sv).
+//
+// It checks, against its own reference of the rules in rtl/README.md:
+//   - start and lock, cycle by cycle: VREG_EN, DLL_RST (4 cycles), LOCKED (4 BBPD alternations in FINE within
+//     16 cycles with WIN), the restart when WIN reads 0, LOCK_FAIL 512 cycles after DLL_RST rose, EN low;
+//   - every code: the floor (largest N whose reference edge precedes the sensing edge, from the model's delays at
+//     the model's temperature and dither), its latency (36 cycles a code, the trim's decisions before the first),
+//     the tap in use, the dither sequence (0,0,0,0,1,1,1,1,2,...,3 in every group of 16), AVG (sum of the group);
+//   - the trim: M_C (largest tap whose sensing edge precedes the reference at N = 307, 0 if none), M and NC
+//     stored after the 16th code, M = 0 and NC = 0 after a failed trim;
+//   - storage: M and NC change only by RST_N, an accepted LOAD or a trim; LOAD outside 1..24 is refused;
+//   - on every cycle: complements, one select per tap multiplexer on adjacent taps, thermometer weights, at
+//     most one sensing tap, CODE_VALID only while LOCKED, AVG_VALID only with the 16th code of a group.
+// Scenarios per seed: LOAD with EN low (refused and accepted), trim at 30 C, EN off-on, measurement at -20 C,
+// EN dropped mid-conversion, 85 C by a LOAD while running, WIN lost while locked, LOAD while running (accepted
+// and refused), TRIM raised while measuring, BBPD alternating too slowly (no lock, LOCK_FAIL) and just fast
+// enough, a DLL with no edges, a trim with no sensing edge, measuring with M = 0.
+// +bad runs only the bad-input scenarios and prints what the controller did (make rtl-bad).
+// Last line: failures = N (N = 0 when every check passed; a time-out or a bench that checked nothing counts).
+
+`timescale 1ns / 1fs
+
+module tb_sertel_ctrl;
+  localparam real T = 10.0;
+  localparam real LSB = T / 512.0;
+  localparam int N_TRIM = 307;
+  localparam int SEED0 = 11, SEED1 = 2027, SEED2 = 90210;
+
+  // ---- DUT ----
+  logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, TRIM = 1'b0, LOAD = 1'b0;
+  logic [4:0] M_IN = 5'd0;
+  logic [12:0] NC_IN = 13'd0;
+  wire EARLY, BBPD, WIN, FINE;
+  wire VREG_EN, DLL_RST, CODE_VALID, AVG_VALID, LOCKED, LOCK_FAIL;
+  wire [8:0] SE, SEB, CODE;
+  wire [7:0] SO, SOB;
+  wire [31:0] W, WB;
+  wire [24:1] MS, MSB;
+  wire [1:0] DTH, DTHB;
+  wire [12:0] AVG, NC;
+  wire [4:0] M;
+
+  sertel_ctrl dut (.*);
+
+  // The analog blocks see the outputs one clock-to-output (0.2 ns) after CLK.
+  wire [8:0] se_a;
+  wire [7:0] so_a;
+  wire [31:0] w_a;
+  wire [24:1] ms_a;
+  wire [1:0] dth_a;
+  wire dll_rst_a;
+  assign #0.2 se_a = SE;
+  assign #0.2 so_a = SO;
+  assign #0.2 w_a = W;
+  assign #0.2 ms_a = MS;
+  assign #0.2 dth_a = DTH;
+  assign #0.2 dll_rst_a = DLL_RST;
+
+  sertel_edges em (
+      .CLK(CLK),
+      .SE(se_a),
+      .SO(so_a),
+      .W(w_a),
+      .MS(ms_a),
+      .DTH(dth_a),
+      .DLL_RST(dll_rst_a),
+      .EARLY(EARLY),
+      .BBPD(BBPD),
+      .WIN(WIN),
+      .FINE(FINE)
+  );
+
+  always #(T / 2.0) CLK = ~CLK;
+
+  // ---- Bookkeeping ----
+  int failures = 0, checks = 0, codes_checked = 0, seed_now = 0;
+  int cyc = 0;  // rising CLK edges so far
+  bit verbose = 1'b0;
+  always @(posedge CLK) cyc <= cyc + 1;
+
+  task automatic fail(input string msg);
+    failures++;
+    if (failures <= 60) $display("FAIL [seed %0d, cycle %0d] %s", seed_now, cyc, msg);
+  endtask
+
+  task automatic check(input bit ok, input string msg);
+    checks++;
+    if (!ok) fail(msg);
+  endtask
+
+  function automatic int ones(input logic [31:0] v);
+    ones = 0;
+    for (int i = 0; i < 32; i++) ones += v[i];
+  endfunction
+
+  function automatic int onehot_index(input logic [31:0] v);  // index of the single 1, -1 otherwise
+    onehot_index = -1;
+    if (ones(v) == 1)
+      for (int i = 0; i < 32; i++) if (v[i]) onehot_index = i;
+  endfunction
+
+  // ---- Expectations from the model ----
+  // Floor: the largest N whose reference edge precedes the sensing edge (0 if none does).
+  real amb_margin;
+  function automatic int exp_code(input int m, input int dth);
+    real tc;
+    tc = em.t_sense(m, dth);
+    exp_code = 0;
+    amb_margin = 1.0e9;
+    for (int n = 0; n < 512; n++) begin
+      if (em.t_ref(n) < tc) exp_code = n;
+      if ((em.t_ref(n) - tc) < amb_margin && (tc - em.t_ref(n)) < amb_margin)
+        amb_margin = (em.t_ref(n) > tc) ? em.t_ref(n) - tc : tc - em.t_ref(n);
+    end
+  endfunction
+
+  // Trim: the largest M in 1..24 whose sensing edge precedes the reference at N_TRIM, by the controller's
+  // bisection (lo precedes or is 0, hi does not or is 25); also returns the number of decisions.
+  function automatic bit sense_precedes(input int m);
+    sense_precedes = !em.sense_dead && (em.t_sense(m, 0) < em.t_ref(N_TRIM));
+  endfunction
+
+  int mc_ndec;
+  function automatic int exp_mc();
+    int lo, hi, mid, best;
+    lo = 0;
+    hi = 25;
+    mc_ndec = 0;
+    while (hi - lo > 1) begin
+      mid = (lo + hi) / 2;
+      mc_ndec++;
+      if (sense_precedes(mid)) lo = mid;
+      else hi = mid;
+    end
+    best = 0;  // the definition, independent of the search
+    for (int m = 1; m <= 24; m++) if (sense_precedes(m)) best = m;
+    if (best != lo) $display("note: the trim's bisection (%0d) and the largest preceding tap (%0d) differ", lo, best);
+    exp_mc = best;
+  endfunction
+
+  // ---- Reference of the start and lock rules, advanced at every rising edge ----
+  int r_ph = 0;  // 0 off, 1 DLL_RST, 2 acquiring, 3 locked, 4 failed
+  int r_k = 0, r_since = 0;
+  logic [15:0] r_hist = 16'd0;
+  logic rb1 = 0, rb2 = 0, rb3 = 0, rw1 = 0, rw2 = 0, rf1 = 0, rf2 = 0, r_vreg = 0;
+  always @(posedge CLK or negedge RST_N) begin : ref_lock
+    logic b2, b3, w2, f2;
+    int cnt;
+    if (!RST_N) begin
+      r_ph = 0;
+      {rb1, rb2, rb3, rw1, rw2, rf1, rf2, r_vreg} = '0;
+      r_hist = 16'd0;
+    end else begin
+      b2 = rb2;
+      b3 = rb3;
+      w2 = rw2;
+      f2 = rf2;
+      rb3 = rb2;
+      rb2 = rb1;
+      rb1 = BBPD;
+      rw2 = rw1;
+      rw1 = WIN;
+      rf2 = rf1;
+      rf1 = FINE;
+      r_vreg = EN;
+      if (!EN) r_ph = 0;
+      else begin
+        case (r_ph)
+          0: begin
+            r_ph = 1;
+            r_k = 0;
+            r_since = 0;
+          end
+          1: begin
+            r_k++;
+            r_since++;
+            if (r_k == 4) begin
+              r_ph = 2;
+              r_k = 0;
+              r_hist = 16'd0;
+            end
+          end
+          2: begin
+            r_k++;
+            r_since++;
+            cnt = 0;
+            if (r_k >= 4) begin
+              r_hist = (f2 && w2) ? {r_hist[14:0], b2 ^ b3} : 16'd0;
+              cnt = ones({16'd0, r_hist});
+            end
+            if (cnt >= 4) r_ph = 3;
+            else if (r_since == 512) r_ph = 4;
+          end
+          3:
+          if (!w2) begin
+            r_ph = 1;
+            r_k = 0;
+            r_since = 0;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // ---- Search tracking and checks, at every falling edge (outputs settled) ----
+  int bench_m = 0, bench_nc = 0;  // what M and NC must hold
+  bit s_on = 0;  // a search is running (LOCKED)
+  bit s_trim = 0;  // the search stores at its 16th code
+  bit s_trim_mode = 0;
+  int s_start = 0, s_mexp = 0, s_ndec = 0, s_codes = 0, s_sum = 0, s_last = 0;
+  int dth_start = 0, dth_prev = 0;
+  int codes_seen = 0, last_code = 0, first_code_latency = -1;
+  bit locked_q = 0;
+
+  task automatic search_start(input int start_cycle);
+    s_on = 1;
+    s_start = start_cycle;
+    s_codes = 0;
+    s_sum = 0;
+    s_trim_mode = TRIM;
+    if (TRIM) begin
+      s_trim = 1;
+      s_mexp = exp_mc();
+      s_ndec = mc_ndec;
+    end else begin
+      s_trim = 0;
+      s_mexp = bench_m;
+      s_ndec = 0;
+    end
+    dth_start = 0;
+    if (verbose)
+      $display("  search starts at cycle %0d: %s, tap %0d expected", start_cycle, TRIM ? "trim" : "measure",
+               s_mexp);
+  endtask
+
+  always @(negedge CLK) begin : monitor
+    int ie, io, lo, c, k, npins, expc, want_lat, dth_used;
+    if (RST_N && dut.rst_n) begin
+      // complements
+      check(SEB === ~SE && SOB === ~SO && WB === ~W && MSB === ~MS && DTHB === ~DTH, "complement outputs");
+      // tap multiplexers and interpolator
+      ie = onehot_index({23'd0, SE});
+      io = onehot_index({24'd0, SO});
+      c = ones(W);
+      check(ie >= 0 && io >= 0, $sformatf("SE %b SO %b: not one select each", SE, SO));
+      check(W === ((c == 32) ? 32'hffff_ffff : ((32'd1 << c) - 1)), $sformatf("W %h not a thermometer", W));
+      npins = -1;
+      if (ie >= 0 && io >= 0) begin
+        check((2 * ie - (2 * io + 1) == 1) || ((2 * io + 1) - 2 * ie == 1),
+              $sformatf("even tap %0d and odd tap %0d not adjacent", 2 * ie, 2 * io + 1));
+        lo = (2 * ie < 2 * io + 1) ? 2 * ie : 2 * io + 1;
+        k  = (lo % 2 == 0) ? c : 32 - c;
+        check(k >= 0 && k <= 31, $sformatf("weight %0d/32 on TAP%0d out of range", k, lo + 1));
+        npins = 32 * lo + k;
+      end
+      check(ones({8'd0, MS}) <= 1, $sformatf("MS %b: more than one sensing tap", MS));
+      check(!CODE_VALID || LOCKED, "CODE_VALID without LOCKED");
+      check(!AVG_VALID || CODE_VALID, "AVG_VALID without CODE_VALID");
+      // start and lock, against the reference
+      check(VREG_EN === r_vreg, $sformatf("VREG_EN %b, expected %b", VREG_EN, r_vreg));
+      check(DLL_RST === (r_ph == 1), $sformatf("DLL_RST %b, expected %b", DLL_RST, r_ph == 1));
+      check(LOCKED === (r_ph == 3), $sformatf("LOCKED %b, expected %b", LOCKED, r_ph == 3));
+      check(LOCK_FAIL === (r_ph == 4), $sformatf("LOCK_FAIL %b, expected %b", LOCK_FAIL, r_ph == 4));
+      if (!LOCKED) check(MS === 24'd0 && npins == 0 && DTH === 2'd0, "selects not at rest outside LOCKED");
+
+      // searches
+      if (LOCKED && !locked_q) search_start(cyc);
+      if (!LOCKED) s_on = 0;
+      locked_q = LOCKED;
+
+      if (s_on && s_trim && s_mexp == 0 && cyc == s_start + 4 * s_ndec) begin
+        bench_m  = 0;  // failed trim: stores M = 0 and NC = 0
+        bench_nc = 0;
+        s_trim   = 0;
+      end
+
+      if (CODE_VALID) begin
+        codes_seen++;
+        if (!s_on) fail("CODE_VALID with no search running");
+        else if (s_mexp == 0) fail("CODE_VALID with no sensing tap");
+        else begin
+          want_lat = (s_codes == 0) ? s_start + 4 * s_ndec + 36 : s_last + 36;
+          check(cyc == want_lat, $sformatf("code at cycle %0d, expected at %0d", cyc, want_lat));
+          if (s_codes == 0) first_code_latency = cyc - s_start;
+          s_last = cyc;
+          check(MS === (24'd1 << (s_mexp - 1)), $sformatf("MS %b during a code, tap %0d expected", MS, s_mexp));
+          dth_used = dth_prev;
+          check(dth_used == dth_start, "DTH changed during a conversion");
+          check(dth_used == (s_codes % 16) / 4,
+                $sformatf("code %0d of the group used DTH %0d", s_codes % 16, dth_used));
+          expc = exp_code(s_mexp, dth_used);
+          if (amb_margin < 1.0e-5) $display("note: code with an edge within 0.01 ps of a step: not judged");
+          else begin
+            check(CODE == expc, $sformatf("CODE %0d, floor %0d expected (tap %0d, DTH %0d, %.1f C)", CODE, expc,
+                                          s_mexp, dth_used, em.temp_c));
+            codes_checked++;
+          end
+          s_sum += CODE;
+          s_codes++;
+          if (s_codes % 16 == 0) begin
+            check(AVG_VALID && AVG == s_sum, $sformatf("AVG %0d (valid %b), sum %0d expected", AVG, AVG_VALID,
+                                                       s_sum));
+            if (verbose) $display("  16 codes at %.1f C, tap %0d: AVG %0d (%.4f)", em.temp_c, s_mexp, AVG,
+                                  AVG / 16.0);
+            if (s_trim) begin
+              bench_m  = s_mexp;
+              bench_nc = s_sum;
+              s_trim   = 0;
+              if (verbose) $display("  trim stored M %0d, NC %0d", bench_m, bench_nc);
+            end
+            s_sum = 0;
+          end else check(!AVG_VALID, "AVG_VALID before the 16th code of a group");
+        end
+        dth_start = DTH;
+      end
+      dth_prev = DTH;
+      if (!CODE_VALID && s_on && cyc == s_start) dth_start = DTH;
+      check(M == bench_m && NC == bench_nc, $sformatf("M %0d NC %0d, expected %0d and %0d", M, NC, bench_m,
+                                                      bench_nc));
+    end
+  end
+
+  // ---- Drivers: inputs change 1 ns after a falling edge, so the monitor has judged the cycle before ----
+  task automatic cycles(input int n);
+    repeat (n) @(negedge CLK);
+    #1;
+  endtask
+
+  task automatic set_trim(input bit v);
+    bit was;
+    was  = TRIM;
+    TRIM = v;
+    if (v != was && LOCKED) search_start(cyc + 1);
+  endtask
+
+  task automatic load(input int m, input int nc);
+    bit ok;
+    ok = (m >= 1 && m <= 24);
+    M_IN  = m[4:0];
+    NC_IN = nc[12:0];
+    LOAD  = 1'b1;
+    if (ok) begin
+      bench_m  = m;
+      bench_nc = nc;
+      if (LOCKED && !(em.win_lost)) search_start(cyc + 1);
+    end
+    cycles(1);
+    LOAD = 1'b0;
+    cycles(1);  // LOAD is taken on its rising edge: low again before the next one
+  endtask
+
+  task automatic wait_locked(input int timeout);
+    int t0;
+    t0 = cyc;
+    while (!LOCKED && cyc - t0 < timeout) cycles(1);
+    if (!LOCKED) fail($sformatf("no lock within %0d cycles", timeout));
+    else if (verbose) $display("  LOCKED after %0d cycles", cyc - t0);
+  endtask
+
+  task automatic wait_codes(input int n);
+    int c0, t0;
+    c0 = codes_seen;
+    t0 = cyc;
+    while (codes_seen - c0 < n && cyc - t0 < 36 * n + 200) cycles(1);
+    if (codes_seen - c0 < n) fail($sformatf("%0d codes expected, %0d came", n, codes_seen - c0));
+  endtask
+
+  task automatic wait_trim_done(input int timeout);
+    int t0;
+    t0 = cyc;
+    while (s_trim && cyc - t0 < timeout) cycles(1);
+    if (s_trim) fail("the trim did not store M and NC");
+  endtask
+
+  // ---- Model parameters for one seed ----
+  int rseed = 1;
+  function automatic real urand();
+    urand = ($unsigned($random(rseed)) % 1000003) / 1000003.0;
+  endfunction
+
+  task automatic setup_model(input int seed);
+    real g;
+    rseed = seed;
+    g = 0.75 + 0.55 * urand();  // process: M_C from about 13 to 23
+    em.alpha = 0.86 + 0.08 * urand();
+    for (int i = 1; i <= 24; i++) em.lcell[i] = 0.340 * g * (1.0 + 0.02 * (urand() - 0.5));
+    em.tap[0] = 0.0;
+    for (int a = 1; a < 16; a++) em.tap[a] = a * T / 16.0 + 0.006 * (urand() - 0.5);
+    em.tap[16] = T;
+    em.d_in_d = 0.25;
+    em.d_out_d = 1.2;
+    em.d_in_c = 0.25 + 0.02 * (urand() - 0.5);
+    em.d_out_c = 1.2 + 0.02 * (urand() - 0.5);
+    em.nfast = 30 + (urand() * 40);
+    em.ncoarse = 5 + (urand() * 10);
+    em.fine_half = 1;
+    em.dll_dead = 0;
+    em.sense_dead = 0;
+    em.win_lost = 0;
+    em.temp_c = 30.0;
+    $display("seed %0d: process %.3f, alpha %.3f, cell %.1f ps at 30 C, FAST %0d, COARSE %0d cycles", seed, g,
+             em.alpha, em.lcell[1] * 1000.0, em.nfast, em.ncoarse);
+  endtask
+
+  task automatic reset_dut();
+    EN = 0;
+    TRIM = 0;
+    LOAD = 0;
+    M_IN = 0;
+    NC_IN = 0;
+    RST_N = 0;
+    bench_m = 0;
+    bench_nc = 0;
+    s_on = 0;
+    cycles(3);
+    RST_N = 1;
+    cycles(3);
+  endtask
+
+  // ---- Scenarios ----
+  int bench_m_restore = 0, bench_nc_restore = 0;  // a valid tap and sum to LOAD after the failed trim
+  task automatic sc_dead_dll();
+    int t0, c0, fail_at;
+    EN = 0;
+    cycles(3);
+    em.dll_dead = 1;
+    c0 = codes_seen;
+    EN = 1;
+    t0 = cyc + 1;  // EN is sampled at the next edge, where DLL_RST rises
+    fail_at = -1;
+    while (cyc - t0 < 600) begin
+      cycles(1);
+      if (LOCK_FAIL && fail_at < 0) fail_at = cyc - t0;
+    end
+    check(fail_at == 512, $sformatf("no DLL edges: LOCK_FAIL at %0d cycles, 512 expected", fail_at));
+    check(codes_seen == c0 && !LOCKED, "no DLL edges: a code or LOCKED came");
+    if (verbose)
+      $display("bad input: DLL gives no edges: LOCK_FAIL rose %0d cycles after DLL_RST rose, LOCKED %b, %0d codes",
+               fail_at, LOCKED, codes_seen - c0);
+    EN = 0;
+    cycles(2);
+    check(!LOCK_FAIL, "LOCK_FAIL not cleared by EN low");
+    if (verbose) $display("bad input: EN low clears LOCK_FAIL: LOCK_FAIL %b", LOCK_FAIL);
+    em.dll_dead = 0;
+    cycles(2);
+  endtask
+
+  task automatic sc_en_drop_mid_conversion();
+    int c0, t0, t_lock;
+    wait_codes(2);
+    cycles(13);  // 13 cycles into a conversion
+    EN = 0;
+    c0 = codes_seen;
+    cycles(3);
+    check(!LOCKED && !DLL_RST && codes_seen == c0, "EN low: LOCKED, DLL_RST or a code");
+    if (verbose)
+      $display("bad input: EN dropped 13 cycles into a conversion: LOCKED %b, VREG_EN %b, codes while low %0d, M %0d, NC %0d kept",
+               LOCKED, VREG_EN, codes_seen - c0, M, NC);
+    EN = 1;
+    t0 = cyc;
+    wait_locked(800);
+    t_lock = cyc - t0;
+    wait_codes(1);
+    if (verbose)
+      $display("bad input: EN high again: DLL_RST for 4 cycles, LOCKED after %0d cycles, first code %0d after %0d cycles (floor %0d)",
+               t_lock, CODE, first_code_latency, exp_code(bench_m, 0));
+    wait_codes(15);
+  endtask
+
+  task automatic sc_bad_load();
+    int m0, nc0, c0;
+    // with EN low
+    EN = 0;
+    cycles(3);
+    m0  = M;
+    nc0 = NC;
+    load(0, 4321);
+    check(M == m0 && NC == nc0, "LOAD M_IN 0 accepted");
+    if (verbose) $display("bad input: LOAD M_IN 0 with EN low: M %0d -> %0d, NC %0d -> %0d (refused)", m0, M, nc0, NC);
+    load(25, 4321);
+    check(M == m0 && NC == nc0, "LOAD M_IN 25 accepted");
+    if (verbose) $display("bad input: LOAD M_IN 25 with EN low: M %0d -> %0d, NC %0d -> %0d (refused)", m0, M, nc0, NC);
+    load(31, 4321);
+    check(M == m0 && NC == nc0, "LOAD M_IN 31 accepted");
+    if (verbose) $display("bad input: LOAD M_IN 31 with EN low: M %0d -> %0d, NC %0d -> %0d (refused)", m0, M, nc0, NC);
+    // with EN high, while converting: refused without a restart (the monitor checks the code timing)
+    EN = 1;
+    wait_locked(800);
+    wait_codes(1);
+    cycles(7);
+    c0 = codes_seen;
+    load(0, 111);
+    load(30, 111);
+    wait_codes(3);
+    check(M == m0 && NC == nc0, "LOAD outside 1..24 with EN high accepted");
+    if (verbose)
+      $display("bad input: LOAD M_IN 0 and 30 while converting: M %0d, NC %0d kept, codes went on (%0d codes)",
+               M, NC, codes_seen - c0);
+  endtask
+
+  task automatic sc_failed_trim();
+    int c0;
+    EN = 0;
+    cycles(3);
+    em.sense_dead = 1;
+    TRIM = 1;
+    EN = 1;
+    c0 = codes_seen;
+    wait_locked(800);
+    cycles(40);
+    check(M == 0 && NC == 0 && codes_seen == c0, "failed trim: M, NC not 0 or a code came");
+    if (verbose)
+      $display("bad input: trim with no sensing edge before the reference: M %0d, NC %0d, %0d codes, LOCKED %b",
+               M, NC, codes_seen - c0, LOCKED);
+    set_trim(0);  // measure with M = 0: idle
+    cycles(100);
+    check(codes_seen == c0, "codes with M 0");
+    if (verbose) $display("bad input: measuring with M 0: %0d codes in 100 cycles", codes_seen - c0);
+    em.sense_dead = 0;
+    load(bench_m_restore, bench_nc_restore);
+    wait_codes(2);
+    if (verbose) $display("bad input: LOAD M_IN %0d while idle: codes resume (CODE %0d)", M, CODE);
+  endtask
+
+  task automatic run_seed(input int seed);
+    int mc;
+    seed_now = seed;
+    setup_model(seed);
+    reset_dut();
+    check(M == 0 && NC == 0 && !LOCKED && !LOCK_FAIL && !VREG_EN, "state after reset");
+    // LOAD with EN low: refused and accepted
+    load(0, 77);
+    load(25, 77);
+    load(31, 77);
+    load(9, 1111);
+    cycles(2);
+    check(M == 9 && NC == 1111, "LOAD with EN low");
+    // Trim at 30 C
+    em.temp_c = 30.0;
+    TRIM = 1;
+    EN = 1;
+    wait_locked(800);
+    wait_trim_done(56 + 16 * 36 + 10);
+    mc = M;
+    $display("seed %0d: trim at 30 C: M %0d, NC %0d (%.4f), first code after %0d cycles", seed, M, NC, NC / 16.0,
+             first_code_latency);
+    wait_codes(3);  // the trim goes on converting
+    // EN off-on; measure at -20 C with the stored M and NC
+    cycles(11);
+    EN = 0;
+    cycles(20);
+    TRIM = 0;
+    em.temp_c = -20.0;
+    EN = 1;
+    wait_locked(800);
+    wait_codes(16);
+    $display("seed %0d: -20 C: AVG %0d (%.4f)", seed, AVG, AVG / 16.0);
+    // EN dropped in the middle of a conversion
+    sc_en_drop_mid_conversion();
+    // 85 C, restarted by a LOAD of the same values while running (the edges change with the restart)
+    cycles(5);
+    em.temp_c = 85.0;
+    load(bench_m, bench_nc);
+    wait_codes(16);
+    $display("seed %0d: 85 C: AVG %0d (%.4f)", seed, AVG, AVG / 16.0);
+    // WIN lost while locked: LOCKED drops, DLL_RST again, relock, codes resume
+    cycles(9);
+    em.win_lost = 1;
+    cycles(5);  // WIN falls at the next TAP0 edge, then two synchronising flops
+    check(!LOCKED, "WIN lost: LOCKED did not drop");
+    wait_locked(800);
+    wait_codes(5);
+    // LOAD another tap while running
+    cycles(3);
+    load((mc > 4) ? mc - 3 : mc + 3, 3000);
+    wait_codes(4);
+    // LOAD refused while running, then TRIM raised while measuring at 30 C
+    sc_bad_load();
+    cycles(6);
+    em.temp_c = 30.0;
+    set_trim(1);
+    wait_trim_done(56 + 16 * 36 + 10);
+    check(M == mc, $sformatf("second trim at 30 C: M %0d, %0d expected", M, mc));
+    bench_m_restore = M;
+    bench_nc_restore = NC;
+    // BBPD alternating every 6 cycles: 3 alternations in 16 cycles, no lock, LOCK_FAIL
+    EN = 0;
+    TRIM = 0;
+    cycles(3);
+    em.fine_half = 6;
+    EN = 1;
+    cycles(530);
+    check(LOCK_FAIL && !LOCKED, "BBPD too slow: LOCK_FAIL expected");
+    // every 5 cycles: 4 alternations within 16 cycles, locks
+    EN = 0;
+    cycles(3);
+    em.fine_half = 5;
+    EN = 1;
+    wait_locked(800);
+    wait_codes(2);
+    em.fine_half = 1;
+    // bad inputs
+    sc_dead_dll();
+    sc_failed_trim();
+    EN = 0;
+    cycles(5);
+  endtask
+
+  initial begin
+    int t_end;
+    if ($test$plusargs("bad")) begin
+      verbose = 1;
+      seed_now = SEED0;
+      setup_model(SEED0);
+      reset_dut();
+      load(14, 4500);
+      bench_m_restore = 14;
+      bench_nc_restore = 4500;
+      em.temp_c = 30.0;
+      EN = 1;
+      wait_locked(800);
+      sc_dead_dll();
+      EN = 1;
+      wait_locked(800);
+      sc_en_drop_mid_conversion();
+      sc_bad_load();
+      sc_failed_trim();
+    end else begin
+      run_seed(SEED0);
+      run_seed(SEED1);
+      run_seed(SEED2);
+    end
+    if (codes_checked < 10) fail($sformatf("only %0d codes judged", codes_checked));
+    $display("bench: %0d checks, %0d codes judged against the floor", checks, codes_checked);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // +trace prints every decision of the conversions (debugging aid)
+  always @(posedge CLK)
+    if ($test$plusargs("trace") && dut.st == 3 && dut.rs == 2 && dut.ph == 3)
+      $display("  trace cycle %0d: N %0d EARLY_s2 %b  t_ref %.4f t_sense %.4f (tap %0d dth %0d)", cyc, dut.ncur,
+               dut.early_s2, em.t_ref(dut.ncur), em.t_sense(dut.msel, dut.dth), dut.msel, dut.dth);
+
+  // A bench that hangs fails.
+  initial begin
+    #(T * 200000);
+    fail("time-out");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,153 @@
+# SERTEL controller (`rtl/`)
+
+`sertel_ctrl.sv` is the synthesisable controller of the SERTEL sensor: start, DLL lock detection, the trim search
+of the sensing tap M, the floor search of the code N, the dither and the 16-code sums. It follows the SERTEL
+architecture, sections "Controller", "Reference DLL start and lock" and "Top ports", and the design review R1,
+R3, R7 and R10. The Python model of the sensor follows the rules below exactly (R10).
+
+| file | what |
+|---|---|
+| `sertel_ctrl.sv` | the controller (synthesised by `make flow`) |
+| `sertel_cosim.sv` | co-simulation wrapper for ngspice's d_cosim: one input vector, one output vector; its header holds the bit map |
+| `vlnggen_wide_ports.patch` | build-time patch of ngspice's Verilator shim for ports wider than 32 bits (see `make cosim`) |
+| `tb/sertel_edges.sv` | behavioural model of the sensing and reference edges and of the DLL's gear flops (benches only) |
+| `tb/tb_sertel_ctrl.sv` | self-checking bench (`make ctrl-bench`, `failures = N`; `make rtl-bad`) |
+| `tb/tb_ctrl_reset.sv` | Icarus reset test (`make ctrl-reset`, `unknown_outputs = N`) |
+
+`spice/ctrl.spice` is the block as ngspice sees it: `.subckt ctrl` with analog ports, adc_bridge on every input
+(threshold vdd/2), the d_cosim instance loading `$ROOT/build/cosim/sertel_cosim.so`, and dac_bridge on every
+output (0 to vdd, 100 ps edges). The controller's outputs change 100 ps after the CLK crossing (d_cosim delay).
+
+## Ports
+
+Inputs: `CLK` (100 MHz bench clock), `RST_N` (asynchronous), `EN`, `TRIM`, `M_IN[4:0]`, `NC_IN[12:0]`, `LOAD`,
+`EARLY` (bbpd_m), `BBPD`, `WIN`, `FINE` (the DLL's gear flops). Outputs: `VREG_EN`, `DLL_RST`, `SE[8:0]`,
+`SO[7:0]`, `W[31:0]`, `MS[24:1]`, `DTH[1:0]`, each with its complement (`SEB`, `SOB`, `WB`, `MSB`, `DTHB`),
+`CODE[8:0]`, `CODE_VALID`, `AVG[12:0]`, `AVG_VALID`, `M[4:0]`, `NC[12:0]`, `LOCKED`, `LOCK_FAIL`.
+Every output, complements included, comes straight from its own flip-flop.
+
+## Clocking
+
+- Everything runs on the rising edge of CLK. A "cycle" is one CLK period (10 ns).
+- `RST_N` low clears every register at once (asynchronously); its release reaches the logic through two
+  flip-flops, so the controller acts from the second rising edge after `RST_N` rises.
+- `EN`, `TRIM`, `LOAD`, `M_IN`, `NC_IN` come from the radio's logic on CLK and are taken as they are at a rising
+  edge (no synchroniser).
+- `EARLY`, `BBPD`, `WIN`, `FINE` are asynchronous to CLK: each passes two flip-flops. Below, "reads X" means the
+  value at the second flip-flop, i.e. the input as it was just before the second-to-last rising edge.
+
+## Codes and selects
+
+- Code N = 32 n + k, n = 0..15 (DLL tap), k = 0..31 (interpolator step). The reference edge at N lies N LSB
+  (19.53 ps) after its position at N = 0.
+- n even: `SE[n/2]` = 1 (TAP n through the even mux) and `SO[n/2]` = 1 (TAP n+1 through the odd mux).
+  n odd: `SO[(n-1)/2]` = 1 (TAP n) and `SE[(n+1)/2]` = 1 (TAP n+1). Exactly one SE and one SO bit is 1.
+- Interpolator: unit i takes the odd mux's edge when `W[i]` = 1. The number of units on the odd side is k for n
+  even and 32 - k for n odd, as a thermometer: `W[i]` = 1 for i below that count. TAP n+1 thus weighs k/32.
+- `MS[m]` = 1 selects the sensing line's tap m (m = 1..24), one-hot; all zero selects none.
+- `DTH` = 0..3 delays the sensing edge by 0, 1/4, 1/2, 3/4 LSB.
+- Outside a search (EN low, DLL reset, acquisition, LOCK_FAIL, idle) the selects rest at N = 0 (`SE[0]`,
+  `SO[0]`, `W` = 0), `MS` = 0 and `DTH` = 0.
+
+## One decision: 4 cycles
+
+At a rising edge the controller sets a trial (N, or M with N = 307) on its outputs. The edge launched by the
+next rising edge is the first that passes the new selects whole ("wait one cycle"); bbpd_m's answer is taken by
+the first synchronising flop at the second edge after the setting, reaches the second flop at the third, and is
+read at the fourth edge, where the next trial is set. So trials change every 4 cycles, and the answer read is the
+EARLY that followed the edge launched one cycle after the setting (or, for reference edges later than one
+period, the one launched at the setting, which passes the multiplexers well after the selects changed).
+
+EARLY = 1 means the sensing edge C precedes the reference edge D.
+
+## Conversion (floor search): 36 cycles a code
+
+- 9 decisions, most significant bit first, starting at N = 256 (n = 8, k = 0): 4 decisions on n (with k = 0),
+  then 5 on k. A trial sets its bit on top of the bits kept so far; the bit is kept when EARLY reads 0 (the
+  reference edge precedes the sensing edge) and dropped when EARLY reads 1.
+- The result is the largest N in 0..511 whose reference edge precedes the sensing edge (0 if none does, 511 if
+  all do), when the edges lie within half a period of each other.
+- At the 9th decision's edge: `CODE` = the result with `CODE_VALID` = 1 for one cycle, and the next conversion's
+  first trial (N = 256) is set at the same edge: conversions run back to back, one code every 36 cycles.
+  `CODE` keeps its value until the next code.
+
+## Dither and sums
+
+- Codes are counted in groups of 16 from the start of each search (below). In a group, codes 1-4 use DTH = 0,
+  5-8 DTH = 1, 9-12 DTH = 2, 13-16 DTH = 3. The same sequence is used at trim and in use. DTH changes at the
+  edge that ends a code, so each conversion sees one DTH from its first trial to its last.
+- At the 16th code of a group: `AVG` = the sum of its 16 codes (N with 4 fraction bits, 0..8176) and
+  `AVG_VALID` = 1 for one cycle, with that code's `CODE_VALID`. `AVG` keeps its value until the next sum.
+
+## Start and lock
+
+- `VREG_EN` follows `EN` one edge later.
+- At the first edge with EN high: `DLL_RST` = 1 for 4 cycles.
+- The lock detector then ignores the DLL's flags for 4 cycles (it is held clear), and from the 4th edge after
+  DLL_RST fell it counts, at every edge, whether BBPD read differs from BBPD read one edge earlier (an
+  alternation). The last 16 such samples are kept; the history is cleared at any edge where FINE or WIN reads 0.
+  `LOCKED` rises at the edge where the history holds 4 alternations (4 alternations of BBPD in FINE within
+  16 cycles, WIN = 1 throughout).
+- While locked, an edge where WIN reads 0 drops `LOCKED` and restarts the DLL: DLL_RST again for 4 cycles, then
+  the same lock detection.
+- `LOCK_FAIL` rises 512 cycles after DLL_RST rose (the first edge with EN high, or the last restart) if LOCKED
+  has not risen by then. LOCK_FAIL then stays high and the controller does nothing more (no DLL_RST, no search,
+  no code) until EN falls. A DLL that gives no edges at all freezes its flags: no lock, LOCK_FAIL after 512
+  cycles, no CODE_VALID.
+- `CODE_VALID` and `AVG_VALID` come only while LOCKED.
+
+## Searches
+
+A search starts at the edge where LOCKED rises, at an edge where TRIM differs from the TRIM of the running
+search, and at an edge where a LOAD is accepted while locked. Starting a search drops any conversion or trim in
+progress and starts a new group of 16 (DTH = 0); the lock is kept.
+
+### Trim (TRIM = 1)
+
+- The reference is set to N = 307 (n = 9, k = 19), DTH = 0.
+- M_C is the largest M in 1..24 whose sensing edge precedes the reference (EARLY = 1 keeps it). Bisection on a
+  bracket: lo = 0 (precedes, or no tap), hi = 25 (does not, or past the last tap); trial M = (lo + hi) / 2
+  rounded down, first M = 12; EARLY reading 1 sets lo = M, else hi = M; the search ends when hi = lo + 1, after
+  4 or 5 decisions (16 or 20 cycles); M_C = lo.
+- M_C = 0 (no tap precedes the reference: the sensing line far too slow, or no sensing edge): the trim has
+  failed. At that edge `M` = 0 and `NC` = 0 are stored, and the controller idles (no code) until a new search
+  starts. M = 0 reads as "not trimmed", the same as after RST_N.
+- Otherwise conversions with MS = M_C run back to back from that edge; the first CODE_VALID is the first single
+  code (20 + 36 = 56 cycles after LOCKED at most). At the 16th code `M` = M_C and `NC` = the 16-code sum are
+  stored together, with `AVG` = the same sum and `AVG_VALID`. M and NC do not change before then.
+- After the store, conversions go on with that M exactly as in measurement (new groups, AVG every 16 codes),
+  storing nothing more, until a new search starts.
+
+### Measurement (TRIM = 0)
+
+- The tap is the stored `M` (from a trim or from LOAD). Conversions run back to back with MS = M, DTH stepped
+  every 4 codes, and AVG with AVG_VALID every 16 codes.
+- With M = 0 (after RST_N, or after a failed trim) there is no tap: the controller idles, no code, until a LOAD
+  or a trim gives one.
+
+## Storage and bad input
+
+- Only RST_N clears `M` and `NC` (to 0). EN low does not touch them.
+- EN low, at the next edge: VREG_EN = 0, DLL_RST = 0, LOCKED = 0, LOCK_FAIL = 0; the search, the lock detector
+  and the group sum are dropped. `CODE` and `AVG` keep their last values (their strobes say when they are new).
+  EN high again starts from the beginning (DLL_RST for 4 cycles, lock, a new search, a new group): an EN that
+  falls in the middle of a conversion gives a clean restart and no code from the interrupted conversion.
+- `LOAD` is taken on its rising edge (LOAD = 1 at an edge after 0 at the edge before), with EN low or high.
+  If `M_IN` is in 1..24, `M` = M_IN and `NC` = NC_IN at that edge, and while locked the search restarts (a
+  trim then in progress starts over; LOAD wins over a trim store at the same edge).
+  **`M_IN` = 0 or above 24 is refused whole: M and NC keep their values, and nothing restarts.** There is no flag
+  for a refused load; the radio reads M back.
+- Shown by `make rtl-bad` (dead DLL, EN dropped mid-conversion, M_IN = 0, 25, 31 and 30 with EN low and high,
+  a trim with no sensing edge, measuring with M = 0).
+
+## Benches
+
+- `make ctrl-bench`: the self-checking bench, 3 fixed seeds (process factor 0.75-1.3, alpha 0.86-0.94, 1%
+  cell mismatch, 3 ps tap errors). Every code is compared with the floor computed from the model's delays at
+  its temperature (-20, 30, 85 C) and dither; the lock, restart and LOCK_FAIL timing cycle by cycle with the
+  bench's own reference of the rules above; M_C, NC, AVG, the dither sequence, the EN off-on case and the
+  storage rules as listed in the bench's header. Prints `failures = N`.
+- `make ctrl-reset`: Icarus, four-state: `unknown_outputs = N`, output bits X or Z after RST_N.
+- `make ctrl-check`: both, the `ctrl` command bench of signoff/sertel.toml.
+- `tests/faults/ctrl_floor.patch`: a planted slip (the floor keeps a bit on the wrong EARLY polarity) that the
+  bench catches (`failures = 306` when applied to a copy).
