@@ -25,12 +25,12 @@ clean:
 
 # The main job: trim at 30 C, then single codes at -20 and 85 C, whole sensor on transistors at typical.
 sensor: netlist cosim
-	signoff sim signoff/sertel.toml sensor --corner tt
+	signoff sim signoff/sertel.toml sensor_full --corner tt
 
 # Device count of the whole-sensor netlist (the cells as signoff supplies them, the top, the kit's cells).
 devices: netlist
-	@ls build/signoff/*/spec/sensor/tt/cells.spice >/dev/null 2>&1 || { echo "run make sensor first"; exit 1; }
-	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor/tt/cells.spice | head -1) spice/sertel.spice \
+	@ls build/signoff/*/spec/sensor*/tt/cells.spice >/dev/null 2>&1 || { echo "run make sensor first"; exit 1; }
+	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor*/tt/cells.spice | head -1) spice/sertel.spice \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # What CI runs: the project's own tests, then signoff on every configuration, then the pending list.

@@ -3,13 +3,16 @@
 
 The trim rule (the architecture, section "Controller"): the selected tap is the last (largest) tap whose delay from
 CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's process and supply. The bench finds
-that tap from a few 30 C runs, then runs the same tap at -20 and 85 C, and prints
+that tap from one 30 C run (the regulator settles on tap 2 for 500 ns, then the mux steps through taps 2-12,
+two periods each, as the trim's search would), then runs that tap at -20 and 85 C, and prints
 
     tap = M                       the trimmed tap
     delay_m20_ns, delay_30_ns, delay_85_ns    CKC rising to COUT rising at that tap
     resolution_c_per_lsb = ...    the largest temperature step per LSB (10 ns / 512 = 19.53 ps) of delay between
                                   -20/30 and 30/85 C
     alpha = ...                   least-squares exponent of D ~ T^alpha (T in kelvin) over the three temperatures
+    power_uw = ...                the core's mean supply power at 30 C over two periods (regulator, line, mux,
+                                  level shifters; VDD only: VREF carries no current)
 
 Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the core, schematic or extracted),
 runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
@@ -29,7 +32,9 @@ LSB = PERIOD / 512             # 19.53 ps
 TEMPS = (-20.0, 30.0, 85.0)
 NTAPS = 24
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-T_STOP = 320e-9                # the regulator settles (within 0.2 mV) by about 250 ns; the last edges are measured
+T_SETTLE = 500e-9              # the regulator's recovery from the line's start (checked: the last two edges agree)
+SCAN_DWELL = 20e-9             # each further tap of the 30 C scan is held two periods
+SCAN = list(range(2, 14))      # taps scanned at 30 C, up to the first past 6 ns (the trim's tap is 4-9 at the corners)
 
 
 # ---------------------------------------------------------------- measurement (product code, tested in tests/)
@@ -67,6 +72,37 @@ def delay_of_edge(trig, targ, n):
     if d <= 0 or targ[k] >= nxt:
         raise ValueError(f"output edge {k} does not lie between its input edge and the next")
     return d
+
+
+def delay_after(trig, targ, t_from, period=PERIOD):
+    """Delay from the first trig edge at or after t_from to the first targ edge after it, which must come within
+    one period (the tap scan switches taps while the line runs, so edges pair by time, not by count)."""
+    starts = [t for t in trig if t >= t_from]
+    if not starts:
+        raise ValueError(f"no input edge after {t_from:.4g} s")
+    c = starts[0]
+    ends = [t for t in targ if t > c]
+    if not ends or ends[0] - c >= period:
+        raise ValueError(f"no output edge within one period of the input edge at {c:.4g} s")
+    return ends[0] - c
+
+
+def average(times, values, t0, t1):
+    """Time average of a sampled waveform over [t0, t1] (trapezoids, linear between samples)."""
+    if not t1 > t0:
+        raise ValueError("the window is empty")
+    if not times or times[0] > t0 or times[-1] < t1:
+        raise ValueError("the window lies outside the waveform")
+    total = 0.0
+    for i in range(1, len(times)):
+        a, b = max(times[i - 1], t0), min(times[i], t1)
+        if b <= a:
+            continue
+        slope = (values[i] - values[i - 1]) / (times[i] - times[i - 1])
+        va = values[i - 1] + slope * (a - times[i - 1])
+        vb = values[i - 1] + slope * (b - times[i - 1])
+        total += (va + vb) / 2 * (b - a)
+    return total / (t1 - t0)
 
 
 def choose_tap(delays, limit=TRIM_LIMIT):
@@ -151,13 +187,34 @@ def read_wrdata(path, names):
 
 
 # ---------------------------------------------------------------- decks
-def deck(header, netlist, vdd, tap, temp, out):
-    ms_src = "\n".join(f"vms{k} ms{k} 0 {'{vdd}' if k == tap else 0}\nvmsb{k} msb{k} 0 {0 if k == tap else '{vdd}'}"
+def schedule(taps):
+    """Select times: the first tap holds through the settling time, then each further tap for SCAN_DWELL."""
+    return [(tap, 0.0 if i == 0 else T_SETTLE + (i - 1) * SCAN_DWELL) for i, tap in enumerate(taps)]
+
+
+def select_source(k, sched, high):
+    """PWL text for MSk (high=True) or MSBk: high while tap k is selected, 100 ps edges (the bridges')."""
+    on = [(t0, (sched[i + 1][1] if i + 1 < len(sched) else None)) for i, (tap, t0) in enumerate(sched) if tap == k]
+    lv = lambda sel: ("{vdd}" if sel == high else "0")
+    pts = [(0.0, lv(bool(on) and on[0][0] == 0.0))]
+    for t0, t1 in on:
+        if t0 > 0:
+            pts += [(t0, lv(False)), (t0 + 100e-12, lv(True))]
+        if t1 is not None:
+            pts += [(t1, lv(True)), (t1 + 100e-12, lv(False))]
+    if len(pts) == 1:
+        return pts[0][1]
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ")"
+
+
+def deck(header, netlist, vdd, taps, temp, out, t_stop):
+    sched = schedule(taps)
+    ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}\nvmsb{k} msb{k} 0 {select_source(k, sched, False)}"
                        for k in range(1, NTAPS + 1))
     pins_ms = " ".join(f"ms{k}" for k in range(1, NTAPS + 1))
     pins_msb = " ".join(f"msb{k}" for k in range(1, NTAPS + 1))
     load = "\n".join(f"xleaf{k} 0 leaf 0 vdd vdd 0 tg" for k in range(2, 10))
-    return f"""core bench: tap {tap} at {temp:g} C
+    return f"""core bench: taps {taps} at {temp:g} C
 .include "{header}"
 .include "{netlist}"
 .include "{STDCELLS}"
@@ -168,32 +225,37 @@ rck ck0 ck1 50
 xin1 ck2 ck1 vdd 0 sg13g2_inv_2
 xin2 ckc ck2 vdd 0 sg13g2_inv_2
 vdd vdd 0 {{vdd}}
+* the core's own supply source, to read its current
+vcore vddc 0 {{vdd}}
 * the regulator's reference: 1.00 V through 10 kOhm, no load current
 vref vr 0 1.0
 rref vr vref 10k
 ven en 0 {{vdd}}
 {ms_src}
-xdut ckc vref en {pins_ms} {pins_msb} cout vreg vdd 0 core
+xdut ckc vref en {pins_ms} {pins_msb} cout vreg vddc 0 core
 * COUT's load: the C path's mux leaf (nine tg on one node, this one on) and a 4x-minimum inverter
 xleaf1 cout leaf vdd 0 vdd 0 tg
 {load}
 xleafinv leafo leaf vdd 0 sg13g2_inv_4
-.save v(ckc) v(cout) v(vreg)
+.save v(ckc) v(cout) v(vreg) i(vcore)
 .control
-tran 50p {T_STOP:.4g}
-wrdata {out} v(ckc) v(cout) v(vreg)
+tran 100p {t_stop:.4g}
+wrdata {out} v(ckc) v(cout) v(vreg) i(vcore)
 .endc
 .end
 """
 
 
-def simulate(env, tap, temp, tag):
+def simulate(env, taps, temp, tag):
+    """One run at temp: taps[0] through the settling time, then each further tap for SCAN_DWELL.
+    Returns {tap: delay} and the settling check (the first tap's last two delays before the scan)."""
     folder = env["dir"]
-    name = f"core_t{tap}_{tag}"
+    name = f"core_{tag}"
     out = os.path.join(folder, name + ".data")
     path = os.path.join(folder, name + ".sp")
+    t_stop = T_SETTLE + 20e-9 + max(0, len(taps) - 1) * SCAN_DWELL
     with open(path, "w") as f:
-        f.write(deck(env["header"], env["netlist"], env["vdd"], tap, temp, out))
+        f.write(deck(env["header"], env["netlist"], env["vdd"], taps, temp, out, t_stop))
     if os.path.exists(out):
         os.remove(out)
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
@@ -203,12 +265,21 @@ def simulate(env, tap, temp, tag):
            if l.lower().startswith(("error", "fatal")) or "timestep too small" in l.lower() or "aborted" in l.lower()]
     if done.returncode != 0 or bad or not os.path.exists(out):
         raise RuntimeError(f"ngspice failed on {path}: {bad[:2] or done.returncode}")
-    w = read_wrdata(out, ["ckc", "cout", "vreg"])
+    w = read_wrdata(out, ["ckc", "cout", "vreg", "icore"])
     half = float(env["vdd"]) / 2
-    d = delay_of_edge(edges(*w["ckc"], half), edges(*w["cout"], half), -1)
-    d_prev = delay_of_edge(edges(*w["ckc"], half), edges(*w["cout"], half), -2)
-    vreg = w["vreg"][1][-1]
-    return d, d_prev, vreg
+    ck, co = edges(*w["ckc"], half), edges(*w["cout"], half)
+    # settling: the first tap's delay for the last two clock edges before T_SETTLE
+    d1 = delay_after(ck, co, T_SETTLE - 2 * PERIOD)
+    d2 = delay_after(ck, co, T_SETTLE - PERIOD)
+    if abs(d2 - d1) > 1e-12:
+        raise RuntimeError(f"{name}: the last two edges before the scan differ by {abs(d2 - d1) * 1e12:.1f} ps: not settled")
+    delays = {taps[0]: d2}
+    power = -float(env["vdd"]) * average(*w["icore"], T_SETTLE - 2 * PERIOD, T_SETTLE)
+    for tap, t0 in schedule(taps)[1:]:
+        if max(delays.values()) >= TRIM_LIMIT:
+            break                       # later taps only get later; the trim needs the first tap past the limit
+        delays[tap] = delay_after(ck, co, t0 + PERIOD)
+    return delays, power
 
 
 def main(argv):
@@ -221,41 +292,14 @@ def main(argv):
         if not val:
             raise SystemExit(f"core bench: SIGNOFF_{key.upper()} is not set (run it through signoff)")
         env[key] = val
-    cache = {}
-
-    def at30(tap):
-        if tap not in cache:
-            d, d_prev, vreg = simulate(env, tap, 30.0, "30")
-            if abs(d - d_prev) > 2e-12:
-                raise RuntimeError(f"tap {tap}: the last two edges differ by {abs(d - d_prev) * 1e12:.1f} ps: not settled")
-            cache[tap] = d
-            print(f"tap{tap}_30_ns = {d * 1e9:.5f}", flush=True)
-        return cache[tap]
-
-    # Two taps give the line's slope, a guess of the tap follows; then the taps next to it settle the trim.
-    at30(2)
-    at30(5)
-    m = predict_tap(cache)
-    for _ in range(NTAPS):
-        at30(m)
-        if m < NTAPS:
-            at30(m + 1)
-        if cache[m] >= TRIM_LIMIT:
-            m -= 1
-            if m < 1:
-                raise RuntimeError("even tap 1 is later than the trim limit")
-            continue
-        if m < NTAPS and cache[m + 1] < TRIM_LIMIT:
-            m += 1
-            continue
-        break
-    tap = choose_tap(cache)
-    delays = {30.0: cache[tap]}
+    # 30 C: settle on the first scanned tap, then step through the scan; keep the taps up to the first past 6 ns
+    known, power = simulate(env, SCAN, 30.0, "30")
+    for t in sorted(known):
+        print(f"tap{t}_30_ns = {known[t] * 1e9:.5f}")
+    tap = choose_tap(known)
+    delays = {30.0: known[tap]}
     for t in (-20.0, 85.0):
-        d, d_prev, _ = simulate(env, tap, t, f"{t:g}".replace("-", "m"))
-        if abs(d - d_prev) > 2e-12:
-            raise RuntimeError(f"tap {tap} at {t:g} C: the last two edges differ by {abs(d - d_prev) * 1e12:.1f} ps")
-        delays[t] = d
+        delays[t] = simulate(env, [tap], t, f"{t:g}".replace("-", "m"))[0][tap]
     print(f"tap = {tap}")
     print(f"delay_m20_ns = {delays[-20.0] * 1e9:.5f}")
     print(f"delay_30_ns = {delays[30.0] * 1e9:.5f}")
@@ -264,6 +308,7 @@ def main(argv):
     print(f"slope_hot_ps_per_c = {(delays[85.0] - delays[30.0]) / 55 * 1e12:.3f}")
     print(f"alpha = {fit_alpha(delays):.4f}")
     print(f"resolution_c_per_lsb = {resolution_c_per_lsb(delays):.4f}")
+    print(f"power_uw = {power * 1e6:.2f}")
     return 0
 
 

@@ -6,7 +6,7 @@ dll: the reference DLL (rdll) from reset at minimum delay to lock
 .include ../spice/rdll.spice
 .include ../build/xschem/tg.spice
 .param vdd=1.2
-.param tstop=1.5u
+.param tstop=1.4u
 vdut vddd 0 {vdd}
 vdrv vdda 0 {vdd}
 * clock: pulse source with 50 Ohm and 60 ps edges, then two kit inverters (the input stage's edge)
@@ -43,7 +43,7 @@ xsn1 0 vctrl 0 0 sg13_lv_nmos w=4u l=6.4u
 xsp1 vdda vpb vdda vdda sg13_lv_pmos w=6u l=2u
 xsn2 0 vctrl 0 0 sg13_lv_nmos w=4u l=6.4u
 xsp2 vdda vpb vdda vdda sg13_lv_pmos w=6u l=2u
-.save v(vddd) v(tap0) v(tap16) v(fine) v(vctrl) v(xdut.c) v(xdut.done) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) i(vdut)
+.save v(vddd) v(tap0) v(tap16) v(fine) v(vctrl) v(xdut.c) v(xdut.done) v(xdut.w) v(xdut.bb) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) i(vdut)
 .tran 100p {tstop}
 .control
 run
@@ -62,28 +62,32 @@ while k < ncyc
   meas tran tz when v(tap0)=$&vh rise=$&kk
   let tdd = tz + 2n
   meas tran t16z when v(tap16)=$&vh rise=1 td=$&tdd
-  meas tran cz find v(xdut.c) at=$&tz
-  meas tran fz find v(fine) at=$&tz
-  meas tran dz find v(xdut.done) at=$&tz
+  let ts = tz + 1n
+  meas tran cz find v(xdut.c) at=$&ts
+  meas tran fz find v(fine) at=$&ts
+  meas tran dz find v(xdut.done) at=$&ts
+  meas tran wz find v(xdut.w) at=$&ts
+  meas tran bz find v(xdut.bb) at=$&ts
   let tk[k] = tz
   let dk[k] = t16z - tz
   let gk[k] = 0
-  if dz > vh
+  if (dz gt vh) & (cz lt vh) & (wz lt vh)
     let gk[k] = 1
   end
-  if cz > vh
+  if (cz gt vh) & (fz lt vh) & (bz gt vh)
     let gk[k] = 2
   end
-  if fz > vh
+  if fz gt vh
     let gk[k] = 3
   end
   let k = k + 1
 end
-* steps: D(k+1)-D(k) for cycles whose gear is the same at k-1, k and k+1 (gear changes left out)
-let smin = vector(4) + 1
-let smax = vector(4) - 1
-let ssum = vector(4)
-let scnt = vector(4)
+* steps: D(k+1)-D(k) for cycles whose pump state is the same at k-1, k and k+1 (gear changes left out). The pump state
+* after edge k: FAST = DONE & !C & !win, COARSE = C & !F & bbpd_r, FINE = F.
+let smin = vector(4)*0 + 1
+let smax = vector(4)*0 - 1
+let ssum = vector(4)*0
+let scnt = vector(4)*0
 let k = 1
 while k < ncyc - 1
   let g = gk[k]
@@ -119,6 +123,8 @@ end
 let lock_us = (tlock - trstf)*1e6
 let lock_cycles = lastbad + 1
 let lock_error_ps = abs(dk[ncyc-1] - 10n)*1e12
+let min_delay_ns = dk[0]*1e9
+let vctrl_lock_v = v(vctrl)[length(time)-1]
 let fast_step_ps = smin[1]*1e12
 let fast_step_max_ps = smax[1]*1e12
 let coarse_step_ps = smin[2]*1e12
@@ -147,6 +153,8 @@ let power_uw = -ivdd*v(vddd)[0]*1e6
 echo "lock_error_ps = $&lock_error_ps"
 echo "lock_us = $&lock_us"
 echo "lock_cycles = $&lock_cycles"
+echo "min_delay_ns = $&min_delay_ns"
+echo "vctrl_lock_v = $&vctrl_lock_v"
 echo "fast_step_ps = $&fast_step_ps"
 echo "fast_step_max_ps = $&fast_step_max_ps"
 echo "coarse_step_ps = $&coarse_step_ps"

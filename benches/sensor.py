@@ -26,11 +26,21 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     trim = sr.Run("trim30", 30.0, vdd, trim=True)
-    a = sr.finish(trim, folder / trim.name, sr.simulate(trim, folder / trim.name))
+    trimming = sr.simulate(trim, folder / trim.name)
+    # SERTEL_M_GUESS (optional, for hand runs): start the measure runs beside the trim with a guessed tap; they are
+    # kept only if the trim then chooses that tap, and run again with the trimmed tap otherwise.
+    guess = int(os.environ.get("SERTEL_M_GUESS", "0"))
+    early = [sr.Run(name, temp, vdd, trim=False, m_in=guess) for name, temp in (("cold", -20.0), ("hot", 85.0))] if guess else []
+    started = [(run, sr.simulate(run, folder / run.name)) for run in early]
+    a = sr.finish(trim, folder / trim.name, trimming)
     if not 1 <= a.m <= 24:
         raise sm.MeasureError(f"the trim chose M = {a.m}, outside 1..24")
-    runs = [sr.Run("cold", -20.0, vdd, trim=False, m_in=a.m), sr.Run("hot", 85.0, vdd, trim=False, m_in=a.m)]
-    started = [(run, sr.simulate(run, folder / run.name)) for run in runs]
+    if a.m != guess:
+        for _, process in started:
+            process.kill()
+            process.wait()
+        runs = [sr.Run(name, temp, vdd, trim=False, m_in=a.m) for name, temp in (("cold", -20.0), ("hot", 85.0))]
+        started = [(run, sr.simulate(run, folder / run.name)) for run in runs]
     b, c = (sr.finish(run, folder / run.name, process) for run, process in started)
     for r, temp in ((a, 30), (b, -20), (c, 85)):
         print(f"# {r.name}: {temp} C, M = {r.m}, code = {r.code}, first code at {r.first_code_us:.3f} us, "

@@ -14,6 +14,7 @@ from pathlib import Path
 import sertel_meas as sm
 
 ROOT = Path(__file__).resolve().parent.parent
+T_RAMP = 2e-9         # the supply ramps from 0 V to vdd in this time
 T_EN = 20e-9          # EN rises here, after RST_N (5 ns) and a LOAD pulse (8-12 ns)
 T_STOP = 3.2e-6       # the first_code row is 3 us from EN; a run that has no code by then has failed
 CONVERSION_S = 360e-9  # back-to-back conversions: 9 decisions of 4 clock cycles
@@ -56,13 +57,16 @@ def deck(run, header, netlist, folder):
     ports = (["VDD", "0", "CLK", "VREF", "RST_N", "EN", "TRIM"] + bits("M_IN", 5) + bits("NC_IN", 13) + ["LOAD"]
              + bits("CODE", 9) + ["CODE_VALID"] + bits("AVG", 13) + ["AVG_VALID"] + bits("M", 5) + bits("NC", 13)
              + ["LOCKED", "LOCK_FAIL"])
-    supply = f"dc {vdd}"
+    # Power-up: the supply ramps from 0 V in 2 ns, so the run starts from the all-zero state, which always solves
+    # (an operating point with every latch and the regulator biased failed to converge at -20 C: docs/failures.md).
+    supply, ripple = f"pwl(0 0 {T_RAMP} {vdd})", "dc 0"
     if run.ripple_mv:
         half = run.ripple_mv / 2000
-        supply = f"pulse({vdd - half} {vdd + half} 0 1n 1n 39n 80n)"
+        supply = f"pwl(0 0 {T_RAMP} {vdd - half})"
+        ripple = f"pulse(0 {2 * half} {T_RAMP} 1n 1n 39n 80n)"
     elif run.vdd_step:
         when, volts = run.vdd_step
-        supply = f"pwl(0 {vdd} {when} {vdd} {when + 1e-9} {volts})"
+        supply = f"pwl(0 0 {T_RAMP} {vdd} {when} {vdd} {when + 1e-9} {volts})"
     lines = [
         f"* SERTEL whole-sensor run {run.name}: {'trim' if run.trim else 'measure'} at {run.temp} C, {vdd} V",
         f".include {header}",
@@ -72,7 +76,9 @@ def deck(run, header, netlist, folder):
         f".temp {run.temp}",
         f".param vdd={vdd}",
         "* supply: the shared 1.2 V rail behind 0.5 Ohm of source resistance (its ripple, if any, is at the source)",
-        f"VSUP vsup 0 {supply}",
+        f"VSUP vsup0 0 {supply}",
+        "* the square ripple (12.5 MHz, 1 ns edges) in series with the source, 0 V when there is none",
+        f"VRIP vsup vsup0 {ripple}",
         "RSUP vsup VDD 0.5",
         "* bench clock: 100 MHz, 60 ps edges, 50 Ohm source",
         f"VCLK clks 0 pulse(0 {vdd} 0 60p 60p 4.94n 10n)",
@@ -94,17 +100,50 @@ def deck(run, header, netlist, folder):
     lines += ["XS " + " ".join(ports) + " sertel"]
     saved = ["v(xs.d)", "v(xs.xcp.c)", "v(code_valid)", "v(locked)", "v(lock_fail)", "v(en)", "i(vsup)"]
     saved += [f"v({b})" for b in bits("code", 9)] + [f"v(xs.ms{k})" for k in range(1, 25)]
+    high = 0.92 * vdd
+    t_stop = T_STOP + (run.codes - 1) * CONVERSION_S
     lines += [".save " + " ".join(saved),
-              f".tran 100p {T_STOP + (run.codes - 1) * CONVERSION_S}",
+              f".tran 100p {t_stop}",
               ".control",
-              f"stop when v(code_valid) > {0.92 * vdd}",
-              f"stop when v(lock_fail) > {0.92 * vdd}",
+              "* Run in chunks of 250 ns, echoing the time reached (progress in run.log), until the first CODE_VALID,",
+              "* then on to the last code wanted and 1 ns past it so that every bus has settled; LOCK_FAIL ends it.",
+              f"stop when v(code_valid) > {high}",
+              f"stop when v(lock_fail) > {high}",
+              "stop when time > 250n",
               "run",
-              "* then on to the last code wanted, and 1 ns past it so that every bus has settled",
-              f"let t_end = time[length(time) - 1] + {(run.codes - 1) * CONVERSION_S + 1e-9}",
-              "delete all",
-              "stop when time > $&t_end",
-              "resume",
+              f"let t_end = {t_stop * 0.9999}",
+              "let busy = 1",
+              "let seen = 0",
+              "while busy > 0",
+              "  let n = length(time) - 1",
+              "  let t_now = time[n]",
+              "  echo progress $&t_now",
+              "  if seen = 0",
+              f"    if v(code_valid)[n] > {high}",
+              "      let seen = 1",
+              f"      let t_end = t_now + {(run.codes - 1) * CONVERSION_S + 1e-9}",
+              "    end",
+              "  end",
+              f"  if v(lock_fail)[n] > {high}",
+              "    let busy = 0",
+              "  end",
+              "  if t_now >= t_end",
+              "    let busy = 0",
+              "  end",
+              "  if busy > 0",
+              "    delete all",
+              "    if seen = 0",
+              f"      stop when v(code_valid) > {high}",
+              "    end",
+              f"    stop when v(lock_fail) > {high}",
+              "    let t_next = t_now + 250n",
+              "    if t_next > t_end",
+              "      let t_next = t_end",
+              "    end",
+              "    stop when time > $&t_next",
+              "    resume",
+              "  end",
+              "end",
               "rusage all",
               f"write {folder / 'run.raw'} " + " ".join(saved),
               "quit",

@@ -2,70 +2,46 @@ vreg: regulator loop gain at the sensing line's lightest and heaviest load
 * The loop is broken inside the regulator: the vreg leaf has its feedback input FB as a port (the core ties it to
 * VREG), and here a series AC source between VREG and FB injects the test signal. FB is a gate, so the voltage
 * injection is exact: loop gain T = -v(vreg)/v(fb).
-* Lightest load: the line idle (clock stopped): the real line, level shifter and mux hang on VREG, drawing leakage
-* only; the regulator's own 5 uA bleeder is the minimum load.
+* Lightest load: the line idle (clock stopped): the real line (lvl_dn, 24 cells and the dummy) hangs on VREG,
+* drawing leakage only; the regulator's own 15 uA bleeder is the minimum load. (The mux adds only well junctions;
+* left out, since its bus floats while sources are stepped and the operating point was lost at ss, -20 C.)
 * Heaviest load: the line running at 100 MHz draws C*V*f, linear in VREG, so its small-signal load is VREG/I; the
-* line's largest average current (ff, 85 C, from the core bench's run) is 125 uA: 150 uA with margin = 6.67 kOhm,
-* in parallel with the same idle line. Both regulators see VREF = 1.00 V through 10 kOhm and EN high.
+* line's average current (118 uA at tt: the core bench's supply current less the regulator's own) with margin,
+* 150 uA, is 6.67 kOhm, in parallel with the same idle line. Both regulators see VREF = 1.00 V through 10 kOhm and EN high.
 * Prints phase_margin_deg (the worse of the two), loop_gain_db (the lower DC loop gain), ugf_mhz (the heavier
 * load's, the faster loop), and each load's figures.
 .include ../build/xschem/vreg.spice
 .include ../build/xschem/scell.spice
 .include ../build/xschem/lvl_dn.spice
-.include ../build/xschem/tg.spice
 
 .subckt idle_line vreg vdd vss
-* the line as the core has it, clock held low: lvl_dn, 24 cells and the dummy, the 24:1 mux (tap 6 on)
+* the line as the core has it, clock held low: lvl_dn, 24 cells and the dummy (the mux adds only its well junctions)
 xdn vss t0 vreg vss lvl_dn
-xc1 t0 t1 vreg vss scell
-xc2 t1 t2 vreg vss scell
-xc3 t2 t3 vreg vss scell
-xc4 t3 t4 vreg vss scell
-xc5 t4 t5 vreg vss scell
-xc6 t5 t6 vreg vss scell
-xc7 t6 t7 vreg vss scell
-xc8 t7 t8 vreg vss scell
-xc9 t8 t9 vreg vss scell
-xc10 t9 t10 vreg vss scell
-xc11 t10 t11 vreg vss scell
-xc12 t11 t12 vreg vss scell
-xc13 t12 t13 vreg vss scell
-xc14 t13 t14 vreg vss scell
-xc15 t14 t15 vreg vss scell
-xc16 t15 t16 vreg vss scell
-xc17 t16 t17 vreg vss scell
-xc18 t17 t18 vreg vss scell
-xc19 t18 t19 vreg vss scell
-xc20 t19 t20 vreg vss scell
-xc21 t20 t21 vreg vss scell
-xc22 t21 t22 vreg vss scell
-xc23 t22 t23 vreg vss scell
-xc24 t23 t24 vreg vss scell
-xc25 t24 t25 vreg vss scell
-xm1 t1 muxo vss vdd vreg vss tg
-xm2 t2 muxo vss vdd vreg vss tg
-xm3 t3 muxo vss vdd vreg vss tg
-xm4 t4 muxo vss vdd vreg vss tg
-xm5 t5 muxo vss vdd vreg vss tg
-xm6 t6 muxo vdd vss vreg vss tg
-xm7 t7 muxo vss vdd vreg vss tg
-xm8 t8 muxo vss vdd vreg vss tg
-xm9 t9 muxo vss vdd vreg vss tg
-xm10 t10 muxo vss vdd vreg vss tg
-xm11 t11 muxo vss vdd vreg vss tg
-xm12 t12 muxo vss vdd vreg vss tg
-xm13 t13 muxo vss vdd vreg vss tg
-xm14 t14 muxo vss vdd vreg vss tg
-xm15 t15 muxo vss vdd vreg vss tg
-xm16 t16 muxo vss vdd vreg vss tg
-xm17 t17 muxo vss vdd vreg vss tg
-xm18 t18 muxo vss vdd vreg vss tg
-xm19 t19 muxo vss vdd vreg vss tg
-xm20 t20 muxo vss vdd vreg vss tg
-xm21 t21 muxo vss vdd vreg vss tg
-xm22 t22 muxo vss vdd vreg vss tg
-xm23 t23 muxo vss vdd vreg vss tg
-xm24 t24 muxo vss vdd vreg vss tg
+xc1 t0 t1 p1 vreg vss scell
+xc2 t1 t2 p2 vreg vss scell
+xc3 t2 t3 p3 vreg vss scell
+xc4 t3 t4 p4 vreg vss scell
+xc5 t4 t5 p5 vreg vss scell
+xc6 t5 t6 p6 vreg vss scell
+xc7 t6 t7 p7 vreg vss scell
+xc8 t7 t8 p8 vreg vss scell
+xc9 t8 t9 p9 vreg vss scell
+xc10 t9 t10 p10 vreg vss scell
+xc11 t10 t11 p11 vreg vss scell
+xc12 t11 t12 p12 vreg vss scell
+xc13 t12 t13 p13 vreg vss scell
+xc14 t13 t14 p14 vreg vss scell
+xc15 t14 t15 p15 vreg vss scell
+xc16 t15 t16 p16 vreg vss scell
+xc17 t16 t17 p17 vreg vss scell
+xc18 t17 t18 p18 vreg vss scell
+xc19 t18 t19 p19 vreg vss scell
+xc20 t19 t20 p20 vreg vss scell
+xc21 t20 t21 p21 vreg vss scell
+xc22 t21 t22 p22 vreg vss scell
+xc23 t22 t23 p23 vreg vss scell
+xc24 t23 t24 p24 vreg vss scell
+xc25 t24 t25 p25 vreg vss scell
 .ends
 
 vdd vdd 0 {vdd}

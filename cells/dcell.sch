@@ -6,6 +6,7 @@ S {}
 E {}
 T {dcell: one non-inverting delay cell of the reference DLL: a current-starved inverter (NMOS starved by VCTRL, PMOS by VPB) and an output inverter.} -400 -400 0 0 0.25 0.25 {}
 T {Rising OUT: MID falls through MNS, so the rising-tap delay depends on VCTRL alone; falling OUT through MPS (VPB).} -400 -360 0 0 0.18 0.18 {}
+T {OUT feeds the next cell; TAP is OUT through a two-inverter buffer, so a selected tap (mux node on) does not slow the line.} -400 -330 0 0 0.18 0.18 {}
 T {MPS starving PMOS at the rail: sets the falling-tap current, mirrored 1:1 from the cp bias branch} 60 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MPS l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l1 lab=np}
@@ -30,21 +31,46 @@ C {lab_pin.sym} 20 90 0 1 {name=l13 lab=nn}
 C {lab_pin.sym} -20 120 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 20 150 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 120 0 1 {name=l16 lab=VSS}
-T {MPI output inverter: restores a sharp tap edge; gate area sets the threshold mismatch seen by the slow MID ramp} 460 -80 0 0 0.15 0.15 {}
+T {MPI chain inverter: restores a sharp edge for the next cell; gate area sets the threshold mismatch seen by the slow MID ramp} 460 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPI l=0.35u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 380 -60 0 0 {name=l18 lab=MID}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -60 0 1 {name=l20 lab=VDD}
-T {MNI output inverter: half the PMOS width, threshold near VDD/2; drives the next cell, a tapmux switch and a flop-path gate} 460 40 0 0 0.15 0.15 {}
+T {MNI chain inverter: half the PMOS width, threshold near VDD/2; loaded only by the next cell and the tap buffer, never by the mux} 460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNI l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=MID}
 C {lab_pin.sym} 420 90 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 60 0 1 {name=l24 lab=VSS}
+T {MPB1 tap buffer, first stage: small, a light fixed load on the chain} 860 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=TB}
+C {lab_pin.sym} 780 -60 0 0 {name=l26 lab=OUT}
+C {lab_pin.sym} 820 -90 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 820 -60 0 1 {name=l28 lab=VDD}
+T {MNB1 tap buffer, first stage} 860 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l29 lab=TB}
+C {lab_pin.sym} 780 60 0 0 {name=l30 lab=OUT}
+C {lab_pin.sym} 820 90 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 820 60 0 1 {name=l32 lab=VSS}
+T {MPB2 tap buffer, output: drives a tapmux switch with its nine-way node, and for TAP0, TAP12, TAP16 a flop-path gate, without slowing the chain} 1260 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MPB2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=TAP}
+C {lab_pin.sym} 1180 -60 0 0 {name=l34 lab=TB}
+C {lab_pin.sym} 1220 -90 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1220 -60 0 1 {name=l36 lab=VDD}
+T {MNB2 tap buffer, output: half the PMOS width} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=MNB2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l37 lab=TAP}
+C {lab_pin.sym} 1180 60 0 0 {name=l38 lab=TB}
+C {lab_pin.sym} 1220 90 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1220 60 0 1 {name=l40 lab=VSS}
 C {ipin.sym} -380 -200 0 0 {name=p1 lab=IN}
 C {opin.sym} -380 -180 0 1 {name=p2 lab=OUT}
-C {ipin.sym} -380 -160 0 0 {name=p3 lab=VCTRL}
-C {ipin.sym} -380 -140 0 0 {name=p4 lab=VPB}
-C {iopin.sym} -380 -120 0 1 {name=p5 lab=VDD}
-C {iopin.sym} -380 -100 0 1 {name=p6 lab=VSS}
+C {opin.sym} -380 -160 0 1 {name=p3 lab=TAP}
+C {ipin.sym} -380 -140 0 0 {name=p4 lab=VCTRL}
+C {ipin.sym} -380 -120 0 0 {name=p5 lab=VPB}
+C {iopin.sym} -380 -100 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -380 -80 0 1 {name=p7 lab=VSS}

@@ -35,3 +35,10 @@ tt, 1.20 V, 30 C on the schematic, not kept as benches.
   bias). 150 to 600 fF on the node alone left 2.2 LSB. Fix: enable devices of 1.5 um length make each enabled unit a
   current source once its input has switched, and 9.4 fF of cap_cmim per unit (300 fF on the node) slows the node
   past one tap spacing: 0.3 LSB at four-code steps in the same sweep.
+- **The whole sensor found no operating point at -20 C.** The first whole-sensor run at -20 C stopped at once: gmin
+  stepping, source stepping and the transient operating point all failed, with every latch (kit flops, the
+  controller's bridges) and the regulator to be solved at once. Fix: every whole-sensor run powers up: the supply
+  ramps from 0 V in 2 ns, so the run starts from the all-zero state, which always solves, as a chip does
+  (benches/sertel_run.py).
+- **A whole-sensor run on a moving netlist.** A run started while the DLL's pump cell was gaining two ports failed
+  with "too few nodes". Fix: recorded runs start from a copy of the tree, taken when every block netlists.
