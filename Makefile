@@ -30,7 +30,7 @@ sensor: netlist cosim
 # Device count of the whole-sensor netlist (the cells as signoff supplies them, the top, the kit's cells).
 devices: netlist
 	@ls build/signoff/*/spec/sensor*/tt/cells.spice >/dev/null 2>&1 || { echo "run make sensor first"; exit 1; }
-	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor*/tt/cells.spice | head -1) spice/sertel.spice \
+	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor*/tt/cells.spice | head -1) spice/ctrl.spice spice/sertel.spice \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # What CI runs: the project's own tests, then signoff on every configuration, then the pending list.

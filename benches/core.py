@@ -3,8 +3,8 @@
 
 The trim rule (the architecture, section "Controller"): the selected tap is the last (largest) tap whose delay from
 CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's process and supply. The bench finds
-that tap from one 30 C run (the regulator settles on tap 2 for 500 ns, then the mux steps through taps 2-12,
-two periods each, as the trim's search would), then runs that tap at -20 and 85 C, and prints
+that tap from one 30 C run (the regulator settles on tap 2 for 500 ns, then the mux steps through taps 3-13, two
+periods each, up to the first tap past 6 ns), then runs that tap at -20 and 85 C, and prints
 
     tap = M                       the trimmed tap
     delay_m20_ns, delay_30_ns, delay_85_ns    CKC rising to COUT rising at that tap
@@ -16,7 +16,10 @@ two periods each, as the trim's search would), then runs that tap at -20 and 85 
 
 Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the core, schematic or extracted),
 runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
-extracted core. Run by signoff as a command bench (cell core); by hand: `python3 benches/core.py --help`.
+extracted core. Before it measures, each run checks that the regulator has settled (the delays of the last two
+edges before the scan agree within 1 ps), and fails otherwise; a failed simulation also exits non-zero. Each run
+is about 0.5-0.7 us of simulated time (about 3 minutes at tt on one thread). Run by signoff as a command bench
+(cell core); by hand: `python3 benches/core.py --help`.
 The stimulus follows the line's input stage: a pulse source with 60 ps edges through 50 Ohm and two sg13g2_inv_2
 inverters; VREF is 1.00 V through 10 kOhm; EN and the one-hot selects come from ideal logic levels (bridges);
 COUT drives the C path's mux leaf (nine tg on one node, one on) and a 4x inverter.
@@ -29,7 +32,6 @@ import sys
 PERIOD = 10e-9                 # bench clock, 100 MHz
 TRIM_LIMIT = 0.6 * PERIOD      # the trim keeps the last tap below 60% of the period
 LSB = PERIOD / 512             # 19.53 ps
-TEMPS = (-20.0, 30.0, 85.0)
 NTAPS = 24
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 T_SETTLE = 500e-9              # the regulator's recovery from the line's start (checked: the last two edges agree)
@@ -53,25 +55,6 @@ def edges(times, values, level, rising=True):
         if crossed:
             out.append(times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a))
     return out
-
-
-def delay_of_edge(trig, targ, n):
-    """Delay of the n-th edge (0-based, negative counts from the end) of trig to the same-numbered edge of targ.
-
-    Edges pair by count: the circuit starts static, so the k-th output edge answers the k-th input edge. The
-    target must come after its trigger and before the trigger's next edge (a delay below one period)."""
-    if not trig or not targ:
-        raise ValueError("no edges to pair")
-    if abs(len(trig) - len(targ)) > 1:
-        raise ValueError(f"{len(trig)} input edges against {len(targ)} output edges: a pulse was lost or added")
-    k = n if n >= 0 else min(len(trig), len(targ)) + n
-    if not 0 <= k < min(len(trig), len(targ)):
-        raise ValueError(f"edge {n} is not in the run")
-    d = targ[k] - trig[k]
-    nxt = trig[k + 1] if k + 1 < len(trig) else math.inf
-    if d <= 0 or targ[k] >= nxt:
-        raise ValueError(f"output edge {k} does not lie between its input edge and the next")
-    return d
 
 
 def delay_after(trig, targ, t_from, period=PERIOD):
@@ -218,6 +201,8 @@ def deck(header, netlist, vdd, taps, temp, out, t_stop):
 .include "{header}"
 .include "{netlist}"
 .include "{STDCELLS}"
+* 1 pA/V from every node to ground: without it the operating point was lost at ss, -20 C (NaN in gmin stepping)
+.option rshunt=1e12
 .temp {temp:g}
 * clock: a 60 ps pulse through 50 Ohm and the line's input stage of two kit inverters
 vck ck0 0 pulse(0 {{vdd}} 1n 60p 60p {PERIOD / 2 - 60e-12:.4g} {PERIOD:.4g})

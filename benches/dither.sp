@@ -36,15 +36,16 @@ xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vdp 0 tapmux
 xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux d vdp 0 pi
 * zero-length stand-in for the sensing line: a second clock chain (as the D clock's) into a replica of the DLL's
-* first cell XL0 on the same VCTRL and VPB, so COUT has the kind of edge that TAP0 has; COUT carries TAP0's other
-* loads (the next cell's input and the flop-path inverter) besides the C path's mux leaf
+* first cell XL0 on the same VCTRL and VPB, whose tap buffer drives COUT: the kind of edge that TAP0 has. As XL0,
+* the replica's chain output drives a second cell (outputs open), and COUT carries TAP0's flop-path inverter
+* besides the C path's mux leaf
 * the C clock: as the D clock
 vcs cs0 0 pulse(0 {vdd} 2n 60p 60p 4.94n 10n)
 rcs cs0 cs1 50
 xcs1 cs2 cs1 vaux 0 sg13g2_inv_2
 xcs2 cks cs2 vaux 0 sg13g2_inv_2
-xr0 cks cout vctrl vpb vaux 0 dcell
-xr1 cout cr1 vctrl vpb vaux 0 dcell
+xr0 cks cr0 cout vctrl vpb vaux 0 dcell
+xr1 cr0 cr1 cr1t vctrl vpb vaux 0 dcell
 xrq crq cout vaux 0 sg13g2_inv_1
 xcp cout d dthb0 dthb1 rst vctrl vpb early vcp 0 cpath
 * dither lines: DTHB0 low for steps 1 and 3, DTHB1 low for steps 2 and 3 (states per cycle: 0 0 1 1 2 2 3 3 0 0 1 1 2 2 3 3)
@@ -56,36 +57,38 @@ rdthb1 dthb1s dthb1 100
 .tran 100p {tstop}
 .control
 * ---- 1. the VCTRL start value: short open-loop runs (the gear is idle until the third TAP0 edge) ----
-* D is estimated as 4 x (TAP4 - TAP0) of the first edge; secant on VCTRL towards D = 7.4 ns, inside the window
-* (win = 1) and far enough short of T that the gear's two FAST cycles (up to about 1 ns each at tt) do not pass the
-* period; COARSE then reaches it and FINE holds it well before the measurement starts.
-set va = 0.62
-set vb = 0.78
+* D is estimated as 4 x (TAP4 - TAP0) of the first edge (four of the sixteen equal cells); a secant on 1/D (nearly
+* linear in VCTRL) finds the VCTRL that gives D = 7.8 ns: inside the window (win = 1), and short enough of T that
+* the gear's two FAST cycles (about +20% of D) leave it below the period; COARSE then reaches the period and FINE
+* holds it well before the measurement starts. VCTRL is kept within 0.42-1.1 V, where the first edge's TAP4
+* arrives inside the 20 ns run at every corner.
+set va = 0.5
+set vb = 0.7
 alterparam vc0=$va
 reset
-tran 100p 12n
+tran 100p 20n
 meas tran pa0 when v(tap0)=0.6 rise=1
-meas tran pa4 when v(tap4)=0.6 rise=1
+meas tran pa4 when v(tap4)=0.6 rise=1 td=pa0
 let da = 4*(pa4 - pa0)
 set das = "$&da"
 destroy all
 alterparam vc0=$vb
 reset
-tran 100p 12n
+tran 100p 20n
 meas tran pb0 when v(tap0)=0.6 rise=1
-meas tran pb4 when v(tap4)=0.6 rise=1
+meas tran pb4 when v(tap4)=0.6 rise=1 td=pb0
 let db = 4*(pb4 - pb0)
 set dbs = "$&db"
 destroy all
 let it = 0
-while it < 4
+while it < 5
   let va = $va
   let vb = $vb
   let da = $das
   let db = $dbs
-  let vn = vb + (7.4n - db)*(vb - va)/(db - da)
-  if vn < 0.4
-    let vn = 0.4
+  let vn = vb + (1/7.8n - 1/db)*(vb - va)/(1/db - 1/da)
+  if vn < 0.42
+    let vn = 0.42
   end
   if vn > 1.1
     let vn = 1.1
@@ -93,9 +96,9 @@ while it < 4
   set vns = "$&vn"
   alterparam vc0=$vns
   reset
-  tran 100p 12n
+  tran 100p 20n
   meas tran pn0 when v(tap0)=0.6 rise=1
-  meas tran pn4 when v(tap4)=0.6 rise=1
+  meas tran pn4 when v(tap4)=0.6 rise=1 td=pn0
   let dn = 4*(pn4 - pn0)
   set dns = "$&dn"
   echo "start search: vctrl $vns D $dns"
@@ -105,7 +108,7 @@ while it < 4
   set vb = $vns
   set dbs = $dns
   let dn = $dns
-  if abs(dn - 7.4n) < 0.1n
+  if abs(dn - 7.8n) < 0.1n
     break
   end
   let it = it + 1
@@ -126,11 +129,11 @@ let lock_error_ps = abs(lk16 - lk0 - 10n)*1e12
 let tf = 2n + 10n*j0
 meas tran fin find v(fine) at=tf
 echo "lock_error_ps = $&lock_error_ps"
-let n = 16
-let st = vector(n)
-let dd = vector(n)
+let ncy = 16
+let st = vector(ncy)
+let dd = vector(ncy)
 let k = 0
-while k < n
+while k < ncy
   let st[k] = floor(k/2) - 4*floor(k/8)
   let tw = 2n + 10n*(j0 + k)
   meas tran dt0 when v(tap0)=vh rise=1 td=tw
@@ -144,14 +147,14 @@ let sm = vector(4)
 let smin = vector(4) + 1
 let smax = vector(4) - 1
 let k = 0
-while k < n
-  let s = st[k]
-  let sm[s] = sm[s] + dd[k]/(n/4)
-  if dd[k] < smin[s]
-    let smin[s] = dd[k]
+while k < ncy
+  let ix = st[k]
+  let sm[ix] = sm[ix] + dd[k]/(ncy/4)
+  if dd[k] < smin[ix]
+    let smin[ix] = dd[k]
   end
-  if dd[k] > smax[s]
-    let smax[s] = dd[k]
+  if dd[k] > smax[ix]
+    let smax[ix] = dd[k]
   end
   let k = k + 1
 end
@@ -169,9 +172,9 @@ end
 if e3 > dither_err_lsb
   let dither_err_lsb = e3
 end
-let dither_spread_lsb = max(smax - smin)/lsb
+let dither_spread_lsb = vecmax(smax - smin)/lsb
 let t1 = 2n + 10n*j0
-let t2 = 2n + 10n*(j0 + n)
+let t2 = 2n + 10n*(j0 + ncy)
 meas tran icp avg i(vcp) from=t1 to=t2
 let cpath_uw = -icp*2*vh*1e6
 let cycle_ps = dd*1e12

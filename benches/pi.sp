@@ -7,13 +7,14 @@ pi: the interpolator's 33 steps at code n = 0 behind the locked reference DLL an
 * i, while EV, OD and X are settled, so each TAP0 rising edge of cycle j0 + k carries step k.
 * Start: to save simulated time the DLL starts near its lock point. The control section first finds, with short
 * runs of the same circuit (the DLL's own delay TAP0 -> TAP16 in the cycles before its gear starts), the VCTRL
-* initial value that puts the line at 7.4 ns, inside the gear's window and short of the period, then runs the bench from there with .ic: a 0.3 ns
+* initial value that puts the line at 7.8 ns, then runs the bench from there with .ic: a 0.3 ns
 * reset pulse clears the flops, the gear runs FAST, COARSE, FINE and locks, and the steps start at cycle j0.
 * The bench prints lock_error_ps (TAP16 against the next TAP0, last cycle before the steps) and checks FINE.
 * Each step's delay is D's rising edge minus TAP0's rising edge of the same cycle, so the DLL's FINE dither (a
 * few ps at TAP16, 1/16 of it at TAP1) stays out of the figures. LSB = tap_ps / 32, tap_ps the measured TAP1 - TAP0.
 * Prints inl_lsb, dnl_lsb (worst magnitudes against the end-point line), span_ps (D at k = 32 minus k = 0),
-* tap_ps, mux_skew_ps (span - tap: odd path minus even path), ramp_ns (shortest EV/OD 10-90% fall, the edges
+* tap_ps, mux_skew_ps (odd path TAP1 -> OD minus even path TAP0 -> EV, at the ramps' mid-points, mean of the 33
+* steps), ramp_ns (shortest EV/OD 10-90% fall, the edges
 * that make D's rising edge), ramp_rise_ns, tapmux_uw, pi_uw, lock_error_ps.
 .include ../spice/rdll.spice
 .include ../spice/tapmux.spice
@@ -171,40 +172,42 @@ rwb31 wb31s wb31 100
 xpi ev od w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 wb14 wb15 wb16 wb17 wb18 wb19 wb20 wb21 wb22 wb23 wb24 wb25 wb26 wb27 wb28 wb29 wb30 wb31 d vpi 0 pi
 * D's next stage: the C path's bbpd_m (a real cpath; COUT held low, dither lines high)
 xcp 0 d vaux vaux rst vctrl vpb early vaux 0 cpath
-.save v(vaux) v(ckd) v(tap0) v(tap1) v(tap4) v(tap16) v(ev) v(od) v(d) v(fine) i(vtm) i(vpi)
+.save v(vaux) v(ckd) v(tap0) v(tap1) v(tap16) v(ev) v(od) v(d) v(fine) i(vtm) i(vpi)
 .tran 100p {tstop}
 .control
 * ---- 1. the VCTRL start value: short open-loop runs (the gear is idle until the third TAP0 edge) ----
-* D is estimated as 4 x (TAP4 - TAP0) of the first edge; secant on VCTRL towards D = 7.4 ns, inside the window
-* (win = 1) and far enough short of T that the gear's two FAST cycles (up to about 1 ns each at tt) do not pass the
-* period; COARSE then reaches it and FINE holds it well before the measurement starts.
-set va = 0.62
-set vb = 0.78
+* D is estimated as 4 x (TAP4 - TAP0) of the first edge (four of the sixteen equal cells); a secant on 1/D (nearly
+* linear in VCTRL) finds the VCTRL that gives D = 7.8 ns: inside the window (win = 1), and short enough of T that
+* the gear's two FAST cycles (about +20% of D) leave it below the period; COARSE then reaches the period and FINE
+* holds it well before the measurement starts. VCTRL is kept within 0.42-1.1 V, where the first edge's TAP4
+* arrives inside the 20 ns run at every corner.
+set va = 0.5
+set vb = 0.7
 alterparam vc0=$va
 reset
-tran 100p 12n
+tran 100p 20n
 meas tran pa0 when v(tap0)=0.6 rise=1
-meas tran pa4 when v(tap4)=0.6 rise=1
+meas tran pa4 when v(tap4)=0.6 rise=1 td=pa0
 let da = 4*(pa4 - pa0)
 set das = "$&da"
 destroy all
 alterparam vc0=$vb
 reset
-tran 100p 12n
+tran 100p 20n
 meas tran pb0 when v(tap0)=0.6 rise=1
-meas tran pb4 when v(tap4)=0.6 rise=1
+meas tran pb4 when v(tap4)=0.6 rise=1 td=pb0
 let db = 4*(pb4 - pb0)
 set dbs = "$&db"
 destroy all
 let it = 0
-while it < 4
+while it < 5
   let va = $va
   let vb = $vb
   let da = $das
   let db = $dbs
-  let vn = vb + (7.4n - db)*(vb - va)/(db - da)
-  if vn < 0.4
-    let vn = 0.4
+  let vn = vb + (1/7.8n - 1/db)*(vb - va)/(1/db - 1/da)
+  if vn < 0.42
+    let vn = 0.42
   end
   if vn > 1.1
     let vn = 1.1
@@ -212,9 +215,9 @@ while it < 4
   set vns = "$&vn"
   alterparam vc0=$vns
   reset
-  tran 100p 12n
+  tran 100p 20n
   meas tran pn0 when v(tap0)=0.6 rise=1
-  meas tran pn4 when v(tap4)=0.6 rise=1
+  meas tran pn4 when v(tap4)=0.6 rise=1 td=pn0
   let dn = 4*(pn4 - pn0)
   set dns = "$&dn"
   echo "start search: vctrl $vns D $dns"
@@ -224,7 +227,7 @@ while it < 4
   set vb = $vns
   set dbs = $dns
   let dn = $dns
-  if abs(dn - 7.4n) < 0.1n
+  if abs(dn - 7.8n) < 0.1n
     break
   end
   let it = it + 1
@@ -247,14 +250,18 @@ meas tran fin find v(fine) at=tf
 * the steps
 let tk = vector(33)
 let sp = vector(33)
+let mk = vector(33)
 let k = 0
 while k < 33
   let tw = 2n + 10n*(j0 + k)
   meas tran sa when v(tap0)=vh rise=1 td=tw
   meas tran sd when v(d)=vh rise=1 td=sa
   meas tran s1 when v(tap1)=vh rise=1 td=sa
+  meas tran se when v(ev)=vh fall=1 td=sa
+  meas tran so when v(od)=vh fall=1 td=s1
   let tk[k] = sd - sa
   let sp[k] = s1 - sa
+  let mk[k] = (so - s1) - (se - sa)
   let k = k + 1
 end
 let tap = mean(sp)
@@ -303,7 +310,7 @@ let inl_lsb = inl
 let dnl_lsb = dnl
 let span_ps = span*1e12
 let tap_ps = tap*1e12
-let mux_skew_ps = (span - tap)*1e12
+let mux_skew_ps = mean(mk)*1e12
 echo "lock_error_ps = $&lock_error_ps"
 if fin > vh
   echo "inl_lsb = $&inl_lsb"

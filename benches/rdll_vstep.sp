@@ -1,5 +1,5 @@
 rdll_vstep: open-loop tap 10 move for a 40 mV VDD step (the rdll's part of the ripple budget)
-* The rdll's line, pump, bias and loop filter as in spice/rdll.spice, with the pump off (DONE, C, F low, RSTB high):
+* The rdll's line, pump, bias and loop filter as in spice/rdll.spice, with the pump off (RST, DONE, C, F low):
 * VCTRL and VPB are held by the filter capacitors alone. VCTRL starts at its typical lock value (vlock, from the dll
 * bench at tt 30 C). VDD steps by 40 mV through a 1 Ohm source resistance with a 200 ps edge. The clock drivers
 * sit on their own supply, so the move is the rdll's alone. Prints tap10_move_ps: the largest change of the CKD to
@@ -45,7 +45,7 @@ xfl3 q3 qn3 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl4 q4 qn4 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl5 q5 qn5 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 * pump off: no reset, no count, no gear
-xcp vctrl vpb vddd 0 0 vddd 0 vddd 0 vddd vddd vddd 0 cp
+xcp vctrl vpb 0 0 0 vddd 0 vddd 0 vddd vddd 0 cp
 * tapmux switches (TAP8, TAP9 selected) and the edge shapers' bias gates, as in the dll bench
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg

@@ -166,6 +166,11 @@ def finish(run, folder, process):
     """Wait for the run and measure its first single code."""
     if process.wait() != 0:
         raise sm.MeasureError(f"ngspice failed on {run.name}; see {folder / 'run.log'}")
+    return measure(run, folder)
+
+
+def measure(run, folder):
+    """The figures of a finished run, from its log and raw file."""
     text = (folder / "run.log").read_text(errors="replace")
     for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
         if bad in text:

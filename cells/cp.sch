@@ -8,25 +8,25 @@ T {cp: the reference DLL's charge pump (FAST, COARSE, FINE), VPB bias mirror, re
 T {FAST and COARSE sink VCTRL (more delay) through diodes on VCTRL itself, so their current follows the cells' current.} -400 -360 0 0 0.18 0.18 {}
 T {FINE: bbpd_r high sinks (more delay), low sources (less delay), always one of the two.} -400 -330 0 0 0.18 0.18 {}
 T {MBN bias: half a cell's MNS, so the branch carries half the cell current} 60 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VPB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCTRL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {MBP diode: half a cell's MPS, so each MPS mirrors the full cell current (equal rising and falling delays)} 60 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=VPB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=VPB}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VDD}
-T {MRS reset switch: pulls the filter to VDD (minimum delay) within two cycles while RST is high} 460 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -170 0 1 {name=l9 lab=VCTRL}
-C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=RSTB}
-C {lab_pin.sym} 420 -230 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=VDD}
+T {MRS reset switch (NMOS from VDD): while RST is high it lifts VCTRL to VDD - Vt, the top of the cells' useful range (minimum delay), in under two cycles} 460 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=RST}
+C {lab_pin.sym} 420 -170 0 1 {name=l11 lab=VCTRL}
+C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=VSS}
 T {MFD FAST sink: a diode on VCTRL, current a fixed fraction of a cell's, about 300-500 ps a cycle at TAP16} 860 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 lab=VCTRL}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 820 -170 0 1 {name=l15 lab=f1}
@@ -37,125 +37,119 @@ C {lab_pin.sym} 820 -110 0 1 {name=l17 lab=f1}
 C {lab_pin.sym} 780 -80 0 0 {name=l18 lab=DONE}
 C {lab_pin.sym} 820 -50 0 1 {name=l19 lab=f2}
 C {lab_pin.sym} 820 -80 0 1 {name=l20 lab=VSS}
-T {MF2 switch: on in FAST only (COARSE flop low)} 860 20 0 0 0.15 0.15 {}
+T {MF2 switch: on in FAST only (COARSE flop low); FAST runs one edge past win so COARSE starts higher} 860 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=MF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 10 0 1 {name=l21 lab=f2}
 C {lab_pin.sym} 780 40 0 0 {name=l22 lab=CN}
-C {lab_pin.sym} 820 70 0 1 {name=l23 lab=f3}
+C {lab_pin.sym} 820 70 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 40 0 1 {name=l24 lab=VSS}
-T {MF3 switch: stops FAST at the very edge win reads 1, a cycle before the gear flop does} 860 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MF3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 130 0 1 {name=l25 lab=f3}
-C {lab_pin.sym} 780 160 0 0 {name=l26 lab=WN}
-C {lab_pin.sym} 820 190 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 160 0 1 {name=l28 lab=VSS}
 T {MCD COARSE sink: diode on VCTRL, about 50 ps a cycle at TAP16} 1260 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MCD l=6.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l29 lab=VCTRL}
-C {lab_pin.sym} 1180 -200 0 0 {name=l30 lab=VCTRL}
-C {lab_pin.sym} 1220 -170 0 1 {name=l31 lab=c1}
-C {lab_pin.sym} 1220 -200 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MCD l=6.6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l25 lab=VCTRL}
+C {lab_pin.sym} 1180 -200 0 0 {name=l26 lab=VCTRL}
+C {lab_pin.sym} 1220 -170 0 1 {name=l27 lab=c1}
+C {lab_pin.sym} 1220 -200 0 1 {name=l28 lab=VSS}
 T {MC1 switch: on from COARSE} 1260 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -110 0 1 {name=l33 lab=c1}
-C {lab_pin.sym} 1180 -80 0 0 {name=l34 lab=C}
-C {lab_pin.sym} 1220 -50 0 1 {name=l35 lab=c2}
-C {lab_pin.sym} 1220 -80 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1220 -110 0 1 {name=l29 lab=c1}
+C {lab_pin.sym} 1180 -80 0 0 {name=l30 lab=C}
+C {lab_pin.sym} 1220 -50 0 1 {name=l31 lab=c2}
+C {lab_pin.sym} 1220 -80 0 1 {name=l32 lab=VSS}
 T {MC2 switch: off in FINE} 1260 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 10 0 1 {name=l37 lab=c2}
-C {lab_pin.sym} 1180 40 0 0 {name=l38 lab=FN}
-C {lab_pin.sym} 1220 70 0 1 {name=l39 lab=c3}
-C {lab_pin.sym} 1220 40 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 1220 10 0 1 {name=l33 lab=c2}
+C {lab_pin.sym} 1180 40 0 0 {name=l34 lab=FN}
+C {lab_pin.sym} 1220 70 0 1 {name=l35 lab=c3}
+C {lab_pin.sym} 1220 40 0 1 {name=l36 lab=VSS}
 T {MC3 switch: stops COARSE at the very edge bbpd_r reads 0, a cycle before the gear flop does} 1260 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MC3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l41 lab=c3}
-C {lab_pin.sym} 1180 160 0 0 {name=l42 lab=BB}
-C {lab_pin.sym} 1220 190 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1220 160 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 1220 130 0 1 {name=l37 lab=c3}
+C {lab_pin.sym} 1180 160 0 0 {name=l38 lab=BB}
+C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1220 160 0 1 {name=l40 lab=VSS}
 T {MFR FINE reference: narrow and long on VPB, a few hundred times below the cell current} 1660 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MFR l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -170 0 1 {name=l45 lab=vnf}
-C {lab_pin.sym} 1580 -200 0 0 {name=l46 lab=VPB}
-C {lab_pin.sym} 1620 -230 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1620 -200 0 1 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MFR l=15.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -170 0 1 {name=l41 lab=vnf}
+C {lab_pin.sym} 1580 -200 0 0 {name=l42 lab=VPB}
+C {lab_pin.sym} 1620 -230 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 1620 -200 0 1 {name=l44 lab=VDD}
 T {MFN diode: takes the FINE reference for the sink mirror} 1660 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=MFN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -110 0 1 {name=l49 lab=vnf}
-C {lab_pin.sym} 1580 -80 0 0 {name=l50 lab=vnf}
-C {lab_pin.sym} 1620 -50 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 1620 -80 0 1 {name=l52 lab=VSS}
-T {MDN FINE sink: 1:1 with MFN, so FINE steps up and down are equal; always on, its current steered, so vnf is never kicked} 2060 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MDN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 130 0 1 {name=l53 lab=x}
-C {lab_pin.sym} 1980 160 0 0 {name=l54 lab=vnf}
-C {lab_pin.sym} 2020 190 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 2020 160 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1620 -110 0 1 {name=l45 lab=vnf}
+C {lab_pin.sym} 1580 -80 0 0 {name=l46 lab=vnf}
+C {lab_pin.sym} 1620 -50 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1620 -80 0 1 {name=l48 lab=VSS}
+T {MDN FINE sink: 0.8 of MFN, which offsets the drain-voltage difference, so FINE steps up and down are equal; always on, its current steered, so vnf is never kicked} 2060 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MDN l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 130 0 1 {name=l49 lab=x}
+C {lab_pin.sym} 1980 160 0 0 {name=l50 lab=vnf}
+C {lab_pin.sym} 2020 190 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 2020 160 0 1 {name=l52 lab=VSS}
 T {MD1 switch: on in FINE} 2060 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 1 {name=l57 lab=VCTRL}
-C {lab_pin.sym} 1980 -200 0 0 {name=l58 lab=F}
-C {lab_pin.sym} 2020 -170 0 1 {name=l59 lab=d1}
-C {lab_pin.sym} 2020 -200 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 2020 -230 0 1 {name=l53 lab=VCTRL}
+C {lab_pin.sym} 1980 -200 0 0 {name=l54 lab=F}
+C {lab_pin.sym} 2020 -170 0 1 {name=l55 lab=d1}
+C {lab_pin.sym} 2020 -200 0 1 {name=l56 lab=VSS}
 T {MD2 switch: bbpd_r high (line short): more delay} 2060 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -80 0 0 {name=MD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -110 0 1 {name=l61 lab=d1}
-C {lab_pin.sym} 1980 -80 0 0 {name=l62 lab=BB}
-C {lab_pin.sym} 2020 -50 0 1 {name=l63 lab=x}
-C {lab_pin.sym} 2020 -80 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 2020 -110 0 1 {name=l57 lab=d1}
+C {lab_pin.sym} 1980 -80 0 0 {name=l58 lab=BB}
+C {lab_pin.sym} 2020 -50 0 1 {name=l59 lab=x}
+C {lab_pin.sym} 2020 -80 0 1 {name=l60 lab=VSS}
 T {MO1 steering: takes the sink current to VDD outside FINE} 2260 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 40 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 10 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 2180 40 0 0 {name=l66 lab=FN}
-C {lab_pin.sym} 2220 70 0 1 {name=l67 lab=x}
-C {lab_pin.sym} 2220 40 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 2220 10 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2180 40 0 0 {name=l62 lab=FN}
+C {lab_pin.sym} 2220 70 0 1 {name=l63 lab=x}
+C {lab_pin.sym} 2220 40 0 1 {name=l64 lab=VSS}
 T {MO2 steering: takes the sink current to VDD while bbpd_r is low} 2460 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 40 0 0 {name=MO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 10 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 2380 40 0 0 {name=l70 lab=BBN}
-C {lab_pin.sym} 2420 70 0 1 {name=l71 lab=x}
-C {lab_pin.sym} 2420 40 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 2420 10 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 2380 40 0 0 {name=l66 lab=BBN}
+C {lab_pin.sym} 2420 70 0 1 {name=l67 lab=x}
+C {lab_pin.sym} 2420 40 0 1 {name=l68 lab=VSS}
 T {MUP FINE source: equal to MFR, so it matches the sink; always on, its current steered, so no charge is stored on its source} 2860 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=MUP l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -290 0 1 {name=l73 lab=y}
-C {lab_pin.sym} 2780 -320 0 0 {name=l74 lab=VPB}
-C {lab_pin.sym} 2820 -350 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 2820 -320 0 1 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=MUP l=15.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -290 0 1 {name=l69 lab=y}
+C {lab_pin.sym} 2780 -320 0 0 {name=l70 lab=VPB}
+C {lab_pin.sym} 2820 -350 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 2820 -320 0 1 {name=l72 lab=VDD}
 T {MU1 switch: bbpd_r low (line long): less delay} 2860 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -170 0 1 {name=l77 lab=u1}
-C {lab_pin.sym} 2780 -200 0 0 {name=l78 lab=BB}
-C {lab_pin.sym} 2820 -230 0 1 {name=l79 lab=y}
-C {lab_pin.sym} 2820 -200 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 2820 -170 0 1 {name=l73 lab=u1}
+C {lab_pin.sym} 2780 -200 0 0 {name=l74 lab=BB}
+C {lab_pin.sym} 2820 -230 0 1 {name=l75 lab=y}
+C {lab_pin.sym} 2820 -200 0 1 {name=l76 lab=VDD}
 T {MU2 switch: on in FINE} 2860 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -80 0 0 {name=MU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -50 0 1 {name=l81 lab=VCTRL}
-C {lab_pin.sym} 2780 -80 0 0 {name=l82 lab=FN}
-C {lab_pin.sym} 2820 -110 0 1 {name=l83 lab=u1}
-C {lab_pin.sym} 2820 -80 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 2820 -50 0 1 {name=l77 lab=VCTRL}
+C {lab_pin.sym} 2780 -80 0 0 {name=l78 lab=FN}
+C {lab_pin.sym} 2820 -110 0 1 {name=l79 lab=u1}
+C {lab_pin.sym} 2820 -80 0 1 {name=l80 lab=VDD}
 T {MQ1 steering: takes the source current to VSS outside FINE} 3060 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 70 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 2980 40 0 0 {name=l86 lab=F}
-C {lab_pin.sym} 3020 10 0 1 {name=l87 lab=y}
-C {lab_pin.sym} 3020 40 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 3020 70 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2980 40 0 0 {name=l82 lab=F}
+C {lab_pin.sym} 3020 10 0 1 {name=l83 lab=y}
+C {lab_pin.sym} 3020 40 0 1 {name=l84 lab=VDD}
 T {MQ2 steering: takes the source current to VSS while bbpd_r is high} 3260 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 40 0 0 {name=MQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 70 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 3180 40 0 0 {name=l90 lab=BBN}
-C {lab_pin.sym} 3220 10 0 1 {name=l91 lab=y}
-C {lab_pin.sym} 3220 40 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 3180 40 0 0 {name=l86 lab=BBN}
+C {lab_pin.sym} 3220 10 0 1 {name=l87 lab=y}
+C {lab_pin.sym} 3220 40 0 1 {name=l88 lab=VDD}
 T {CS filter to VSS: with the cells' gate capacitance it sets the step per cycle of each gear} 3660 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=CS model=cap_cmim w=67u l=67u m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 -230 0 1 {name=l93 lab=VCTRL}
-C {lab_pin.sym} 3600 -170 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 3600 -230 0 1 {name=l89 lab=VCTRL}
+C {lab_pin.sym} 3600 -170 0 1 {name=l90 lab=VSS}
 T {CD filter to VDD: its share of the filter lifts VCTRL with VDD and cancels the cells' supply sensitivity} 3660 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CD model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 -30 0 1 {name=l95 lab=VCTRL}
-C {lab_pin.sym} 3600 30 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CD model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -30 0 1 {name=l91 lab=VCTRL}
+C {lab_pin.sym} 3600 30 0 1 {name=l92 lab=VDD}
 C {iopin.sym} -380 -200 0 1 {name=p1 lab=VCTRL}
 C {iopin.sym} -380 -180 0 1 {name=p2 lab=VPB}
-C {ipin.sym} -380 -160 0 0 {name=p3 lab=RSTB}
+C {ipin.sym} -380 -160 0 0 {name=p3 lab=RST}
 C {ipin.sym} -380 -140 0 0 {name=p4 lab=DONE}
 C {ipin.sym} -380 -120 0 0 {name=p5 lab=C}
 C {ipin.sym} -380 -100 0 0 {name=p6 lab=CN}
@@ -163,6 +157,5 @@ C {ipin.sym} -380 -80 0 0 {name=p7 lab=F}
 C {ipin.sym} -380 -60 0 0 {name=p8 lab=FN}
 C {ipin.sym} -380 -40 0 0 {name=p9 lab=BB}
 C {ipin.sym} -380 -20 0 0 {name=p10 lab=BBN}
-C {ipin.sym} -380 0 0 0 {name=p11 lab=WN}
-C {iopin.sym} -380 20 0 1 {name=p12 lab=VDD}
-C {iopin.sym} -380 40 0 1 {name=p13 lab=VSS}
+C {iopin.sym} -380 0 0 1 {name=p11 lab=VDD}
+C {iopin.sym} -380 20 0 1 {name=p12 lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VCTRL dir=inout}
 T {VCTRL} 55 -6 0 1 0.15 0.15 {}
@@ -18,8 +18,8 @@ L 4 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VPB dir=inout}
 T {VPB} 55 14 0 1 0.15 0.15 {}
 L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=RSTB dir=in}
-T {RSTB} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=RST dir=in}
+T {RST} -55 -6 0 0 0.15 0.15 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=DONE dir=in}
 T {DONE} -55 14 0 0 0.15 0.15 {}
@@ -41,14 +41,11 @@ T {BB} -55 114 0 0 0.15 0.15 {}
 L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=BBN dir=in}
 T {BBN} -55 134 0 0 0.15 0.15 {}
-L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=WN dir=in}
-T {WN} -55 154 0 0 0.15 0.15 {}
 L 4 60 40 80 40 {}
 B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
 T {VDD} 55 34 0 1 0.15 0.15 {}
 L 4 60 60 80 60 {}
 B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
 T {VSS} 55 54 0 1 0.15 0.15 {}
-T {@symname} -40 185 0 0 0.2 0.2 {}
+T {@symname} -40 165 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

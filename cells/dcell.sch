@@ -14,31 +14,31 @@ C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=VPB}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -240 0 1 {name=l4 lab=VDD}
 T {MPW switch beside MID: twice MNW for hole mobility; minimum length so it never limits the starved current} 60 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPW l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} -20 -120 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 -150 0 1 {name=l7 lab=np}
 C {lab_pin.sym} 20 -120 0 1 {name=l8 lab=VDD}
 T {MNW switch beside MID: minimum length, its drop stays under the starving device's saturation voltage} 60 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNW l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=MID}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=nn}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
 T {MNS starving NMOS at the rail: sets the rising-tap delay; its channel charge, shared with MID at each edge, bounds its area} 60 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNS l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNS l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l13 lab=nn}
 C {lab_pin.sym} -20 120 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 20 150 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 120 0 1 {name=l16 lab=VSS}
 T {MPI chain inverter: restores a sharp edge for the next cell; gate area sets the threshold mismatch seen by the slow MID ramp} 460 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPI l=0.35u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPI l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 380 -60 0 0 {name=l18 lab=MID}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -60 0 1 {name=l20 lab=VDD}
 T {MNI chain inverter: half the PMOS width, threshold near VDD/2; loaded only by the next cell and the tap buffer, never by the mux} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNI l=0.35u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNI l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=MID}
 C {lab_pin.sym} 420 90 0 1 {name=l23 lab=VSS}

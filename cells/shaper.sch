@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {shaper: a current-starved inverter biased from the reference DLL (VCTRL on the NMOS, VPB on the PMOS). It slows each mux output to a ramp of two tap spacings or more (1.25 ns, 10-90%), which the interpolator needs to sum two edges; its bias devices are those of the DLL's bias mirror (same lengths), so the ramp current is a fixed multiple of the locked cell current and the ramp holds over process and temperature. TAP rising gives OUT falling (the measuring edge, through MNB).} -300 -400 0 0 0.2 0.2 {}
-T {MPB 8u/0.5u: four times the bias mirror's diode (2u/0.5u, VPB) and twice a cell's MPS, so the rising ramp (TAP falling) has the falling ramp's current and settles well inside the half period} 60 -170 0 0 0.13 0.13 {}
+T {shaper: a current-starved inverter biased from the reference DLL (VCTRL on the NMOS, VPB on the PMOS). It slows each mux output to a ramp of two tap spacings or more (1.25 ns, 10-90%), which the interpolator needs to sum two edges; its bias devices have the DLL cell's starving lengths on the same VCTRL and VPB, so the ramp current is a fixed multiple of the locked cell current and the ramp holds over process and temperature. TAP rising gives OUT falling (the measuring edge, through MNB).} -300 -400 0 0 0.2 0.2 {}
+T {MPB 8u/0.5u on VPB: the DLL cell's starving PMOS length (0.5u), twice its width: the rising ramp (TAP falling) about 1.1 ns at tt, well inside the half period} 60 -170 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPB l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=VPB}
@@ -21,8 +21,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} -20 -30 0 0 {name=l8 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=nn}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VSS}
-T {MNB 3u/3u: four times the bias mirror's MBN (0.75u/3u, VCTRL), twice a cell's MNS: about 1.6 ns 10-90% into the 32 unit inputs and the wire at tt} 60 10 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MNB l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNB 4.7u/3u on VCTRL: the DLL cell's starving NMOS length (3u), 4.7u wide against its 2u: the falling ramp (the measuring edge) about 1.4-1.5 ns (10-90%) into the 32 unit inputs and their wire at tt, above the two tap spacings (1.25 ns) the interpolator needs; the pi bench prints it (ramp_ns)} 60 10 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MNB l=3u w=4.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 30 0 0 {name=l11 lab=VCTRL}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=VSS}

@@ -24,5 +24,5 @@ $(ALPHA_DIR)/%.txt: $(ALPHA_CFG) netlist spice/core.spice benches/core.py
 alpha-corners: $(foreach c,$(ALPHA_CORNERS),$(ALPHA_DIR)/$(c).txt)
 	$(PYTHON) model/fit_alpha.py --spread $^
 
-alpha-json: $(ALPHA_DIR)/tt.txt
-	$(PYTHON) model/fit_alpha.py --write model/alpha.json $<
+alpha-json: | $(ALPHA_DIR)/tt.txt
+	$(PYTHON) model/fit_alpha.py --write model/alpha.json $(ALPHA_DIR)/tt.txt

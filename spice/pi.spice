@@ -2,6 +2,8 @@
 * Unit i takes the odd-mux edge OD when Wi = 1, else the even-mux edge EV (thermometer weights from the
 * controller). The summed node X is a weighted mix of the two ramps; obuf (dither loads parked off) gives D.
 * Each unit is its own instance: mismatch is drawn per unit, as the interpolator's INL budget needs.
+* Estimated wire loads (kit cparasitic) until a layout exists: 20 fF on each of EV, OD and X (rails along the 32
+* units, about 150 um), 5 fF on D to bbpd_m; the C path carries the same on its matching nets.
 .include ../build/xschem/pi_unit.spice
 .include ../build/xschem/obuf.spice
 .subckt pi EV OD W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 W17 W18 W19 W20 W21 W22 W23 W24 W25 W26 W27 W28 W29 W30 W31 WB0 WB1 WB2 WB3 WB4 WB5 WB6 WB7 WB8 WB9 WB10 WB11 WB12 WB13 WB14 WB15 WB16 WB17 WB18 WB19 WB20 WB21 WB22 WB23 WB24 WB25 WB26 WB27 WB28 WB29 WB30 WB31 D VDD VSS
@@ -37,6 +39,13 @@ XU28 EV OD W28 WB28 X VDD VSS pi_unit
 XU29 EV OD W29 WB29 X VDD VSS pi_unit
 XU30 EV OD W30 WB30 X VDD VSS pi_unit
 XU31 EV OD W31 WB31 X VDD VSS pi_unit
-* the D path's copy of the C path's dither stage, its load lines parked high (no dither)
-XOB X VDD VDD D VDD VSS obuf
+XWE EV VSS cparasitic c=20f
+XWD OD VSS cparasitic c=20f
+XWX X VSS cparasitic c=20f
+* the D path's copy of the C path's dither stage: the same kit buffers on obuf's load lines, their inputs parked
+* high (no dither)
+XDB0 L0 VDD VDD VSS sg13g2_buf_1
+XDB1 L1 VDD VDD VSS sg13g2_buf_1
+XOB X L0 L1 D VDD VSS obuf
+XWO D VSS cparasitic c=5f
 .ends pi

@@ -33,7 +33,7 @@ XL17 O16 O17 T17 VCTRL VPB VDD VSS dcell
 XQ0 CK1 TAP0 VDD VSS sg13g2_inv_1
 XQCK CLK CK1 VDD VSS sg13g2_inv_2
 
-* Reset: RST high clears the start count; RSTB low also pulls VCTRL to VDD (minimum delay) in cp.
+* Reset: RST high clears the start count (RSTB low) and lifts VCTRL to VDD - Vt (minimum delay) in cp.
 XRI RSTB RST VDD VSS sg13g2_inv_1
 * Start count (Gray, saturating): AB = 00, 01, 11, 10 and stays; DONE = A & !B after the third TAP0 edge.
 * The flags and gear flops are held cleared until then: the first sample taken is the fourth edge's, the gear acts
@@ -53,7 +53,7 @@ XAF FD W BBN F VDD VSS sg13g2_a21o_1
 XFF F FN CLK FD DONE VDD VSS sg13g2_dfrbp_1
 
 * Charge pump, VPB bias, reset switch and loop filter.
-XCP VCTRL VPB RSTB DONE C CN F FN BB BBN WN VDD VSS cp
+XCP VCTRL VPB RST DONE C CN F FN BB BBN VDD VSS cp
 
 * Output gates of the flags (into the controller's bridges).
 XOB BBPD BB VDD VSS sg13g2_buf_1
