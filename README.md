@@ -28,8 +28,8 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models. Nothing
 | function_tt: error at -20/85 C from single codes ≤ 4 C, tt | not measured in CI | sensor bench, schematic | open: cut at its 12-minute limit (simulation speed, below) |
 | function: residual at bbpd_m ≤ 1 LSB | not measured in CI | sensor bench, schematic | open: same |
 | resolution ≤ 1.5 C/LSB | not measured in CI; the core alone gives 1.80 C/LSB at tt (5.18/5.73/6.34 ns at -20/30/85 C, tap 6) | core bench, tt, schematic | open: the long-channel sensing cell (0.79 ns) is slower than the plan's 340 ps |
-| first_code ≤ 3 us | DLL lock 0.98-1.09 us from reset at tt | dll bench, tt, schematic | open in CI (sensor bench cut) |
-| dll_lock ≤ 19.5 ps | 6-12 ps at tt; no operating point at ss, -20 C | dll bench, schematic | open |
+| first_code ≤ 3 us | not measured in CI; the DLL alone locks in 0.85-1.35 us from reset over the corners | dll bench in the CI run, schematic | open (sensor bench cut) |
+| dll_lock ≤ 19.5 ps | met at tt (12 ps at -20 C, 7 at 85 C), ff (6, 12) and sf -20 C (10); missed at sf 85 C (38 ps) and ss 85 C (75 ps); no operating point at ss -20 C | dll bench in the CI run on a clean clone (build/signoff/sertel/spec/dll), schematic | open |
 | vreg_stability ≥ 45° | 60.6° (sf) to 64.0° (fs), worst of the idle and running line; 62.3° at tt | vreg bench, five corners, schematic (`signoff sim signoff/sertel.toml vreg`) | met |
 | core_resolution ≤ 1.5 C/LSB | 1.80 (tt), 2.42 (ss), 1.69 (ff) C/LSB at the trimmed tap | core bench (core.toml), schematic | open: missed, and no layout yet |
 | error, model_agrees | — | model | open: the model is not built |
@@ -48,10 +48,10 @@ whole-sensor runs fit a 30-minute CI on 8 cores. The first cut misses that budge
 | cost of a simulated microsecond, tt, one thread | about 41 min on an idle core (the first 100 ns of a trim run: 244 s); about 90 min with the machine loaded (500 ns of the recorded trim run in 46 min of CPU) | a scratch probe of the trim run's deck, and the `make sensor` run |
 | where the time goes | 6.9 ms per Newton iteration, of which 5.3 ms evaluate the PSP MOSFETs (about 4.8 us each) and 1.6 ms the controller's bridges; 4.2 iterations per accepted point; about 31 accepted points per ns, since some of about 250 nodes is switching at almost every instant of a 10 ns cycle | ngspice `rusage all` on 40 ns of the trim run, with and without the controller |
 | one whole-sensor run | about 1.6 us to the first code in trim (DLL lock 1.0-1.1 us from reset, 20 cycles of tap search, 36 of conversion), so 65-150 min of CPU | dll bench and the controller's timing |
-| CI total on this machine | CI_TOTAL | `.ci/run` on a clean clone |
+| CI total on this machine | 4,373 s (72.9 min wall, 219.6 min of CPU) on 8 cores, of which 66 min in signoff's run of sertel.toml (the ten dll runs and the cut whole-sensor benches) | `.ci/run` on a clean clone of this landing, with other work niced in the background; verdicts SIGNOFF OPEN for both configurations |
 
 Consequences, stated plainly: the whole-sensor benches (sensor, supply, ripple) are held to the budget with a
-12-minute limit a command and are cut by it at every corner, so their rows stand open on signoff/pending; the
+12-minute limit a command (36 minutes with signoff's default patience of 3) and are cut by it at every corner, so their rows stand open on signoff/pending; the
 typical run of `make sensor` (no limit) is the only whole-sensor evidence, and it did not reach its first code
 within this session's time. The fix, in order of gain: a DLL that locks in about 60 cycles instead of about 100
 (COARSE at the top of its 30-80 ps band), fewer evaluated devices (the eight kit flops are 272 of the 1,102

@@ -8,7 +8,7 @@ kit's models unless said; "tt" is 1.20 V, 30 C.
 
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
-| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll (spice/rdll.spice); each gear's pump stops on the sample that ends it; LOCKED comes from the controller's lock detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench at tt: lock error 6-12 ps, lock 0.98-1.09 us from reset (build/scratch/rdll d_tt runs); ctrl bench: lock, restart and LOCK_FAIL cases, 0 failures | built; shown at tt; at ss, -20 C the dll bench finds no operating point (open) |
+| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll (spice/rdll.spice); each gear's pump stops on the sample that ends it; LOCKED comes from the controller's lock detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench in the CI run on a clean clone: lock error 12 ps (tt, -20 C), 7 ps (tt, 85 C), 6 and 12 ps (ff), 10 ps (sf, -20 C), lock in 0.85-1.35 us from reset; ctrl bench: lock, restart and LOCK_FAIL cases, 0 failures | built; shown at tt, ff and sf -20 C; open at sf 85 C (38 ps), ss 85 C (75 ps) and ss -20 C (no operating point) |
 | R2 constant-charge pump too slow at fast corners | FAST, COARSE and FINE currents in cells/cp.sch | dll bench at tt: FAST up to 485 ps a cycle, COARSE up to 66.8 ps, FINE 3.7 ps mean and 8 ps at most (above the 2-5 ps band) | built; FINE's largest step and the ff/fs runs at -20 C open |
 | R3 false crossing at T/2 | win flop (TAP0 samples TAP12) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED (rtl/sertel_ctrl.sv) | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
 | R4 C and D paths not the same gates | cpath repeats the D path after the tap: one tg on a nine-gate node, the VCTRL-biased shaper, the 32 units of the interpolator (frozen weights), obuf; both paths start in clkin's two equal stages. bbpd_m became a mutual-exclusion element of two kit NANDs, since a kit flop decided 80-100 ps early and drifted with temperature (docs/failures.md) | paths bench (benches/paths.sp); first cut, scratch: the replica's delay at code 0 equal to the D path's within 0.01 ps with a shared edge | built; the paths bench's offset is not yet recorded (open) |
