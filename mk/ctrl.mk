@@ -4,7 +4,9 @@
 #   make ctrl-reset   reset test (Icarus): unknown_outputs = N
 #   make ctrl-check   both, in one command (the `ctrl` command bench)
 #   make rtl-bad      short runs with bad inputs, printing what the controller did
-#   make ctrl-test    pytest of the report readers, the bench commands and spice/ctrl.spice's ports
+#   make ctrl-spice   spice/ctrl.spice from the RTL (its trim bracket M_LO, M_HI and the wrapper's bit map)
+#   make ctrl-test    pytest of the report readers, the bench commands, spice/ctrl.spice's ports and generation,
+#                     the R12 bracket case (a whole-line bracket must fail the bench), R15 through d_cosim
 #   make flow         the kit's stock OpenROAD flow on sertel_ctrl (flow/run_flow.sh): route and slack figures
 
 CTRL_RTL    := rtl/sertel_ctrl.sv
@@ -18,7 +20,11 @@ VVP         ?= vvp
 # Every Icarus run has a wall-clock limit: a hung simulation is a failure, never a pass.
 CTRL_TIMEOUT ?= 300
 
-.PHONY: cosim ctrl-bench ctrl-reset ctrl-check rtl-bad ctrl-test flow
+.PHONY: cosim ctrl-bench ctrl-reset ctrl-check rtl-bad ctrl-test ctrl-spice flow
+
+# ---- spice/ctrl.spice: generated, never edited by hand (rtl/README.md, "The trim bracket") ----
+ctrl-spice:
+	$(PYTHON) flow/ctrl_spice.py
 
 # ---- Co-simulation library ----
 # `ngspice vlnggen` runs Verilator and links the shim that d_cosim calls. The shim is taken from a build-local,
@@ -50,15 +56,16 @@ $(COSIM_DIR)/sertel_cosim.so: $(COSIM_SRC) rtl/vlnggen_wide_ports.patch mk/ctrl.
 # ---- Benches (Icarus) ----
 CTRL_TB := rtl/tb/sertel_edges.sv rtl/tb/tb_sertel_ctrl.sv
 
+# A failed compile leaves no .vvp behind (never a stale bench run on old sources).
 $(CTRL_SIM)/tb_sertel_ctrl.vvp: $(CTRL_RTL) $(CTRL_TB)
-	@mkdir -p $(CTRL_SIM)
-	$(IVERILOG) -g2012 -o $@ $(CTRL_RTL) $(CTRL_TB) 2>&1 | { grep -v 'sorry: constant selects' || true; }
-	@test -s $@
+	@mkdir -p $(CTRL_SIM); rm -f $@
+	$(IVERILOG) -g2012 -o $@ $(CTRL_RTL) $(CTRL_TB) 2>&1 | { grep -v 'sorry: constant selects' || true; }; \
+	  test $${PIPESTATUS[0]} -eq 0 -a -s $@ || { rm -f $@; echo "iverilog failed"; exit 1; }
 
 $(CTRL_SIM)/tb_ctrl_reset.vvp: $(CTRL_RTL) rtl/tb/tb_ctrl_reset.sv
-	@mkdir -p $(CTRL_SIM)
-	$(IVERILOG) -g2012 -o $@ $(CTRL_RTL) rtl/tb/tb_ctrl_reset.sv 2>&1 | { grep -v 'sorry: constant selects' || true; }
-	@test -s $@
+	@mkdir -p $(CTRL_SIM); rm -f $@
+	$(IVERILOG) -g2012 -o $@ $(CTRL_RTL) rtl/tb/tb_ctrl_reset.sv 2>&1 | { grep -v 'sorry: constant selects' || true; }; \
+	  test $${PIPESTATUS[0]} -eq 0 -a -s $@ || { rm -f $@; echo "iverilog failed"; exit 1; }
 
 # Each run keeps its log; the figure is taken from the log's last line of its kind, and a run that printed none
 # (crash, time-out) fails here.
@@ -85,7 +92,8 @@ rtl-bad: $(CTRL_SIM)/tb_sertel_ctrl.vvp
 	  grep -qE '^failures = 0$$' $(CTRL_SIM)/rtl_bad.log && [ $$rc -eq 0 ] || { echo "rtl-bad: failed"; exit 1; }
 
 ctrl-test:
-	$(PYTHON) -m pytest -q tests/test_ctrl_flow_report.py tests/test_ctrl_bench_cmd.py tests/test_ctrl_spice_ports.py
+	$(PYTHON) -m pytest -q tests/test_ctrl_flow_report.py tests/test_ctrl_bench_cmd.py tests/test_ctrl_spice_ports.py \
+	  tests/test_ctrl_spice_gen.py tests/test_ctrl_trim_wrap.py tests/test_ctrl_cosim_r15.py
 
 # ---- OpenROAD flow (build/flow/) ----
 FLOW_HOME ?= /opt/orfs/flow

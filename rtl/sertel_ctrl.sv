@@ -1,6 +1,10 @@
 // SERTEL controller: start, lock detection, trim search of the sensing tap M, floor search of the code
 // N = 32 n + k, dither and 16-code averaging (the architecture, sections "Controller" and "Reference DLL start
-// and lock"; the design review R1, R3, R7, R10). rtl/README.md states every rule in words.
+// and lock"; the design review R1, R3, R7, R10, R12, R15). rtl/README.md states every rule.
+//
+// The trim's bracket [M_LO, M_HI] (R12) is the module's one parameter pair, below: the only place to change it.
+// spice/ctrl.spice (its MS/MSB bridges and port list) is generated from it (`make ctrl-spice`), and the benches
+// read it from the instance.
 //
 // One clock, CLK (the 100 MHz bench clock). RST_N is asynchronous: it clears every register at once and is
 // released through a two-flop synchroniser. EN, TRIM, LOAD, M_IN and NC_IN come from the radio's logic on CLK.
@@ -11,7 +15,12 @@
 
 `timescale 1ns / 1ps
 
-module sertel_ctrl (
+module sertel_ctrl #(
+    // The trim's bracket: the sensing taps that lie within T/2 of the reference at N = 307 at every corner
+    // (R12), and the only taps the sensing mux has. Provisional: the sensing line's designer sets the final pair.
+    parameter int M_LO = 6,
+    parameter int M_HI = 11
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        EN,
@@ -58,9 +67,18 @@ module sertel_ctrl (
 
   localparam logic [8:0] N_TRIM = 9'd307;  // 60% of the period: n = 9, k = 19
   localparam logic [8:0] N_FIRST = 9'd256;  // first trial of a conversion: n = 8, k = 0
-  localparam logic [4:0] M_FIRST = 5'd12;  // first trial of the trim
-  localparam logic [4:0] M_TOP = 5'd25;  // exclusive upper bound of the trim's bracket (taps 1..24)
+  // The trim's bisection runs on lo = M_LO - 1 (the tap precedes the reference, or "no tap") and hi = M_HI + 1
+  // (does not precede, or past the bracket); its first trial (M_LO + M_HI) / 2 lies inside the bracket, and so does
+  // every later one. M_HI - M_LO + 2 outcomes take at most 5 decisions (20 cycles) for any bracket in 1..24.
+  localparam logic [4:0] M_BOT = 5'(M_LO - 1);  // lo at the start: no tap in the bracket precedes
+  localparam logic [4:0] M_TOP = 5'(M_HI + 1);  // hi at the start: past the bracket
+  localparam logic [4:0] M_FIRST = 5'((M_LO + M_HI) / 2);  // first trial of the trim
   localparam logic [8:0] LOCK_TIMEOUT = 9'd511;  // LOCK_FAIL at the 512th edge after DLL_RST rose
+
+  // A bracket outside the line's 24 taps cannot be built.
+  if (M_LO < 1 || M_HI > 24 || M_LO > M_HI) begin : g_bad_bracket
+    $error("sertel_ctrl: the trim bracket [M_LO, M_HI] must lie inside taps 1..24");
+  end
 
   // ---- Decoders for the analog selects ----
   // Code N = 32 n + k. n even: SE(n/2) passes TAP n, SO(n/2) passes TAP n+1, k units on the odd side.
@@ -84,9 +102,10 @@ module sertel_ctrl (
     dec_w = w;
   endfunction
 
+  // Only the bracket's taps exist in the sensing mux: MS outside [M_LO, M_HI] stays 0 (MSB 1).
   function automatic logic [24:1] dec_ms(input logic [4:0] tap);
     logic [24:1] ms;
-    for (int i = 1; i <= 24; i++) ms[i] = (tap == 5'(i));
+    for (int i = 1; i <= 24; i++) ms[i] = (i >= M_LO) && (i <= M_HI) && (tap == 5'(i));
     dec_ms = ms;
   endfunction
 
@@ -139,7 +158,7 @@ module sertel_ctrl (
   logic [3:0] bitpos, bitpos_d;  // bit of N under decision, 8 down to 0
   logic [8:0] nacc, nacc_d;  // bits of N kept so far
   logic [8:0] ncur, ncur_d;  // code applied to the reference path (SE, SO, W)
-  logic [4:0] mlo, mlo_d, mhi, mhi_d;  // trim bracket: lo precedes (or 0), hi does not (or 25)
+  logic [4:0] mlo, mlo_d, mhi, mhi_d;  // trim bracket: lo precedes (or M_LO - 1), hi does not (or M_HI + 1)
   logic [4:0] mcur, mcur_d;  // tap applied to the sensing line (MS), 0 = none
   logic [4:0] msel, msel_d;  // tap used by the conversions
   logic [3:0] ccnt, ccnt_d;  // code index within a 16-code group
@@ -153,10 +172,11 @@ module sertel_ctrl (
   logic [4:0] m_d;
   logic [12:0] nc_d;
 
-  // LOAD is taken on its rising edge (sampled by CLK), with EN low or high; M_IN outside 1..24 is refused whole.
+  // LOAD is taken on its rising edge (sampled by CLK), with EN low or high; M_IN outside [M_LO, M_HI] (a tap the
+  // sensing mux does not have, 0 included) is refused whole.
   logic load_rise, load_ok;
   assign load_rise = LOAD & ~load_q;
-  assign load_ok   = load_rise & (M_IN >= 5'd1) & (M_IN <= 5'd24);
+  assign load_ok   = load_rise & (M_IN >= 5'(M_LO)) & (M_IN <= 5'(M_HI));
 
   // Next-state values for the trim bracket and the conversion (used inside the case below).
   logic [4:0] lo_n, hi_n, mid_n;
@@ -240,8 +260,9 @@ module sertel_ctrl (
                   mlo_d = lo_n;
                   mhi_d = hi_n;
                   if (span_n == 6'd1) begin
-                    if (lo_n == 5'd0) begin
-                      // No tap precedes the reference: a failed trim stores M = 0 and NC = 0, then idles.
+                    if (lo_n == M_BOT) begin
+                      // No tap of the bracket precedes the reference: a failed trim stores M = 0 and NC = 0, then
+                      // idles. (Every tap precedes: lo_n = M_HI, the bracket's top, a valid tap.)
                       m_d = 5'd0;
                       nc_d = 13'd0;
                       store_pend_d = 1'b0;
@@ -314,7 +335,7 @@ module sertel_ctrl (
       if (TRIM) begin
         rs_d = R_MSRCH;
         store_pend_d = 1'b1;
-        mlo_d = 5'd0;
+        mlo_d = M_BOT;
         mhi_d = M_TOP;
         mcur_d = M_FIRST;
         ncur_d = N_TRIM;

@@ -10,7 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not installed")
+@pytest.fixture(autouse=True)
+def tools_present():
+    """A check that can't run fails: no skip when a tool is missing."""
+    assert not (shutil.which("make") is None), "make is not installed"
 
 
 def run_target(tmp_path, target, script):

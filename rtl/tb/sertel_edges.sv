@@ -8,17 +8,30 @@
 //   sensing: the line's tap m passes the sensing multiplexer at t0 + d_in_c + kT * (lcell[1] + ... + lcell[m]),
 //     kT = ((T + 273.15) / 303.15)^alpha; the multiplexer passes the first tap whose MS is on; the dither
 //     delays C by DTH x LSB / 4; C = that + d_out_c + DTH LSB/4.
-//   d_out (shaper, interpolator with edges of two tap spacings, output buffer) is longer than a tap spacing,
-//   so D comes after both multiplexer edges, as in the circuit.
+//   The path's fixed delays: d_in_d is the clock input stage and the DLL's first cell with its tap buffer (TAP0
+//   after CLK); d_in_c is the same stages in the C path (the replica cell, R13) plus the gates only the C path has
+//   (level shifters, tap buffer, the sensing mux), flat in temperature; d_out (shaper, interpolator with edges of
+//   two tap spacings, output buffer) is longer than a tap spacing, so D comes after both multiplexer edges, as in
+//   the circuit. lcell is the sensing line's real cell (about 0.6 ns at tt, 30 C; the bench sets the corner).
 //   Selects are read as each edge passes them, so an edge launched while the controller is changing its
 //   outputs may see old and new selects: that is why the controller waits one cycle before sampling.
 // C and D are high for half a period. bbpd_m is a flip-flop clocked by D that samples C, so EARLY = 1 when C
-// rose within the half period before D (the sensing edge precedes the reference edge).
+// rose within the half period before D (the sensing edge precedes the reference edge): it reads the two edges
+// modulo T, as the circuit does, so a sensing edge more than T/2 after the reference reads as preceding it.
 //
-// The reference DLL's gear flops (TAP0 domain: TAP0 = CLK delayed by d_in_d) are modelled by cycles: after
-// DLL_RST, FAST for nfast cycles (WIN = 0), COARSE for ncoarse cycles (WIN = 1), then FINE (FINE = 1) with
-// BBPD holding each value for fine_half cycles. dll_dead stops every TAP0 edge (no D edges, frozen flags);
-// win_lost forces WIN = 0 until the next DLL_RST. sense_dead removes the sensing edge.
+// The reference DLL's gear flops (TAP0 domain: TAP0 = CLK delayed by t_tap0, any phase against CLK; the flags
+// change 50 ps after TAP0) are modelled by cycles: after DLL_RST, FAST for nfast cycles (WIN = 0), COARSE for
+// ncoarse cycles (WIN = 1, BBPD = 1), then FINE (FINE = 1), in one of two forms:
+//   fine_loop = 0: BBPD holds each value for fine_half cycles (0 first);
+//   fine_loop = 1: the loop's bang-bang limit cycle. The line's error e = D - T (ps) starts at fine_e0 (COARSE's
+//     overshoot past T); bbpd_r reads 1 when e + j < 0 (the line short of T), j a fixed-seed normal draw of
+//     fine_jit ps rms (cycle-to-cycle spread); the pump moves e by +fine_step (read 1) or -fine_step (read 0),
+//     fine_lat cycles after the sample that set it (0: the next sample sees the step);
+//   fine_loop = 2: runs of one BBPD value, each a fixed-seed draw of 1 to fine_runmax cycles (0 first).
+// dll_dead stops every TAP0 edge (no D edges, frozen flags); win_lost forces WIN = 0 until the next DLL_RST.
+// sense_dead removes the sensing edge. For the lock-time checks: t_fine is when FINE first rose, t_cross when the
+// limit cycle started (fine_loop 1: the first sample with e <= 0, FINE's walk back over the overshoot done;
+// fine_loop 0 and 2: FINE's first cycle).
 
 `timescale 1ns / 1fs
 
@@ -43,9 +56,14 @@ module sertel_edges (
   real lcell[1:24];  // sensing cells at 30 C, ns
   real alpha = 0.9;
   real temp_c = 30.0;
-  real d_in_d = 0.25, d_out_d = 1.2, d_in_c = 0.25, d_out_c = 1.2;
+  real d_in_d = 1.01, d_out_d = 1.2, d_in_c = 1.56, d_out_c = 1.2;
+  real t_tap0 = 1.01;  // TAP0 after CLK (the gear flops' clock), ns
   bit dll_dead = 1'b0, sense_dead = 1'b0, win_lost = 1'b0;
   int nfast = 40, ncoarse = 12, fine_half = 1;
+  int fine_loop = 0;  // 0 square wave, 1 loop model, 2 random runs
+  real fine_e0 = 40.0, fine_step = 3.0, fine_jit = 0.0;  // ps
+  int fine_lat = 0, jseed = 1, fine_runmax = 4;
+  realtime t_fine = -1.0, t_cross = -1.0;
 
   // ---- Steady-state edge times after the launching CLK edge (the bench's expectations) ----
   function automatic real k_temp();
@@ -147,10 +165,15 @@ module sertel_edges (
 
   // ---- Reference DLL gear flops, TAP0 domain ----
   logic tap0 = 1'b0;
-  always @(posedge CLK) if (!dll_dead) tap0 <= #(d_in_d) 1'b1;
-  always @(negedge CLK) if (!dll_dead) tap0 <= #(d_in_d) 1'b0;
+  always @(posedge CLK) if (!dll_dead) tap0 <= #(t_tap0) 1'b1;
+  always @(negedge CLK) if (!dll_dead) tap0 <= #(t_tap0) 1'b0;
 
+  localparam real TCQ = 0.05;  // gear flops' clock to output, ns
   int gcnt = 0;
+  real e_ps = 0.0;
+  bit pump_q[0:15];  // samples waiting to reach the pump (fine_lat cycles)
+  bit b_now;
+  int run_left = 0;
   initial begin
     BBPD = 1'b0;
     WIN  = 1'b0;
@@ -160,23 +183,48 @@ module sertel_edges (
     if (DLL_RST) begin
       gcnt = 0;
       win_lost = 1'b0;
-      BBPD <= 1'b0;
-      WIN <= 1'b0;
-      FINE <= 1'b0;
+      t_fine = -1.0;
+      t_cross = -1.0;
+      BBPD <= #(TCQ) 1'b0;
+      WIN <= #(TCQ) 1'b0;
+      FINE <= #(TCQ) 1'b0;
     end else begin
       gcnt = gcnt + 1;
       if (gcnt <= nfast) begin  // FAST: delay well below T
-        BBPD <= 1'b0;
-        WIN  <= 1'b0;
-        FINE <= 1'b0;
+        BBPD <= #(TCQ) 1'b0;
+        WIN  <= #(TCQ) 1'b0;
+        FINE <= #(TCQ) 1'b0;
       end else if (gcnt <= nfast + ncoarse) begin  // COARSE: in the window, below T (bbpd_r reads 1)
-        BBPD <= 1'b1;
-        WIN  <= ~win_lost;
-        FINE <= 1'b0;
+        BBPD <= #(TCQ) 1'b1;
+        WIN  <= #(TCQ) ~win_lost;
+        FINE <= #(TCQ) 1'b0;
       end else begin  // FINE: bang-bang about T
-        BBPD <= ((gcnt - nfast - ncoarse - 1) / fine_half) % 2 == 1;  // crossed T: 0 first
-        WIN  <= ~win_lost;
-        FINE <= 1'b1;
+        if (gcnt == nfast + ncoarse + 1) begin
+          t_fine = $realtime + TCQ;
+          e_ps = fine_e0;
+          for (int i = 0; i < 16; i++) pump_q[i] = 1'b0;
+          b_now = 1'b1;
+          run_left = 0;
+          if (fine_loop != 1) t_cross = t_fine;
+        end
+        if (fine_loop == 1) begin
+          if (t_cross < 0.0 && e_ps <= 0.0) t_cross = $realtime + TCQ;
+          b_now = (e_ps + fine_jit * $dist_normal(jseed, 0, 1000) / 1000.0) < 0.0;
+          for (int i = 15; i > 0; i--) pump_q[i] = pump_q[i-1];
+          pump_q[0] = b_now;
+          e_ps = e_ps + (pump_q[fine_lat] ? fine_step : -fine_step);
+        end else if (fine_loop == 2) begin
+          if (run_left == 0) begin
+            b_now = ~b_now;
+            run_left = 1 + ($unsigned($random(jseed)) % fine_runmax);
+          end
+          run_left = run_left - 1;
+        end else begin
+          b_now = ((gcnt - nfast - ncoarse - 1) / fine_half) % 2 == 1;  // crossed T: 0 first
+        end
+        BBPD <= #(TCQ) b_now;
+        WIN  <= #(TCQ) ~win_lost;
+        FINE <= #(TCQ) 1'b1;
       end
     end
   end

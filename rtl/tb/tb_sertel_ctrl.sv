@@ -1,5 +1,6 @@
 // Self-checking bench of the SERTEL controller (Icarus, fixed seeds), around sertel_edges, a behavioural model
 // of the sensing and reference edges and of the reference DLL's gear flops (rtl/tb/sertel_edges.sv).
+// The trim bracket [m_lo, m_hi] is read from the controller's parameters (dut.M_LO, dut.M_HI).
 //
 // It checks, against its own reference of the rules in rtl/README.md:
 //   - start and lock, cycle by cycle: VREG_EN, DLL_RST (4 cycles), LOCKED (4 BBPD alternations in FINE within
@@ -7,16 +8,24 @@
 //   - every code: the floor (largest N whose reference edge precedes the sensing edge, from the model's delays at
 //     the model's temperature and dither), its latency (36 cycles a code, the trim's decisions before the first),
 //     the tap in use, the dither sequence (0,0,0,0,1,1,1,1,2,...,3 in every group of 16), AVG (sum of the group);
-//   - the trim: M_C (largest tap whose sensing edge precedes the reference at N = 307, 0 if none), M and NC
-//     stored after the 16th code, M = 0 and NC = 0 after a failed trim;
-//   - storage: M and NC change only by RST_N, an accepted LOAD or a trim; LOAD outside 1..24 is refused;
+//   - the trim (R12): M_C, the largest tap of the bracket whose sensing edge precedes the reference at N = 307 in
+//     true time (0 if none: a tap a period late never counts), every trial inside the bracket and within T/2 of
+//     the reference, M and NC stored after the 16th code, M = 0 and NC = 0 after a failed trim;
+//   - storage: M and NC change only by RST_N, an accepted LOAD or a trim; LOAD outside the bracket is refused;
 //   - on every cycle: complements, one select per tap multiplexer on adjacent taps, thermometer weights, at
-//     most one sensing tap, CODE_VALID only while LOCKED, AVG_VALID only with the 16th code of a group.
-// Scenarios per seed: LOAD with EN low (refused and accepted), trim at 30 C, EN off-on, measurement at -20 C,
-// EN dropped mid-conversion, 85 C by a LOAD while running, WIN lost while locked, LOAD while running (accepted
-// and refused), TRIM raised while measuring, BBPD alternating too slowly (no lock, LOCK_FAIL) and just fast
-// enough, a DLL with no edges, a trim with no sensing edge, measuring with M = 0.
-// +bad runs only the bad-input scenarios and prints what the controller did (make rtl-bad).
+//     most one sensing tap and only inside the bracket, CODE_VALID only while LOCKED, AVG_VALID only with the 16th
+//     code of a group.
+// Seeds: three draws of the real sensing cell (0.50-0.80 ns at 30 C) and the first cut's cell at ss (0.92 ns, the
+// R12 case: 24 cells over two periods). Scenarios per seed: the whole-sensor deck's RST_N, LOAD and EN timing
+// (R15: a LOAD over the 10 ns edge only is lost, the deck's 38-52 ns LOAD is taken at 40 ns, M reads back M_IN,
+// codes follow), LOAD with EN low (refused and accepted), trim at 30 C, EN off-on, measurement at -20 C, EN
+// dropped mid-conversion, 85 C by a LOAD while running, WIN lost while locked, LOAD while running (accepted and
+// refused), TRIM raised while measuring, BBPD alternating too slowly (no lock, LOCK_FAIL) and just fast enough,
+// lock on the DLL's FINE limit cycle (runs of 1-4 cycles; the bang-bang loop with pump latency 0-2 and spread) at
+// four TAP0 phases, the bracket's ends (every tap precedes: M = M_HI; none does: failed trim), a DLL with no
+// edges, a trim with no sensing edge, measuring with M = 0.
+// +bad runs only the bad-input scenarios and prints what the controller did (make rtl-bad); +wrap runs only the
+// R12 trim; +lockstudy prints lock times over a sweep of limit cycles.
 // Last line: failures = N (N = 0 when every check passed; a time-out or a bench that checked nothing counts).
 
 `timescale 1ns / 1fs
@@ -25,7 +34,8 @@ module tb_sertel_ctrl;
   localparam real T = 10.0;
   localparam real LSB = T / 512.0;
   localparam int N_TRIM = 307;
-  localparam int SEED0 = 11, SEED1 = 2027, SEED2 = 90210;
+  localparam int SEED0 = 11, SEED1 = 2027, SEED2 = 90210, SEED_SS = 4;
+  int m_lo, m_hi;  // the trim's bracket, read from the controller's parameters (set where the RTL says)
 
   // ---- DUT ----
   logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, TRIM = 1'b0, LOAD = 1'b0;
@@ -115,17 +125,23 @@ module tb_sertel_ctrl;
     end
   endfunction
 
-  // Trim: the largest M in 1..24 whose sensing edge precedes the reference at N_TRIM, by the controller's
-  // bisection (lo precedes or is 0, hi does not or is 25); also returns the number of decisions.
+  // Trim: the largest M in [m_lo, m_hi] whose sensing edge precedes the reference at N_TRIM in true time (not
+  // modulo T: a tap a period late is not "preceding"), by the controller's bisection (lo precedes or is m_lo - 1,
+  // hi does not or is m_hi + 1); also returns the number of decisions. 0: no tap of the bracket precedes.
   function automatic bit sense_precedes(input int m);
     sense_precedes = !em.sense_dead && (em.t_sense(m, 0) < em.t_ref(N_TRIM));
   endfunction
 
+  function automatic real from_ref(input int m);  // sensing edge of tap m after the reference at N_TRIM, ns
+    from_ref = em.t_sense(m, 0) - em.t_ref(N_TRIM);
+  endfunction
+
+  bit trim_only = 0;  // +wrap with a failed trim: the case judges the trim's trials alone, no code follows
   int mc_ndec;
   function automatic int exp_mc();
     int lo, hi, mid, best;
-    lo = 0;
-    hi = 25;
+    lo = m_lo - 1;
+    hi = m_hi + 1;
     mc_ndec = 0;
     while (hi - lo > 1) begin
       mid = (lo + hi) / 2;
@@ -134,8 +150,9 @@ module tb_sertel_ctrl;
       else hi = mid;
     end
     best = 0;  // the definition, independent of the search
-    for (int m = 1; m <= 24; m++) if (sense_precedes(m)) best = m;
-    if (best != lo) $display("note: the trim's bisection (%0d) and the largest preceding tap (%0d) differ", lo, best);
+    for (int m = m_lo; m <= m_hi; m++) if (sense_precedes(m)) best = m;
+    if (best != ((lo < m_lo) ? 0 : lo))
+      $display("note: the trim's bisection (%0d) and the largest preceding tap (%0d) differ", lo, best);
     exp_mc = best;
   endfunction
 
@@ -235,8 +252,10 @@ module tb_sertel_ctrl;
                s_mexp);
   endtask
 
+  int trials_checked = 0;
+  real trial_far = 0.0;  // the trim's trial farthest from the reference, ns
   always @(negedge CLK) begin : monitor
-    int ie, io, lo, c, k, npins, expc, want_lat, dth_used;
+    int ie, io, lo, c, k, npins, expc, want_lat, dth_used, mi;
     if (RST_N && dut.rst_n) begin
       // complements
       check(SEB === ~SE && SOB === ~SO && WB === ~W && MSB === ~MS && DTHB === ~DTH, "complement outputs");
@@ -256,6 +275,20 @@ module tb_sertel_ctrl;
         npins = 32 * lo + k;
       end
       check(ones({8'd0, MS}) <= 1, $sformatf("MS %b: more than one sensing tap", MS));
+      if (ones({8'd0, MS}) == 1) begin
+        mi = onehot_index({8'd0, MS}) + 1;
+        check(mi >= m_lo && mi <= m_hi, $sformatf("MS selects tap %0d, outside the bracket [%0d, %0d]", mi, m_lo,
+                                                  m_hi));
+        // R12: every tap the trim tries lies within T/2 of the reference at N = 307 (bbpd_m reads modulo T)
+        if (s_on && s_trim_mode && cyc - s_start < 4 * s_ndec && !em.sense_dead) begin
+          check(from_ref(mi) > -T / 2.0 && from_ref(mi) < T / 2.0,
+                $sformatf("the trim tried tap %0d, %.2f ns from the reference at N = %0d: beyond T/2", mi,
+                          from_ref(mi), N_TRIM));
+          trials_checked++;
+          if ((from_ref(mi) > 0 ? from_ref(mi) : -from_ref(mi)) > trial_far)
+            trial_far = (from_ref(mi) > 0) ? from_ref(mi) : -from_ref(mi);
+        end
+      end
       check(!CODE_VALID || LOCKED, "CODE_VALID without LOCKED");
       check(!AVG_VALID || CODE_VALID, "AVG_VALID without CODE_VALID");
       // start and lock, against the reference
@@ -337,7 +370,7 @@ module tb_sertel_ctrl;
 
   task automatic load(input int m, input int nc);
     bit ok;
-    ok = (m >= 1 && m <= 24);
+    ok = (m >= m_lo && m <= m_hi);
     M_IN  = m[4:0];
     NC_IN = nc[12:0];
     LOAD  = 1'b1;
@@ -380,28 +413,51 @@ module tb_sertel_ctrl;
     urand = ($unsigned($random(rseed)) % 1000003) / 1000003.0;
   endfunction
 
-  task automatic setup_model(input int seed);
+  // The sensing line's real cell: 0.6 ns at tt, 30 C; the process factor g spans about 0.5 ns (ff) to 0.8 ns
+  // (ss, 1.14 V). g_force > 0 sets it instead: 0.92 / 0.6 is the first cut's cell at ss, 1.14 V, the case whose
+  // trim landed a period off (R12). The C path's own gates (level shifters, tap buffer, sensing mux: 0.55 ns at
+  // tt, flat in temperature) scale with g; the stages both paths share (input stage and first DLL cell, TAP0
+  // about 1 ns after CLK) do not.
+  localparam real CELL_TT = 0.600, C_ONLY_TT = 0.55;
+  real g_now = 1.0;
+  task automatic setup_model(input int seed, input real g_force);
     real g;
     rseed = seed;
-    g = 0.75 + 0.55 * urand();  // process: M_C from about 13 to 23
+    g = 0.83 + 0.5 * urand();
+    if (g_force > 0.0) g = g_force;
+    g_now = g;
     em.alpha = 0.86 + 0.08 * urand();
-    for (int i = 1; i <= 24; i++) em.lcell[i] = 0.340 * g * (1.0 + 0.02 * (urand() - 0.5));
+    for (int i = 1; i <= 24; i++) em.lcell[i] = CELL_TT * g * (1.0 + 0.02 * (urand() - 0.5));
     em.tap[0] = 0.0;
     for (int a = 1; a < 16; a++) em.tap[a] = a * T / 16.0 + 0.006 * (urand() - 0.5);
     em.tap[16] = T;
-    em.d_in_d = 0.25;
+    em.d_in_d = 1.01;
     em.d_out_d = 1.2;
-    em.d_in_c = 0.25 + 0.02 * (urand() - 0.5);
+    em.d_in_c = 1.01 + 0.02 * (urand() - 0.5) + C_ONLY_TT * g;
     em.d_out_c = 1.2 + 0.02 * (urand() - 0.5);
+    em.t_tap0 = 1.01;
     em.nfast = 30 + (urand() * 40);
     em.ncoarse = 5 + (urand() * 10);
     em.fine_half = 1;
+    em.fine_loop = 0;
     em.dll_dead = 0;
     em.sense_dead = 0;
     em.win_lost = 0;
     em.temp_c = 30.0;
     $display("seed %0d: process %.3f, alpha %.3f, cell %.1f ps at 30 C, FAST %0d, COARSE %0d cycles", seed, g,
              em.alpha, em.lcell[1] * 1000.0, em.nfast, em.ncoarse);
+    report_bracket();
+  endtask
+
+  // Where the bracket's taps lie against the reference at N = 307 (30 C): the trim must never try one beyond T/2.
+  task automatic report_bracket();
+    string far;
+    far = "";
+    for (int m = m_lo; m <= m_hi; m++)
+      if (from_ref(m) <= -T / 2.0 || from_ref(m) >= T / 2.0) far = {far, $sformatf(" %0d", m)};
+    if (far.len() == 0) far = " none";
+    $display("  bracket [%0d, %0d]: tap %0d at %+.2f ns, tap %0d at %+.2f ns from the reference; beyond T/2:%s",
+             m_lo, m_hi, m_lo, from_ref(m_lo), m_hi, from_ref(m_hi), far);
   endtask
 
   task automatic reset_dut();
@@ -471,6 +527,8 @@ module tb_sertel_ctrl;
 
   task automatic sc_bad_load();
     int m0, nc0, c0;
+    int outside[3];
+    outside = '{m_lo - 1, m_hi + 1, 24};
     // with EN low
     EN = 0;
     cycles(3);
@@ -485,6 +543,15 @@ module tb_sertel_ctrl;
     load(31, 4321);
     check(M == m0 && NC == nc0, "LOAD M_IN 31 accepted");
     if (verbose) $display("bad input: LOAD M_IN 31 with EN low: M %0d -> %0d, NC %0d -> %0d (refused)", m0, M, nc0, NC);
+    // taps the sensing mux does not have: just outside the bracket, and the line's last tap
+    foreach (outside[i]) begin
+      if (outside[i] >= m_lo && outside[i] <= m_hi) continue;
+      load(outside[i], 4321);
+      check(M == m0 && NC == nc0, $sformatf("LOAD M_IN %0d (outside [%0d, %0d]) accepted", outside[i], m_lo, m_hi));
+      if (verbose)
+        $display("bad input: LOAD M_IN %0d (no such tap in the mux) with EN low: M %0d -> %0d, NC %0d -> %0d (refused)",
+                 outside[i], m0, M, nc0, NC);
+    end
     // with EN high, while converting: refused without a restart (the monitor checks the code timing)
     EN = 1;
     wait_locked(800);
@@ -493,11 +560,13 @@ module tb_sertel_ctrl;
     c0 = codes_seen;
     load(0, 111);
     load(30, 111);
+    load(m_lo - 1, 111);
+    load(m_hi + 1, 111);
     wait_codes(3);
-    check(M == m0 && NC == nc0, "LOAD outside 1..24 with EN high accepted");
+    check(M == m0 && NC == nc0, "LOAD outside the bracket with EN high accepted");
     if (verbose)
-      $display("bad input: LOAD M_IN 0 and 30 while converting: M %0d, NC %0d kept, codes went on (%0d codes)",
-               M, NC, codes_seen - c0);
+      $display("bad input: LOAD M_IN 0, 30, %0d and %0d while converting: M %0d, NC %0d kept, codes went on (%0d codes)",
+               m_lo - 1, m_hi + 1, M, NC, codes_seen - c0);
   endtask
 
   task automatic sc_failed_trim();
@@ -524,19 +593,230 @@ module tb_sertel_ctrl;
     if (verbose) $display("bad input: LOAD M_IN %0d while idle: codes resume (CODE %0d)", M, CODE);
   endtask
 
-  task automatic run_seed(input int seed);
-    int mc;
+  // R15: the whole-sensor deck's timing. Its CLK rises at 0, 10, 20 ns ...; RST_N rises at 5.1 ns, so the two-flop
+  // release holds the controller through the edge at 20 ns and it acts from the edge at 30 ns. The first cut's
+  // LOAD (high from 8.1 to 12 ns, over the edge at 10 ns only) is lost: M stays 0 and no code comes. The deck's
+  // LOAD, high from 38 to 52 ns, is taken at the 40 ns edge; EN rises at 60 ns (its crossing 50 ps after the CLK
+  // crossing, as the deck's 100 ps ramp puts it, so the 70 ns edge is the first to see it); M reads back M_IN
+  // before EN, and the codes then use it.
+  task automatic sc_r15_deck_timing(input int m_in, input int nc_in);
+    realtime t0;
+    int c0;
+    EN = 0;
+    TRIM = 0;
+    LOAD = 0;
+    M_IN = m_in[4:0];
+    NC_IN = nc_in[12:0];
+    for (int pass = 0; pass < 2; pass++) begin
+      RST_N = 0;
+      bench_m = 0;
+      bench_nc = 0;
+      s_on = 0;
+      cycles(3);
+      @(posedge CLK);
+      t0 = $realtime;  // the deck's time 0
+      #(5.1) RST_N = 1;
+      if (pass == 0) begin
+        #(8.1 - 5.1) LOAD = 1;
+        #(12.0 - 8.1) LOAD = 0;
+        #(59.0 - 12.0);
+        check(M == 0 && NC == 0, $sformatf("R15: a LOAD over the 10 ns edge only was taken (M %0d)", M));
+      end else begin
+        #(38.0 - 5.1) LOAD = 1;
+        #(39.0 - 38.0);
+        check(M == 0, "R15: M changed before the 40 ns edge");
+        #(41.0 - 39.0);
+        bench_m = m_in;  // taken at the 40 ns edge
+        bench_nc = nc_in;
+        #(52.0 - 41.0) LOAD = 0;
+        #(59.0 - 52.0);
+        check(M == m_in && NC == nc_in, $sformatf("R15: M %0d NC %0d at 59 ns, M_IN %0d NC_IN %0d loaded at 40 ns", M,
+                                                  NC, m_in, nc_in));
+      end
+      #(60.05 - 59.0) EN = 1;
+      c0 = codes_seen;
+      wait_locked(800);
+      if (pass == 0) begin
+        cycles(100);
+        check(codes_seen == c0 && M == 0, "R15: a code with the LOAD lost");
+      end else begin
+        wait_codes(4);
+      end
+      $display("seed %0d: R15 deck timing, LOAD from %s ns: M %0d (M_IN %0d), %0d codes after the lock", seed_now,
+               pass ? "38 to 52" : "8.1 to 12", M, m_in, codes_seen - c0);
+      EN = 0;
+      cycles(3);
+    end
+    LOAD = 0;
+  endtask
+
+  // The bracket's ends, each with every trial within T/2 of the reference: a line so fast that every tap of the
+  // bracket precedes the reference (M_C = M_HI, stored after 16 codes), and one so slow that none does (a failed
+  // trim: M = 0, NC = 0, no code). The line budget B is the time from the line's input to the reference.
+  task automatic sc_trim_ends();
+    real keep[1:24];
+    real b, cell_ns;
+    int c0;
+    for (int i = 1; i <= 24; i++) keep[i] = em.lcell[i];
+    b = em.t_ref(N_TRIM) - em.d_in_c - em.d_out_c;
+    for (int pass = 0; pass < 2; pass++) begin
+      EN = 0;
+      TRIM = 0;
+      cycles(3);
+      cell_ns = (pass == 0) ? 0.9 * b / m_hi : 1.02 * b / m_lo;
+      for (int i = 1; i <= 24; i++) em.lcell[i] = cell_ns;
+      TRIM = 1;
+      EN = 1;
+      c0 = codes_seen;
+      wait_locked(800);
+      if (pass == 0) begin
+        wait_trim_done(56 + 16 * 36 + 10);
+        check(M == m_hi, $sformatf("every tap precedes: M %0d, %0d (M_HI) expected", M, m_hi));
+      end else begin
+        cycles(40);
+        check(M == 0 && NC == 0 && codes_seen == c0, $sformatf("no tap precedes: M %0d NC %0d, %0d codes", M, NC,
+                                                              codes_seen - c0));
+      end
+      if (pass == 0) $display("seed %0d: trim with a %.0f ps cell, every tap precedes: M %0d, NC %0d", seed_now,
+                              cell_ns * 1000.0, M, NC);
+      else $display("seed %0d: trim with a %.0f ps cell, no tap of the bracket precedes: M %0d, NC %0d", seed_now,
+                    cell_ns * 1000.0, M, NC);
+    end
+    EN = 0;
+    TRIM = 0;
+    cycles(3);
+    for (int i = 1; i <= 24; i++) em.lcell[i] = keep[i];
+  endtask
+
+  // Lock on the DLL's FINE limit cycle, with TAP0 at four phases against CLK (the reference model checks the rule
+  // itself on every cycle):
+  //   - runs of 1 to 4 cycles of one BBPD value (random draws): LOCKED within 21 cycles of FINE (4 runs of 4, the
+  //     two synchronising flops, one edge);
+  //   - the loop, bang-bang at 3 ps a step around T after COARSE's 40 ps overshoot, pump latency 0 to 2 cycles
+  //     (runs of 1, 3 and 5), without and with a cycle-to-cycle spread of 5 ps rms (+-15 ps): LOCKED, no LOCK_FAIL;
+  //     the cycles from the limit cycle's start (FINE's walk back done) are printed.
+  int lock_from_start = -1, lock_from_fine = -1;
+  bit early_lock = 0;
+  task automatic lock_on_loop(input int mode, input int lat, input real jit, input real phase, input int timeout,
+                              input int jseed);
+    EN = 0;
+    cycles(3);
+    em.fine_loop = mode;
+    em.fine_lat = lat;
+    em.fine_jit = jit;
+    em.fine_step = 3.0;
+    em.fine_e0 = 40.0;
+    em.fine_runmax = 4;
+    em.t_tap0 = phase;
+    em.jseed = jseed;
+    EN = 1;
+    lock_from_start = -1;
+    lock_from_fine = -1;
+    early_lock = 0;
+    repeat (timeout) begin
+      if (LOCKED) break;
+      cycles(1);
+    end
+    if (LOCKED && em.t_fine >= 0.0) begin
+      // LOCKED rose at the last rising edge, T/2 + 1 ns before now
+      lock_from_fine = $rtoi(($realtime - 1.0 - T / 2.0 - em.t_fine) / T + 0.999);
+      // locked before the walk back ended (the spread's own alternations): 0
+      lock_from_start = (em.t_cross >= 0.0) ? $rtoi(($realtime - 1.0 - T / 2.0 - em.t_cross) / T + 0.999) : 0;
+      early_lock = (em.t_cross < 0.0);
+    end
+  endtask
+
+  localparam int LOCK_AFTER_START = 21;  // cycles: 4 runs of 4, the two synchronising flops, one edge
+  task automatic sc_lock_limit_cycles();
+    real phases[4];
+    real jits[2];
+    int worst[2];
+    string what;
+    phases = '{1.01, 4.96, 9.97, 0.03};
+    jits = '{0.0, 5.0};
+    worst = '{0, 0};
+    foreach (phases[p]) begin
+      for (int r = 0; r < 3; r++) begin  // random runs of 1 to 4 cycles
+        lock_on_loop(2, 0, 0.0, phases[p], 800, seed_now + 31 * r + p);
+        check(LOCKED && lock_from_start >= 0 && lock_from_start <= LOCK_AFTER_START,
+              $sformatf("BBPD runs of 1-4 cycles (TAP0 %.2f ns after CLK): locked %0d cycles after FINE, %0d at most",
+                        phases[p], lock_from_start, LOCK_AFTER_START));
+        if (lock_from_start > worst[0]) worst[0] = lock_from_start;
+      end
+      for (int lat = 0; lat <= 2; lat++)
+        foreach (jits[j]) begin
+          lock_on_loop(1, lat, jits[j], phases[p], 800, 1000 * lat + 10 * j + p + seed_now);
+          what = $sformatf("FINE loop (pump latency %0d, %.0f ps rms, TAP0 %.2f ns after CLK)", lat, jits[j],
+                           phases[p]);
+          // judged: a lock, and no LOCK_FAIL; the time is reported (the spread can stretch a run past 4 cycles)
+          check(LOCKED && lock_from_start >= 0, $sformatf("%s: no lock", what));
+          if (lock_from_start > worst[1]) worst[1] = lock_from_start;
+        end
+      wait_codes(1);
+    end
+    $display("seed %0d: FINE limit cycles, four TAP0 phases: LOCKED at most %0d cycles after FINE (runs of 1-4), %0d after the walk back (loop, latency 0-2, 0 and 5 ps rms)",
+             seed_now, worst[0], worst[1]);
+    EN = 0;
+    cycles(3);
+    em.fine_loop = 0;
+    em.t_tap0 = 1.01;
+  endtask
+
+  // +lockstudy: how long the rule takes on limit cycles of growing pump latency (longer runs of one BBPD value)
+  // and spread, printed, not judged.
+  task automatic lock_study();
+    real jits[3];
+    jits = '{0.0, 5.0, 10.0};
+    for (int lat = 0; lat <= 9; lat++)
+      foreach (jits[j])
+        for (int r = 0; r < 3; r++) begin
+          lock_on_loop(1, lat, jits[j], 1.01, 600, 7 + r);
+          if (lock_from_start >= 0)
+            $display("lock study: pump latency %0d, spread %4.1f ps rms, draw %0d: LOCKED %3d cycles after FINE, %3d after the limit cycle's start%s",
+                     lat, jits[j], r, lock_from_fine, lock_from_start,
+                     early_lock ? " (before the walk back ended)" : "");
+          else
+            $display("lock study: pump latency %0d, spread %4.1f ps rms, draw %0d: no lock (LOCK_FAIL %b)", lat,
+                     jits[j], r, LOCK_FAIL);
+          if (jits[j] == 0.0) break;
+        end
+    EN = 0;
+    cycles(3);
+    em.fine_loop = 0;
+  endtask
+
+  // Another tap of the bracket, 1 to 3 from m, whose codes at the model's temperature stay inside one period.
+  function automatic int other_tap(input int m);
+    int d[6];
+    real t;
+    d = '{-3, 3, -2, 2, -1, 1};
+    other_tap = m;
+    foreach (d[i]) begin
+      t = em.t_sense(m + d[i], 3) - em.t_ref(0);
+      if (m + d[i] >= m_lo && m + d[i] <= m_hi && t > 0.3 && t < T - 0.3) return m + d[i];
+    end
+  endfunction
+
+  task automatic run_seed(input int seed, input real g_force);
+    int mc, alt, mfuse;
     seed_now = seed;
-    setup_model(seed);
+    setup_model(seed, g_force);
+    // R15: the whole-sensor deck's reset, LOAD and EN timing, with the tap this line's trim finds
+    em.temp_c = 30.0;
+    // a line the bracket cannot trim (no tap of it precedes the reference) measures on the bracket's first tap
+    mfuse = (exp_mc() > 0) ? exp_mc() : m_lo;
+    sc_r15_deck_timing(mfuse, 4000 + seed % 97);
     reset_dut();
     check(M == 0 && NC == 0 && !LOCKED && !LOCK_FAIL && !VREG_EN, "state after reset");
     // LOAD with EN low: refused and accepted
     load(0, 77);
     load(25, 77);
     load(31, 77);
-    load(9, 1111);
+    load(m_lo - 1, 77);
+    load(m_hi + 1, 77);
+    load((m_lo + m_hi) / 2, 1111);
     cycles(2);
-    check(M == 9 && NC == 1111, "LOAD with EN low");
+    check(M == (m_lo + m_hi) / 2 && NC == 1111, "LOAD with EN low");
     // Trim at 30 C
     em.temp_c = 30.0;
     TRIM = 1;
@@ -544,14 +824,16 @@ module tb_sertel_ctrl;
     wait_locked(800);
     wait_trim_done(56 + 16 * 36 + 10);
     mc = M;
+    check(mc == exp_mc(), $sformatf("trim at 30 C: M %0d, %0d expected", mc, exp_mc()));
     $display("seed %0d: trim at 30 C: M %0d, NC %0d (%.4f), first code after %0d cycles", seed, M, NC, NC / 16.0,
              first_code_latency);
-    wait_codes(3);  // the trim goes on converting
+    if (mc > 0) wait_codes(3);  // the trim goes on converting
     // EN off-on; measure at -20 C with the stored M and NC
     cycles(11);
     EN = 0;
     cycles(20);
     TRIM = 0;
+    if (mc == 0) load(mfuse, 4000);  // a failed trim: measure on the bracket's first tap
     em.temp_c = -20.0;
     EN = 1;
     wait_locked(800);
@@ -574,7 +856,8 @@ module tb_sertel_ctrl;
     wait_codes(5);
     // LOAD another tap while running
     cycles(3);
-    load((mc > 4) ? mc - 3 : mc + 3, 3000);
+    alt = other_tap(mfuse);
+    load(alt, 3000);
     wait_codes(4);
     // LOAD refused while running, then TRIM raised while measuring at 30 C
     sc_bad_load();
@@ -583,12 +866,13 @@ module tb_sertel_ctrl;
     set_trim(1);
     wait_trim_done(56 + 16 * 36 + 10);
     check(M == mc, $sformatf("second trim at 30 C: M %0d, %0d expected", M, mc));
-    bench_m_restore = M;
-    bench_nc_restore = NC;
+    bench_m_restore = (M > 0) ? M : mfuse;
+    bench_nc_restore = (M > 0) ? NC : 4000;
     // BBPD alternating every 6 cycles: 3 alternations in 16 cycles, no lock, LOCK_FAIL
     EN = 0;
     TRIM = 0;
     cycles(3);
+    if (M == 0) load(bench_m_restore, bench_nc_restore);  // after a failed trim: a tap to measure with
     em.fine_half = 6;
     EN = 1;
     cycles(530);
@@ -601,6 +885,9 @@ module tb_sertel_ctrl;
     wait_locked(800);
     wait_codes(2);
     em.fine_half = 1;
+    // the DLL's FINE limit cycle, and the trim bracket's ends
+    sc_lock_limit_cycles();
+    sc_trim_ends();
     // bad inputs
     sc_dead_dll();
     sc_failed_trim();
@@ -609,14 +896,18 @@ module tb_sertel_ctrl;
   endtask
 
   initial begin
-    int t_end;
+    int t_end, m0;
+    m_lo = dut.M_LO;
+    m_hi = dut.M_HI;
+    $display("trim bracket [M_LO, M_HI] = [%0d, %0d] (rtl/sertel_ctrl.sv)", m_lo, m_hi);
     if ($test$plusargs("bad")) begin
       verbose = 1;
       seed_now = SEED0;
-      setup_model(SEED0);
+      setup_model(SEED0, 0.0);
       reset_dut();
-      load(14, 4500);
-      bench_m_restore = 14;
+      m0 = exp_mc();
+      load(m0, 4500);
+      bench_m_restore = m0;
       bench_nc_restore = 4500;
       em.temp_c = 30.0;
       EN = 1;
@@ -627,12 +918,42 @@ module tb_sertel_ctrl;
       sc_en_drop_mid_conversion();
       sc_bad_load();
       sc_failed_trim();
+    end else if ($test$plusargs("wrap")) begin
+      // R12 alone: the trim at 30 C on the first cut's cell at ss (0.92 ns), then 16 codes
+      seed_now = SEED_SS;
+      setup_model(SEED_SS, 0.92 / CELL_TT);
+      reset_dut();
+      TRIM = 1;
+      EN = 1;
+      wait_locked(800);
+      wait_trim_done(56 + 16 * 36 + 10);
+      $display("seed %0d: trim at 30 C: M %0d, NC %0d (%.4f), first code after %0d cycles", seed_now, M, NC,
+               NC / 16.0, first_code_latency);
+      // With a bracket that holds no tap before the reference for this cell (its true tap lies below M_LO), the
+      // designed answer is a failed trim, M = 0, and no code: what R12 asks is that no trial leaves T/2 and the trim
+      // never lands a period late. A tap in the bracket is judged with its codes as in every other case.
+      if (M == 0) begin
+        if (exp_mc() >= m_lo) fail($sformatf("the trim failed although tap %0d of the bracket precedes", exp_mc()));
+        else $display("seed %0d: no tap of [%0d, %0d] precedes the reference: a failed trim, M 0", seed_now, m_lo,
+                      m_hi);
+        trim_only = 1;  // a case of the trim alone: no code follows a failed trim
+      end
+    end else if ($test$plusargs("lockstudy")) begin
+      seed_now = SEED0;
+      setup_model(SEED0, 0.0);
+      reset_dut();
+      load(exp_mc(), 4500);
+      lock_study();
+      codes_checked = 10;  // a study, not a check of codes
     end else begin
-      run_seed(SEED0);
-      run_seed(SEED1);
-      run_seed(SEED2);
+      run_seed(SEED0, 0.0);
+      run_seed(SEED1, 0.0);
+      run_seed(SEED2, 0.0);
+      run_seed(SEED_SS, 0.92 / CELL_TT);  // the first cut's cell at ss, 1.14 V: the R12 case
     end
-    if (codes_checked < 10) fail($sformatf("only %0d codes judged", codes_checked));
+    $display("trim: %0d trials, all inside [%0d, %0d], the farthest %.2f ns from the reference", trials_checked, m_lo,
+             m_hi, trial_far);
+    if (codes_checked < 10 && !trim_only) fail($sformatf("only %0d codes judged", codes_checked));
     $display("bench: %0d checks, %0d codes judged against the floor", checks, codes_checked);
     $display("failures = %0d", failures);
     $finish;
@@ -646,7 +967,7 @@ module tb_sertel_ctrl;
 
   // A bench that hangs fails.
   initial begin
-    #(T * 200000);
+    #(T * 600000);
     fail("time-out");
     $display("failures = %0d", failures);
     $finish;

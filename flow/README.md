@@ -15,6 +15,7 @@ $FLOW_HOME, platform ihp-sg13g2) in build/flow/, then times the routed design it
 | make_tracks.tcl, fastroute.tcl | tracks on the cells' grid (0.48 x 0.42 um) and a 30% layer adjustment |
 | sta.tcl | OpenSTA on 6_final.odb with the flow's RC extraction (6_final.spef), both corners, the same SDC |
 | flow_report.py | reads the route log, the DRC report and sta.tcl's log; any missing or incomplete report is an error (tests/test_ctrl_flow_report.py) |
+| ctrl_spice.py | not part of the OpenROAD flow: writes spice/ctrl.spice (the controller as ngspice sees it) from the RTL's trim bracket and the co-simulation wrapper's bit map (`make ctrl-spice`; tests/test_ctrl_spice_gen.py) |
 
 The synchronisers' first flops (4 endpoints) are unconstrained on purpose: their inputs have no timing relation
 to CLK. Any failing step (ORFS, timing, a report) makes the script exit non-zero without figures.

@@ -3,20 +3,35 @@
 `sertel_ctrl.sv` is the synthesisable controller of the SERTEL sensor: start, DLL lock detection, the trim search
 of the sensing tap M, the floor search of the code N, the dither and the 16-code sums. It follows the SERTEL
 architecture, sections "Controller", "Reference DLL start and lock" and "Top ports", and the design review R1,
-R3, R7 and R10. The Python model of the sensor follows the rules below exactly (R10).
+R3, R7, R10, R12, R15 and R18. The Python model of the sensor follows the rules below exactly (R10).
 
 | file | what |
 |---|---|
-| `sertel_ctrl.sv` | the controller (synthesised by `make flow`) |
+| `sertel_ctrl.sv` | the controller (synthesised by `make flow`); its parameters `M_LO`, `M_HI` are the trim bracket |
 | `sertel_cosim.sv` | co-simulation wrapper for ngspice's d_cosim: one input vector, one output vector; its header holds the bit map |
 | `vlnggen_wide_ports.patch` | build-time patch of ngspice's Verilator shim for ports wider than 32 bits (see `make cosim`) |
 | `tb/sertel_edges.sv` | behavioural model of the sensing and reference edges and of the DLL's gear flops (benches only) |
 | `tb/tb_sertel_ctrl.sv` | self-checking bench (`make ctrl-bench`, `failures = N`; `make rtl-bad`) |
 | `tb/tb_ctrl_reset.sv` | Icarus reset test (`make ctrl-reset`, `unknown_outputs = N`) |
+| `../flow/ctrl_spice.py` | writes `spice/ctrl.spice` from the bracket and the wrapper's bit map (`make ctrl-spice`) |
 
-`spice/ctrl.spice` is the block as ngspice sees it: `.subckt ctrl` with analog ports, adc_bridge on every input
-(threshold vdd/2), the d_cosim instance loading `$ROOT/build/cosim/sertel_cosim.so`, and dac_bridge on every
-output (0 to vdd, 100 ps edges). The controller's outputs change 100 ps after the CLK crossing (d_cosim delay).
+`spice/ctrl.spice` is the block as ngspice sees it, generated from the RTL (never edited by hand): `.subckt ctrl`
+with analog ports, adc_bridge on every input (threshold vdd/2), the d_cosim instance loading
+`$ROOT/build/cosim/sertel_cosim.so` with the wrapper's whole vectors, and dac_bridge (0 to vdd, 100 ps edges) only on
+the outputs that a block reads (R18): the IP's own outputs (CODE, CODE_VALID, AVG, AVG_VALID, M, NC, LOCKED,
+LOCK_FAIL: the radio reads them), VREG_EN, DLL_RST, SE/SEB, SO/SOB, W/WB, DTHB (the C path reads only DTHB) and MS/MSB
+on the bracket's taps only (the sensing mux has no others). MS/MSB outside the bracket and DTH stay on digital
+nodes inside the subcircuit and are not ports. The controller's outputs change 100 ps after the CLK crossing
+(d_cosim delay). `make ctrl-test` checks that the committed file is what the RTL gives.
+
+## The trim bracket: where to change it
+
+`M_LO` and `M_HI`, the two parameters at the top of `sertel_ctrl.sv` (provisional: 5 and 13), are the only place.
+They must be the taps that lie within T/2 of the reference at N = 307 at every corner (the sensing line's designer
+sets them from the core's corner runs, and checks them again on the extracted core: R12, R16). After a change:
+`make ctrl-spice` (rewrites spice/ctrl.spice: the MS/MSB ports follow), then `make cosim`, `make ctrl-check`,
+`make flow`; the integrator adapts the top's `XCTRL` line and the sensor bench's MS reading to the new port list.
+The benches read the bracket from the instance (`dut.M_LO`, `dut.M_HI`); nothing else holds a copy.
 
 ## Ports
 
@@ -24,13 +39,17 @@ Inputs: `CLK` (100 MHz bench clock), `RST_N` (asynchronous), `EN`, `TRIM`, `M_IN
 `EARLY` (bbpd_m), `BBPD`, `WIN`, `FINE` (the DLL's gear flops). Outputs: `VREG_EN`, `DLL_RST`, `SE[8:0]`,
 `SO[7:0]`, `W[31:0]`, `MS[24:1]`, `DTH[1:0]`, each with its complement (`SEB`, `SOB`, `WB`, `MSB`, `DTHB`),
 `CODE[8:0]`, `CODE_VALID`, `AVG[12:0]`, `AVG_VALID`, `M[4:0]`, `NC[12:0]`, `LOCKED`, `LOCK_FAIL`.
-Every output, complements included, comes straight from its own flip-flop.
+Every output, complements included, comes straight from its own flip-flop, except `MS`/`MSB` outside the bracket,
+which are constants at rest (0 and 1: the sensing mux has no such tap) and are not ports of `.subckt ctrl`.
 
 ## Clocking
 
 - Everything runs on the rising edge of CLK. A "cycle" is one CLK period (10 ns).
 - `RST_N` low clears every register at once (asynchronously); its release reaches the logic through two
-  flip-flops, so the controller acts from the second rising edge after `RST_N` rises.
+  flip-flops, which release the registers just after the second rising edge after `RST_N` rises: the controller
+  acts from the third. With the whole-sensor deck's timing (CLK rising at 0, 10, 20 ns ..., RST_N up at 5.1 ns)
+  the edges at 10 and 20 ns are held and the 30 ns edge is the first that acts, so a LOAD must be high at an edge
+  from 30 ns on (the deck's 38-52 ns pulse is taken at 40 ns; a pulse over the 10 ns edge only is lost: R15).
 - `EN`, `TRIM`, `LOAD`, `M_IN`, `NC_IN` come from the radio's logic on CLK and are taken as they are at a rising
   edge (no synchroniser).
 - `EARLY`, `BBPD`, `WIN`, `FINE` are asynchronous to CLK: each passes two flip-flops. Below, "reads X" means the
@@ -44,7 +63,8 @@ Every output, complements included, comes straight from its own flip-flop.
   n odd: `SO[(n-1)/2]` = 1 (TAP n) and `SE[(n+1)/2]` = 1 (TAP n+1). Exactly one SE and one SO bit is 1.
 - Interpolator: unit i takes the odd mux's edge when `W[i]` = 1. The number of units on the odd side is k for n
   even and 32 - k for n odd, as a thermometer: `W[i]` = 1 for i below that count. TAP n+1 thus weighs k/32.
-- `MS[m]` = 1 selects the sensing line's tap m (m = 1..24), one-hot; all zero selects none.
+- `MS[m]` = 1 selects the sensing line's tap m (m = M_LO..M_HI, the only taps the sensing mux has), one-hot; all
+  zero selects none.
 - `DTH` = 0..3 delays the sensing edge by 0, 1/4, 1/2, 3/4 LSB.
 - Outside a search (EN low, DLL reset, acquisition, LOCK_FAIL, idle) the selects rest at N = 0 (`SE[0]`,
   `SO[0]`, `W` = 0), `MS` = 0 and `DTH` = 0.
@@ -105,16 +125,24 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
 ### Trim (TRIM = 1)
 
 - The reference is set to N = 307 (n = 9, k = 19), DTH = 0.
-- M_C is the largest M in 1..24 whose sensing edge precedes the reference (EARLY = 1 keeps it). Bisection on a
-  bracket: lo = 0 (precedes, or no tap), hi = 25 (does not, or past the last tap); trial M = (lo + hi) / 2
-  rounded down, first M = 12; EARLY reading 1 sets lo = M, else hi = M; the search ends when hi = lo + 1, after
-  4 or 5 decisions (16 or 20 cycles); M_C = lo.
-- M_C = 0 (no tap precedes the reference: the sensing line far too slow, or no sensing edge): the trim has
-  failed. At that edge `M` = 0 and `NC` = 0 are stored, and the controller idles (no code) until a new search
-  starts. M = 0 reads as "not trimmed", the same as after RST_N.
+- The trim tries only the taps of the bracket [M_LO, M_HI] (provisional 5..13), the taps that lie within T/2 of
+  that reference at every corner (R12): bbpd_m orders two edges only modulo T, so a tap more than T/2 after the
+  reference would read as preceding it and the search would land a period off. Within the bracket the answer is
+  monotonic in M.
+- M_C is the largest M in [M_LO, M_HI] whose sensing edge precedes the reference (EARLY = 1 keeps it). Bisection
+  on a bracket: lo = M_LO - 1 (precedes, or no tap), hi = M_HI + 1 (does not, or past the bracket); trial
+  M = (lo + hi) / 2 rounded down, first M = (M_LO + M_HI) / 2 (9), inside the bracket, as is every later trial;
+  EARLY reading 1 sets lo = M, else hi = M; the search ends when hi = lo + 1, after ceil(log2(M_HI - M_LO + 2))
+  decisions or one fewer (3 or 4 decisions, 12 or 16 cycles, for 5..13; at most 5 decisions, 20 cycles, for any
+  bracket inside 1..24); M_C = lo.
+- The bracket's ends: every tap of the bracket precedes the reference (a fast line): M_C = M_HI, a valid tap, and
+  the trim goes on as below. No tap of the bracket precedes it (lo stays M_LO - 1: the sensing line too slow, or
+  no sensing edge): the trim has failed. At that edge `M` = 0 and `NC` = 0 are stored, and the controller idles
+  (no code) until a new search starts. M = 0 reads as "not trimmed", the same as after RST_N.
 - Otherwise conversions with MS = M_C run back to back from that edge; the first CODE_VALID is the first single
-  code (20 + 36 = 56 cycles after LOCKED at most). At the 16th code `M` = M_C and `NC` = the 16-code sum are
-  stored together, with `AVG` = the same sum and `AVG_VALID`. M and NC do not change before then.
+  code (16 + 36 = 52 cycles after LOCKED at most for 5..13; 20 + 36 for any bracket). At the 16th code `M` = M_C
+  and `NC` = the 16-code sum are stored together, with `AVG` = the same sum and `AVG_VALID`. M and NC do not
+  change before then.
 - After the store, conversions go on with that M exactly as in measurement (new groups, AVG every 16 codes),
   storing nothing more, until a new search starts.
 
@@ -132,22 +160,41 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
   and the group sum are dropped. `CODE` and `AVG` keep their last values (their strobes say when they are new).
   EN high again starts from the beginning (DLL_RST for 4 cycles, lock, a new search, a new group): an EN that
   falls in the middle of a conversion gives a clean restart and no code from the interrupted conversion.
-- `LOAD` is taken on its rising edge (LOAD = 1 at an edge after 0 at the edge before), with EN low or high.
-  If `M_IN` is in 1..24, `M` = M_IN and `NC` = NC_IN at that edge, and while locked the search restarts (a
-  trim then in progress starts over; LOAD wins over a trim store at the same edge).
-  **`M_IN` = 0 or above 24 is refused whole: M and NC keep their values, and nothing restarts.** There is no flag
-  for a refused load; the radio reads M back.
-- Shown by `make rtl-bad` (dead DLL, EN dropped mid-conversion, M_IN = 0, 25, 31 and 30 with EN low and high,
-  a trim with no sensing edge, measuring with M = 0).
+- `LOAD` is taken on its rising edge (LOAD = 1 at an edge after 0 at the edge before), with EN low or high, from
+  the third edge after RST_N rises (Clocking). If `M_IN` is in [M_LO, M_HI], `M` = M_IN and `NC` = NC_IN at that
+  edge, and while locked the search restarts (a trim then in progress starts over; LOAD wins over a trim store at
+  the same edge).
+  **`M_IN` outside [M_LO, M_HI] (0, a tap the sensing mux does not have, or above 24) is refused whole: M and NC
+  keep their values, and nothing restarts.** There is no flag for a refused load; the radio reads M back.
+- Shown by `make rtl-bad` (dead DLL, EN dropped mid-conversion, M_IN = 0, 25, 31, M_LO - 1, M_HI + 1 and 24 with
+  EN low, 0, 30, M_LO - 1 and M_HI + 1 with EN high, a trim with no sensing edge, measuring with M = 0).
 
 ## Benches
 
-- `make ctrl-bench`: the self-checking bench, 3 fixed seeds (process factor 0.75-1.3, alpha 0.86-0.94, 1%
-  cell mismatch, 3 ps tap errors). Every code is compared with the floor computed from the model's delays at
-  its temperature (-20, 30, 85 C) and dither; the lock, restart and LOCK_FAIL timing cycle by cycle with the
-  bench's own reference of the rules above; M_C, NC, AVG, the dither sequence, the EN off-on case and the
-  storage rules as listed in the bench's header. Prints `failures = N`.
+- `make ctrl-bench`: the self-checking bench, 4 fixed seeds on the real sensing cell: three draws of 0.50-0.80 ns
+  (ff to ss at 1.14 V; 0.6 ns at tt), and the first cut's cell at ss, 0.92 ns, which wrapped a period in R12;
+  alpha 0.86-0.94, 1% cell mismatch, 3 ps tap errors, the paths' fixed delays (TAP0 1.01 ns after CLK; the C
+  path's own level shifters, tap buffer and mux 0.55 ns at tt). Every code is compared with the floor computed
+  from the model's delays at its temperature (-20, 30, 85 C) and dither; the lock, restart and LOCK_FAIL timing
+  cycle by cycle with the bench's own reference of the rules above; M_C (the largest tap of the bracket whose
+  edge precedes the reference in true time, not modulo T), every trim trial inside the bracket and within T/2
+  of the reference, the bracket's two ends, NC, AVG, the dither sequence, the whole-sensor deck's RST_N, LOAD and
+  EN timing (R15), LOAD with EN low and high, the EN off-on case, lock on the DLL's FINE limit cycle (below) and
+  the storage rules as listed in the bench's header. Prints `failures = N`. `+wrap` runs the R12 case alone;
+  `+lockstudy` prints lock times over a sweep of limit cycles.
+- Lock on a limit cycle. The rule counts alternations of BBPD, so it needs runs of one BBPD value of about 4
+  cycles or less: random runs of 1 to 4 cycles lock within 21 cycles of FINE (checked at four TAP0 phases
+  against CLK). A noiseless bang-bang limit cycle has runs of 2L + 1 cycles for a pump latency of L cycles:
+  runs of 5 still lock (the window that starts at a change holds 4), runs of 6 or more (L of 3 or more: a
+  peak-to-peak swing of 7 FINE steps or more) never give 4 alternations in 16 cycles: LOCK_FAIL.
+  Cycle-to-cycle spread adds alternations near T; it can also lock before FINE's walk back over COARSE's
+  overshoot has ended (about one LSB from T). The transistor DLL's FINE regime (dll bench, tt, -20 and 85 C) has
+  runs of 6-17 cycles between clusters of short ones: the rule fired once at -20 C and not at 85 C (open; the
+  controller's failure notes, item 12).
 - `make ctrl-reset`: Icarus, four-state: `unknown_outputs = N`, output bits X or Z after RST_N.
 - `make ctrl-check`: both, the `ctrl` command bench of signoff/sertel.toml.
 - `tests/faults/ctrl_floor.patch`: a planted slip (the floor keeps a bit on the wrong EARLY polarity) that the
-  bench catches (`failures = 306` when applied to a copy).
+  bench catches (`failures > 0` when applied to a copy).
+- `tests/test_ctrl_trim_wrap.py`: the bench run on the R12 case with the whole line as the bracket (first trial
+  12, as in the first cut) must fail; `tests/test_ctrl_cosim_r15.py`: the deck's LOAD timing through ngspice's
+  d_cosim and the generated spice/ctrl.spice.
