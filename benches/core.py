@@ -2,11 +2,16 @@
 """Core bench: the core alone at the tap that the trim selects, at -20, 30 and 85 C.
 
 The trim rule (the architecture, section "Controller"): the selected tap is the last (largest) tap whose delay from
-CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's process and supply. The bench finds
-that tap from one 30 C run (the regulator settles on tap 2 for 500 ns, then the mux steps through taps 3-13, two
-periods each, up to the first tap past 6 ns), then runs that tap at -20 and 85 C, and prints
+CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's process and supply. The core muxes
+only the taps that the trim can reach (its ports MSk/MSBk name them; the bench reads them from the `.subckt core`
+line of the netlist). The bench finds the trim's tap from one 30 C run (the regulator settles on the first muxed tap
+for 700 ns, then the mux steps through every further muxed tap, two periods each), then runs that tap at -20 and
+85 C, and prints
 
+    tapK_30_ns                    CKC rising to COUT rising at every muxed tap K at 30 C (the trim's bounded search
+                                  must find each of them within T/2 = 5 ns of the 6 ns reference)
     tap = M                       the trimmed tap
+    tap_window_ns = ...           the largest distance of a muxed tap's delay from the 6 ns reference at 30 C
     delay_m20_ns, delay_30_ns, delay_85_ns    CKC rising to COUT rising at that tap
     resolution_c_per_lsb = ...    the largest temperature step per LSB (10 ns / 512 = 19.53 ps) of delay between
                                   -20/30 and 30/85 C
@@ -16,9 +21,9 @@ periods each, up to the first tap past 6 ns), then runs that tap at -20 and 85 C
 
 Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST (the core, schematic or extracted),
 runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
-extracted core. Before it measures, each run checks that the regulator has settled (the delays of the last two
-edges before the scan agree within 1 ps), and fails otherwise; a failed simulation also exits non-zero. Each run
-is about 0.5-0.7 us of simulated time (about 3 minutes at tt on one thread). Run by signoff as a command bench
+extracted core. Before it measures, each run checks that the regulator has settled (over the last eight
+edges before the scan, the mean delay of the last four agrees with that of the four before within 1 ps), and fails otherwise; a failed simulation also exits non-zero. Each run
+is about 0.7-0.8 us of simulated time (about 4-6 minutes on one thread). Run by signoff as a command bench
 (cell core); by hand: `python3 benches/core.py --help`.
 The stimulus follows the line's input stage: a pulse source with 60 ps edges through 50 Ohm and two sg13g2_inv_2
 inverters; VREF is 1.00 V through 10 kOhm; EN and the one-hot selects come from ideal logic levels (bridges);
@@ -32,14 +37,39 @@ import sys
 PERIOD = 10e-9                 # bench clock, 100 MHz
 TRIM_LIMIT = 0.6 * PERIOD      # the trim keeps the last tap below 60% of the period
 LSB = PERIOD / 512             # 19.53 ps
-NTAPS = 24
+NTAPS = 24                     # cells in the line (the mux covers only the taps named by the core's ports)
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-T_SETTLE = 500e-9              # the regulator's recovery from the line's start (checked: the last two edges agree)
+T_SETTLE = 700e-9              # the regulator's recovery from the line's start (checked: the last two edges agree); 500 ns left 1.5 ps at ss, 85 C
 SCAN_DWELL = 20e-9             # each further tap of the 30 C scan is held two periods
-SCAN = list(range(2, 14))      # taps scanned at 30 C, up to the first past 6 ns (the trim's tap is 4-9 at the corners)
+REFERENCE = TRIM_LIMIT         # the trim's reference edge (N = 307, 6.0 ns); every muxed tap must lie within T/2 of it
 
 
 # ---------------------------------------------------------------- measurement (product code, tested in tests/)
+def mux_taps(netlist_text):
+    """The taps that the core muxes, from its `.subckt core` line: MSk and MSBk ports, k consecutive, each with its
+    complement. Returns the sorted list of k."""
+    lines = [l for l in netlist_text.splitlines() if l.lower().split()[:2] == [".subckt", "core"]]
+    if len(lines) != 1:
+        raise ValueError(f"the netlist has {len(lines)} .subckt core lines, not one")
+    ports = [p.lower() for p in lines[0].split()[2:]]
+    ms = sorted(int(p[2:]) for p in ports if p[:2] == "ms" and p[2:].isdigit())
+    msb = sorted(int(p[3:]) for p in ports if p[:3] == "msb" and p[3:].isdigit())
+    if not ms:
+        raise ValueError("the core has no MSk ports")
+    if ms != msb:
+        raise ValueError(f"the core's selects and complements differ: MS {ms}, MSB {msb}")
+    if ms != list(range(ms[0], ms[-1] + 1)) or ms[0] < 1 or ms[-1] > NTAPS:
+        raise ValueError(f"the core's muxed taps are not one run of consecutive taps within 1..{NTAPS}: {ms}")
+    return ms
+
+
+def tap_window(delays, reference=REFERENCE):
+    """The largest distance (s) of any tap's delay from the trim's reference edge; delays maps tap -> delay."""
+    if not delays:
+        raise ValueError("no tap delays")
+    return max(abs(d - reference) for d in delays.values())
+
+
 def edges(times, values, level, rising=True):
     """Times at which a waveform crosses level in the given direction, by linear interpolation between samples."""
     if len(times) != len(values) or len(times) < 2:
@@ -70,6 +100,16 @@ def delay_after(trig, targ, t_from, period=PERIOD):
     return ends[0] - c
 
 
+def drift(delays):
+    """Settling drift of a run of consecutive edge delays: the mean of the later half less the mean of the earlier
+    half, in magnitude. The run must hold an even number of delays, at least two."""
+    n = len(delays)
+    if n < 2 or n % 2:
+        raise ValueError("drift needs an even number of delays, at least two")
+    h = n // 2
+    return abs(sum(delays[h:]) / h - sum(delays[:h]) / h)
+
+
 def average(times, values, t0, t1):
     """Time average of a sampled waveform over [t0, t1] (trapezoids, linear between samples)."""
     if not t1 > t0:
@@ -88,11 +128,11 @@ def average(times, values, t0, t1):
     return total / (t1 - t0)
 
 
-def choose_tap(delays, limit=TRIM_LIMIT):
+def choose_tap(delays, limit=TRIM_LIMIT, last=NTAPS):
     """The trim's tap: the largest tap whose delay lies below limit. delays maps tap -> delay (seconds).
 
     The taps must be known around the answer: tap M below the limit, and tap M+1 known to be at or above it
-    (or M the last tap). Delays must rise with the tap."""
+    (or M the last tap that the trim can select, last). Delays must rise with the tap."""
     if not delays:
         raise ValueError("no tap delays")
     taps = sorted(delays)
@@ -103,12 +143,12 @@ def choose_tap(delays, limit=TRIM_LIMIT):
     if not below:
         raise ValueError("no known tap lies below the limit")
     m = max(below)
-    if m != NTAPS and (m + 1) not in delays:
+    if m != last and (m + 1) not in delays:
         raise ValueError(f"tap {m + 1} is not known, so tap {m} cannot be shown to be the last below the limit")
     return m
 
 
-def predict_tap(delays, limit=TRIM_LIMIT):
+def predict_tap(delays, limit=TRIM_LIMIT, last=NTAPS):
     """A first guess of the trim's tap from two or more tap delays, taking the line as linear in the tap."""
     taps = sorted(delays)
     if len(taps) < 2:
@@ -118,7 +158,7 @@ def predict_tap(delays, limit=TRIM_LIMIT):
     if cell <= 0:
         raise ValueError("the line's delay does not rise with the tap")
     m = a + math.floor((limit - delays[a]) / cell)
-    return min(max(m, 1), NTAPS)
+    return min(max(m, 1), last)
 
 
 def resolution_c_per_lsb(delays, lsb=LSB):
@@ -190,12 +230,12 @@ def select_source(k, sched, high):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ")"
 
 
-def deck(header, netlist, vdd, taps, temp, out, t_stop):
+def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed):
     sched = schedule(taps)
     ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}\nvmsb{k} msb{k} 0 {select_source(k, sched, False)}"
-                       for k in range(1, NTAPS + 1))
-    pins_ms = " ".join(f"ms{k}" for k in range(1, NTAPS + 1))
-    pins_msb = " ".join(f"msb{k}" for k in range(1, NTAPS + 1))
+                       for k in muxed)
+    pins_ms = " ".join(f"ms{k}" for k in muxed)
+    pins_msb = " ".join(f"msb{k}" for k in muxed)
     load = "\n".join(f"xleaf{k} 0 leaf 0 vdd vdd 0 tg" for k in range(2, 10))
     return f"""core bench: taps {taps} at {temp:g} C
 .include "{header}"
@@ -240,7 +280,7 @@ def simulate(env, taps, temp, tag):
     path = os.path.join(folder, name + ".sp")
     t_stop = T_SETTLE + 20e-9 + max(0, len(taps) - 1) * SCAN_DWELL
     with open(path, "w") as f:
-        f.write(deck(env["header"], env["netlist"], env["vdd"], taps, temp, out, t_stop))
+        f.write(deck(env["header"], env["netlist"], env["vdd"], taps, temp, out, t_stop, env["muxed"]))
     if os.path.exists(out):
         os.remove(out)
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
@@ -253,16 +293,15 @@ def simulate(env, taps, temp, tag):
     w = read_wrdata(out, ["ckc", "cout", "vreg", "icore"])
     half = float(env["vdd"]) / 2
     ck, co = edges(*w["ckc"], half), edges(*w["cout"], half)
-    # settling: the first tap's delay for the last two clock edges before T_SETTLE
-    d1 = delay_after(ck, co, T_SETTLE - 2 * PERIOD)
-    d2 = delay_after(ck, co, T_SETTLE - PERIOD)
-    if abs(d2 - d1) > 1e-12:
-        raise RuntimeError(f"{name}: the last two edges before the scan differ by {abs(d2 - d1) * 1e12:.1f} ps: not settled")
-    delays = {taps[0]: d2}
+    # settling: the first tap's delay over the last 8 clock edges before T_SETTLE; the mean of the last four must
+    # agree with the mean of the four before within 1 ps (single edges scatter by about +-1 ps from the time step
+    # control alone, so edge-to-edge differences would read that scatter as drift)
+    last8 = [delay_after(ck, co, T_SETTLE - (8 - i) * PERIOD) for i in range(8)]
+    if drift(last8) > 1e-12:
+        raise RuntimeError(f"{name}: the delay drifts by {drift(last8) * 1e12:.1f} ps over the last 80 ns before the scan: not settled")
+    delays = {taps[0]: last8[-1]}
     power = -float(env["vdd"]) * average(*w["icore"], T_SETTLE - 2 * PERIOD, T_SETTLE)
     for tap, t0 in schedule(taps)[1:]:
-        if max(delays.values()) >= TRIM_LIMIT:
-            break                       # later taps only get later; the trim needs the first tap past the limit
         delays[tap] = delay_after(ck, co, t0 + PERIOD)
     return delays, power
 
@@ -277,11 +316,14 @@ def main(argv):
         if not val:
             raise SystemExit(f"core bench: SIGNOFF_{key.upper()} is not set (run it through signoff)")
         env[key] = val
-    # 30 C: settle on the first scanned tap, then step through the scan; keep the taps up to the first past 6 ns
-    known, power = simulate(env, SCAN, 30.0, "30")
+    with open(env["netlist"]) as f:
+        env["muxed"] = mux_taps(f.read())
+    # 30 C: settle on the first muxed tap, then step through every further muxed tap
+    known, power = simulate(env, env["muxed"], 30.0, "30")
     for t in sorted(known):
         print(f"tap{t}_30_ns = {known[t] * 1e9:.5f}")
-    tap = choose_tap(known)
+    tap = choose_tap(known, last=env["muxed"][-1])
+    print(f"tap_window_ns = {tap_window(known) * 1e9:.5f}")
     delays = {30.0: known[tap]}
     for t in (-20.0, 85.0):
         delays[t] = simulate(env, [tap], t, f"{t:g}".replace("-", "m"))[0][tap]

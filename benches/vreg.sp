@@ -6,16 +6,18 @@ vreg: regulator loop gain at the sensing line's lightest and heaviest load
 * drawing leakage only; the regulator's own 15 uA bleeder is the minimum load. (The mux adds only well junctions;
 * left out, since its bus floats while sources are stepped and the operating point was lost at ss, -20 C.)
 * Heaviest load: the line running at 100 MHz draws C*V*f, linear in VREG, so its small-signal load is VREG/I; the
-* line's average current (118 uA at tt: the core bench's supply current less the regulator's own) with margin,
-* 150 uA, is 6.67 kOhm, in parallel with the same idle line. Both regulators see VREF = 1.00 V through 10 kOhm and EN high.
+* line's average current (about 175 uA at tt and 185 uA at ff for the 12 running cells, lvl_dn, mux and lvl_up's
+* VREG inverter: the core bench's supply current less the regulator's own) with margin, 220 uA, is 4.55 kOhm, in
+* parallel with the same idle line. Both regulators see VREF = 1.00 V through 10 kOhm and EN high.
 * Prints phase_margin_deg (the worse of the two), loop_gain_db (the lower DC loop gain), ugf_mhz (the heavier
 * load's, the faster loop), and each load's figures.
 .include ../build/xschem/vreg.spice
 .include ../build/xschem/scell.spice
 .include ../build/xschem/lvl_dn.spice
+.include ../build/xschem/lvl_up.spice
 
 .subckt idle_line vreg vdd vss
-* the line as the core has it, clock held low: lvl_dn, 24 cells and the dummy (the mux adds only its well junctions)
+* the line as the core has it, clock held low: lvl_dn, cells 1-12 in a chain (12 is the dummy), cells 13-24 held still
 xdn vss t0 vreg vss lvl_dn
 xc1 t0 t1 p1 vreg vss scell
 xc2 t1 t2 p2 vreg vss scell
@@ -29,19 +31,20 @@ xc9 t8 t9 p9 vreg vss scell
 xc10 t9 t10 p10 vreg vss scell
 xc11 t10 t11 p11 vreg vss scell
 xc12 t11 t12 p12 vreg vss scell
-xc13 t12 t13 p13 vreg vss scell
-xc14 t13 t14 p14 vreg vss scell
-xc15 t14 t15 p15 vreg vss scell
-xc16 t15 t16 p16 vreg vss scell
-xc17 t16 t17 p17 vreg vss scell
-xc18 t17 t18 p18 vreg vss scell
-xc19 t18 t19 p19 vreg vss scell
-xc20 t19 t20 p20 vreg vss scell
-xc21 t20 t21 p21 vreg vss scell
-xc22 t21 t22 p22 vreg vss scell
-xc23 t22 t23 p23 vreg vss scell
-xc24 t23 t24 p24 vreg vss scell
-xc25 t24 t25 p25 vreg vss scell
+xc13 vss t13 p13 vreg vss scell
+xc14 vss t14 p14 vreg vss scell
+xc15 vss t15 p15 vreg vss scell
+xc16 vss t16 p16 vreg vss scell
+xc17 vss t17 p17 vreg vss scell
+xc18 vss t18 p18 vreg vss scell
+xc19 vss t19 p19 vreg vss scell
+xc20 vss t20 p20 vreg vss scell
+xc21 vss t21 p21 vreg vss scell
+xc22 vss t22 p22 vreg vss scell
+xc23 vss t23 p23 vreg vss scell
+xc24 vss t24 p24 vreg vss scell
+* the mux bus's hold-down and lvl_up's VREG inverter (the tg switches add only well junctions)
+xup 0 upo vreg vdd vss lvl_up
 .ends
 
 vdd vdd 0 {vdd}
@@ -57,7 +60,7 @@ xlinel vregl vdd 0 idle_line
 xh vref fbh en vregh vdd 0 vreg
 vinjh fbh vregh dc 0 ac 1
 xlineh vregh vdd 0 idle_line
-rlineh vregh 0 6.67k
+rlineh vregh 0 4.55k
 
 .control
 ac dec 40 1 2e9

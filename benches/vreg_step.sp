@@ -1,6 +1,6 @@
 vreg_step: regulator output for a 40 mV VDD step through a source resistance, with the line running
 * Two equal cores run from the same clock (a 60 ps pulse through 50 Ohm into each core's input stage of two
-* sg13g2_inv_2) at tap 6, VREF = 1.00 V through 10 kOhm, EN high. Core a's supply steps up by 40 mV (1 ns edge)
+* sg13g2_inv_2) at tap 8 (the trim's tap at tt), VREF = 1.00 V through 10 kOhm, EN high. Core a's supply steps up by 40 mV (1 ns edge)
 * at 400 ns through 1 Ohm; core b's stays. Their VREG difference is the step response alone: the line's own
 * 100 MHz ripple on VREG is the same in both and cancels. COUT of each drives the C path's mux leaf (nine tg,
 * one on) and a 4x inverter.
@@ -16,58 +16,22 @@ rck ck0 ck1 50
 vref vr 0 1.0
 rref vr vref 10k
 ven en 0 {vdd}
-vms1 ms1 0 0
-vmsb1 msb1 0 {vdd}
-vms2 ms2 0 0
-vmsb2 msb2 0 {vdd}
-vms3 ms3 0 0
-vmsb3 msb3 0 {vdd}
-vms4 ms4 0 0
-vmsb4 msb4 0 {vdd}
-vms5 ms5 0 0
-vmsb5 msb5 0 {vdd}
-vms6 ms6 0 {vdd}
-vmsb6 msb6 0 0
+vms6 ms6 0 0
+vmsb6 msb6 0 {vdd}
 vms7 ms7 0 0
 vmsb7 msb7 0 {vdd}
-vms8 ms8 0 0
-vmsb8 msb8 0 {vdd}
+vms8 ms8 0 {vdd}
+vmsb8 msb8 0 0
 vms9 ms9 0 0
 vmsb9 msb9 0 {vdd}
 vms10 ms10 0 0
 vmsb10 msb10 0 {vdd}
 vms11 ms11 0 0
 vmsb11 msb11 0 {vdd}
-vms12 ms12 0 0
-vmsb12 msb12 0 {vdd}
-vms13 ms13 0 0
-vmsb13 msb13 0 {vdd}
-vms14 ms14 0 0
-vmsb14 msb14 0 {vdd}
-vms15 ms15 0 0
-vmsb15 msb15 0 {vdd}
-vms16 ms16 0 0
-vmsb16 msb16 0 {vdd}
-vms17 ms17 0 0
-vmsb17 msb17 0 {vdd}
-vms18 ms18 0 0
-vmsb18 msb18 0 {vdd}
-vms19 ms19 0 0
-vmsb19 msb19 0 {vdd}
-vms20 ms20 0 0
-vmsb20 msb20 0 {vdd}
-vms21 ms21 0 0
-vmsb21 msb21 0 {vdd}
-vms22 ms22 0 0
-vmsb22 msb22 0 {vdd}
-vms23 ms23 0 0
-vmsb23 msb23 0 {vdd}
-vms24 ms24 0 0
-vmsb24 msb24 0 {vdd}
 * instance a: input stage and core on supply vdda
 xin1a ck2a ck1 vdda 0 sg13g2_inv_2
 xin2a ckca ck2a vdda 0 sg13g2_inv_2
-xa ckca vref en ms1 ms2 ms3 ms4 ms5 ms6 ms7 ms8 ms9 ms10 ms11 ms12 ms13 ms14 ms15 ms16 ms17 ms18 ms19 ms20 ms21 ms22 ms23 ms24 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14 msb15 msb16 msb17 msb18 msb19 msb20 msb21 msb22 msb23 msb24 couta vrega vdda 0 core
+xa ckca vref en ms6 ms7 ms8 ms9 ms10 ms11 msb6 msb7 msb8 msb9 msb10 msb11 couta vrega vdda 0 core
 xleaf1a couta leafa vdda 0 vdda 0 tg
 xleaf2a 0 leafa 0 vdda vdda 0 tg
 xleaf3a 0 leafa 0 vdda vdda 0 tg
@@ -82,7 +46,7 @@ xleafinva leafoa leafa vdda 0 sg13g2_inv_4
 * instance b: input stage and core on supply vddb
 xin1b ck2b ck1 vddb 0 sg13g2_inv_2
 xin2b ckcb ck2b vddb 0 sg13g2_inv_2
-xb ckcb vref en ms1 ms2 ms3 ms4 ms5 ms6 ms7 ms8 ms9 ms10 ms11 ms12 ms13 ms14 ms15 ms16 ms17 ms18 ms19 ms20 ms21 ms22 ms23 ms24 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14 msb15 msb16 msb17 msb18 msb19 msb20 msb21 msb22 msb23 msb24 coutb vregb vddb 0 core
+xb ckcb vref en ms6 ms7 ms8 ms9 ms10 ms11 msb6 msb7 msb8 msb9 msb10 msb11 coutb vregb vddb 0 core
 xleaf1b coutb leafb vddb 0 vddb 0 tg
 xleaf2b 0 leafb 0 vddb vddb 0 tg
 xleaf3b 0 leafb 0 vddb vddb 0 tg

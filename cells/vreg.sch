@@ -123,8 +123,8 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l75 lab=VBNC}
 C {lab_pin.sym} 1180 1200 0 0 {name=l76 lab=VBNC}
 C {lab_pin.sym} 1220 1230 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPASS l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPASS: pass 40u/0.13u: carries the line's 110-125 uA and stays saturated at 150 uA with 140 mV headroom (VDD 1.14 V)} 60 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPASS l=0.13u w=52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPASS: pass 64u/0.13u: carries the long-NMOS line's 175-185 uA and stays saturated at 220 uA with 140 mV headroom (VDD 1.14 V, ss, -20 C: loop gain 50 dB there)} 60 1550 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 1470 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} -20 1500 0 0 {name=l80 lab=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l81 lab=VREG}

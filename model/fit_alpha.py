@@ -2,7 +2,12 @@
 """Fit the temperature exponent alpha of the core's delay, D = G(P) T^alpha (T in kelvin).
 
 The sensor reports T = T_C (N_m / N_C)^(1/alpha) with one committed constant alpha, fitted at the typical corner
-(the architecture, section "Top ports"). This script reads the core bench's results (benches/core.py run through
+(the architecture, section "Top ports"). alpha is fitted on codes at the tap that the trim picks (the architecture,
+section "Error after trim"): a code is the sensing edge less the reference edge at code 0, in LSB. With the copy of
+the DLL's first cell ahead of the core in the C path (matching the cell ahead of TAP0 in the D path) and the C path
+after COUT repeating the D path after the tap, code x LSB is the core's own delay from CKC to COUT at the trimmed tap,
+less nothing. So what this script fits is that delay, as the core bench measures it (CKC rising to COUT rising at
+-20, 30 and 85 C, tap trimmed at 30 C): the fit on codes and the fit on this delay are the same fit. This script reads the core bench's results (benches/core.py run through
 `signoff sim ... core --corner C`, one file per corner, as mk/core.mk writes them) and
 
     --write model/alpha.json FILE   fits alpha by least squares on ln D against ln T at the corner in FILE (tt)
@@ -64,7 +69,9 @@ def main(argv):
             "source": "schematic",
             "tap": tap,
             "delays_ns": {f"{t:g}": round(d * 1e9, 5) for t, d in sorted(delays.items())},
-            "fit": "least squares of ln D on ln T, T in kelvin, D from CKC to COUT at the trimmed tap",
+            "fit": "least squares of ln D on ln T, T in kelvin, D from CKC to COUT at the trimmed tap: the code at that tap "
+                   "times the LSB, since the C path's copy of the DLL's first cell and its gates after COUT match the D "
+                   "path's, so the code is the core's delay less nothing",
         }
         with open(out, "w") as f:
             json.dump(doc, f, indent=2)

@@ -170,3 +170,59 @@ def test_average_known_answer():
         core.average(t, v, 3.0, 5.0)                                  # beyond the waveform
     with pytest.raises(ValueError):
         core.average(t, v, 2.0, 2.0)
+
+
+# ---------------------------------------------------------------- the muxed taps and the trim's window
+def test_mux_taps_known_answer():
+    text = ("* a comment naming .subckt core in passing\n.include x.spice\n"
+            ".subckt core CKC VREF EN MS6 MS7 MS8 MSB6 MSB7 MSB8 COUT VREG VDD VSS\nxa a b c\n.ends core\n")
+    assert core.mux_taps(text) == [6, 7, 8]
+    # lower case and another order of the ports give the same taps
+    assert core.mux_taps(".SUBCKT core ckc vref en msb7 ms7 ms6 msb6 cout vreg vdd vss\n") == [6, 7]
+
+
+def test_mux_taps_garbled_fails():
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt core CKC VREF EN MS6 MS7 MSB6 COUT VREG VDD VSS\n")      # a complement missing
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt core CKC VREF EN MS6 MS8 MSB6 MSB8 COUT VREG VDD VSS\n")  # not consecutive
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt core CKC VREF EN COUT VREG VDD VSS\n")                    # no selects
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt tg A B EN ENB VDD VSS\n")                                  # no core
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt core MS1 MSB1\n.subckt core MS2 MSB2\n")                  # two cores
+    with pytest.raises(ValueError):
+        core.mux_taps(".subckt core MS24 MS25 MSB24 MSB25\n")                            # past the line
+
+
+def test_tap_window_both_orders():
+    # 6 ns reference: tap 6 is 2.1 ns early, tap 11 is 3.3 ns late: the window is 3.3 ns, in either order
+    early_first = {6: 3.9e-9, 11: 9.3e-9}
+    late_first = {11: 9.3e-9, 6: 3.9e-9}
+    assert core.tap_window(early_first) == pytest.approx(3.3e-9)
+    assert core.tap_window(late_first) == pytest.approx(3.3e-9)
+    # the early side wins when it is the farther one
+    assert core.tap_window({6: 0.5e-9, 11: 9.3e-9}) == pytest.approx(5.5e-9)
+    with pytest.raises(ValueError):
+        core.tap_window({})
+
+
+def test_choose_tap_at_the_last_muxed_tap():
+    # with the mux ending at tap 11, tap 11 needs no successor; with the whole line it does
+    assert core.choose_tap({10: 5.4e-9, 11: 5.9e-9}, last=11) == 11
+    with pytest.raises(ValueError):
+        core.choose_tap({10: 5.4e-9, 11: 5.9e-9})
+
+
+def test_drift_known_answer_and_scatter():
+    # a settled run with +-1 ps of scatter has no drift; a run still rising by 0.5 ps an edge drifts by 2 ps
+    settled = [4796.4e-12, 4798.2e-12, 4796.2e-12, 4797.8e-12, 4796.4e-12, 4798.2e-12, 4796.2e-12, 4797.8e-12]
+    assert core.drift(settled) == pytest.approx(0.0, abs=1e-18)
+    rising = [5000e-12 + 0.5e-12 * i for i in range(8)]
+    assert core.drift(rising) == pytest.approx(2e-12)
+    assert core.drift(list(reversed(rising))) == pytest.approx(2e-12)   # falling: same magnitude
+    with pytest.raises(ValueError):
+        core.drift([1e-9, 1e-9, 1e-9])
+    with pytest.raises(ValueError):
+        core.drift([1e-9])
