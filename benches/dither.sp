@@ -1,7 +1,7 @@
 dither: the C path's four dither steps (DTHB = 11, 10, 01, 00) behind the locked reference DLL
 * R7. The C path (cpath) is fed as in the paths bench (a replica of the DLL's first cell, on a clock chain equal
-* to the D clock's), and bbpd_m's other input D comes from the D path at code 0 (tapmux, pi), so both flop pins
-* see their real edges. The dither lines DTHB1 DTHB0 are bench sources (100 ps edges, 100 Ohm), switched 3.3 ns
+* to the D clock's), and bbpd_m's other input D comes from the D path at code 0 (tapmux, pi), so both of bbpd_m's
+* inputs see their real edges. The dither lines DTHB1 DTHB0 are bench sources (100 ps edges, 100 Ohm), switched 3.3 ns
 * after the TAP0 edge, while the C path is settled: states 11, 10, 01, 00 (steps 0..3), two cycles each, in two
 * rounds (16 cycles after lock).
 * Each cycle's C-path delay is taken against the D path of the same cycle, ((C - COUT) - (D - TAP0)), so the DLL's
@@ -34,7 +34,7 @@ rrst rst0 rst 50
 xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
 * D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (W low, WB high)
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vdp 0 tapmux
-xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux vaux d vdp 0 pi
+xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
 * zero-length stand-in for the sensing line: a second clock chain (as the D clock's) into a replica of the DLL's
 * first cell XL0 on the same VCTRL and VPB, whose tap buffer drives COUT: the kind of edge that TAP0 has. As XL0,
 * the replica's chain output drives a second cell (outputs open), and COUT carries TAP0's flop-path inverter
@@ -143,9 +143,9 @@ while k < ncy
   let dd[k] = (dc0 - dcu) - (dd0 - dt0)
   let k = k + 1
 end
-let sm = vector(4)
-let smin = vector(4) + 1
-let smax = vector(4) - 1
+let sm = 0*vector(4)
+let smin = 0*vector(4) + 1
+let smax = 0*vector(4) - 1
 let k = 0
 while k < ncy
   let ix = st[k]

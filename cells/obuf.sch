@@ -33,8 +33,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l15 lab=L0}
 C {lab_pin.sym} 780 0 0 0 {name=l16 lab=OUT}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=L0}
 C {lab_pin.sym} 820 0 0 1 {name=l18 lab=VSS}
-T {MV1 4u/0.3u: twice MV0 (same length, so the two track), 1/2 LSB with L1 low} 1260 -20 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MV1 5.4u/0.3u: same length as MV0, so the two track; the step grows more slowly than the width (OUT slows as its load grows), so 1/2 LSB (twice MV0's step) takes 5.4u (dither bench)} 1260 -20 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV1 l=0.3u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=L1}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=OUT}
 C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=L1}

@@ -11,13 +11,13 @@ C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=EV}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=ne1}
 C {lab_pin.sym} 20 -150 0 1 {name=l4 lab=VDD}
-T {MPEW, MPOW 0.6u/1.5u PMOS enables: long, so each enabled unit acts as a current source once its input has switched and the summing node slews over more than one tap spacing: the two ramps' charges add linearly} 60 -110 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MPEW l=1.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPEW, MPOW 0.6u/1.25u PMOS enables: long, so each enabled unit acts as a current source and the summing node slews over more than one tap spacing. The length balances two bends of the code: shorter, the late side's NMOS contention makes mid codes late (1.2u: +0.47 LSB); longer, the unit current's fall as the node rises shortens the early steps (1.5u: -0.38 LSB); 1.25u leaves under 0.2 LSB (scratch sweep, tt)} 60 -110 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=MPEW l=1.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -90 0 0 {name=l5 lab=W}
 C {lab_pin.sym} 20 -60 0 1 {name=l6 lab=OUT}
 C {lab_pin.sym} 20 -90 0 1 {name=l7 lab=VDD}
-T {MNEW, MNOW 0.3u/1.5u NMOS enables: long, as the PMOS enables, half their width for electron mobility} 60 -50 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNEW l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNEW, MNOW 0.3u/1.25u NMOS enables: long, as the PMOS enables, half their width for electron mobility} 60 -50 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNEW l=1.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -30 0 0 {name=l8 lab=WB}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=ne2}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VSS}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=OD}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 lab=no1}
 C {lab_pin.sym} 620 -150 0 1 {name=l17 lab=VDD}
 T {MPOW: as MPEW, enabled by W = 1} 660 -110 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -90 0 0 {name=MPOW l=1.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -90 0 0 {name=MPOW l=1.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -90 0 0 {name=l18 lab=WB}
 C {lab_pin.sym} 620 -60 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 620 -90 0 1 {name=l20 lab=VDD}
 T {MNOW: as MNEW, enabled by W = 1} 660 -50 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -30 0 0 {name=MNOW l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -30 0 0 {name=MNOW l=1.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l21 lab=W}
 C {lab_pin.sym} 620 0 0 1 {name=l22 lab=no2}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 lab=VSS}
@@ -47,8 +47,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 30 0 0 {name=MNO l=0.13u w=0.15u ng=1 m=1 mod
 C {lab_pin.sym} 580 30 0 0 {name=l24 lab=OD}
 C {lab_pin.sym} 620 60 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 620 30 0 1 {name=l26 lab=VSS}
-T {CX 2.5u x 2.5u cap_cmim (about 9.4 fF a unit, 300 fF on the summing node): with the enable current it sets the node's slew} 1260 -80 0 0 0.13 0.13 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CX model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+T {CX 3.0u x 3.0u cap_cmim (about 13.5 fF a unit, 432 fF on the summing node): with the enable current it sets the node's slew; 3.0u against 2.5u halves the S-shaped part of the INL for about 15% more power} 1260 -80 0 0 0.13 0.13 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -60 0 0 {name=CX model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -90 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1200 -30 0 1 {name=l28 lab=VSS}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=EV}

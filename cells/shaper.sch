@@ -21,8 +21,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} -20 -30 0 0 {name=l8 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=nn}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VSS}
-T {MNB 4.7u/3u on VCTRL: the DLL cell's starving NMOS length (3u), 4.7u wide against its 2u: the falling ramp (the measuring edge) about 1.4-1.5 ns (10-90%) into the 32 unit inputs and their wire at tt, above the two tap spacings (1.25 ns) the interpolator needs; the pi bench prints it (ramp_ns)} 60 10 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MNB l=3u w=4.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNB 3.8u/3u on VCTRL: the DLL cell's starving NMOS length (3u), 3.8u wide against its 2u: the falling ramp (the measuring edge) about 1.9 ns (10-90%) into the 32 unit inputs and their wire at tt, above the two tap spacings (1.25 ns) the interpolator needs; slower ramps bend the code less; the pi bench prints it (ramp_ns)} 60 10 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MNB l=3u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 30 0 0 {name=l11 lab=VCTRL}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=VSS}

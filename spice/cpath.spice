@@ -25,18 +25,18 @@ XSH NM VCTRL VPB CE VDD VSS shaper
 * the ramp's wire along the 32 units, as EV's in pi
 XWE CE VSS cparasitic c=20f
 * pi_rep: the 32 units of the interpolator with frozen weights, every unit on the EV side (W = 0, WB = 1), the
-* OD inputs parked at VSS. All 32 share input, enables and output, so they are written as the devices of one
+* OD inputs parked at VSS; sizes and terminals are those of cells/pi_unit (tests/test_paths_replica.py checks it). All 32 share input, enables and output, so they are written as the devices of one
 * cells/pi_unit with m = 32 (same sizes; ngspice takes no m on a subcircuit call). One mismatch draw serves the 32:
 * pessimistic against 32 independent draws, which would average.
 XRPE XR1 CE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32
-XRPEW X VSS XR1 VDD sg13_lv_pmos w=0.6u l=1.5u ng=1 m=32
-XRNEW X VDD XR2 VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=32
+XRPEW X VSS XR1 VDD sg13_lv_pmos w=0.6u l=1.25u ng=1 m=32
+XRNEW X VDD XR2 VSS sg13_lv_nmos w=0.3u l=1.25u ng=1 m=32
 XRNE XR2 CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
 XRPO XR3 VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32
-XRPOW X VDD XR3 VDD sg13_lv_pmos w=0.6u l=1.5u ng=1 m=32
-XRNOW X VSS XR4 VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=32
+XRPOW X VDD XR3 VDD sg13_lv_pmos w=0.6u l=1.25u ng=1 m=32
+XRNOW X VSS XR4 VSS sg13_lv_nmos w=0.3u l=1.25u ng=1 m=32
 XRNO XR4 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
-XRCX X VSS cap_cmim w=2.5e-6 l=2.5e-6 m=32
+XRCX X VSS cap_cmim w=3.0e-6 l=3.0e-6 m=32
 XWX X VSS cparasitic c=20f
 * the dither lines enter through the block's own gates (kit buffers), which then drive obuf's load lines
 XDB0 L0 DTHB0 VDD VSS sg13g2_buf_1
@@ -52,8 +52,10 @@ XMD ND D NC VDD VSS sg13g2_nand2_1
 XMC NC C ND VDD VSS sg13g2_nand2_1
 XBD NDB ND VDD VSS sg13g2_buf_1
 XBC NCB NC VDD VSS sg13g2_buf_1
-* The output flop holds the decision for the controller: clocked by D through a kit delay gate (time for the
-* element to resolve and for the flop's own setup, about 100 ps), it samples NDB, high when C came first.
+* The output flop holds the decision for the controller: clocked by D through a kit delay gate (330-390 ps at tt
+* over -20 to 85 C: time for the element to resolve and for the flop's own setup, about 100 ps), it samples NDB,
+* high when C came first. Scratch check of the element alone (two obuf edges, bisection on their skew, tt): the
+* decision sits at C - D = +0.4, +0.2 and +0.1 ps at -20, 30 and 85 C.
 * C drives an equal delay gate (output open) so that the two edges see equal loads.
 XDD DD D VDD VSS sg13g2_dlygate4sd3_1
 XDC DC C VDD VSS sg13g2_dlygate4sd3_1
