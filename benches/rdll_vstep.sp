@@ -7,8 +7,9 @@ rdll_vstep: open-loop tap 10 move for a 40 mV VDD step (the rdll's part of the r
 .include ../build/xschem/dcell.spice
 .include ../build/xschem/cp.spice
 .include ../build/xschem/tg.spice
+.include ../build/xschem/shaper.spice
 .param vdd=1.2
-.param vlock=0.64
+.param vlock=0.532
 .param dv=0.04
 vsup vs 0 pwl(0 {vdd} 150n {vdd} 150.2n {vdd+dv})
 rsup vs vddd 1
@@ -44,9 +45,9 @@ xfl2 q2 qn2 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl3 q3 qn3 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl4 q4 qn4 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl5 q5 qn5 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
-* pump off: no reset, no count, no gear
-xcp vctrl vpb 0 0 0 vddd 0 vddd 0 vddd vddd 0 cp
-* tapmux switches (TAP8, TAP9 selected) and the edge shapers' bias gates, as in the dll bench
+* pump off: no reset, no count, no gear (FEN high, but DONE low keeps FAST off)
+xcp vctrl vpb 0 0 0 vddd 0 vddd 0 vddd 0 vddd 0 cp
+* tapmux switches (TAP8, TAP9 selected), as in the dll bench
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg
 xg2 tap2 muxe 0 vdda vdda 0 tg
@@ -64,12 +65,16 @@ xg13 tap13 muxo 0 vdda vdda 0 tg
 xg14 tap14 muxe 0 vdda vdda 0 tg
 xg15 tap15 muxo 0 vdda vdda 0 tg
 xg16 tap16 muxe 0 vdda vdda 0 tg
-xsn0 0 vctrl 0 0 sg13_lv_nmos w=4u l=6.4u
-xsp0 vddd vpb vddd vddd sg13_lv_pmos w=6u l=2u
-xsn1 0 vctrl 0 0 sg13_lv_nmos w=4u l=6.4u
-xsp1 vddd vpb vddd vddd sg13_lv_pmos w=6u l=2u
-xsn2 0 vctrl 0 0 sg13_lv_nmos w=4u l=6.4u
-xsp2 vddd vpb vddd vddd sg13_lv_pmos w=6u l=2u
+* the three edge shapers (two in tapmux on the mux nodes, one in the C path) and the rcell on VCTRL/VPB (R13)
+xse muxe vctrl vpb sev vddd 0 shaper
+xso muxo vctrl vpb sod vddd 0 shaper
+xcr1 cr2 ck1 vdda 0 sg13g2_inv_2
+xcr2 ckr cr2 vdda 0 sg13g2_inv_2
+xrc ckr rco rct vctrl vpb vddd 0 dcell
+xsc rct vctrl vpb scp vddd 0 shaper
+xle sevb sev vddd 0 sg13g2_inv_1
+xlo sodb sod vddd 0 sg13g2_inv_1
+xlc scpb scp vddd 0 sg13g2_inv_1
 .ic v(vctrl)={vlock}
 .save v(ckd) v(tap10) v(vctrl) v(vddd)
 .tran 100p 240n

@@ -8,6 +8,7 @@ run costs only the time to its first code.
 """
 import dataclasses
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -15,7 +16,9 @@ import sertel_meas as sm
 
 ROOT = Path(__file__).resolve().parent.parent
 T_RAMP = 2e-9         # the supply ramps from 0 V to vdd in this time
-T_EN = 20e-9          # EN rises here, after RST_N (5 ns) and a LOAD pulse (8-12 ns)
+T_RST = 5e-9          # RST_N rises here; the controller's two-flop release lets it act from the edge at 20 ns (R15)
+T_LOAD = (38e-9, 52e-9)  # LOAD high over the edges at 40 and 50 ns, after the release: taken at 40 ns (R15)
+T_EN = 60e-9          # EN rises here, after the LOAD pulse
 T_STOP = 3.2e-6       # the first_code row is 3 us from EN; a run that has no code by then has failed
 CONVERSION_S = 360e-9  # back-to-back conversions: 9 decisions of 4 clock cycles
 
@@ -27,8 +30,8 @@ class Run:
     vdd: float                  # V at the supply source
     trim: bool                  # TRIM input: 1 = production trim, 0 = measure
     m_in: int = 0               # M_IN loaded with LOAD before EN (measure runs)
-    ripple_mv: float = 0.0      # peak-to-peak square ripple on the supply source, 12.5 MHz
-    vdd_step: tuple = ()        # (time, volts): the supply source moves to volts at time (supply bench)
+    ripple_mv: float = 0.0      # peak-to-peak square ripple switched on at the first CODE_VALID (12.5 MHz)
+    vdd_after: float = 0.0      # volts: the supply source ramps here (20 ns) from the first CODE_VALID on
     codes: int = 1              # back-to-back single codes to wait for
 
 
@@ -45,13 +48,30 @@ class Result:
     log: str
 
 
+def mux_taps(path=ROOT / "spice/core.spice"):
+    """The sensing taps that the core's mux has (its MSk ports), in order; the controller's trim bracket is the same."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"^\.subckt\s+core\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise sm.MeasureError(f"{path}: no .subckt core")
+    taps = [int(word[2:]) for word in found[1].split() if re.fullmatch(r"MS\d+", word, re.I)]
+    if not taps or taps != list(range(taps[0], taps[-1] + 1)):
+        raise sm.MeasureError(f"{path}: the core's mux taps {taps} are not one run of taps")
+    return taps
+
+
 def bits(prefix, count):
     return [f"{prefix}{k}" for k in range(count)]
 
 
+def rel(path, folder):
+    """A short relative path from the run folder (R20: ngspice 45 crashed at start on absolute paths in one folder)."""
+    return os.path.relpath(Path(path).resolve(), folder.resolve())
+
+
 def deck(run, header, netlist, folder):
-    """The ngspice deck of one run, written in folder."""
-    ctrl = (ROOT / "spice/ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+    """The ngspice deck of one run, written in folder; every file is named by a relative path from the folder."""
+    ctrl = (ROOT / "spice/ctrl.spice").read_text().replace("$ROOT", rel(ROOT, folder))
     (folder / "ctrl.spice").write_text(ctrl)
     vdd = run.vdd
     ports = (["VDD", "0", "CLK", "VREF", "RST_N", "EN", "TRIM"] + bits("M_IN", 5) + bits("NC_IN", 13) + ["LOAD"]
@@ -59,26 +79,26 @@ def deck(run, header, netlist, folder):
              + ["LOCKED", "LOCK_FAIL"])
     # Power-up: the supply ramps from 0 V in 2 ns, so the run starts from the all-zero state, which always solves
     # (an operating point with every latch and the regulator biased failed to converge at -20 C: docs/failures.md).
-    supply, ripple = f"pwl(0 0 {T_RAMP} {vdd})", "dc 0"
-    if run.ripple_mv:
-        half = run.ripple_mv / 2000
-        supply = f"pwl(0 0 {T_RAMP} {vdd - half})"
-        ripple = f"pulse(0 {2 * half} {T_RAMP} 1n 1n 39n 80n)"
-    elif run.vdd_step:
-        when, volts = run.vdd_step
-        supply = f"pwl(0 0 {T_RAMP} {vdd} {when} {vdd} {when + 1e-9} {volts})"
+    # The ripple source and the supply's ramp source sit at zero until the first CODE_VALID, when the control
+    # script alters them (the ripple row's codes under ripple against the first code; the supply row's codes at the
+    # other end of 1.14-1.26 V against the first code).
+    supply, ripple = f"pwl(0 0 {T_RAMP} {vdd})", "pulse(0 0 0 1n 1n 39n 80n)"
     lines = [
         f"* SERTEL whole-sensor run {run.name}: {'trim' if run.trim else 'measure'} at {run.temp} C, {vdd} V",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {folder / 'ctrl.spice'}",
-        f".include {ROOT / 'spice/sertel.spice'}",
+        f".include {rel(header, folder)}",
+        f".include {rel(netlist, folder)}",
+        ".include ctrl.spice",
+        f".include {rel(ROOT / 'spice/sertel.spice', folder)}",
+        "* KLU: 8% faster on the whole sensor, edges within 0.7 ps (transient only; no .noise in this deck)",
+        ".options klu",
         f".temp {run.temp}",
         f".param vdd={vdd}",
         "* supply: the shared 1.2 V rail behind 0.5 Ohm of source resistance (its ripple, if any, is at the source)",
         f"VSUP vsup0 0 {supply}",
-        "* the square ripple (12.5 MHz, 1 ns edges) in series with the source, 0 V when there is none",
-        f"VRIP vsup vsup0 {ripple}",
+        "* the square ripple (12.5 MHz, 1 ns edges) in series with the source: 0 V until the control script sets it",
+        f"VRIP vsup1 vsup0 {ripple}",
+        "* the supply's move to the other end of its range: 0 V until the control script sets its ramp",
+        "VMOVE vsup vsup1 pwl(0 0 1 0)",
         "RSUP vsup VDD 0.5",
         "* bench clock: 100 MHz, 60 ps edges, 50 Ohm source",
         f"VCLK clks 0 pulse(0 {vdd} 0 60p 60p 4.94n 10n)",
@@ -88,9 +108,10 @@ def deck(run, header, netlist, folder):
         "RREF vrefs VREF 10k",
         "* logic inputs from the radio: 100 ps edges through 100 Ohm",
     ]
-    logic = {"RST_N": f"pwl(0 0 5n 0 5.1n {vdd})", "EN": f"pwl(0 0 {T_EN} 0 {T_EN + 1e-10} {vdd})",
+    l0, l1 = T_LOAD
+    logic = {"RST_N": f"pwl(0 0 {T_RST} 0 {T_RST + 1e-10} {vdd})", "EN": f"pwl(0 0 {T_EN} 0 {T_EN + 1e-10} {vdd})",
              "TRIM": f"dc {vdd if run.trim else 0}",
-             "LOAD": "dc 0" if run.trim else f"pwl(0 0 8n 0 8.1n {vdd} 12n {vdd} 12.1n 0)"}
+             "LOAD": "dc 0" if run.trim else f"pwl(0 0 {l0} 0 {l0 + 1e-10} {vdd} {l1} {vdd} {l1 + 1e-10} 0)"}
     for k in range(5):
         logic[f"M_IN{k}"] = f"dc {vdd if (run.m_in >> k) & 1 else 0}"
     for k in range(13):
@@ -99,7 +120,10 @@ def deck(run, header, netlist, folder):
         lines += [f"V{node} s_{node} 0 {wave}", f"R{node} s_{node} {node} 100"]
     lines += ["XS " + " ".join(ports) + " sertel"]
     saved = ["v(xs.d)", "v(xs.xcp.c)", "v(code_valid)", "v(locked)", "v(lock_fail)", "v(en)", "i(vsup)"]
-    saved += [f"v({b})" for b in bits("code", 9)] + [f"v(xs.ms{k})" for k in range(1, 25)]
+    saved += [f"v({b})" for b in bits("code", 9)] + [f"v(xs.ms{k})" for k in mux_taps()]
+    saved += [f"v({b})" for b in bits("m", 5)]
+    # where a run stands when no code comes: the DLL's reset, flags and control voltage, the regulator, EARLY
+    saved += ["v(xs.dll_rst)", "v(xs.bbpd)", "v(xs.win)", "v(xs.fine)", "v(xs.vctrl)", "v(xs.vreg)", "v(xs.early)"]
     high = 0.92 * vdd
     t_stop = T_STOP + (run.codes - 1) * CONVERSION_S
     lines += [".save " + " ".join(saved),
@@ -118,10 +142,12 @@ def deck(run, header, netlist, folder):
               "  let n = length(time) - 1",
               "  let t_now = time[n]",
               "  echo progress $&t_now",
+              "  write run.raw " + " ".join(saved),
               "  if seen = 0",
               f"    if v(code_valid)[n] > {high}",
               "      let seen = 1",
               f"      let t_end = t_now + {(run.codes - 1) * CONVERSION_S + 1e-9}",
+              *event_lines(run),
               "    end",
               "  end",
               f"  if v(lock_fail)[n] > {high}",
@@ -145,7 +171,7 @@ def deck(run, header, netlist, folder):
               "  end",
               "end",
               "rusage all",
-              f"write {folder / 'run.raw'} " + " ".join(saved),
+              "write run.raw " + " ".join(saved),
               "quit",
               ".endc",
               ".end"]
@@ -154,19 +180,43 @@ def deck(run, header, netlist, folder):
     return path
 
 
+def event_lines(run):
+    """Control lines run once, at the first CODE_VALID: the ripple switched on, or the supply's move started."""
+    if run.ripple_mv and run.vdd_after:
+        raise sm.MeasureError(f"{run.name}: a run takes the ripple or the supply move, not both")
+    if run.ripple_mv:
+        half = run.ripple_mv / 2000
+        return ["      let t_on = t_now + 1n",
+                f"      alter @vrip[pulse] = [ {-half} {half} $&t_on 1n 1n 39n 80n ]"]
+    if run.vdd_after:
+        return ["      let t_a = t_now + 1n", "      let t_b = t_now + 21n",
+                f"      alter @vmove[pwl] = [ 0 0 $&t_a 0 $&t_b {run.vdd_after - run.vdd} ]"]
+    return []
+
+
 def simulate(run, folder):
     """Start ngspice on the run's deck; returns the process."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    deck(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
     log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(run, folder, process):
-    """Wait for the run and measure its first single code."""
-    if process.wait() != 0:
-        raise sm.MeasureError(f"ngspice failed on {run.name}; see {folder / 'run.log'}")
+    """Wait for the run and measure its first single code. A run that ends on a signal is a crash of the
+    simulator, reported with its signal and deck (R20), never measured and never retried."""
+    code = process.wait()
+    check_exit(run.name, folder, code)
     return measure(run, folder)
+
+
+def check_exit(name, folder, code):
+    """Raise on a failed ngspice: a negative exit is the signal that ended it (subprocess's convention)."""
+    if code < 0:
+        raise sm.MeasureError(f"{name}: ngspice crashed on signal {-code} (deck {folder / 'run.sp'}); "
+                              "a crash of the simulator, not a measurement")
+    if code != 0:
+        raise sm.MeasureError(f"ngspice failed on {name} (exit {code}); see {folder / 'run.log'}")
 
 
 def measure(run, folder):
@@ -179,14 +229,21 @@ def measure(run, folder):
     t, vdd = raw["time"], run.vdd
     if raw["v(lock_fail)"].max() > vdd / 2:
         raise sm.MeasureError(f"{run.name}: LOCK_FAIL rose at {sm.first_rise(t, raw['v(lock_fail)'], vdd) * 1e6:.3f} us")
-    t_valid = sm.first_rise(t, raw["v(code_valid)"], vdd)
     t_en = sm.first_rise(t, raw["v(en)"], vdd)
+    if not run.trim:
+        loaded = sm.bus_at(t, [raw[f"v(m{k})"] for k in range(5)], t_en, vdd)
+        if loaded != run.m_in:
+            raise sm.MeasureError(f"{run.name}: M reads {loaded} at EN, not the M_IN = {run.m_in} loaded (R15)")
+    if not sm.crossings(t, raw["v(code_valid)"], vdd / 2, "rise").size:
+        raise sm.MeasureError(f"{run.name}: no code by {t[-1] * 1e6:.3f} us; " + where_it_stood(t, raw, vdd))
+    t_valid = sm.first_rise(t, raw["v(code_valid)"], vdd)
     rises = sm.crossings(t, raw["v(code_valid)"], vdd / 2, "rise")
     if len(rises) < run.codes:
         raise sm.MeasureError(f"{run.name}: {len(rises)} codes, {run.codes} wanted")
     codes = [sm.bus_at(t, [raw[f"v(code{k})"] for k in range(9)], when + 0.5e-9, vdd) for when in rises[:run.codes]]
     code = codes[0]
-    m = sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in range(1, 25)], t_valid + 0.5e-9, vdd) + 1
+    taps = mux_taps()
+    m = taps[sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in taps], t_valid + 0.5e-9, vdd)]
     # The last decision's edges: the reference and sensing edges at the phase detector two to three clock periods
     # before CODE_VALID, while the trial code N | 1 was set (rtl/README.md gives the decision's timing).
     # The trimmed tap M is read from the one-hot MS lines (the M port holds it only after the trim's 16 codes).
@@ -206,3 +263,16 @@ def measure(run, folder):
 # The controller decides at a CLK edge E on EARLY as it was two edges earlier (two flip-flops), and CODE_VALID rises
 # at E. The reference edge that set EARLY for the last decision is therefore the last one before E - 2 periods.
 DECISION_LAG = 20e-9
+
+
+def where_it_stood(t, raw, vdd):
+    """Words on a run that gave no code: how often the DLL was reset, whether FINE and LOCKED rose, the last
+    levels of the flags and of VCTRL and VREG."""
+    resets = sm.crossings(t, raw["v(xs.dll_rst)"], vdd / 2, "rise").size
+    fine = sm.crossings(t, raw["v(xs.fine)"], vdd / 2, "rise")
+    locked = sm.crossings(t, raw["v(locked)"], vdd / 2, "rise")
+    last = {name: float(raw[f"v(xs.{name})"][-1]) for name in ("bbpd", "win", "fine", "vctrl", "vreg")}
+    return (f"{resets} DLL resets, FINE rose {fine.size} times"
+            + (f" (first at {fine[0] * 1e6:.3f} us)" if fine.size else "")
+            + f", LOCKED rose {locked.size} times" + (f" (first at {locked[0] * 1e6:.3f} us)" if locked.size else "")
+            + "; at the end " + ", ".join(f"{k} {v:.3f} V" for k, v in last.items()))

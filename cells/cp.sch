@@ -7,26 +7,54 @@ E {}
 T {cp: the reference DLL's charge pump (FAST, COARSE, FINE), VPB bias mirror, reset switch and cmim loop filter.} -400 -400 0 0 0.25 0.25 {}
 T {FAST and COARSE sink VCTRL (more delay) through diodes on VCTRL itself, so their current follows the cells' current.} -400 -360 0 0 0.18 0.18 {}
 T {FINE: bbpd_r high sinks (more delay), low sources (less delay), always one of the two.} -400 -330 0 0 0.18 0.18 {}
-T {MBN bias: half a cell's MNS, so the branch carries half the cell current} 60 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MBN bias: half a cell's MNS (2u/3u against 4u/3u), so the branch carries half the cell current} 60 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VPB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCTRL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MBP diode: half a cell's MPS, so each MPS mirrors the full cell current (equal rising and falling delays)} 60 -220 0 0 0.15 0.15 {}
+T {MBP diode: 3/8 of a cell's MPS, so each MPS carries 4/3 of the cell's NMOS current (rising and falling delays within 5% at tt)} 60 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=VPB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=VPB}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VDD}
-T {MRS reset switch (NMOS from VDD): while RST is high it lifts VCTRL to VDD - Vt, the top of the cells' useful range (minimum delay), in under two cycles} 460 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=RST}
-C {lab_pin.sym} 420 -170 0 1 {name=l11 lab=VCTRL}
-C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=VSS}
-T {MFD FAST sink: a diode on VCTRL, current a fixed fraction of a cell's, about 300-500 ps a cycle at TAP16} 860 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Reset (R14): while RST is high, MRD (a diode of the cells' MNS length, 6 of their width) takes the current of RR from VDD, so VCTRL sits one diode drop at a set current above VSS: the cells' current is then RR's current / 12 at every corner, the start delay about 6 ns (below 8 ns at ss on the steep part of the curve), reached in under 3 cycles from VCTRL = 0 or VDD} 460 -400 0 0 0.15 0.15 {}
+T {MRIP, MRIN: RST inverted for the PMOS switch} 460 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=RST}
+C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=rb}
+C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l93 lab=rb}
+C {lab_pin.sym} 380 -200 0 0 {name=l94 lab=RST}
+C {lab_pin.sym} 420 -170 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 420 -200 0 1 {name=l96 lab=VSS}
+T {MRP switch from VDD: wide, so its drop is small against RR's} 660 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MRP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 580 -300 0 0 {name=l98 lab=rb}
+C {lab_pin.sym} 620 -270 0 1 {name=l99 lab=rr}
+C {lab_pin.sym} 620 -300 0 1 {name=l100 lab=VDD}
+T {RR: 1.2 kOhm rppd, sets the reset current (about 0.4 mA, during reset only) and, with the filter, a 10 ns settling} 660 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RR w=2e-6 l=9.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -230 0 1 {name=l101 lab=rr}
+C {lab_pin.sym} 600 -170 0 1 {name=l102 lab=VCTRL}
+T {MRD reset diode: the cells' channel length, so its Vt follows theirs} 660 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MRD l=3u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l103 lab=VCTRL}
+C {lab_pin.sym} 580 -80 0 0 {name=l104 lab=VCTRL}
+C {lab_pin.sym} 620 -50 0 1 {name=l105 lab=rd}
+C {lab_pin.sym} 620 -80 0 1 {name=l106 lab=VSS}
+T {MRN switch: connects the reset diode only while RST is high} 660 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=MRN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 10 0 1 {name=l107 lab=rd}
+C {lab_pin.sym} 580 40 0 0 {name=l108 lab=RST}
+C {lab_pin.sym} 620 70 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 620 40 0 1 {name=l110 lab=VSS}
+T {MFD FAST sink: a diode on VCTRL with the cells' channel length, so its current follows theirs; sized for at most about 350 ps a cycle near win (8.9 ns), so the overshoot past win stays inside COARSE's 1.1 ns, and about 150 ps at 6-7 ns} 860 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 lab=VCTRL}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 820 -170 0 1 {name=l15 lab=f1}
@@ -37,14 +65,14 @@ C {lab_pin.sym} 820 -110 0 1 {name=l17 lab=f1}
 C {lab_pin.sym} 780 -80 0 0 {name=l18 lab=DONE}
 C {lab_pin.sym} 820 -50 0 1 {name=l19 lab=f2}
 C {lab_pin.sym} 820 -80 0 1 {name=l20 lab=VSS}
-T {MF2 switch: on in FAST only (COARSE flop low); FAST runs one edge past win so COARSE starts higher} 860 20 0 0 0.15 0.15 {}
+T {MF2 switch: FEN = !(C | win) from rdll, so FAST stops at the very TAP0 edge whose sample of TAP9 reads win = 1 (overshoot one step, not two)} 860 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=MF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 10 0 1 {name=l21 lab=f2}
-C {lab_pin.sym} 780 40 0 0 {name=l22 lab=CN}
+C {lab_pin.sym} 780 40 0 0 {name=l22 lab=FEN}
 C {lab_pin.sym} 820 70 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 40 0 1 {name=l24 lab=VSS}
-T {MCD COARSE sink: diode on VCTRL, about 50 ps a cycle at TAP16} 1260 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MCD l=6.6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCD COARSE sink: diode on VCTRL, 1/40 of FAST; sized so ss at 85 C still locks within 1.2 us} 1260 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MCD l=6.6u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l25 lab=VCTRL}
 C {lab_pin.sym} 1180 -200 0 0 {name=l26 lab=VCTRL}
 C {lab_pin.sym} 1220 -170 0 1 {name=l27 lab=c1}
@@ -61,14 +89,14 @@ C {lab_pin.sym} 1220 10 0 1 {name=l33 lab=c2}
 C {lab_pin.sym} 1180 40 0 0 {name=l34 lab=FN}
 C {lab_pin.sym} 1220 70 0 1 {name=l35 lab=c3}
 C {lab_pin.sym} 1220 40 0 1 {name=l36 lab=VSS}
-T {MC3 switch: stops COARSE at the very edge bbpd_r reads 0, a cycle before the gear flop does} 1260 140 0 0 0.15 0.15 {}
+T {MC3 switch: stops COARSE at the very edge the early detector BE reads 0 (TAP16 two gates late, so D > T - about 80 ps), a cycle before the gear flop does: the one or two COARSE steps that pass the crossing before the pump stops then end near T, not 85-100 ps past it} 1260 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MC3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l37 lab=c3}
-C {lab_pin.sym} 1180 160 0 0 {name=l38 lab=BB}
+C {lab_pin.sym} 1180 160 0 0 {name=l38 lab=BE}
 C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1220 160 0 1 {name=l40 lab=VSS}
-T {MFR FINE reference: narrow and long on VPB, a few hundred times below the cell current} 1660 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MFR l=15.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFR FINE reference: narrow and long on VPB, a few hundred times below the cell current; L 23u for 3-4.5 ps a cycle at TAP16 with the 4u MNS's mirror} 1660 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MFR l=23u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l41 lab=vnf}
 C {lab_pin.sym} 1580 -200 0 0 {name=l42 lab=VPB}
 C {lab_pin.sym} 1620 -230 0 1 {name=l43 lab=VDD}
@@ -110,7 +138,7 @@ C {lab_pin.sym} 2380 40 0 0 {name=l66 lab=BBN}
 C {lab_pin.sym} 2420 70 0 1 {name=l67 lab=x}
 C {lab_pin.sym} 2420 40 0 1 {name=l68 lab=VSS}
 T {MUP FINE source: equal to MFR, so it matches the sink; always on, its current steered, so no charge is stored on its source} 2860 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=MUP l=15.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=MUP l=23u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -290 0 1 {name=l69 lab=y}
 C {lab_pin.sym} 2780 -320 0 0 {name=l70 lab=VPB}
 C {lab_pin.sym} 2820 -350 0 1 {name=l71 lab=VDD}
@@ -144,7 +172,7 @@ C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=CS model=cap_cmim w=67u l=67u m=1
 C {lab_pin.sym} 3600 -230 0 1 {name=l89 lab=VCTRL}
 C {lab_pin.sym} 3600 -170 0 1 {name=l90 lab=VSS}
 T {CD filter to VDD: its share of the filter lifts VCTRL with VDD and cancels the cells' supply sensitivity} 3660 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CD model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CD model=cap_cmim w=32.9u l=32.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 1 {name=l91 lab=VCTRL}
 C {lab_pin.sym} 3600 30 0 1 {name=l92 lab=VDD}
 C {iopin.sym} -380 -200 0 1 {name=p1 lab=VCTRL}
@@ -152,10 +180,11 @@ C {iopin.sym} -380 -180 0 1 {name=p2 lab=VPB}
 C {ipin.sym} -380 -160 0 0 {name=p3 lab=RST}
 C {ipin.sym} -380 -140 0 0 {name=p4 lab=DONE}
 C {ipin.sym} -380 -120 0 0 {name=p5 lab=C}
-C {ipin.sym} -380 -100 0 0 {name=p6 lab=CN}
+C {ipin.sym} -380 -100 0 0 {name=p6 lab=FEN}
 C {ipin.sym} -380 -80 0 0 {name=p7 lab=F}
 C {ipin.sym} -380 -60 0 0 {name=p8 lab=FN}
 C {ipin.sym} -380 -40 0 0 {name=p9 lab=BB}
 C {ipin.sym} -380 -20 0 0 {name=p10 lab=BBN}
+C {ipin.sym} -380 -10 0 0 {name=p13 lab=BE}
 C {iopin.sym} -380 0 0 1 {name=p11 lab=VDD}
 C {iopin.sym} -380 20 0 1 {name=p12 lab=VSS}

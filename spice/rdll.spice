@@ -28,12 +28,15 @@ XL15 O14 O15 TAP15 VCTRL VPB VDD VSS dcell
 XL16 O15 O16 TAP16 VCTRL VPB VDD VSS dcell
 XL17 O16 O17 T17 VCTRL VPB VDD VSS dcell
 
-* Flop clock: TAP0 through two inverters to the six flops. TAP12 and TAP16 go straight to the D pins: the clock
-* path's delay then about cancels the flop's setup time, so bbpd_r changes within 10 ps of TAP16 = TAP0 + T (tt).
+* Flop clock: TAP0 through two inverters to five flops (CLK), and through one (CK1, TAP0's falling edge) to the win
+* flop. bbpd_r has its own second inverter (CKB, two latch clocks only), see the flags below.
 XQ0 CK1 TAP0 VDD VSS sg13g2_inv_1
 XQCK CLK CK1 VDD VSS sg13g2_inv_2
+XQCB CKB CK1 VDD VSS sg13g2_inv_1
 
-* Reset: RST high clears the start count (RSTB low) and lifts VCTRL to VDD - Vt (minimum delay) in cp.
+* Reset: RST high clears the start count (RSTB low) and sets VCTRL to the reset point of cp (a diode of the cells'
+* length at a resistor's current, R14): 5.7 ns from TAP0 to TAP16 at tt, 6.8 ns (ss, -20 C) and 7.6 ns (ss, 85 C),
+* dll bench from a supply ramp.
 XRI RSTB RST VDD VSS sg13g2_inv_1
 * Start count (Gray, saturating): AB = 00, 01, 11, 10 and stays; DONE = A & !B after the third TAP0 edge.
 * The flags and gear flops are held cleared until then: the first sample taken is the fourth edge's, the gear acts
@@ -42,18 +45,43 @@ XOA AD A B VDD VSS sg13g2_or2_1
 XFA A AN CLK AD RSTB VDD VSS sg13g2_dfrbp_1
 XFB B BN CLK AN RSTB VDD VSS sg13g2_dfrbp_1
 XDN DONE AN B VDD VSS sg13g2_nor2_1
-* Flags: bbpd_r (TAP0 samples TAP16: 1 for T/2 < D < T) and win (TAP0 samples TAP12: 1 for 2T/3 < D < 4T/3).
-XFBB BB BBN CLK TAP16 DONE VDD VSS sg13g2_dfrbp_1
-XFW W WN CLK TAP12 DONE VDD VSS sg13g2_dfrbp_1
-* Gear: C (COARSE or later) sets on win; F (FINE) sets on win with bbpd_r low. FAST = DONE & !C, COARSE = C & !F;
-* in FINE bbpd_r drives the pump directly. Both hold until RST.
+* Flags: bbpd_r (TAP0 samples TAP16: 1 for T/2 < D < T) and win (1 for 0.89T < D < 1.78T, so COARSE spans about
+* 1.1 ns below T and win still excludes T/2, R3, R17). win samples TAP9 inverted on TAP0's falling edge (CK1 rises),
+* half a period after the edge that TAP9 carries: it reads 1 while that edge has not yet reached TAP9 (9D/16 > T/2),
+* so its lower limit rests on rising edges alone. Sampled on TAP0's rising edge, TAP9's level put that limit on
+* the falling edges, which run 10-15% slower than the rising ones near lock and more at fs; FAST then stopped
+* anywhere from 8.1 to 9.8 ns. The inverter moves the limit by about 50 ps.
+* bbpd_r is two kit latches, not the kit flop: the flop's slave opens onto its master's output as the master closes,
+* and its old state kicks the master's decision when D and CLK are close, a hysteresis of about 20 ps (kit flop
+* alone, tt -20 C: reads 1 only from 22.5 ps of margin when Q was 0, still 1 down to 2.5 ps when Q was 1). In FINE
+* that held BBPD on one side for 7-17 cycles, so the lock rule never saw 4 alternations (design failures, Reference DLL 19 and 20). The
+* latch pair (low-transparent, then high-transparent) has no path from the second latch back into the first: no
+* hysteresis within 5 ps. Its setup is about 40 ps shorter than the flop's, so its clock CKB is TAP0 through two
+* inverters of its own light load (inv_1 onto two latch clocks). TAP16 goes straight to the D pin. Open: the
+* decision still sits late, at D = T + 25 ps (tt -20 C) and T + 37 ps (ss 85 C) on the dll bench (failures-rdll 20).
+XFB1 BBM TAP16 CKB DONE VDD VSS sg13g2_dllrq_1
+XFB2 BB BBM CKB DONE VDD VSS sg13g2_dlhrq_1
+XFBN BBN BB VDD VSS sg13g2_inv_1
+* Early detector for COARSE's end: TAP16 two kit inverters late (about 80 ps at ss, 50 at ff). COARSE stops when it
+* reads 0 (D > T - 80 ps) and FINE starts on it; the edge in flight and the loop's one-cycle latency still carry D
+* one or two COARSE steps on, so FINE starts near T, not 85-100 ps past it (dll bench, ss -20 C: FINE's walk back
+* from 10.099 ns took 37 cycles at 2.7 ps).
+XED1 T16A TAP16 VDD VSS sg13g2_inv_1
+XED2 T16D T16A VDD VSS sg13g2_inv_1
+XFBE BE BEN CLK T16D DONE VDD VSS sg13g2_dfrbp_1
+XWI T9N TAP9 VDD VSS sg13g2_inv_1
+XFW W WN CK1 T9N DONE VDD VSS sg13g2_dfrbp_1
+* Gear: C (COARSE or later) sets on win; F (FINE) sets on win with the early detector BE low. FAST = DONE & !C &
+* !win (FEN: the pump stops at the falling TAP0 edge whose sample reads win, half a cycle before C sets), COARSE =
+* C & !F & BE; in FINE bbpd_r drives the pump directly. C and F hold until RST.
 XOC CD C W VDD VSS sg13g2_or2_1
 XFC C CN CLK CD DONE VDD VSS sg13g2_dfrbp_1
-XAF FD W BBN F VDD VSS sg13g2_a21o_1
+XAF FD W BEN F VDD VSS sg13g2_a21o_1
 XFF F FN CLK FD DONE VDD VSS sg13g2_dfrbp_1
+XFE FEN C W VDD VSS sg13g2_nor2_1
 
 * Charge pump, VPB bias, reset switch and loop filter.
-XCP VCTRL VPB RST DONE C CN F FN BB BBN VDD VSS cp
+XCP VCTRL VPB RST DONE C FEN F FN BB BBN BE VDD VSS cp
 
 * Output gates of the flags (into the controller's bridges).
 XOB BBPD BB VDD VSS sg13g2_buf_1

@@ -1,0 +1,26 @@
+# dll: the reference DLL's own benches beside `make dll` (mk/rdll.mk). A scratch configuration lists the benches
+# that sertel.toml does not list yet (dll_cell, rdll_vstep); runs go to build/signoff/dll.*.
+#   make dll-cell        σ(cell delay) from fixed-seed mismatch draws at tt (R19): 8 samples of 16 cells each
+#   make dll-fine        the FINE loop from near lock, cycle by cycle (tt, -20 C; DLL_VC0 = the lock VCTRL)
+#   make dll-corners     the dll bench at the five corners, -20 and 85 C, two runs at a time (about an hour)
+.PHONY: dll-cell dll-corners dll-fine
+DLL_VC0 ?= 0.5166
+DLL_CFG := build/scratch/dll/cfg.toml
+DLL_VC ?= 0.6
+$(DLL_CFG): signoff/sertel.toml mk/dll.mk
+	@mkdir -p $(dir $@)
+	@sed -n '/^\[library\]/,/^\[\[bench\]\]/p' signoff/sertel.toml | sed '$$d' > $@.body
+	@{ echo 'include = "signoff/sertel.limits.toml"'; cat $@.body; \
+	  printf '\n[[bench]]\nname = "dll"\ndeck = "benches/dll.sp"\nminutes = 60\n'; \
+	  printf '\n[[bench]]\nname = "dll_cell"\ndeck = "benches/dll_cell.sp"\n'; \
+	  printf '\n[[bench]]\nname = "rdll_vstep"\ndeck = "benches/rdll_vstep.sp"\n'; \
+	  printf '\n[[bench]]\nname = "dll_fine"\ndeck = "benches/dll_fine.sp"\nminutes = 30\n'; } > $@
+
+dll-cell: netlist $(DLL_CFG)
+	signoff sim -j 2 $(DLL_CFG) dll_cell --corner tt --at vc=$(DLL_VC) --samples 8 --out build/signoff/dll.cell
+
+dll-corners: netlist $(DLL_CFG)
+	signoff sim -j 2 $(DLL_CFG) dll --corner tt,ss,ff,sf,fs --out build/signoff/dll.corners
+
+dll-fine: netlist $(DLL_CFG)
+	signoff sim $(DLL_CFG) dll_fine --corner tt --at temp=-20 --at vc0=$(DLL_VC0) --out build/signoff/dll.fine

@@ -1,0 +1,95 @@
+"""Short tests of the whole-sensor run wrapper (benches/sertel_run.py) and the sensor bench's choices
+(benches/sensor.py): a simulator that ends on a signal is reported as a crash (R20), decks name their files by
+relative paths, the ripple and the supply move are set at the first code, and the supply row's other end."""
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sensor  # noqa: E402
+import sertel_meas as sm  # noqa: E402
+import sertel_run as sr  # noqa: E402
+
+
+def test_a_run_ended_by_a_signal_is_a_crash_with_its_deck(tmp_path):
+    process = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGSEGV)"])
+    code = process.wait()
+    assert code == -signal.SIGSEGV
+    with pytest.raises(sm.MeasureError) as caught:
+        sr.check_exit("trim30", tmp_path, code)
+    text = str(caught.value)
+    assert f"signal {int(signal.SIGSEGV)}" in text and "crashed" in text and str(tmp_path / "run.sp") in text
+
+
+def test_a_failed_exit_is_not_a_crash_and_a_clean_exit_passes(tmp_path):
+    with pytest.raises(sm.MeasureError) as caught:
+        sr.check_exit("hot", tmp_path, 1)
+    assert "exit 1" in str(caught.value) and "signal" not in str(caught.value)
+    sr.check_exit("hot", tmp_path, 0)
+
+
+def test_rel_is_a_short_relative_path(tmp_path):
+    folder = tmp_path / "spec" / "sensor" / "ss_temp_-20" / "trim30"
+    folder.mkdir(parents=True)
+    target = tmp_path / "spec" / "sensor" / "ss_temp_-20" / "cells.spice"
+    target.write_text("* cells\n")
+    assert sr.rel(target, folder) == os.path.join("..", "cells.spice")
+
+
+def test_deck_names_every_file_by_a_relative_path_and_writes_as_it_goes(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    path = sr.deck(sr.Run("cold", -20.0, 1.14, trim=False, m_in=9), header, netlist, folder)
+    text = path.read_text()
+    includes = [line.split(None, 1)[1] for line in text.splitlines() if line.lower().startswith(".include")]
+    assert includes and not any(os.path.isabs(word) for word in includes)
+    assert all((folder / word).exists() for word in includes[:3])
+    writes = [line for line in text.splitlines() if line.strip().startswith("write ")]
+    assert len(writes) == 2 and all(line.split()[1] == "run.raw" for line in writes)
+    assert ".options klu" in text
+    # M_IN = 9 = 0b01001 on the five M_IN sources, LOAD after the reset's release, EN after LOAD
+    levels = {line.split()[0]: line.split(None, 3)[3] for line in text.splitlines() if line.startswith("VM_IN")}
+    assert [levels[f"VM_IN{k}"] != "dc 0" for k in range(5)] == [True, False, False, True, False]
+    assert sr.T_RST < 20e-9 < sr.T_LOAD[0] < 40e-9 < sr.T_LOAD[1] < sr.T_EN
+
+
+def test_event_lines_set_the_ripple_or_the_supply_move_but_not_both():
+    ripple = sr.event_lines(sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=3))
+    assert any("alter @vrip[pulse] = [ -0.02 0.02" in line for line in ripple)
+    move = sr.event_lines(sr.Run("cold", -20.0, 1.14, trim=False, m_in=9, vdd_after=1.26, codes=3))
+    assert any("alter @vmove[pwl]" in line and line.rstrip().endswith(f"{1.26 - 1.14} ]") for line in move)
+    down = sr.event_lines(sr.Run("hot", 85.0, 1.26, trim=False, m_in=9, vdd_after=1.14, codes=3))
+    assert any(line.rstrip().endswith(f"{1.14 - 1.26} ]") for line in down)
+    assert sr.event_lines(sr.Run("hot", 85.0, 1.2, trim=False, m_in=9)) == []
+    with pytest.raises(sm.MeasureError):
+        sr.event_lines(sr.Run("bad", 30.0, 1.2, trim=True, ripple_mv=40.0, vdd_after=1.26))
+
+
+def test_the_supply_row_moves_to_the_far_end():
+    assert sensor.other_end(1.14) == 1.26
+    assert sensor.other_end(1.26) == 1.14
+    runs = sensor.measure_runs(9, 1.14, "ss")
+    assert [r.vdd_after for r in runs] == [1.26, 1.26] and [r.codes for r in runs] == [3, 3]
+    assert [r.vdd_after for r in sensor.measure_runs(9, 1.2, "tt")] == [0.0, 0.0]
+
+
+def test_mux_taps_reads_the_cores_select_ports(tmp_path):
+    good = tmp_path / "core.spice"
+    good.write_text(".subckt core CKC VREF EN MS6 MS7\n+ MS8 MSB6 MSB7 MSB8 COUT VREG VDD VSS\n.ends core\n")
+    assert sr.mux_taps(good) == [6, 7, 8]
+    assert sr.mux_taps() == list(range(sr.mux_taps()[0], sr.mux_taps()[-1] + 1))
+    gap = tmp_path / "gap.spice"
+    gap.write_text(".subckt core CKC MS6 MS8 MSB6 MSB8 COUT VDD VSS\n.ends\n")
+    with pytest.raises(sm.MeasureError):
+        sr.mux_taps(gap)
+    none = tmp_path / "none.spice"
+    none.write_text(".subckt other A B\n.ends\n")
+    with pytest.raises(sm.MeasureError):
+        sr.mux_taps(none)

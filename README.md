@@ -12,51 +12,71 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
 
 ```
  CLK ─► clkin ─┬─► rdll: 16 current-starved cells, TAP0..16 ─► tapmux (9:1 even, 8:1 odd) + shapers ─► pi (k/32) ─► obuf ─ D ─┐
-               │          bbpd_r / win / gear flops (TAP0 domain), FAST/COARSE/FINE pump, cmim filter VSS|VDD        │
-               └─► core (drawn later): lvl_dn ─► 24 cmim-loaded inverter pairs ─► 24:1 mux (M) ─► lvl_up ─► cpath: ▼
-                   vreg: VREF ─► cascoded gain stage + PMOS pass ─► VREG        mux leaf, shaper, pi_rep, dither, obuf ─ C ─► bbpd_m ─► EARLY
- ctrl (SystemVerilog, co-simulated through d_cosim + Verilator): start, lock detect, trim search of M, floor search of (n,k), dither, 16-code sums
+               │          bbpd_r / win / early / gear flops (TAP0 domain), FAST/COARSE/FINE pump, cmim filter VSS|VDD     │
+               └─► rcell (copy of the DLL's first cell) ─► core: lvl_dn ─► 24 cmim-loaded long-NMOS inverter pairs      ▼
+                   ─► mux on taps 6..11 (M) ─► lvl_up ─► cpath: mux leaf, shaper, pi_rep, dither, obuf ─ C ─► bbpd_m ─► EARLY
+                   vreg: VREF ─► cascoded gain stage + PMOS pass ─► VREG (line, mux, level shifters only)
+ ctrl (SystemVerilog, co-simulated through d_cosim + Verilator): start, lock detect, bounded trim search of M in [6, 11],
+      floor search of (n,k), dither, 16-code sums; selects into each block's own kit gates on VDD
 ```
+
+## State, plainly
+
+The sensor has not yet produced a code on transistors. Two faults stand in the way, both measured and both open:
+
+1. **The reference DLL reaches its lock point but the controller never calls it locked.** From reset the DLL now
+   reaches FINE within about 32 cycles and holds each cycle within one LSB of the period, but its FINE loop swings
+   slowly: one value of bbpd_r lasts 7-17 cycles, and the controller's lock rule (4 alternations in 16 cycles, the
+   architecture's R1) needs runs of about 4 or less. So LOCKED never rises, no search starts, and no code comes.
+   This is why the first landing's run had no code after 2.75 us. The loop's lag is not yet found
+   (docs/failures.md, Reference DLL 19 and Whole sensor 1).
+2. **A whole-sensor run is too slow for CI.** A run costs 84-132 minutes of one thread per simulated microsecond on
+   this machine under load, so a run to its first code (1.2-1.4 us) takes two to three hours, more than CI's 120
+   minutes for everything (see "Simulation speed" below).
+
+The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
+on its schematic, alpha spreads ±2.5% over five corners, and the controller, its reset test and its flow pass.
 
 ## Results
 
-The figures below come from the runs named beside them; "schematic" means the blocks' xschem/SPICE netlists with
-estimated wire loads, simulated in ngspice 45 with the kit's PSP models. Nothing here is extracted yet.
+The figures below come from the runs named beside them. "Schematic" means the blocks' xschem/SPICE netlists with
+estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing is extracted yet. "Hand run" means a
+`signoff sim` run made while designing; "CI" means the clean-clone run recorded at the end of this section.
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | not measured in CI | sensor bench, schematic | open: cut at its 12-minute limit (simulation speed, below) |
-| function: residual at bbpd_m ≤ 1 LSB | not measured in CI | sensor bench, schematic | open: same |
-| resolution ≤ 1.5 C/LSB | not measured in CI; the core alone gives 1.80 C/LSB at tt (5.18/5.73/6.34 ns at -20/30/85 C, tap 6) | core bench, tt, schematic | open: the long-channel sensing cell (0.79 ns) is slower than the plan's 340 ps |
-| first_code ≤ 3 us | not measured in CI; the DLL alone locks in 0.85-1.35 us from reset over the corners | dll bench in the CI run, schematic | open (sensor bench cut) |
-| dll_lock ≤ 19.5 ps | met at tt (12 ps at -20 C, 7 at 85 C), ff (6, 12) and sf -20 C (10); missed at sf 85 C (38 ps) and ss 85 C (75 ps); no operating point at ss -20 C | dll bench in the CI run on a clean clone (build/signoff/sertel/spec/dll), schematic | open |
-| vreg_stability ≥ 45° | 60.6° (sf) to 64.0° (fs), worst of the idle and running line; 62.3° at tt | vreg bench, five corners, schematic (`signoff sim signoff/sertel.toml vreg`) | met |
-| core_resolution ≤ 1.5 C/LSB | 1.80 (tt), 2.42 (ss), 1.69 (ff) C/LSB at the trimmed tap | core bench (core.toml), schematic | open: missed, and no layout yet |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | no code: the DLL is never called locked | sensor bench, schematic | open |
+| function: residual at bbpd_m ≤ 1 LSB | no code | sensor bench, schematic | open |
+| resolution ≤ 1.5 C/LSB | no code in the whole sensor; the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | core bench, hand runs (`make alpha-corners`), schematic | open in the whole sensor |
+| first_code ≤ 3 us | no code; the DLL reaches FINE within about 32 cycles of reset | dll bench, hand runs, schematic | open |
+| power ≤ 1.2 mW | not measured in the whole sensor; core 223-318 uW, rdll with its loads 231-390 uW over the corners | core and dll benches, hand runs, schematic | open |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | no code; the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | vreg_line, vreg_step hand runs, schematic | open |
+| dll_lock ≤ 19.5 ps | no LOCKED by the controller's rule (the bench prints 10000 ps then); last cycle 3.6-12.1 ps from T | dll bench, hand runs at ss -20/85 C, ff -20 C, tt -20 C, schematic | open |
+| vreg_stability ≥ 45° | 61.0° (tt), 60.8° (ss), 57.0° (ff), 59.4° (sf), 56.8° (fs), the worse of the light and heavy line | vreg bench, hand runs, schematic | met |
+| core_resolution ≤ 1.5 C/LSB | 1.318 (tt), 1.286 (ss), 1.236 (ff) | core bench (core.toml), hand runs, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
-| flow_route, flow_setup, flow_hold | 0 violations; +2.08 ns setup, +0.094 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate) | met |
+| flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
+No clean-clone CI run was made on this landing: the session ran out of time after the last hand runs (see the closing note). The figures above are hand runs.
 
-## Simulation speed (R11)
-
-The architecture budgets 1.5 min of one thread per simulated microsecond of the whole sensor, so that about 30
-whole-sensor runs fit a 30-minute CI on 8 cores. The first cut misses that budget by a factor of about 30:
+## Simulation speed (R11, R17)
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 1,102 MOSFET instances (1,350 devices with m expanded), 88 cap_cmim instances, 3 kit resistors, 25 estimated wire loads, 223 XSPICE bridges and the co-simulated controller | `make devices` on the netlist of the tt trim run (build/signoff/sertel.sim.sensor_full) |
-| cost of a simulated microsecond, tt, one thread | about 41 min on an idle core (the first 100 ns of a trim run: 244 s); about 90 min with the machine loaded (500 ns of the recorded trim run in 46 min of CPU) | a scratch probe of the trim run's deck, and the `make sensor` run |
-| where the time goes | 6.9 ms per Newton iteration, of which 5.3 ms evaluate the PSP MOSFETs (about 4.8 us each) and 1.6 ms the controller's bridges; 4.2 iterations per accepted point; about 31 accepted points per ns, since some of about 250 nodes is switching at almost every instant of a 10 ns cycle | ngspice `rusage all` on 40 ns of the trim run, with and without the controller |
-| one whole-sensor run | about 1.6 us to the first code in trim (DLL lock 1.0-1.1 us from reset, 20 cycles of tap search, 36 of conversion), so 65-150 min of CPU | dll bench and the controller's timing |
-| CI total on this machine | 4,373 s (72.9 min wall, 219.6 min of CPU) on 8 cores, of which 66 min in signoff's run of sertel.toml (the ten dll runs and the cut whole-sensor benches) | `.ci/run` on a clean clone of this landing, with other work niced in the background; verdicts SIGNOFF OPEN for both configurations |
+| whole-sensor netlist | 1,262 MOSFET instances (1,510 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 496, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
+| time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
+| cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
+| one whole-sensor run | EN at 60 ns, lock from reset about 0.5-0.7 us when the rule fires, trim search 16 cycles, a conversion 36 cycles: 1.2-1.4 us, two to three hours | the controller's timing and the dll bench |
 
-Consequences, stated plainly: the whole-sensor benches (sensor, supply, ripple) are held to the budget with a
-12-minute limit a command (36 minutes with signoff's default patience of 3) and are cut by it at every corner, so their rows stand open on signoff/pending; the
-typical run of `make sensor` (no limit) is the only whole-sensor evidence, and it did not reach its first code
-within this session's time. The fix, in order of gain: a DLL that locks in about 60 cycles instead of about 100
-(COARSE at the top of its 30-80 ps band), fewer evaluated devices (the eight kit flops are 272 of the 1,102
-MOSFETs; the interpolator's units 256), no bridges on the controller's 32 observation outputs (AVG, NC, M), and a
-whole-sensor bench that runs its three temperatures from one trim in parallel.
+The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
+took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running
+sensor is about three times that, so even one run exceeds CI's 120 minutes. In CI the sensor bench therefore has 10
+minutes and is cut, and its rows stand on signoff/pending with that reason; `make sensor` runs the same bench with
+four hours. Looser time-step control is not a way out (it moves edges by 5-40 ps). What would cut the cost, in order
+of gain: a shorter run (lock in fewer cycles, the measure runs' lock shared with no loss of the first_code row's
+meaning), fewer devices (the eight kit flops of rdll are 272 instances, the interpolator 398), and fewer time
+points (the sensing line idle until the search needs it).
 
 ## Commands
 
@@ -65,7 +85,8 @@ whole-sensor bench that runs its three temperatures from one trim in parallel.
 
 `make sensor` prints the trimmed tap, the three codes, the temperature error, the first-code time, the residual at
 the phase detector, the power and the resolution. Other targets: `make netlist` (xschem leaf cells),
-`make cosim` (the controller's Verilator library for d_cosim), `make dll`, `make ctrl-check`, `make flow`,
+`make cosim` (the controller's Verilator library for d_cosim), `make ctrl-spice` (spice/ctrl.spice from the RTL),
+`make dll`, `make dll-cell`, `make dll-corners`, `make alpha-corners`, `make ctrl-check`, `make flow`,
 `make rtl-bad`, `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
 
 ## Sign-off
@@ -83,4 +104,4 @@ rows not yet met and parts not yet built, which CI prints.
     benches/  ngspice decks and command benches     model/    the Python model (alpha fit so far)
     flow/     the controller's OpenROAD flow        signoff/  configurations, locked limits, pending
     tests/    unit tests, cases/, fixtures/, faults/ (deliberate test bugs as patches)
-    docs/     review table, failure notes
+    docs/     review table (docs/review.md: R1-R20), failure notes (docs/failures.md)

@@ -70,6 +70,60 @@ tt, 1.20 V, 30 C on the schematic, not kept as benches.
    conversion (EARLY held low: every trial bit kept, CODE = 511)" ended in a segmentation fault before any
    output; shorter titles with the same characters ran. Cause not found; the deck was retitled.
 
+8. **The trim landed one clock period off on the slow cell (R12).** The trim bisected taps 1..24 from tap 12.
+   With the first cut's cell at ss (0.92 ns a cell at 30 C, 24 cells over two periods) tap 12 lies 5.9 ns after
+   the reference at N = 307; bbpd_m reads edges modulo T, so it read "precedes", and the search went 12, 18, 15,
+   16, 17 to M_C = 16 (the true answer is 5). The bench could not see it: its edge model had 0.34 ns cells, and
+   its expected tap came from the same modular reading. Fix: the trim bisects only the bracket [M_LO, M_HI]
+   (provisional 5..13: the taps within T/2 of the reference at every corner, set with the sensing cell of R16),
+   from lo = M_LO - 1 and hi = M_HI + 1, first trial (M_LO + M_HI) / 2 = 9; the edge model uses the real cell
+   (0.50-0.80 ns, and 0.92 ns as a seed of its own) with the paths' fixed delays; the bench's expected tap is the
+   largest tap whose edge precedes the reference in true time, and every trial must lie within T/2 of it.
+   Run: ctrl bench `+wrap` (0.92 ns cell, 30 C): bracket [5, 13] gives trials 9, 6, 5, M = 5, failures = 0; the
+   same bench with the bracket forced to [1, 24] gives trials 12, 18, 15, 16, 17 and failures = 52
+   (tests/test_ctrl_trim_wrap.py keeps both).
+
+9. **A failed bench compile ran the old bench.** The Icarus rules of mk/ctrl.mk piped iverilog through a filter
+   and then tested only that a .vvp existed, so a syntax error left the previous build in place and `make
+   ctrl-bench` printed that build's `failures = 0`. Fix: the rule removes the .vvp first and fails on iverilog's
+   own exit status (PIPESTATUS). Run: a syntax error in the bench now stops `make ctrl-bench` with "iverilog
+   failed".
+
+10. **Bench: the edge model's FINE mode was one bit wide.** The mode for random BBPD runs (2) was stored in a
+    `bit`, so it became 0 (a square wave of one cycle a level) and the first "runs of 1 to 4" lock times
+    (6 cycles) were the square wave's. Fix: an `int`. Run: ctrl bench, runs of 1 to 4 now lock 11-14 cycles after
+    FINE.
+
+11. **The controller's README (Clocking) said it acts from the second edge after RST_N rises.** The reset synchroniser
+    releases the registers just after the second edge, so the third is the first that acts (the whole-sensor
+    deck: RST_N up at 5.1 ns, edges at 10 and 20 ns held, 30 ns the first; its 38-52 ns LOAD is taken at 40 ns, a
+    LOAD over 10 ns only is lost). Fix: the README states the third edge; the bench has the deck's timing (R15). Run: ctrl
+    bench, every seed: M = M_IN after the 40 ns edge, M = 0 for the 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py
+    through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns.
+
+12. **Open: the lock rule rests on short BBPD runs, and the transistor DLL's FINE regime has long ones.** The rule
+    (4 alternations of BBPD within 16 cycles) needs runs of one BBPD value of about 4 cycles or less. In the edge
+    model, random runs of 1-4 cycles lock 11-14 cycles after FINE at every TAP0 phase, and the bang-bang loop with
+    a pump latency of 0-2 cycles locks 4-18 cycles after its walk back (once 55, with 5 ps rms spread); a
+    noiseless limit cycle has runs of 2L + 1 cycles for a pump latency of L; runs of 6 or more (L of 3 or more)
+    never lock: LOCK_FAIL after 512 cycles (`+lockstudy`). The dll bench at tt (the working tree's rdll, its own
+    per-cycle D printout; bbpd_r's threshold taken at T, and at -5 and +5 ps):
+    - -20 C: FINE entered 180 ps above T, walked back at about 3.5 ps a cycle for about 50 cycles, then wandered
+      about +-20 ps with BBPD runs of 1, 1, 5, 10, 3, 11, 1, 2, 2, 1, 7, 5 cycles; the rule fired 57-58 cycles
+      after FINE, only because a cluster of short runs came about 8 cycles after the walk back.
+    - 85 C: FINE entered 100-117 ps above T, walked back for about 40 cycles, then a limit cycle of about
+      +-15 ps and 20 cycles a period, runs of 8, 14, 6 (10, 10, 10 at +5 ps): the rule never fired in the 69
+      cycles of FINE that the run holds (the bench's own criterion calls it locked, 4 ps off, at 1.28 us).
+    So the whole sensor can sit without LOCKED, hence without CODE_VALID, until LOCK_FAIL 512 cycles after
+    DLL_RST: the likeliest reason the tt run had no code at 2.75 us. Not changed here: the rule is the
+    architecture's (R1-R3) and the model follows it (R10). On these two runs, 2 alternations within 16 cycles
+    fire 48-51 cycles after FINE at -20 C and 45-49 at 85 C (just after the walk back; FINE's walk back has no
+    alternation, and WIN still guards T/2); 4 within 32 fires at -20 C but not reliably at 85 C. The other way
+    is a FINE loop whose BBPD runs stay at 4 cycles or less, and a COARSE overshoot of one step (the 100-180 ps
+    seen here cost 40-50 cycles of walk back, against R17's 70-cycle lock budget). Run: dll bench tt -20 and 85 C
+    (signoff sim, build/ctrl_work/dll_tt), the rule applied by a scratch script to its printout; ctrl bench
+    `+lockstudy`.
+
 ## Reference DLL (rdll, cp, dcell)
 
 Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the fix now in the cells.
@@ -126,6 +180,100 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
 9. **The supply-step compensation first overshot.** With the VDD share of the filter at 1.73 pF (34 um square),
    tap 10 moved -24.7 ps for a 40 mV step; with no VDD share it moved +189 ps. Fix: 31.5 um square (1.49 pF)
    interpolated, +6.2 ps (first cut, tt 30 C).
+
+10. **The faster cell first read win far too early (at D = 4.9-5.7 ns instead of 6.67 ns).** win reads TAP12's
+    level, so its lower limit rests on falling edges. With the PMOS bias mirror at 1:1 the faster cell's falling
+    edges were 40-145 ps a cell slower than its rising ones (its PMOS at L = 0.5u and the NMOS at L = 3u bend
+    differently against VCTRL), which moved that limit down by 13 times the difference; COARSE then started at
+    5.7 ns (tt) and 5.1 ns (ss, 85 C) and the lock took 1.25 us. Fix: the bias diode MBP narrowed from 2u to 1.5u
+    (PMOS current 4/3 of the NMOS's): the difference is now -36 to +39 ps a cell where win switches, and FAST hands
+    over to COARSE at 7.7 ns (tt) and 6.0 ns (ss, 85 C).
+
+11. **FINE scaled down for a smaller limit cycle made the lock too slow.** With the FINE mirror at 0.3u/22.3u the
+    FINE step was about 2 ps at tt and 1 ps at ss, 85 C, and walking back the COARSE overshoot (90-145 ps) took
+    60-90 cycles. The cycle-to-cycle spread of D in lock (about +-15 ps) did not shrink with it: it comes from the
+    higher VCTRL gain of the faster cell (about 70 ps/mV at lock against 42), not from the FINE step. Fix: FINE back
+    to 0.3u/15.6u (about 3 ps at tt); the spread is an open item.
+
+12. **The faster cell undid the supply compensation.** With the filter's VDD share left at 1.49 pF (31.5 um square,
+    right for the first cut), tap 10 moved +33.9 ps for a 40 mV step; the faster cell's open-loop move without any
+    VDD share is +305 ps (first cut: +189 ps). Fix: 32.9 um square (1.62 pF), interpolated from 31.5, 33.6 and
+    40 um runs: +9.7 ps (tt, 30 C). The move changes by about 160 ps per pF of VDD share here, so the cancellation is
+    tied to the cap's corner; it is checked at tt only.
+
+13. **The dll bench has no operating point at ss, -20 C, 1.14 V** ("timestep too small" in the transient
+    operating point, reported at the clock input node). Starting the transient from zero (uic) instead ran, but the
+    line then came out of reset with D = 20-30 ns (ss -20 C, sf 85 C), above 4T/3, where win never reads 1, and
+    FAST drove the line to its maximum delay. Cause of the failing operating point not found yet; uic reverted.
+    Open: a start-up case worth keeping as a row (the reset must bring D below 2T/3 from any VCTRL).
+
+14. **σ(cell delay) was 1.5-2.1% a draw, five times the 0.4% budget, and the tap buffer carried the largest share.**
+    Measured with fixed-seed draws before any timing work (dll_cell bench, tt, 30 C, VCTRL 0.55 V, 16 separate cells
+    a sample): 2.11, 1.53, 1.71, 1.03% on four draws. Split by switching the kit's mismatch off in all devices but
+    one group (sample 1): the starving NMOS 1.08%, the chain inverter (MPI 2u/0.2u, MNI 1u/0.2u) 1.03%, the tap
+    buffer (minimum-length, 0.5u NMOS) 1.50%, the switches and MPS 0.42%. A selected tapmux switch also adds a
+    systematic 10 ps to its tap (two taps of the bench's mux code), which the mismatch bench now keeps out by leaving
+    every switch off. Fix (partial): tap buffer 2u/0.26u, 1u/0.26u, 4u/0.2u, 2u/0.2u (its share 0.84%), chain
+    inverter 3u/0.4u with 1.5u/0.4u, starving NMOS 4u/3u; the budget is still missed (see 15).
+
+15. **A starving NMOS sized for matching flattened the delay curve.** At 4u/6u (four times the first cut's area, the
+    same W/L) the line went from 4.3 ns at VCTRL = 1.2 V only to 5.6 ns at 0.52 V (tt, falling edges to 17 ns),
+    as the design review's R19 foretold: at each rising edge MID shares its charge with the starving device's
+    channel (about half its gate capacitance sits at its drain while it is in triode), a step that VCTRL does not
+    control. Fix: 4u/3u, twice the first cut's width at its length, with the chain inverter's load on MID grown in
+    step, so the curve keeps its shape (4.5 ns at the top, 10 ns at 0.52 V, tt). The area that matching asks for
+    (about 25 times the first cut's for 0.4%) cannot be had in this topology: what it reaches is recorded with the
+    dll_cell figures, and the error budget's tap-spacing share moves.
+
+16. **The reset point did not depend on the process: VDD - Vt of an NMOS switch (R14).** Replaced by a diode of the
+    cells' length fed from VDD through a 1.2 kOhm rppd while RST is high: VCTRL 0.656 V (ss, -20 C) to 0.701 V
+    (ss, 85 C), 6.7 ns from TAP0 to TAP16 at ss -20 C from the open-loop curve, settled within the 40 ns reset.
+
+17. **win's lower limit rested on falling edges (again).** With TAP0's rising edge sampling TAP9's level, win turns
+    on when TAP9's falling edge comes after the sample, so FAST stopped at D_fall = 8.9 ns, i.e. 8.1 ns of rising
+    delay at tt (falling edges 10-15% slower near lock) and later at sf. Fix: TAP0's falling edge samples TAP9
+    inverted, so win = 1 means the edge has not yet reached TAP9 half a period after it left TAP0: rising edges only.
+
+18. **No lock within 0.8 us at ss: FINE walked back two COARSE steps at 2-3 ps a cycle.** dll bench, ss, from a
+    supply ramp, before the early detector: reset 6.83 ns (-20 C) and 7.56 ns (85 C); FAST 130-250 and 75-143 ps a
+    cycle; COARSE 47-54 and 28-37 ps; but COARSE stopped only when bbpd_r read 0, and the edge in flight plus the
+    one-cycle latency carried D to 10.099 ns (-20 C) and 10.059 ns (85 C). FINE then needed 37 and more than 30
+    cycles to cross T, and the controller's rule found no 4 alternations by the end of the run (lock_cycles 999;
+    last-cycle error 3.4 and 13.6 ps). Fix: COARSE stops, and FINE starts, on an early detector (TAP16 two kit
+    inverters late), so the overshoot ends near T.
+
+19. **FINE's limit cycle sits on one side for 7-14 cycles, so the controller never counts 4 alternations.** dll
+    bench with the early detector, from a supply ramp: FINE now starts within 10 ps of T (ss -20 C: 10.007 ns at
+    cycle 32; ff -20 C: 10.051 ns at cycle 32), but D then swings 9.993-10.028 ns (ss, -20 C; period about 25
+    cycles, FINE 2.5 ps a cycle) and 9.989-10.051 ns (ff, -20 C; period about 14 cycles), reversing only about 6
+    (ss) and 3-4 (ff) cycles after it crosses the detector's threshold, as if the loop held a delay of that many
+    cycles, or the detector a hysteresis of about 30 ps. BBPD read by the controller's rule alternates once every
+    7-14 edges, 1-2 alternations in any 16: lock_cycles 999 in both runs, though every cycle after cycle 32 is within
+    one LSB of T. Cause not found yet (candidates: a slow branch on VCTRL, such as the reset diode MRD's gate on its
+    floating source; the detector flop's setup against its clock path). Open: find the lag; until then the dll_lock
+    figure is written as failing (lock_error_ps = 10000 without LOCKED).
+
+20. **The lag of 19 was the bbpd_r flop's own hysteresis, about 20 ps, not the pump.** dll_fine bench (new: starts at
+    the lock VCTRL, FINE from cycle 2, prints per cycle D, the flop's margin, bbpd_r, VCTRL and the pump's nodes),
+    tt -20 C, build/fine_work/h_base: the pump reverses VCTRL in the first cycle after bbpd_r flips (+65 to +96 uV
+    a cycle before, +14 in the flip's cycle, -55 after), but bbpd_r went 0 -> 1 only when TAP16 led CLK by 92 ps
+    (D = T + 0.7 ps) and then stayed 1 while the lead fell to 75 ps (D = T + 18 ps), where it had read 0 at 79-87 ps
+    on the way in. The kit flop alone shows it (build/fine_work/flop, tt -20 C, 5 ps steps of its D edge against its
+    clock, rdll's clock path and loads): it reads 1 from 22.5 ps of source lead when Q was 0 and holds 1 down to
+    2.5 ps when Q was 1. Cause: sg13g2_dfrbp_1's slave transmission gate opens onto the master's output (which also
+    drives the master's keeper) as the master closes, so the old state kicks a close decision its way. The other
+    candidates measured in the same run: the floating diode nodes are static (rd 0.514 V, c1 0.632 V, both off; f1
+    creeps 0.33 -> 0.38 V over 300 ns, well under a pA); the steering node x jumps 0.71 -> 0.51 V and y 0.49 ->
+    0.40 V at the flip, but VCTRL turns within the same cycle, so their kick is below one FINE step; the loop
+    latency is the designed one cycle. Fix: bbpd_r as two kit latches (sg13g2_dllrq_1, then sg13g2_dlhrq_1), which
+    have no path back into the first latch: no hysteresis within the test's 5 ps steps. Their setup is about 40 ps
+    shorter than the flop's, so they get their own light clock inverter from CK1 (CKB), which puts the decision
+    within about 5 ps of D = T at tt -20 C by the same test. dll bench with the fix (build/fine_work/full_ttc,
+    full_ssh): at tt -20 C bbpd_r now flips after runs of 2-5 cycles and LOCKED rises at 67 cycles from DLL_RST,
+    but the decision sits at D = T + 25 ps, not T + 5, so lock_error_ps = 32.7 (limit 19.5); at ss 85 C it sits at
+    T + 37 ps and FINE (1-3 ps a cycle) was still walking up to it at the end of the 0.8 us run: no LOCKED
+    (lock_cycles 999, last cycle +42 ps). Open: move the decision to T (the latch's D or clock delay), and rerun
+    the five corners.
 
 ## Core (sensing line, regulator, multiplexer, level shifters)
 
@@ -211,6 +359,50 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
    trimmed tap closely (tap 4: 0.48; tap 6: 0.57-0.60; tap 7: 0.64), so the architecture's fallback, a committed
    table alpha(M), would take up most of the spread; the resolution row needs a steeper delay law (entry 1).
 
+### Second cut (the long-NMOS sensing cell of R16, the lean path after the line, the regulator resized)
+
+#### Sensing line and path
+
+1. **The first cut's trimmed tap at tt sat 43 ps from the trim's limit with a 7..12 mux.** A first core with the
+   new long-NMOS cell and the mux on taps 7..12 (core bench, tt, schematic): tap 8 5.454 ns, tap 9 6.044 ns, so the
+   trim lands on tap 8 at tt, and on tap 7 at ss (1.14 V: tap 7 5.829 ns, tap 8 6.520 ns). Cause: the path around
+   the line (lvl_dn, tap buffer, tg, lvl_up) adds about 0.7 ns at tt and 1.0 ns at ss to the cells' 0.59-0.69 ns
+   each, one more cell than the estimate from an ideal 1.0 V supply. With one tap of margin on each side the ss
+   trim (tap 7) needs tap 6 in the mux. Fix: the mux covers taps 6..11 and the edge stops after the dummy, cell 12.
+2. **The core bench's settling check failed at ss, 85 C.** With the line's start at 1 ns and 500 ns of settling,
+   the last two edges before the scan differed by 1.5 ps (core bench, ss, 85 C, first long-NMOS core). Cause: the
+   regulator's lead-lag network leaves a 70-100 ns tail after the line's current steps from its idle value to about
+   180 uA (VREG dipped to 0.924 V at 50 ns and was still 0.2 mV low at 500 ns). Fix: the bench settles 700 ns
+   before it measures; the tail itself is the regulator's, and stays open with the regulator's entries below.
+3. **The settling check read the simulator's scatter as drift (fs, -20 C).** With 700 ns of settling the check
+   still failed by 1.3 ps (core bench, fs, -20 C, 6..11 mux), while VREG had settled to 1.000007 V: the single-edge
+   delays scatter by about +-1 ps from the time-step control (gear, reltol 1e-4, 100 ps ceiling), so two edges
+   can differ by 2 ps on a settled line. Fix: the check compares the mean delay of the last four edges before the
+   scan with that of the four before (1 ps, unchanged); a test covers a settled scattered run and a drifting one.
+
+#### Regulator
+
+4. **Loop gain 49.8 dB at ss, -20 C, 1.14 V with the new line's current (budget 50 dB).** vreg bench at ss with
+   the heavy load raised to 220 uA (the long-NMOS line's 175-185 uA with margin) and the 40u/0.13u pass device.
+   Cause: at 220 uA and 140 mV across it the pass device leaves saturation. Fix: pass device 52u/0.13u: 50.3 dB,
+   phase margin 60.8 deg (vreg bench, ss).
+5. **VREG moves 0.52 mV over 1.14-1.26 V at ss, -20 C (budget 0.5 mV), heavy load.** vreg_line bench, ss: light
+   load 0.16 mV, heavy 0.52 mV; with the pass at 40u 0.45 mV (but 49.8 dB of loop gain), at 64u 0.55 mV (51.1
+   dB). The heavy-load move is not set by the pass device's saturation (a wider pass gains loop gain and loses line
+   regulation): its VREG against VDD bends at the low end (0.24 mV of the 0.52 in the first 30 mV), which points
+   at the gain stage's systematic offset, whose bias current follows VDD through RB (about 20% over the range), as
+   in the first cut's entry on line regulation. Open: a supply-independent bias (RB returned to VREG with a start-up
+   leak from VDD, or a constant-gm cell) is the next fix. Tried by hand (scratch, from the vreg_line deck at ss and
+   ff): RB returned to VREG with a 0.15u/20u PMOS start-up leak from VDD did not start at one supply level at ss
+   and moved VREG 2.2 mV at ff; not kept. At ff, 85 C the move is 1.29 mV heavy, 0.82 mV light (vreg_line, ff);
+   at tt 0.65 mV heavy, 0.27 mV light (vreg_line, tt).
+6. **VREG's answer to a 40 mV VDD step is 4.39 mV peak, 1.27 mV at 40 ns (budget 0.6 mV), tt.** vreg_step bench,
+   tt, two cores at tap 8. Cause as in the first cut: above the loop's reach the pass gate follows VDD through CC,
+   and the pass device's low intrinsic gain at 140-200 mV across it lets VREG follow part of the step; the wider
+   pass (52u against 40u, for the new line's current) made it worse (first cut: 3.4 mV). Open.
+7. **Start-up 0.299 us at tt (budget 0.3 us): no margin.** vreg_start bench, tt, tap 8. The other corners were not
+   run in this cut.
+
 ## D path after the taps and C path (tapmux, pi, cpath)
 
 Each entry: what failed, its cause, the fix. Figures are schematic simulations (ngspice, IHP SG13G2 models).
@@ -266,6 +458,49 @@ Each entry: what failed, its cause, the fix. Figures are schematic simulations (
   (10-90%) and the INL 0.73 LSB.
 - Cause: the DLL's cell and bias mirror were resized (cell starving NMOS 2u/3u, mirror 1u/3u), and the cell now locks
   at a lower VCTRL, where the shaper's NMOS (sized against the old mirror) carried about 40% of the current needed.
-- Fix: the shaper's bias devices now take the cell's starving lengths (MNB 4.7u/3u, MPB 8u/0.5u), sized for a
-  1.4-1.5 ns falling ramp at the new lock point; the pi bench prints the ramp (ramp_ns) so that a later change of the
-  cell shows there first.
+- Fix: the shaper's bias devices now take the cell's starving lengths (MNB on VCTRL at 3u, MPB on VPB at 0.5u) and
+  are sized at the new lock point (MNB 3.8u/3u for a 1.9 ns falling ramp, see the next entry; MPB 8u/0.5u); the pi
+  bench prints the ramp (ramp_ns), so a later change of the cell shows there first.
+
+### Interpolator bowed (INL 0.39 LSB) after the input fix
+- Seen: pi bench at tt behind the locked DLL (tap 621 ps; enables 1.5u, 300 fF summing node, ramp 1.44 ns): INL
+  0.39 LSB, a bow with the first steps 18 ps and the last 20 ps (DNL 0.09).
+- Cause: two terms of opposite sign. Until the late ramp arrives, the units enabled on it still pull the summing
+  node down through their NMOS branches (a contention that grows with k(32 - k): mid codes late), and the unit
+  currents fall as the summing node rises (early codes' steps short). Longer enables favour the second, shorter
+  ones the first: 1.5u gave -0.38 LSB, 1.2u +0.47 LSB (scratch sweep at 8-code steps, stand-in bias at the new
+  cell's lock point, tt).
+- Fix: enables of 1.25u, the summing capacitor 3.0u x 3.0u (432 fF, which also shrinks the remaining S-shaped
+  term) and a slower shaper ramp (1.9 ns): 0.19 LSB in the scratch sweep at 4-code steps (0.32 with 2.5u x 2.5u,
+  0.25 with 2.1 ns ramps and 1.15u enables). The pi bench's figure is the one that counts.
+
+## Whole sensor (integration, benches, simulation cost)
+
+1. **No code at tt in 2.75 us (the first landing's `make sensor`): the DLL's FINE regime never satisfies the lock
+   rule.** The controller raises LOCKED on 4 alternations of BBPD within 16 cycles in FINE (R1); the transistor
+   DLL's FINE loop swings with runs of one BBPD value of 7-17 cycles (dll bench, schematic: ss -20 C, ff -20 C,
+   ss 85 C; the same seen by the controller's edge-model study at tt), so LOCKED never rises and no search
+   starts: LOCK_FAIL would follow 512 cycles after DLL_RST. The first landing's run wrote no waveform, so where it
+   stood was unknown. Fix so far: each whole-sensor run writes its waveform every 250 ns and, when no code comes,
+   says how often the DLL was reset, when FINE and LOCKED rose and where the flags and VCTRL ended
+   (benches/sertel_run.py); the controller's bench has limit-cycle cases (runs of 1-4 lock, 6 or more never do).
+   The first landing's own rdll (the later uncommitted version, in a whole-sensor trim run at tt to 1.0 us, VCTRL
+   and BBPD sampled each cycle) shows where the lag is not: VCTRL reverses its slope within one cycle of every BBPD
+   flip (FINE steps of 47-50 uV a cycle, one 88 uV step at the flip), yet BBPD holds each value for 10 cycles, so
+   VCTRL travels about 490 uV (about 35 ps of line delay at about 75 ps/mV) between flips: the pump answers at once,
+   and the lag lies between VCTRL and the delay that bbpd_r reads. Open: the FINE loop's lag (the rule is the
+   architecture's and stays).
+2. **A whole-sensor run costs two to three times what the plan counted.** The plan's 33-41 min a simulated us was
+   taken on the first 100 ns, before the sensing line and the DLL's pump run. A run of the whole sensor at tt
+   (the first landing's blocks with the later rdll and paths, one thread, the machine loaded with six to eight
+   other simulations) took 21 min of CPU for 0-250 ns and 33 min for 250-500 ns: about 27 time points a ns while
+   only the clock and the stalled DLL move, about 125 once EN is up (every block switching somewhere in each
+   cycle), at 3.4 Newton iterations a point and 1,262 MOSFET instances. That is 84-132 min a simulated us, so a run
+   to its first code (1.2-1.4 us) takes two to three hours, beyond CI's 120 minutes for everything. Fix: none yet
+   that keeps the edges' accuracy (looser time-step control moves edges by 5-40 ps, signoff notes); the whole-sensor
+   rows stand on signoff/pending with this reason, and `make sensor` runs the bench without the CI limit.
+
+3. **Clocking bbpd_r's latch pair from CK1 (one inverter after TAP0) made the lock worse.** Tried to move the
+   decision from D = T + 25 ps to T: dll bench hand runs, tt -20 C: no LOCKED, last cycle 37.4 ps from T; ss 85 C:
+   no LOCKED, last cycle 10.1 ps. Reverted to the latch pair on its own clock inverter (LOCKED at tt -20 C after 67
+   cycles, 32.7 ps). Open: the decision offset.

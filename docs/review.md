@@ -1,27 +1,37 @@
 # SERTEL review table
 
-Each finding of the SERTEL design review (R1-R11) and of the second review of the plan, the bench or test that
+Each finding of the SERTEL design review (R1-R20) and of the second review of the plan, the bench or test that
 shows it handled, and its state: **shown** (the named run shows the fix working, figure quoted), **built** (the
-fix is in the circuit or logic; the showing run is partial or missing), **open** (the fix is missing or the run
-shows it short; the row, if any, is on signoff/pending). Figures are schematic simulations in ngspice 45 with the
-kit's models unless said; "tt" is 1.20 V, 30 C.
+fix is in the circuit, logic or bench; the showing run is partial or missing), **open** (the fix is missing or the
+run shows it short; the row, if any, is on signoff/pending). Figures are schematic simulations in ngspice 45 with
+the kit's models unless said; "tt" is 1.20 V, 30 C; ss is 1.14 V and ff 1.26 V. "Hand run" means a `signoff sim`
+run made while designing, outside CI; "CI" means the clean-clone run that the README records.
 
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
-| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll (spice/rdll.spice); each gear's pump stops on the sample that ends it; LOCKED comes from the controller's lock detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench in the CI run on a clean clone: lock error 12 ps (tt, -20 C), 7 ps (tt, 85 C), 6 and 12 ps (ff), 10 ps (sf, -20 C), lock in 0.85-1.35 us from reset; ctrl bench: lock, restart and LOCK_FAIL cases, 0 failures | built; shown at tt, ff and sf -20 C; open at sf 85 C (38 ps), ss 85 C (75 ps) and ss -20 C (no operating point) |
-| R2 constant-charge pump too slow at fast corners | FAST, COARSE and FINE currents in cells/cp.sch | dll bench at tt: FAST up to 485 ps a cycle, COARSE up to 66.8 ps, FINE 3.7 ps mean and 8 ps at most (above the 2-5 ps band) | built; FINE's largest step and the ff/fs runs at -20 C open |
-| R3 false crossing at T/2 | win flop (TAP0 samples TAP12) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED (rtl/sertel_ctrl.sv) | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
-| R4 C and D paths not the same gates | cpath repeats the D path after the tap: one tg on a nine-gate node, the VCTRL-biased shaper, the 32 units of the interpolator (frozen weights), obuf; both paths start in clkin's two equal stages. bbpd_m became a mutual-exclusion element of two kit NANDs, since a kit flop decided 80-100 ps early and drifted with temperature (docs/failures.md) | paths bench (benches/paths.sp); first cut, scratch: the replica's delay at code 0 equal to the D path's within 0.01 ps with a shared edge | built; the paths bench's offset is not yet recorded (open) |
-| R5 alpha budget | long-channel sensing inverters (L = 0.6 um) for the largest alpha at 1.0 V with the least spread | `make alpha-corners` (core bench at five corners): alpha 0.48 (ss) to 0.64 (ff), spread ±14.4% against ±3% | open: the alpha(M) table is not built; the cell cannot reach both 340 ps and alpha 0.9 at 1.0 V in this kit |
-| R6 interpolator INL | long-enable units (1.5 um) as current sources and 300 fF on the summing node (cells/pi_unit.sch); shapers biased from the DLL's mirror | pi bench (benches/pi.sp, 33 steps behind the locked DLL); first cut, scratch with a stand-in bias: 0.3 LSB at four-code steps | built; the pi bench behind the locked DLL is not yet recorded (open) |
-| R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's middle node, switched in by DTHB0/DTHB1 in the C path and parked off in the D path; the controller steps it every 4 codes at trim and in use | dither bench (benches/dither.sp); ctrl bench checks the dither sequence | built; the dither bench's steps are not yet recorded (open) |
-| R8 DC supply budget | folded-cascode gain stage, PMOS pass 40u/0.13u, lead-lag compensation (cells/vreg.sch) | vreg_line: VREG moves 0.40 mV (tt), 0.27 (ss), 0.95 (ff), 0.63 (sf), 0.29 (fs) over 1.14-1.26 V; loop gain 56.4 dB at ss -20 C | open: ff and sf above 0.5 mV; the supply row waits for the whole sensor |
-| R9 ripple budget | pass gate tied to VDD through the lead-lag network; DLL filter split between VSS and VDD | vreg_step at tt: 3.40 mV peak, 1.16 mV after 40 ns, against 0.6 mV; rdll_vstep (benches/rdll_vstep.sp) | open: the regulator's step response is five times the budget |
-| R10 model follows the controller | the controller's rules are written down for it (rtl/README.md) | — | open: the model is not built |
-| R11 rows' whole-sensor runs don't fit CI | transistor rows use single codes; runs stop at their first code | README, "Simulation speed": about 41 min per simulated us alone, about 90 loaded, against 1.5; 1,102 MOSFET instances | open: the whole-sensor benches are cut at their 12-minute limit in CI |
+| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll; an early detector (TAP16 two gates late) ends COARSE near T; LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (hand runs, ss -20 C, ff -20 C, tt -20 C, ss 85 C; it now emulates the controller's rule): FINE starts within 0-50 ps of T, but its limit cycle holds one BBPD value for 7-17 cycles, so the rule never fires; ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | open: the FINE loop's lag (docs/failures.md, Reference DLL 19 and Whole sensor 1) |
+| R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs: FAST 142-252 ps a cycle (ss -20 C), 171-445 (ff -20 C), 148-343 (tt -20 C), 74-143 (ss 85 C); COARSE 31-53, 55-99, 62-74, 23-36 ps; FINE up to 6.4, 9.3, 11.5, 3.6 ps | open: COARSE above 80 ps at ff and below 30 ps at ss 85 C; FINE above 5 ps at tt and ff; FAST below 150 ps at the start of its span at ss 85 C; sf, fs, tt 85 C and ff 85 C not run |
+| R3 false crossing at T/2 | win flop (now TAP0's falling edge samples TAP9 inverted: rising edges only, 0.89T-1.78T) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
+| R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp), scratch element check: decision at C - D = +0.4, +0.2, +0.1 ps at -20, 30, 85 C | built; the offset at code 0 on the sensor's own netlist is not recorded (with R13) |
+| R5 alpha budget | long-NMOS sensing cell (R16); alpha fitted at tt on the trimmed tap's delay, committed in model/alpha.json by model/fit_alpha.py | `make alpha-corners` (core bench, five corners, hand runs): alpha 0.812 (ss) to 0.853 (ff), spread ±2.47% against ±3% | shown on the core's schematic; the model's error row is not built |
+| R6 interpolator INL | long-enable units as current sources, 432 fF on the summing node, minimum-width inputs, shapers biased from the DLL's mirror | pi bench (benches/pi.sp), scratch sweeps: 0.16-0.27 LSB | built; the pi bench behind the present DLL is not recorded (open) |
+| R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (first cut): 4.78, 7.88, 12.65 ps for steps 1-3, then MV1 widened to 5.4u; ctrl bench checks the sequence | built; the dither bench with MV1 = 5.4u is not recorded (open) |
+| R8 DC supply budget | folded-cascode gain stage, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs, heavy/light line load: ss 0.52/0.16 mV, tt 0.65/0.27 mV, ff 1.29/0.82 mV; loop gain 50.3 dB at ss -20 C | open: above 0.5 mV at ff, tt and (by 0.02 mV) ss; the gain stage's bias follows VDD |
+| R9 ripple budget | pass gate referenced to VDD through the compensation; DLL filter split between VSS and VDD | vreg_step hand run at tt: 4.39 mV peak, 1.27 mV at 40 ns, against 0.6 mV; rdll_vstep not re-run on the present DLL | open |
+| R10 model follows the controller | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
+| R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded; a run to the first code 2-3 hours | open (see R17) |
+| R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners | built; the trim at ss in the sensor bench is not run (whole-sensor cost) |
+| R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on the trimmed tap's delay, which the matching gates make the code times the LSB | — | built; the paths bench on the sensor's own netlist (offset at code 0 at -20 and 85 C) is not run (open) |
+| R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and measures the line as 16 tap spacings | dll bench hand runs: reset delay 6.84 ns (ss -20 C), 7.57 ns (ss 85 C), 4.35 ns (ff -20 C), 5.36 ns (tt -20 C) | shown at those four; sf, fs and the 85 C runs of tt and ff not run |
+| R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns | shown in the logic and the co-simulation; not yet in a whole-sensor measure run |
+| R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 4u/0.13u, cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB; slopes 14.8-16.8 ps/C; core 223-318 uW | shown on the core's schematic (core_resolution met at tt, ss, ff) |
+| R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE | 40 ns at tt: 94.7 s with KLU, 99.6 s without; a run's cost measured at 84-132 min a simulated us; 1,262 MOSFET instances (benches/devices.py) | open: above 1,000 devices; lock not reached, so no run reaches its first code |
+| R18 selects at the clean supply | the interpolator makes each unit's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice); the dither lines through the C path's kit buffers; no bridge on WB, DTH, or MS outside the mux (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run (open) |
+| R19 the DLL cell's matching and timing share a device | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
+| R20 ngspice crashes at start on some decks | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
 
 ## Second review of the plan
 
 | case | fix | shown by | state |
 |---|---|---|---|
-| 1. EN low erased the stored trim, so a sensor switched off between readings lost M and N_C | only RST_N clears M and NC; EN low resets the search, the lock and the sums; LOAD is taken with EN low or high; M_IN outside 1..24 is refused (rtl/README.md) | ctrl bench: EN off-on case after a LOAD and after a trim, 0 failures | shown |
+| 1. EN low erased the stored trim, so a sensor switched off between readings lost M and N_C | only RST_N clears M and NC; EN low resets the search, the lock and the sums; LOAD is taken with EN low or high; M_IN outside the trim bracket is refused (rtl/README.md) | ctrl bench: EN off-on case after a LOAD and after a trim, 0 failures | shown |
