@@ -26,8 +26,10 @@ The sensor has not yet produced a code on transistors. Two faults stand in the w
 
 1. **The reference DLL reaches its lock point but the controller never calls it locked.** From reset the DLL now
    reaches FINE within about 32 cycles and holds each cycle within one LSB of the period, but its FINE loop swings
-   slowly: one value of bbpd_r lasts 7-17 cycles, and the controller's lock rule (4 alternations in 16 cycles, the
-   architecture's R1) needs runs of about 4 or less. So LOCKED never rises, no search starts, and no code comes.
+   slowly: with the kit flop as bbpd_r (about 20 ps of hysteresis) one value lasted 7-17 cycles, and the lock rule
+   (4 alternations in 16 cycles, the architecture's R1) needs runs of about 4 or less, so LOCKED never rose. bbpd_r
+   is now a pair of kit latches: LOCKED rises at tt -20 C after 67 cycles (dll bench hand run, schematic), but the
+   decision sits about 25 ps late (lock error 32.7 ps against 19.5) and ss 85 C does not lock within 0.8 us.
    This is why the first landing's run had no code after 2.75 us. The loop's lag is not yet found
    (docs/failures.md, Reference DLL 19 and Whole sensor 1).
 2. **A whole-sensor run is too slow for CI.** A run costs 84-132 minutes of one thread per simulated microsecond on

@@ -9,7 +9,7 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
-| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll; an early detector (TAP16 two gates late) ends COARSE near T; LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (hand runs, ss -20 C, ff -20 C, tt -20 C, ss 85 C; it now emulates the controller's rule): FINE starts within 0-50 ps of T, but its limit cycle holds one BBPD value for 7-17 cycles, so the rule never fires; ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | open: the FINE loop's lag (docs/failures.md, Reference DLL 19 and Whole sensor 1) |
+| R1 gear change through the controller overshoots; LOCKED too early | gear flops (bbpd_r, win, COARSE, FINE) are kit flops clocked by TAP0 in rdll; an early detector (TAP16 two gates late) ends COARSE near T; LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (hand runs; it emulates the controller's rule): with the kit flop as bbpd_r one BBPD value held 7-17 cycles and the rule never fired (its 20 ps hysteresis); with a kit latch pair LOCKED rises at tt -20 C after 67 cycles, 32.7 ps from T, and ss 85 C does not lock in 0.8 us; ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | open: the latch pair decides about 25 ps late; corners beyond tt -20 C and ss 85 C not run (design failures, Reference DLL 19-20, Whole sensor 1 and 3) |
 | R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs: FAST 142-252 ps a cycle (ss -20 C), 171-445 (ff -20 C), 148-343 (tt -20 C), 74-143 (ss 85 C); COARSE 31-53, 55-99, 62-74, 23-36 ps; FINE up to 6.4, 9.3, 11.5, 3.6 ps | open: COARSE above 80 ps at ff and below 30 ps at ss 85 C; FINE above 5 ps at tt and ff; FAST below 150 ps at the start of its span at ss 85 C; sf, fs, tt 85 C and ff 85 C not run |
 | R3 false crossing at T/2 | win flop (now TAP0's falling edge samples TAP9 inverted: rising edges only, 0.89T-1.78T) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
 | R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp), scratch element check: decision at C - D = +0.4, +0.2, +0.1 ps at -20, 30, 85 C | built; the offset at code 0 on the sensor's own netlist is not recorded (with R13) |
