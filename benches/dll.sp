@@ -19,7 +19,9 @@ dll: the reference DLL (rdll) from a supply ramp and DLL_RST to lock
 .include ../build/xschem/tg.spice
 .include ../build/xschem/shaper.spice
 .param vdd=1.2
-.param tstop=0.8u
+* 1.0 us: about 96 cycles after DLL_RST, so a lock later than the 70-cycle budget still shows its error (lock_cycles
+* prints the count against that budget)
+.param tstop=1.0u
 vdut vddd 0 pwl(0 0 2n {vdd})
 vdrv vdda 0 pwl(0 0 2n {vdd})
 * clock: pulse source with 50 Ohm and 60 ps edges, then two kit inverters (the input stage's edge)

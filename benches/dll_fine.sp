@@ -5,7 +5,7 @@ dll_fine: the reference DLL's FINE loop from near lock, cycle by cycle (where th
 * would pull VCTRL away. Clock, replica stage, rcell, tapmux and shaper loads as in dll.sp.
 * Prints one line a cycle k (CYC): TAP0's rise, D (16 tap spacings of the edge launched at k), the flop's margin
 * (CLK of edge k+1 minus TAP16 of edge k: > 0 means TAP16 came first, so bbpd_r should read 1), bbpd_r just after
-* that CLK, VCTRL at TAP0 of edge k, and the pump's nodes x, y (mid-cycle) with the floating diode nodes rd, f1, c1.
+* that CLK, VCTRL and VPB at TAP0 of edge k, and the pump's nodes x, y (mid-cycle) with the floating diode nodes rd, f1, c1.
 * The lag is located by comparing the cycle where bbpd_r flips with the cycles where VCTRL's and D's slopes turn.
 .include ../spice/rdll.spice
 .include ../build/xschem/tg.spice
@@ -87,6 +87,7 @@ while k < ncyc
   meas tran wz find v(win) at=$&tb
   meas tran ez find v(xdut.be) at=$&tb
   meas tran vz find v(vctrl) at=$&tz
+  meas tran vpz find v(vpb) at=$&tz
   let tm = tz + 5n
   meas tran xz find v(xdut.xcp.x) at=$&tm
   meas tran yz find v(xdut.xcp.y) at=$&tm
@@ -95,7 +96,8 @@ while k < ncyc
   meas tran c1z find v(xdut.xcp.c1) at=$&tm
   let tzn = tz*1e9
   let vzm = vz*1e3
-  echo "CYC $&k $&tzn $&dps $&mps $&bz $&fz $&wz $&ez $&vzm $&xz $&yz $&rz $&f1z $&c1z"
+  let vpm = vpz*1e3
+  echo "CYC $&k $&tzn $&dps $&mps $&bz $&fz $&wz $&ez $&vzm $&vpm $&xz $&yz $&rz $&f1z $&c1z"
   let k = k + 1
 end
 .endc

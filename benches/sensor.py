@@ -44,11 +44,13 @@ def other_end(vdd):
 def predicted_tap(folder, vdd):
     """The trim's tap as a short run of the core alone at 30 C predicts it (the core bench's trim rule)."""
     import core
-    env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-           "dir": str(folder), "vdd": str(vdd)}
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    muxed = core.mux_taps(Path(netlist).read_text())
+    env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "dir": str(folder), "vdd": str(vdd),
+           "muxed": muxed}
     folder.mkdir(parents=True, exist_ok=True)
-    delays, _ = core.simulate(env, core.SCAN, 30.0, "predict")
-    return core.choose_tap(delays)
+    delays, _ = core.simulate(env, muxed, 30.0, "predict")
+    return core.choose_tap(delays, last=muxed[-1])
 
 
 def measure_runs(m, vdd, corner):

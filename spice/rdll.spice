@@ -28,11 +28,10 @@ XL15 O14 O15 TAP15 VCTRL VPB VDD VSS dcell
 XL16 O15 O16 TAP16 VCTRL VPB VDD VSS dcell
 XL17 O16 O17 T17 VCTRL VPB VDD VSS dcell
 
-* Flop clock: TAP0 through two inverters to five flops (CLK), and through one (CK1, TAP0's falling edge) to the win
-* flop. bbpd_r has its own second inverter (CKB, two latch clocks only), see the flags below.
+* Flop clock: TAP0 through two inverters to the flops and bbpd_r's latches (CLK), and through one (CK1, TAP0's
+* falling edge) to the win flop.
 XQ0 CK1 TAP0 VDD VSS sg13g2_inv_1
 XQCK CLK CK1 VDD VSS sg13g2_inv_2
-XQCB CKB CK1 VDD VSS sg13g2_inv_1
 
 * Reset: RST high clears the start count (RSTB low) and sets VCTRL to the reset point of cp (a diode of the cells'
 * length at a resistor's current, R14): 5.7 ns from TAP0 to TAP16 at tt, 6.8 ns (ss, -20 C) and 7.6 ns (ss, 85 C),
@@ -54,13 +53,19 @@ XDN DONE AN B VDD VSS sg13g2_nor2_1
 * bbpd_r is two kit latches, not the kit flop: the flop's slave opens onto its master's output as the master closes,
 * and its old state kicks the master's decision when D and CLK are close, a hysteresis of about 20 ps (kit flop
 * alone, tt -20 C: reads 1 only from 22.5 ps of margin when Q was 0, still 1 down to 2.5 ps when Q was 1). In FINE
-* that held BBPD on one side for 7-17 cycles, so the lock rule never saw 4 alternations (design failures, Reference DLL 19 and 20). The
-* latch pair (low-transparent, then high-transparent) has no path from the second latch back into the first: no
-* hysteresis within 5 ps. Its setup is about 40 ps shorter than the flop's, so its clock CKB is TAP0 through two
-* inverters of its own light load (inv_1 onto two latch clocks). TAP16 goes straight to the D pin. Open: the
-* decision still sits late, at D = T + 25 ps (tt -20 C) and T + 37 ps (ss 85 C) on the dll bench (failures-rdll 20).
-XFB1 BBM TAP16 CKB DONE VDD VSS sg13g2_dllrq_1
-XFB2 BB BBM CKB DONE VDD VSS sg13g2_dlhrq_1
+* that held BBPD on one side for 7-17 cycles, so the lock rule never saw 4 alternations (design failures, Reference
+* DLL 19 and 20). The latch pair (low-transparent, then high-transparent) has no path from the second latch back
+* into the first: no hysteresis within 5 ps. Decision point (the D at which the latches flip; dll and dll_fine
+* benches, tt -20 C / ss 85 C): TAP16 straight on D with a light clock of its own: T + 25 / T + 37 ps; TAP16
+* through one inverter (falling data): T - 30 / T - 40 ps; through two inv_1 with the early detector's loads:
+* T - 30 / T - 25 ps; through two inv_2 with that light clock: T - 14 / T - 17 ps; through two inv_2 on CLK (the
+* flops' clock, about one inverter's load later): T + 0 / T - 2 ps. So the data passes two inv_2 of its own (T16Q)
+* and the latches share CLK: the data and clock paths are both two kit inverters from their taps, and they track
+* over the corners (design failures, Reference DLL 21).
+XDQ1 T16P TAP16 VDD VSS sg13g2_inv_2
+XDQ2 T16Q T16P VDD VSS sg13g2_inv_2
+XFB1 BBM T16Q CLK DONE VDD VSS sg13g2_dllrq_1
+XFB2 BB BBM CLK DONE VDD VSS sg13g2_dlhrq_1
 XFBN BBN BB VDD VSS sg13g2_inv_1
 * Early detector for COARSE's end: TAP16 two kit inverters late (about 80 ps at ss, 50 at ff). COARSE stops when it
 * reads 0 (D > T - 80 ps) and FINE starts on it; the edge in flight and the loop's one-cycle latency still carry D

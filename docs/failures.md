@@ -275,6 +275,25 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     (lock_cycles 999, last cycle +42 ps). Open: move the decision to T (the latch's D or clock delay), and rerun
     the five corners.
 
+21. **The latch pair's decision sat 25-37 ps past T; the first data-side fix overshot to 30-40 ps short of it.**
+    dll bench (0.8 us) and dll_fine bench, schematic, tt -20 C / ss 85 C, each variant in its own run folder
+    (build/signoff/dll.*, fine.*): TAP16 straight on D, latches on their own light clock: the loop dithers about
+    D = T + 25 / T + 37 ps (lock error 32.7 ps, ss no LOCKED). TAP16 through one inverter, sampled inverted:
+    T - 30 / T - 40 ps (the latch's setup for falling data is some 40 ps longer than for rising data, so one
+    inverter moved the point by 55-77 ps). Two inv_1 (the early detector's): T - 30 / T - 25 ps. Two inv_2 of
+    its own: T - 14 / T - 17 ps. Two inv_2 with the latches on CLK (the flops' clock, one light load later):
+    T + 0 / T - 2 ps. Cause: the decision is the clock path's delay less the data path's and the latch's setup,
+    and with TAP16 bare the data path was zero. Fix: TAP16 through two inv_2 of its own, the latches on CLK, so
+    both paths are two kit inverters from their taps and track over the corners. dll bench with the fix: ss 85 C
+    LOCKED after 69 cycles, lock error 6.3 ps; tt -20 C dithers within -11..+5 ps of T but its BBPD runs of 3-6
+    cycles gave 4 alternations in 16 cycles only after the 0.8 us run's end (the FINE walk back from a COARSE
+    overshoot of +96 ps took 25 cycles). Open: the FINE walk at tt and the runs' length (next items).
+22. **Removing the FINE pump's dump switches stopped the down current (dll_fine, varA2n, ss 85 C and tt -20 C).**
+    Tried because each BBPD flip kicks VCTRL about one FINE step the wrong way (the idle steering node x sits at
+    VDD - Vt = 0.67-0.71 V and y at |Vtp|, 0.15 V from VCTRL, and their charge lands on VCTRL at the flip): with
+    the dumps gone VCTRL did not move in cycles with bbpd_r = 1 (flat within 0.01 mV for 7 cycles) while y
+    floated to 0.95 V. Not understood in the time spent; reverted to the dumps. Open.
+
 ## Core (sensing line, regulator, multiplexer, level shifters)
 
 Each entry: what failed, why, and what was changed. All figures are schematic simulations (ngspice 45, IHP SG13G2
