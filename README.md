@@ -22,19 +22,19 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
 
 ## State, plainly
 
-The sensor has not yet produced a code on transistors. Two faults stand in the way, both measured and both open:
+The sensor has not yet produced a code on transistors in CI. Where it stands:
 
-1. **The reference DLL reaches its lock point but the controller never calls it locked.** From reset the DLL now
-   reaches FINE within about 32 cycles and holds each cycle within one LSB of the period, but its FINE loop swings
-   slowly: with the kit flop as bbpd_r (about 20 ps of hysteresis) one value lasted 7-17 cycles, and the lock rule
-   (4 alternations in 16 cycles, the architecture's R1) needs runs of about 4 or less, so LOCKED never rose. bbpd_r
-   is now a pair of kit latches: LOCKED rises at tt -20 C after 67 cycles (dll bench hand run, schematic), but the
-   decision sits about 25 ps late (lock error 32.7 ps against 19.5) and ss 85 C does not lock within 0.8 us.
-   This is why the first landing's run had no code after 2.75 us. The loop's lag is not yet found
-   (docs/failures.md, Reference DLL 19 and Whole sensor 1).
-2. **A whole-sensor run is too slow for CI.** A run costs 84-132 minutes of one thread per simulated microsecond on
-   this machine under load, so a run to its first code (1.2-1.4 us) takes two to three hours, more than CI's 120
-   minutes for everything (see "Simulation speed" below).
+1. **The reference DLL now locks by the controller's rule at nine of ten corner points.** bbpd_r is a pair of kit
+   latches (the kit flop's 20 ps hysteresis kept the rule from firing), clocked with the gear flops and fed TAP16
+   through two kit inverters of its own, so its decision sits within 2 ps of the period (dll_fine bench, tt -20 C
+   and ss 85 C). The dll bench (1.0 us from a supply ramp, hand runs, schematic) gives LOCKED 54-85 cycles after
+   DLL_RST with the last tap 6.4-16.7 ps from the clock edge (row: 19.5 ps) at tt, ss, ff, sf at -20 and 85 C and
+   fs at 85 C; at fs -20 C the FINE loop's runs of one BBPD value last 4-9 cycles and the rule never fires. The
+   cause is known and open: each BBPD flip kicks VCTRL about three FINE steps the wrong way (docs/failures.md,
+   Reference DLL 22). The lock also takes longer than the 70-cycle budget at tt -20 C, ss 85 C and fs 85 C.
+2. **A whole-sensor run is too slow for CI.** One run to its first code costs one and a half to three hours of one
+   thread on this machine, more than CI's 120 minutes for everything, so CI cuts the sensor bench at 10 minutes
+   and its rows stand on signoff/pending (see "Simulation speed" below). `make sensor` runs the same bench whole.
 
 The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
 on its schematic, alpha spreads ±2.5% over five corners, and the controller, its reset test and its flow pass.
@@ -47,13 +47,13 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | no code: the DLL is never called locked | sensor bench, schematic | open |
-| function: residual at bbpd_m ≤ 1 LSB | no code | sensor bench, schematic | open |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | no code in CI (the bench is cut at 10 minutes); `make sensor` at tt: FINE at 0.441 us in the trim run, LOCKED not yet at 0.75 us when this was written | sensor bench, schematic | open |
+| function: residual at bbpd_m ≤ 1 LSB | no code in CI | sensor bench, schematic | open |
 | resolution ≤ 1.5 C/LSB | no code in the whole sensor; the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | core bench, hand runs (`make alpha-corners`), schematic | open in the whole sensor |
-| first_code ≤ 3 us | no code; the DLL reaches FINE within about 32 cycles of reset | dll bench, hand runs, schematic | open |
-| power ≤ 1.2 mW | not measured in the whole sensor; core 223-318 uW, rdll with its loads 231-390 uW over the corners | core and dll benches, hand runs, schematic | open |
+| first_code ≤ 3 us | no code in CI; the DLL locks 54-85 cycles after DLL_RST (0.54-0.85 us) at nine points | dll bench, hand runs, schematic | open |
+| power ≤ 1.2 mW | not measured in the whole sensor; core 223-318 uW, rdll with its loads 240-424 uW over the corners | core and dll benches, hand runs, schematic | open |
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | no code; the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | vreg_line, vreg_step hand runs, schematic | open |
-| dll_lock ≤ 19.5 ps | no LOCKED by the controller's rule (the bench prints 10000 ps then); last cycle 3.6-12.1 ps from T | dll bench, hand runs at ss -20/85 C, ff -20 C, tt -20 C, schematic | open |
+| dll_lock ≤ 19.5 ps | 6.4 (ss -20 C), 6.8 (ss 85 C), 11.5 (tt -20 C), 9.4 (tt 85 C), 16.2 (ff -20 C), 10.5 (ff 85 C), 11.3 (sf -20 C), 10.2 (sf 85 C), 16.7 (fs 85 C) ps after 54-85 cycles; fs -20 C no LOCKED in 1.0 us (the bench prints 10000 ps) | dll bench, hand runs (build/signoff/dll.corners), schematic | met at nine points, open at fs -20 C |
 | vreg_stability ≥ 45° | 61.0° (tt), 60.8° (ss), 57.0° (ff), 59.4° (sf), 56.8° (fs), the worse of the light and heavy line | vreg bench, hand runs, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.318 (tt), 1.286 (ss), 1.236 (ff) | core bench (core.toml), hand runs, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
@@ -66,10 +66,10 @@ No clean-clone CI run was made on this landing: the session ran out of time afte
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 1,262 MOSFET instances (1,510 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 496, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
+| whole-sensor netlist | 1,274 MOSFET instances (1,522 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 508, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
 | time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
 | cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
-| one whole-sensor run | EN at 60 ns, lock from reset about 0.5-0.7 us when the rule fires, trim search 16 cycles, a conversion 36 cycles: 1.2-1.4 us, two to three hours | the controller's timing and the dll bench |
+| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 54-85 cycles after it (dll bench), trim search 16 cycles, a conversion 36 cycles: 1.2-1.5 us, one and a half to three hours | the controller's timing and the dll bench |
 
 The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
 took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running

@@ -288,11 +288,21 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     LOCKED after 69 cycles, lock error 6.3 ps; tt -20 C dithers within -11..+5 ps of T but its BBPD runs of 3-6
     cycles gave 4 alternations in 16 cycles only after the 0.8 us run's end (the FINE walk back from a COARSE
     overshoot of +96 ps took 25 cycles). Open: the FINE walk at tt and the runs' length (next items).
-22. **Removing the FINE pump's dump switches stopped the down current (dll_fine, varA2n, ss 85 C and tt -20 C).**
-    Tried because each BBPD flip kicks VCTRL about one FINE step the wrong way (the idle steering node x sits at
-    VDD - Vt = 0.67-0.71 V and y at |Vtp|, 0.15 V from VCTRL, and their charge lands on VCTRL at the flip): with
-    the dumps gone VCTRL did not move in cycles with bbpd_r = 1 (flat within 0.01 mV for 7 cycles) while y
-    floated to 0.95 V. Not understood in the time spent; reverted to the dumps. Open.
+22. **At fs -20 C the FINE loop never gives 4 alternations in 16 cycles; elsewhere it takes up to 85 cycles.** dll
+    bench (1.0 us), five corners at -20 and 85 C, build/signoff/dll.corners, schematic, with the fix of 21: LOCKED at
+    nine of the ten points, 54-85 cycles after DLL_RST, lock error 6.4-16.7 ps; at fs -20 C BBPD runs of 4-9 cycles
+    and D swings from T - 21 to T + 2 ps: no LOCKED in 1.0 us. Cause, seen in the whole sensor's trim run at tt
+    (VCTRL read each cycle from build/signoff/sensor.tt, trim30): at each BBPD flip VCTRL first jumps about 0.1 mV the
+    wrong way, about three cycles' worth of the FINE current (+0.05 mV a cycle up, -0.03 down), because the idle
+    steering node x waits at VDD - Vt (0.67-0.71 V) and y at |Vtp|, 0.15 V off VCTRL, and the switches' own charge
+    lands on VCTRL as well; each run of one BBPD value is lengthened by the cycles that undo it. Tried, each in its
+    own run folder: (a) the dump switches removed (dll_fine, tt -20 C and ss 85 C) and (b) the dumps swapped so that
+    x idles below VCTRL and y above it (dll bench, tt -20 C and ss 85 C): in both the loop froze with BBPD = 1 and
+    VCTRL flat within 0.01 mV for 7-40 cycles, D 5 ps short of T: the down path carries no current once x has idled
+    low, which is not understood yet; (c) the VPB mirror at four times its current (XMBN 8u/3u, XMBP 6u/0.5u, VPB's
+    time constant from about 14 ns to about 4 ns): tt -20 C locked after 78 cycles (76 before), 12.9 ps. All three
+    reverted. Open: a pump whose switching charge cancels (dummy switches or a VCTRL-following dump), then the lock
+    budget of 70 cycles and fs -20 C.
 
 ## Core (sensing line, regulator, multiplexer, level shifters)
 
