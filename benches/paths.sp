@@ -1,63 +1,70 @@
-paths: the D path at code 0 against the C path from the same edge, and bbpd_m's decision point
-* R4. The locked rdll's TAP0 passes the D path at code 0 (tapmux with SE0 on, pi with every unit on EV, obuf).
-* The C path (cpath: mux leaf, shaper, pi_rep, obuf, bbpd_m) is fed through a zero-length stand-in for the sensing
-* line: a second clock chain equal to the D clock's (source, 50 Ohm, two kit inverters) drives a replica of the
-* DLL's first cell (dcell on the same VCTRL and VPB), whose tap output COUT is the same kind of edge as TAP0 and
-* carries TAP0's loads. Neither path sees an ideal element; both obufs drive bbpd_m's two inputs.
-* Offset: each path's delay is its output's rising edge minus its input's (D - TAP0, C - COUT), in the same cycle;
-* offset = C path - D path over 4 cycles after lock, in LSB of 19.53 ps. The replica's own delay against XL0 is
-* left out this way, and the DLL's FINE dither (common to both shapers' bias) cancels cycle by cycle.
-* Decision point: after that, the C clock moves by 2 ps a cycle over 31 cycles (60 ps), centred from the short
-* start runs on C and D arriving together; EARLY is read in each cycle; bbpd_offset_ps is C - D at bbpd_m's inputs
-* (the D and C nodes, VDD/2) midway between the last cycle read early and the first read late (negative: C must
-* lead D to be read early). Step 2 ps: the decision point is known to +-1 ps.
-* Start: as the pi bench (short open-loop runs find the VCTRL start value; .ic; a 0.3 ns reset pulse; lock).
-* Prints offset_lsb (worst magnitude of the 4 cycles), offset_ps (mean, signed: C later is positive),
-* dpath_ps, cpath_ps, bbpd_offset_ps, cpath_uw, lock_error_ps. Run at -20, 30 and 85 C (signoff supplies the
-* temperature).
+paths: code 0 of the sensor's own D and C paths from one clock edge, the core's delay left out (R4, R13)
+* The sensor's blocks, wired as in spice/sertel.spice (XCLK, XDLL, XMUX, XPI, XRC, XCORE, XCP), with no stand-in
+* cell and no ideal element in or between blocks; the controller (XCTRL) is replaced by static bench levels:
+*   D path: CLK -> clkin -> CKD -> rdll (XL0) -> TAP0 -> tapmux (SE0, SO0 on) -> pi (every unit on EV) -> obuf -> D
+*   C path: CLK -> clkin -> CKC -> rcell -> CKR -> core (tap 8: MS8 high, the other MSk low) -> COUT -> cpath -> C
+*   (dither loads off: DTHB0 = DTHB1 high; VREF 1.00 V through 10 kOhm and EN high, as the core bench).
+* Offset, per clock edge, from rising edges at VDD/2 (C later is positive):
+*   offset = [C - COUT] + [CKR - CKC] - [D - CKD],
+* the C path's delay less the core's own CKR-to-COUT delay (the sensing line, 4.7-6.3 ns at tt, which a code
+* counts), against the D path's at code 0; each path is timed from its own clkin output, so the two equal clkin
+* stages stay out (clkin_skew_ps shows them). Every part is shorter than the 10 ns period, so each edge is the
+* first after the clock source's edge, except COUT's and C's, the first after this edge's CKR and COUT: C comes
+* 8.5-10.3 ns after the clock edge, after the next one at 85 C.
+* Start (as the pi bench): short open-loop runs find the VCTRL that puts the line at 7.8 ns, then the run starts
+* there by .ic with a 0.3 ns reset pulse; the DLL is in FINE (after FAST and COARSE) by cycle j0 = 35. The
+* regulator starts from its idle operating point and recovers from the line's start while the DLL locks (about
+* 350 ns; the core bench's 700 ns holds the core's own delay to 1 ps, but the offset leaves that delay out and sees
+* VREG only through the edges at the core's two ports). The bench shows it: 8 cycles from j0, figures from the last
+* 4, and offset_drift_ps is the offset's mean over the last 4 less that over the first 4.
+* Prints offset_lsb (worst magnitude of the last 4 cycles, LSB = 10 ns / 512), offset_ps (their mean, signed),
+* offset_drift_ps, and means over the last 4 cycles: dpath_ps (D - CKD), cpath_ps (C - COUT + CKR - CKC),
+* rcell_ps (CKR - CKC), xl0_ps (TAP0 - CKD), clkin_skew_ps (CKC - CKD), core_ns (COUT - CKR), vreg_v; cpath_uw
+* (cpath's supply over the 8 cycles) and lock_error_ps (TAP16 against the period, last cycle before j0). No figure
+* unless FINE is on at j0.
+* Dropped: bbpd_offset_ps. The stand-in's second clock moved C against D; in the sensor C and D share the clock and
+* sit the core's 4.7-6.3 ns apart at code 0, so bbpd_m's decision point has no sweep here.
+* Cost (tt, one thread, machine loaded): 23-31 min wall a run, of which the search's short runs take about 6 min.
+* Run at tt at -20, 30 and 85 C (signoff supplies the temperature, and the cells in place of the includes).
 .param vdd=1.2
-.param vc0=0.7 trst=0.3n sk0=0
-.param tstop={2n + 10n*70 + 5n}
+.param vc0=0.7 trst=0.3n j0=35 ncy=8
+* the run ends 14 ns after the last measured cycle's edge, whose C comes up to 10.3 ns after it (tt, 85 C)
+.param tstop={2n + 10n*(j0 + ncy) + 4n}
+.include ../spice/clkin.spice
 .include ../spice/rdll.spice
 .include ../spice/tapmux.spice
 .include ../spice/pi.spice
+.include ../spice/rcell.spice
+.include ../spice/core.spice
 .include ../spice/cpath.spice
-.include ../build/xschem/dcell.spice
-* supplies: the DLL, the D path (tapmux, pi), the C path and the bench's own drivers each on their own source
+* supplies, each block group on its own source for its power: clkin and rdll, the D path (tapmux, pi), rcell and
+* core, cpath, and the bench's select levels
 vdl vdl 0 {vdd}
 vdp vdp 0 {vdd}
+vcr vcr 0 {vdd}
 vcp vcp 0 {vdd}
 vaux vaux 0 {vdd}
-* D clock: pulse source with 50 Ohm and 60 ps edges, then two kit inverters (the input stage's edge)
+* CLK as the sensor bench drives it: pulse source with 60 ps edges through 50 Ohm
 vck ck0 0 pulse(0 {vdd} 2n 60p 60p 4.94n 10n)
-rck ck0 ck1 50
-xck1 ck2 ck1 vaux 0 sg13g2_inv_2
-xck2 ckd ck2 vaux 0 sg13g2_inv_2
-* reset: a short pulse (trst) through 50 Ohm with a 100 ps edge clears the flops; the DLL starts near lock (.ic)
+rck ck0 clk 50
+* reset (DLL_RST): a short pulse (trst) through 50 Ohm with a 100 ps edge clears the flops; the DLL starts near
+* lock (.ic)
 vrst rst0 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 rrst rst0 rst 50
 .ic v(vctrl)={vc0}
+xclk clk ckd ckc vdl 0 clkin
 xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
-* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (W low, WB high)
+* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (every W low)
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vdp 0 tapmux
 xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
-* zero-length stand-in for the sensing line: a second clock chain (as the D clock's) into a replica of the DLL's
-* first cell XL0 on the same VCTRL and VPB, whose tap buffer drives COUT: the kind of edge that TAP0 has. As XL0,
-* the replica's chain output drives a second cell (outputs open), and COUT carries TAP0's flop-path inverter
-* besides the C path's mux leaf
-* the C clock: as the D clock for the lock and the offset cycles, then stepped 2 ps a cycle from sk0 - 30 ps
-vcs cs0 0 pwl(0 0 {2n + 10n*0} 0 {2n + 10n*0 + 60p} {vdd} {2n + 10n*0 + 5n} {vdd} {2n + 10n*0 + 5.06n} 0 {2n + 10n*1} 0 {2n + 10n*1 + 60p} {vdd} {2n + 10n*1 + 5n} {vdd} {2n + 10n*1 + 5.06n} 0 {2n + 10n*2} 0 {2n + 10n*2 + 60p} {vdd} {2n + 10n*2 + 5n} {vdd} {2n + 10n*2 + 5.06n} 0 {2n + 10n*3} 0 {2n + 10n*3 + 60p} {vdd} {2n + 10n*3 + 5n} {vdd} {2n + 10n*3 + 5.06n} 0 {2n + 10n*4} 0 {2n + 10n*4 + 60p} {vdd} {2n + 10n*4 + 5n} {vdd} {2n + 10n*4 + 5.06n} 0 {2n + 10n*5} 0 {2n + 10n*5 + 60p} {vdd} {2n + 10n*5 + 5n} {vdd} {2n + 10n*5 + 5.06n} 0 {2n + 10n*6} 0 {2n + 10n*6 + 60p} {vdd} {2n + 10n*6 + 5n} {vdd} {2n + 10n*6 + 5.06n} 0 {2n + 10n*7} 0 {2n + 10n*7 + 60p} {vdd} {2n + 10n*7 + 5n} {vdd} {2n + 10n*7 + 5.06n} 0 {2n + 10n*8} 0 {2n + 10n*8 + 60p} {vdd} {2n + 10n*8 + 5n} {vdd} {2n + 10n*8 + 5.06n} 0 {2n + 10n*9} 0 {2n + 10n*9 + 60p} {vdd} {2n + 10n*9 + 5n} {vdd} {2n + 10n*9 + 5.06n} 0 {2n + 10n*10} 0 {2n + 10n*10 + 60p} {vdd} {2n + 10n*10 + 5n} {vdd} {2n + 10n*10 + 5.06n} 0 {2n + 10n*11} 0 {2n + 10n*11 + 60p} {vdd} {2n + 10n*11 + 5n} {vdd} {2n + 10n*11 + 5.06n} 0 {2n + 10n*12} 0 {2n + 10n*12 + 60p} {vdd} {2n + 10n*12 + 5n} {vdd} {2n + 10n*12 + 5.06n} 0 {2n + 10n*13} 0 {2n + 10n*13 + 60p} {vdd} {2n + 10n*13 + 5n} {vdd} {2n + 10n*13 + 5.06n} 0 {2n + 10n*14} 0 {2n + 10n*14 + 60p} {vdd} {2n + 10n*14 + 5n} {vdd} {2n + 10n*14 + 5.06n} 0 {2n + 10n*15} 0 {2n + 10n*15 + 60p} {vdd} {2n + 10n*15 + 5n} {vdd} {2n + 10n*15 + 5.06n} 0 {2n + 10n*16} 0 {2n + 10n*16 + 60p} {vdd} {2n + 10n*16 + 5n} {vdd} {2n + 10n*16 + 5.06n} 0 {2n + 10n*17} 0 {2n + 10n*17 + 60p} {vdd} {2n + 10n*17 + 5n} {vdd} {2n + 10n*17 + 5.06n} 0 {2n + 10n*18} 0 {2n + 10n*18 + 60p} {vdd} {2n + 10n*18 + 5n} {vdd} {2n + 10n*18 + 5.06n} 0 {2n + 10n*19} 0 {2n + 10n*19 + 60p} {vdd} {2n + 10n*19 + 5n} {vdd} {2n + 10n*19 + 5.06n} 0 {2n + 10n*20} 0 {2n + 10n*20 + 60p} {vdd} {2n + 10n*20 + 5n} {vdd} {2n + 10n*20 + 5.06n} 0 {2n + 10n*21} 0 {2n + 10n*21 + 60p} {vdd} {2n + 10n*21 + 5n} {vdd} {2n + 10n*21 + 5.06n} 0 {2n + 10n*22} 0 {2n + 10n*22 + 60p} {vdd} {2n + 10n*22 + 5n} {vdd} {2n + 10n*22 + 5.06n} 0 {2n + 10n*23} 0 {2n + 10n*23 + 60p} {vdd} {2n + 10n*23 + 5n} {vdd} {2n + 10n*23 + 5.06n} 0 {2n + 10n*24} 0 {2n + 10n*24 + 60p} {vdd} {2n + 10n*24 + 5n} {vdd} {2n + 10n*24 + 5.06n} 0 {2n + 10n*25} 0 {2n + 10n*25 + 60p} {vdd} {2n + 10n*25 + 5n} {vdd} {2n + 10n*25 + 5.06n} 0 {2n + 10n*26} 0 {2n + 10n*26 + 60p} {vdd} {2n + 10n*26 + 5n} {vdd} {2n + 10n*26 + 5.06n} 0 {2n + 10n*27} 0 {2n + 10n*27 + 60p} {vdd} {2n + 10n*27 + 5n} {vdd} {2n + 10n*27 + 5.06n} 0 {2n + 10n*28} 0 {2n + 10n*28 + 60p} {vdd} {2n + 10n*28 + 5n} {vdd} {2n + 10n*28 + 5.06n} 0 {2n + 10n*29} 0 {2n + 10n*29 + 60p} {vdd} {2n + 10n*29 + 5n} {vdd} {2n + 10n*29 + 5.06n} 0 {2n + 10n*30} 0 {2n + 10n*30 + 60p} {vdd} {2n + 10n*30 + 5n} {vdd} {2n + 10n*30 + 5.06n} 0 {2n + 10n*31} 0 {2n + 10n*31 + 60p} {vdd} {2n + 10n*31 + 5n} {vdd} {2n + 10n*31 + 5.06n} 0 {2n + 10n*32} 0 {2n + 10n*32 + 60p} {vdd} {2n + 10n*32 + 5n} {vdd} {2n + 10n*32 + 5.06n} 0 {2n + 10n*33} 0 {2n + 10n*33 + 60p} {vdd} {2n + 10n*33 + 5n} {vdd} {2n + 10n*33 + 5.06n} 0 {2n + 10n*34} 0 {2n + 10n*34 + 60p} {vdd} {2n + 10n*34 + 5n} {vdd} {2n + 10n*34 + 5.06n} 0 {2n + 10n*35} 0 {2n + 10n*35 + 60p} {vdd} {2n + 10n*35 + 5n} {vdd} {2n + 10n*35 + 5.06n} 0 {2n + 10n*36} 0 {2n + 10n*36 + 60p} {vdd} {2n + 10n*36 + 5n} {vdd} {2n + 10n*36 + 5.06n} 0 {2n + 10n*37} 0 {2n + 10n*37 + 60p} {vdd} {2n + 10n*37 + 5n} {vdd} {2n + 10n*37 + 5.06n} 0 {2n + 10n*38} 0 {2n + 10n*38 + 60p} {vdd} {2n + 10n*38 + 5n} {vdd} {2n + 10n*38 + 5.06n} 0 {2n + 10n*39 + sk0 + -30p} 0 {2n + 10n*39 + sk0 + -30p + 60p} {vdd} {2n + 10n*39 + sk0 + -30p + 5n} {vdd} {2n + 10n*39 + sk0 + -30p + 5.06n} 0 {2n + 10n*40 + sk0 + -28p} 0 {2n + 10n*40 + sk0 + -28p + 60p} {vdd} {2n + 10n*40 + sk0 + -28p + 5n} {vdd} {2n + 10n*40 + sk0 + -28p + 5.06n} 0 {2n + 10n*41 + sk0 + -26p} 0 {2n + 10n*41 + sk0 + -26p + 60p} {vdd} {2n + 10n*41 + sk0 + -26p + 5n} {vdd} {2n + 10n*41 + sk0 + -26p + 5.06n} 0 {2n + 10n*42 + sk0 + -24p} 0 {2n + 10n*42 + sk0 + -24p + 60p} {vdd} {2n + 10n*42 + sk0 + -24p + 5n} {vdd} {2n + 10n*42 + sk0 + -24p + 5.06n} 0 {2n + 10n*43 + sk0 + -22p} 0 {2n + 10n*43 + sk0 + -22p + 60p} {vdd} {2n + 10n*43 + sk0 + -22p + 5n} {vdd} {2n + 10n*43 + sk0 + -22p + 5.06n} 0 {2n + 10n*44 + sk0 + -20p} 0 {2n + 10n*44 + sk0 + -20p + 60p} {vdd} {2n + 10n*44 + sk0 + -20p + 5n} {vdd} {2n + 10n*44 + sk0 + -20p + 5.06n} 0 {2n + 10n*45 + sk0 + -18p} 0 {2n + 10n*45 + sk0 + -18p + 60p} {vdd} {2n + 10n*45 + sk0 + -18p + 5n} {vdd} {2n + 10n*45 + sk0 + -18p + 5.06n} 0 {2n + 10n*46 + sk0 + -16p} 0 {2n + 10n*46 + sk0 + -16p + 60p} {vdd} {2n + 10n*46 + sk0 + -16p + 5n} {vdd} {2n + 10n*46 + sk0 + -16p + 5.06n} 0 {2n + 10n*47 + sk0 + -14p} 0 {2n + 10n*47 + sk0 + -14p + 60p} {vdd} {2n + 10n*47 + sk0 + -14p + 5n} {vdd} {2n + 10n*47 + sk0 + -14p + 5.06n} 0 {2n + 10n*48 + sk0 + -12p} 0 {2n + 10n*48 + sk0 + -12p + 60p} {vdd} {2n + 10n*48 + sk0 + -12p + 5n} {vdd} {2n + 10n*48 + sk0 + -12p + 5.06n} 0 {2n + 10n*49 + sk0 + -10p} 0 {2n + 10n*49 + sk0 + -10p + 60p} {vdd} {2n + 10n*49 + sk0 + -10p + 5n} {vdd} {2n + 10n*49 + sk0 + -10p + 5.06n} 0 {2n + 10n*50 + sk0 + -8p} 0 {2n + 10n*50 + sk0 + -8p + 60p} {vdd} {2n + 10n*50 + sk0 + -8p + 5n} {vdd} {2n + 10n*50 + sk0 + -8p + 5.06n} 0 {2n + 10n*51 + sk0 + -6p} 0 {2n + 10n*51 + sk0 + -6p + 60p} {vdd} {2n + 10n*51 + sk0 + -6p + 5n} {vdd} {2n + 10n*51 + sk0 + -6p + 5.06n} 0 {2n + 10n*52 + sk0 + -4p} 0 {2n + 10n*52 + sk0 + -4p + 60p} {vdd} {2n + 10n*52 + sk0 + -4p + 5n} {vdd} {2n + 10n*52 + sk0 + -4p + 5.06n} 0 {2n + 10n*53 + sk0 + -2p} 0 {2n + 10n*53 + sk0 + -2p + 60p} {vdd} {2n + 10n*53 + sk0 + -2p + 5n} {vdd} {2n + 10n*53 + sk0 + -2p + 5.06n} 0 {2n + 10n*54 + sk0 + 0p} 0 {2n + 10n*54 + sk0 + 0p + 60p} {vdd} {2n + 10n*54 + sk0 + 0p + 5n} {vdd} {2n + 10n*54 + sk0 + 0p + 5.06n} 0 {2n + 10n*55 + sk0 + 2p} 0 {2n + 10n*55 + sk0 + 2p + 60p} {vdd} {2n + 10n*55 + sk0 + 2p + 5n} {vdd} {2n + 10n*55 + sk0 + 2p + 5.06n} 0 {2n + 10n*56 + sk0 + 4p} 0 {2n + 10n*56 + sk0 + 4p + 60p} {vdd} {2n + 10n*56 + sk0 + 4p + 5n} {vdd} {2n + 10n*56 + sk0 + 4p + 5.06n} 0 {2n + 10n*57 + sk0 + 6p} 0 {2n + 10n*57 + sk0 + 6p + 60p} {vdd} {2n + 10n*57 + sk0 + 6p + 5n} {vdd} {2n + 10n*57 + sk0 + 6p + 5.06n} 0 {2n + 10n*58 + sk0 + 8p} 0 {2n + 10n*58 + sk0 + 8p + 60p} {vdd} {2n + 10n*58 + sk0 + 8p + 5n} {vdd} {2n + 10n*58 + sk0 + 8p + 5.06n} 0 {2n + 10n*59 + sk0 + 10p} 0 {2n + 10n*59 + sk0 + 10p + 60p} {vdd} {2n + 10n*59 + sk0 + 10p + 5n} {vdd} {2n + 10n*59 + sk0 + 10p + 5.06n} 0 {2n + 10n*60 + sk0 + 12p} 0 {2n + 10n*60 + sk0 + 12p + 60p} {vdd} {2n + 10n*60 + sk0 + 12p + 5n} {vdd} {2n + 10n*60 + sk0 + 12p + 5.06n} 0 {2n + 10n*61 + sk0 + 14p} 0 {2n + 10n*61 + sk0 + 14p + 60p} {vdd} {2n + 10n*61 + sk0 + 14p + 5n} {vdd} {2n + 10n*61 + sk0 + 14p + 5.06n} 0 {2n + 10n*62 + sk0 + 16p} 0 {2n + 10n*62 + sk0 + 16p + 60p} {vdd} {2n + 10n*62 + sk0 + 16p + 5n} {vdd} {2n + 10n*62 + sk0 + 16p + 5.06n} 0 {2n + 10n*63 + sk0 + 18p} 0 {2n + 10n*63 + sk0 + 18p + 60p} {vdd} {2n + 10n*63 + sk0 + 18p + 5n} {vdd} {2n + 10n*63 + sk0 + 18p + 5.06n} 0 {2n + 10n*64 + sk0 + 20p} 0 {2n + 10n*64 + sk0 + 20p + 60p} {vdd} {2n + 10n*64 + sk0 + 20p + 5n} {vdd} {2n + 10n*64 + sk0 + 20p + 5.06n} 0 {2n + 10n*65 + sk0 + 22p} 0 {2n + 10n*65 + sk0 + 22p + 60p} {vdd} {2n + 10n*65 + sk0 + 22p + 5n} {vdd} {2n + 10n*65 + sk0 + 22p + 5.06n} 0 {2n + 10n*66 + sk0 + 24p} 0 {2n + 10n*66 + sk0 + 24p + 60p} {vdd} {2n + 10n*66 + sk0 + 24p + 5n} {vdd} {2n + 10n*66 + sk0 + 24p + 5.06n} 0 {2n + 10n*67 + sk0 + 26p} 0 {2n + 10n*67 + sk0 + 26p + 60p} {vdd} {2n + 10n*67 + sk0 + 26p + 5n} {vdd} {2n + 10n*67 + sk0 + 26p + 5.06n} 0 {2n + 10n*68 + sk0 + 28p} 0 {2n + 10n*68 + sk0 + 28p + 60p} {vdd} {2n + 10n*68 + sk0 + 28p + 5n} {vdd} {2n + 10n*68 + sk0 + 28p + 5.06n} 0 {2n + 10n*69 + sk0 + 30p} 0 {2n + 10n*69 + sk0 + 30p + 60p} {vdd} {2n + 10n*69 + sk0 + 30p + 5n} {vdd} {2n + 10n*69 + sk0 + 30p + 5.06n} 0)
-rcs cs0 cs1 50
-xcs1 cs2 cs1 vaux 0 sg13g2_inv_2
-xcs2 cks cs2 vaux 0 sg13g2_inv_2
-xr0 cks cr0 cout vctrl vpb vaux 0 dcell
-xr1 cr0 cr1 cr1t vctrl vpb vaux 0 dcell
-xrq crq cout vaux 0 sg13g2_inv_1
-xcp cout d dthb0 dthb1 rst vctrl vpb early vcp 0 cpath
-* dither lines high: no dither load
-vd0 dthb0 0 {vdd}
-vd1 dthb1 0 {vdd}
-.save v(vaux) v(tap0) v(tap4) v(tap16) v(fine) v(d) v(cout) v(xcp.c) v(early) i(vcp)
+* C path: rcell on the DLL's VCTRL and VPB; the core on tap 8 (MS8 high, MSB8 low; the other MSk low, MSBk high),
+* EN high, VREF 1.00 V through 10 kOhm; cpath with its dither loads off (DTHB0 = DTHB1 high), RST = DLL_RST
+vref vr 0 1.0
+rref vr vref 10k
+xrc ckc ckr vctrl vpb vcr 0 rcell
+xcore ckr vref vaux 0 0 vaux 0 0 0 vaux vaux 0 vaux vaux vaux cout vreg vcr 0 core
+xcp cout d vaux vaux rst vctrl vpb early vcp 0 cpath
+.save v(vaux) v(tap0) v(tap4) v(tap16) v(fine) v(ckd) v(ckc) v(ckr) v(cout) v(xcp.c) v(d) v(vreg) i(vcp)
 .tran 100p {tstop}
 .control
 * ---- 1. the VCTRL start value: short open-loop runs (the gear is idle until the third TAP0 edge) ----
@@ -105,10 +112,6 @@ while it < 5
   meas tran pn4 when v(tap4)=0.6 rise=1 td=pn0
   let dn = 4*(pn4 - pn0)
   set dns = "$&dn"
-  meas tran pnd when v(d)=0.6 rise=1
-  meas tran pnc when v(xcp.c)=0.6 rise=1
-  let sk = pnd - pnc
-  set sks = "$&sk"
   echo "start search: vctrl $vns D $dns"
   destroy all
   set va = $vb
@@ -122,12 +125,13 @@ while it < 5
   let it = it + 1
 end
 echo "vctrl_start = $vb"
-* centre the sweep: C - D of the last short run, with the C clock moved by its negative
-alterparam sk0=$sks
+* ---- 2. the run: lock, then 8 cycles from j0 ----
 alterparam vc0=$vb
 reset
 run
+* j0 and ncy as the .param line
 let j0 = 35
+let ncy = 8
 let vh = 0.5*v(vaux)[0]
 * lock: the last cycle before the measurement, TAP16 against the period, and FINE
 let tl = 2n + 10n*(j0 - 2)
@@ -138,78 +142,102 @@ let lock_error_ps = abs(lk16 - lk0 - 10n)*1e12
 let tf = 2n + 10n*j0
 meas tran fin find v(fine) at=tf
 echo "lock_error_ps = $&lock_error_ps"
-* offset cycles
-let noff = 4
-let dp = vector(noff)
-let cp = vector(noff)
+* each cycle k: the clock source's edge at tw; every delay is one trig/targ measure (kept to 1 fs; a time from a
+* 'when' measure is kept to 7 digits, 0.1 ps at 400 ns), each edge the first rising one after tw, except COUT's and
+* C's, the first after this edge's CKR and COUT (at 85 C C comes after the next clock edge)
+let dp = vector(ncy)
+let cp = vector(ncy)
+let rc = vector(ncy)
+let xl = vector(ncy)
+let sk = vector(ncy)
+let co = vector(ncy)
+let vr = vector(ncy)
+let bad = 0
 let k = 0
-while k < noff
+while k < ncy
   let tw = 2n + 10n*(j0 + k)
-  meas tran ot0 when v(tap0)=vh rise=1 td=tw
-  meas tran od when v(d)=vh rise=1 td=ot0
-  meas tran ocu when v(cout)=vh rise=1 td=tw
-  meas tran oc when v(xcp.c)=vh rise=1 td=ocu
-  let dp[k] = od - ot0
-  let cp[k] = oc - ocu
+  meas tran ekr when v(ckr)=vh rise=1 td=tw
+  meas tran eco when v(cout)=vh rise=1 td=ekr
+  meas tran mdp trig v(ckd) val=vh rise=1 td=tw targ v(d) val=vh rise=1 td=tw
+  meas tran mrc trig v(ckc) val=vh rise=1 td=tw targ v(ckr) val=vh rise=1 td=tw
+  meas tran mco trig v(ckr) val=vh rise=1 td=tw targ v(cout) val=vh rise=1 td=ekr
+  meas tran mcc trig v(cout) val=vh rise=1 td=ekr targ v(xcp.c) val=vh rise=1 td=eco
+  meas tran mxl trig v(ckd) val=vh rise=1 td=tw targ v(tap0) val=vh rise=1 td=tw
+  meas tran msk trig v(ckd) val=vh rise=1 td=tw targ v(ckc) val=vh rise=1 td=tw
+  meas tran evr find v(vreg) at=tw
+  * every part of either path lies within one period; outside it the edges were paired wrongly
+  if (mdp <= 0) | (mdp >= 10n) | (mrc <= 0) | (mrc >= 10n) | (mco <= 0) | (mco >= 10n) | (mcc <= 0) | (mcc >= 10n)
+    let bad = 1
+  end
+  let dp[k] = mdp
+  let rc[k] = mrc
+  let cp[k] = mcc + mrc
+  let xl[k] = mxl
+  let sk[k] = msk
+  let co[k] = mco
+  let vr[k] = evr
+  let ok = (cp[k] - dp[k])*1e12
+  let jk = j0 + k
+  echo "cycle $&jk: offset $&ok ps, VREG $&evr V"
   let k = k + 1
 end
 let off = cp - dp
-let offset_ps = mean(off)*1e12
-let offset_lsb = vecmax(abs(off))/19.53125p
-let dpath_ps = mean(dp)*1e12
-let cpath_ps = mean(cp)*1e12
-* decision sweep
-let nsw = 31
-let skv = vector(nsw)
-let eb = vector(nsw)
+* figures: means (and the worst offset) over the last four cycles; the drift is the offset's mean over them less
+* that over the first four, rounded to 0.01 ps
+let offl = vector(4)
+let offe = vector(4)
+let dpl = vector(4)
+let cpl = vector(4)
+let rcl = vector(4)
+let xll = vector(4)
+let skl = vector(4)
+let col = vector(4)
+let vrl = vector(4)
 let k = 0
-while k < nsw
-  let tw = 2n + 10n*(j0 + noff + k)
-  meas tran sd when v(d)=vh rise=1 td=tw
-  meas tran sc when v(xcp.c)=vh rise=1 td=tw
-  let tr = tw + 8n
-  meas tran se find v(early) at=tr
-  let skv[k] = sc - sd
-  let eb[k] = 0
-  if se > vh
-    let eb[k] = 1
-  end
+while k < 4
+  let offe[k] = off[k]
+  let offl[k] = off[k + 4]
+  let dpl[k] = dp[k + 4]
+  let cpl[k] = cp[k + 4]
+  let rcl[k] = rc[k + 4]
+  let xll[k] = xl[k + 4]
+  let skl[k] = sk[k + 4]
+  let col[k] = co[k + 4]
+  let vrl[k] = vr[k + 4]
   let k = k + 1
 end
-* the flip: the last early cycle before the first late one
-let kf = -1
-let nflip = 0
-let k = 1
-while k < nsw
-  if eb[k] ne eb[k-1]
-    let nflip = nflip + 1
-    if (eb[k-1] eq 1) & (kf < 0)
-      let kf = k
-    end
-  end
-  let k = k + 1
-end
+let offset_ps = mean(offl)*1e12
+let offset_lsb = vecmax(abs(offl))/19.53125p
+let offset_drift_ps = floor((mean(offl) - mean(offe))*1e14 + 0.5)/100
+let dpath_ps = mean(dpl)*1e12
+let cpath_ps = mean(cpl)*1e12
+let rcell_ps = mean(rcl)*1e12
+let xl0_ps = mean(xll)*1e12
+let clkin_skew_ps = mean(skl)*1e12
+let core_ns = mean(col)*1e9
+let vreg_v = mean(vrl)
 let t1 = 2n + 10n*j0
-let t2 = 2n + 10n*(j0 + noff + nsw)
+let t2 = 2n + 10n*(j0 + ncy)
 meas tran icp avg i(vcp) from=t1 to=t2
 let cpath_uw = -icp*2*vh*1e6
-let skew_ps = skv*1e12
-print skew_ps eb
-echo "flips = $&nflip"
-if fin > vh
-  echo "offset_lsb = $&offset_lsb"
-  echo "offset_ps = $&offset_ps"
-  echo "dpath_ps = $&dpath_ps"
-  echo "cpath_ps = $&cpath_ps"
-  echo "cpath_uw = $&cpath_uw"
-  if kf > 0
-    let bbpd_offset_ps = 0.5*(skv[kf] + skv[kf-1])*1e12
-    echo "bbpd_offset_ps = $&bbpd_offset_ps"
-  else
-    echo "paths: EARLY did not flip within the sweep; no decision point"
-  end
+if bad > 0
+  echo "paths: an edge of the offset cycles was paired outside one period; no figures"
 else
-  echo "paths: the DLL was not in FINE when the measurement began; no figures"
+  if fin > vh
+    echo "offset_lsb = $&offset_lsb"
+    echo "offset_ps = $&offset_ps"
+    echo "offset_drift_ps = $&offset_drift_ps"
+    echo "dpath_ps = $&dpath_ps"
+    echo "cpath_ps = $&cpath_ps"
+    echo "rcell_ps = $&rcell_ps"
+    echo "xl0_ps = $&xl0_ps"
+    echo "clkin_skew_ps = $&clkin_skew_ps"
+    echo "core_ns = $&core_ns"
+    echo "vreg_v = $&vreg_v"
+    echo "cpath_uw = $&cpath_uw"
+  else
+    echo "paths: the DLL was not in FINE when the measurement began; no figures"
+  end
 end
 .endc
 .end

@@ -2,7 +2,7 @@
 #   make pi          benches/pi.sp at tt: interpolator INL and DNL over 33 steps behind the locked DLL (R6)
 #   make pi-corners  the same at tt, ss and ff (the three-corner record of R6; one run after the other)
 #   make dither      benches/dither.sp at tt: the C path's four dither steps (R7)
-#   make paths       benches/paths.sp at tt, at -20, 30 and 85 C: C against D path offset and bbpd_m's decision (R4)
+#   make paths       benches/paths.sp at tt, at -20, 30 and 85 C: C against D path offset at code 0 (R4, R13)
 # PATHS_CONFIG names the signoff configuration that holds the three benches.
 PATHS_CONFIG ?= signoff/sertel.toml
 

@@ -436,6 +436,16 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
 
 Each entry: what failed, its cause, the fix. Figures are schematic simulations (ngspice, IHP SG13G2 models).
 
+### `make paths`, `make pi` and `make dither` could not run
+
+The three benches had no entries in signoff/sertel.toml, so `signoff sim ... paths` stopped with "there is no bench
+paths" and R4 and R13 had no runnable bench. Fix: entries for paths, pi and dither (no row uses them). The paths
+deck now runs on the sensor's own blocks with no stand-in cell (the old one fed the C path from a second clock chain
+and a bench dcell that the sensor does not have). Result at tt, schematic, hand runs (build/signoff/paths.h.*):
+offset at code 0 of 0.87, 0.77 and 0.87 LSB at -20, 30 and 85 C, 2.5 ps inside the 1 LSB budget; about 10-11 ps of
+it is rcell, whose output drives the core's lvl_dn, against XL0, whose TAP0 drives the tapmux switch and the
+flops' inverters. Open: that load difference (a matched load on TAP0 or a lighter lvl_dn input).
+
 ### Shaper stuck: EV and OD never rose, D stuck high after lock
 - Seen: first run of the pi and dither benches at tt, 30 C, behind the locked DLL: EV rose only to 0.7-0.8 V in the
   5 ns low half of the tap, so the interpolator's summing node stayed high and D stopped toggling once the DLL

@@ -12,7 +12,7 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 | R1 gear change through the controller overshoots; LOCKED too early | gear flops (win, COARSE, FINE, early detector) are kit flops clocked by TAP0 in rdll, bbpd_r a pair of kit latches on the same clock with TAP16 through two inv_2 (no hysteresis; decision within 2 ps of T); an early detector (TAP16 two gates late) ends COARSE; LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (1.0 us, emulates the controller's rule), hand runs at five corners, -20 and 85 C (build/signoff/dll.corners): LOCKED at nine points after 54-85 cycles, lock error 6.4-16.7 ps; fs -20 C no LOCKED (BBPD runs of 4-9 cycles); ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | open at fs -20 C: each BBPD flip kicks VCTRL about three FINE steps the wrong way (design failures, Reference DLL 21-22) |
 | R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs, five corners at -20/85 C (build/signoff/dll.corners): FAST 72.8 (ss 85 C) to 169.9 (ff -20 C) ps a cycle typical; COARSE typical 23.9 (ss 85 C) to 69.6 (fs -20 C), largest 100.1 (ff -20 C); FINE largest 4.7 (ss -20 C) to 10.9 (fs -20 C) | open: COARSE above 80 ps at ff -20 C and fs -20 C and below 30 ps at ss 85 C and sf 85 C; FINE above 5 ps at eight points; FAST below 150 ps typical at the hot points and tt -20 C |
 | R3 false crossing at T/2 | win flop (now TAP0's falling edge samples TAP9 inverted: rising edges only, 0.89T-1.78T) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
-| R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp), scratch element check: decision at C - D = +0.4, +0.2, +0.1 ps at -20, 30, 85 C | built; the offset at code 0 on the sensor's own netlist is not recorded (with R13) |
+| R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp) on the sensor's own blocks at code 0, tt, hand runs (build/signoff/paths.h.m20, .30, .85), schematic: offset 16.6, 14.8, 16.7 ps (0.87, 0.77, 0.87 LSB) at -20, 30, 85 C, of which about 10-11 ps is rcell (driving lvl_dn) against XL0 (driving TAP0's loads); bbpd_m's decision point is no longer swept (the shared clock keeps C and D a core delay apart) | shown at tt with 2.5 ps of margin; ss and ff not run |
 | R5 alpha budget | long-NMOS sensing cell (R16); alpha fitted at tt on the trimmed tap's delay, committed in model/alpha.json by model/fit_alpha.py | `make alpha-corners` (core bench, five corners, hand runs): alpha 0.812 (ss) to 0.853 (ff), spread ±2.47% against ±3% | shown on the core's schematic; the model's error row is not built |
 | R6 interpolator INL | long-enable units as current sources, 432 fF on the summing node, minimum-width inputs, shapers biased from the DLL's mirror | pi bench (benches/pi.sp), scratch sweeps: 0.16-0.27 LSB | built; the pi bench behind the present DLL is not recorded (open) |
 | R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (first cut): 4.78, 7.88, 12.65 ps for steps 1-3, then MV1 widened to 5.4u; ctrl bench checks the sequence | built; the dither bench with MV1 = 5.4u is not recorded (open) |
@@ -21,7 +21,7 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 | R10 model follows the controller | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
 | R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded; a run to the first code 2-3 hours | open (see R17) |
 | R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners | built; the trim at ss in the sensor bench is not run (whole-sensor cost) |
-| R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on the trimmed tap's delay, which the matching gates make the code times the LSB | — | built; the paths bench on the sensor's own netlist (offset at code 0 at -20 and 85 C) is not run (open) |
+| R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on the trimmed tap's delay, which the matching gates make the code times the LSB | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs: offset at code 0 0.87, 0.77, 0.87 LSB at -20, 30, 85 C (flat within 1.9 ps) | shown at tt; alpha is still fitted on the core's delay, not on codes (open) |
 | R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and measures the line as 16 tap spacings | dll bench hand runs (build/signoff/dll.corners): reset delay 6.85 ns (ss -20 C), 7.58 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.11 (tt), 5.86/6.55 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
 | R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns | shown in the logic and the co-simulation; not yet in a whole-sensor measure run |
 | R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 4u/0.13u, cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB; slopes 14.8-16.8 ps/C; core 223-318 uW | shown on the core's schematic (core_resolution met at tt, ss, ff) |
