@@ -22,7 +22,11 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
 
 ## State, plainly
 
-The sensor has not yet produced a code on transistors in CI. Where it stands:
+The whole sensor has converted on transistors at typical, once, outside CI (`make sensor`, schematic): the DLL
+locked by the controller's rule, the trim chose tap 8 and stored N_C = 278 at 30 C, and the measure runs read 241
+at -20 C and 323 at 85 C, that is -17.43 C and 89.33 C with the committed alpha: 1.35 C/LSB, first code 1.08-1.28 us
+after EN, 0.87 mW, and an error of +4.33 C at 85 C against the ±4 C of function_tt. In CI no code comes. Where it
+stands:
 
 1. **The reference DLL now locks by the controller's rule at nine of ten corner points.** bbpd_r is a pair of kit
    latches (the kit flop's 20 ps hysteresis kept the rule from firing), clocked with the gear flops and fed TAP16
@@ -35,6 +39,10 @@ The sensor has not yet produced a code on transistors in CI. Where it stands:
 2. **A whole-sensor run is too slow for CI.** One run to its first code costs one and a half to three hours of one
    thread on this machine, more than CI's 120 minutes for everything, so CI cuts the sensor bench at 10 minutes
    and its rows stand on signoff/pending (see "Simulation speed" below). `make sensor` runs the same bench whole.
+3. **The one run's error at 85 C is 4.33 C.** Its codes follow exponents of 0.79 between -20 and 30 C and 0.90
+   between 30 and 85 C (ln of the code ratio over ln of the kelvin ratio), against the committed alpha of 0.839,
+   fitted on the core's own delay. The candidates, neither measured yet: alpha fitted on codes at the trimmed tap
+   (R13's second half) and the DLL's tap spacing, up to 17-26 ps off one sixteenth of the period in the dll bench.
 
 The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
 on its schematic, alpha spreads ±2.5% over five corners, and the controller, its reset test and its flow pass.
@@ -47,20 +55,20 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | no code in CI (the bench is cut at 10 minutes); `make sensor` at tt: FINE at 0.441 us in the trim run, LOCKED not yet at 0.75 us when this was written | sensor bench, schematic | open |
-| function: residual at bbpd_m ≤ 1 LSB | no code in CI | sensor bench, schematic | open |
-| resolution ≤ 1.5 C/LSB | no code in the whole sensor; the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | core bench, hand runs (`make alpha-corners`), schematic | open in the whole sensor |
-| first_code ≤ 3 us | no code in CI; the DLL locks 54-85 cycles after DLL_RST (0.54-0.85 us) at nine points | dll bench, hand runs, schematic | open |
-| power ≤ 1.2 mW | not measured in the whole sensor; core 223-318 uW, rdll with its loads 240-424 uW over the corners | core and dll benches, hand runs, schematic | open |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 4.33 C: M = 8, N_C = 278 at 30 C; 241 at -20 C reads -17.43 C (+2.57 C), 323 at 85 C reads 89.33 C (+4.33 C) with the committed alpha 0.83939; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed), schematic | open: 0.33 C over |
+| function: residual at bbpd_m ≤ 1 LSB | 0.857 (30 C), 0.672 (-20 C), 0.312 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed), schematic | met at tt in that run; ss and ff not run |
+| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 241, 278, 323); the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); core bench, hand runs (`make alpha-corners`), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 1.280 us (trim run: LOCKED at 0.860 us, trim search over taps 8, 10, 9, 8, first code at 1.340 us; EN at 60 ns), 1.080 us (-20 C), 1.130 us (85 C) at tt; the DLL locks 54-85 cycles after DLL_RST at nine points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); dll bench hand runs, schematic | met at tt in that run; ss and ff not run |
+| power ≤ 1.2 mW | 0.874 mW at tt, 30 C (0.853 at -20 C, 0.903 at 85 C), supply power from LOCKED to the first code; core 223-318 uW, rdll with its loads 240-424 uW over the corners | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); core and dll benches, hand runs, schematic | met at tt in that run |
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | no code; the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | vreg_line, vreg_step hand runs, schematic | open |
-| dll_lock ≤ 19.5 ps | 6.4 (ss -20 C), 6.8 (ss 85 C), 11.5 (tt -20 C), 9.4 (tt 85 C), 16.2 (ff -20 C), 10.5 (ff 85 C), 11.3 (sf -20 C), 10.2 (sf 85 C), 16.7 (fs 85 C) ps after 54-85 cycles; fs -20 C no LOCKED in 1.0 us (the bench prints 10000 ps) | dll bench, hand runs (build/signoff/dll.corners), schematic | met at nine points, open at fs -20 C |
+| dll_lock ≤ 19.5 ps | CI: nine of ten points met, fs -20 C 10000 (no LOCKED); hand runs: 6.4 (ss -20 C), 6.8 (ss 85 C), 11.5 (tt -20 C), 9.4 (tt 85 C), 16.2 (ff -20 C), 10.5 (ff 85 C), 11.3 (sf -20 C), 10.2 (sf 85 C), 16.7 (fs 85 C) ps after 54-85 cycles; fs -20 C no LOCKED in 1.0 us (the bench prints 10000 ps) | dll bench, hand runs (build/signoff/dll.corners), schematic | met at nine points, open at fs -20 C |
 | vreg_stability ≥ 45° | 61.0° (tt), 60.8° (ss), 57.0° (ff), 59.4° (sf), 56.8° (fs), the worse of the light and heavy line | vreg bench, hand runs, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.318 (tt), 1.286 (ss), 1.236 (ff) | core bench (core.toml), hand runs, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
-No clean-clone CI run was made on this landing: the session ran out of time after the last hand runs (see the closing note). The figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 53515c4 (the commits after it change only the docs and the reasons in signoff/pending), with an empty HOME, on this machine beside one other simulation: passed in 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17)
 
@@ -69,7 +77,8 @@ No clean-clone CI run was made on this landing: the session ran out of time afte
 | whole-sensor netlist | 1,274 MOSFET instances (1,522 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 508, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
 | time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
 | cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
-| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 54-85 cycles after it (dll bench), trim search 16 cycles, a conversion 36 cycles: 1.2-1.5 us, one and a half to three hours | the controller's timing and the dll bench |
+| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 54-85 cycles after it (dll bench), trim search 4 decisions, a conversion 36 cycles: 1.1-1.3 us to the first code at tt (`make sensor`); wall time 1.14-1.34 us of simulated time in 111-151 min with 9-15 simulations sharing the 8 cores, about 95-115 min a simulated us | `make sensor` at tt (build/signoff/sensor.tt), run-folder file times |
+| CI's total | 3,087 s (51 min) for `.ci/run` on a clean clone (commit 53515c4): build, tests, signoff on sertel.toml (spec 2,481 s, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
 took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running

@@ -543,3 +543,11 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
    decision from D = T + 25 ps to T: dll bench hand runs, tt -20 C: no LOCKED, last cycle 37.4 ps from T; ss 85 C:
    no LOCKED, last cycle 10.1 ps. Reverted to the latch pair on its own clock inverter (LOCKED at tt -20 C after 67
    cycles, 32.7 ps). Open: the decision offset.
+4. **The first whole-sensor codes (tt, `make sensor`, build/signoff/sensor.tt, schematic) read 85 C as 89.3 C.**
+   Trim at 30 C: LOCKED at 0.860 us, the bounded search tried taps 8, 10, 9, 8 and kept 8, N_C = 278 at 1.340 us;
+   measure runs with M_IN = 8 loaded (M read back): 241 at -20 C (1.140 us), 323 at 85 C (1.190 us). With alpha
+   0.83939 these read -17.43 C and 89.33 C: +2.57 and +4.33 C, over function_tt's 4 C at 85 C. The codes' own
+   exponents are 0.79 (-20 to 30 C) and 0.90 (30 to 85 C). Cause not yet separated: alpha is fitted on the core's
+   delay from its own input, not on codes at the trimmed tap (R13 asks for codes), and the DLL's taps are spaced up
+   to 17-26 ps off T/16 (dll bench), which bends the code against the delay. Open: alpha fitted on codes by a
+   committed generator from the sensor's runs, and the tap spacing.

@@ -20,10 +20,10 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 | R9 ripple budget | pass gate referenced to VDD through the compensation; DLL filter split between VSS and VDD | vreg_step hand run at tt: 4.39 mV peak, 1.27 mV at 40 ns, against 0.6 mV; rdll_vstep not re-run on the present DLL | open |
 | R10 model follows the controller | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
 | R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded; a run to the first code 2-3 hours | open (see R17) |
-| R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners | built; the trim at ss in the sensor bench is not run (whole-sensor cost) |
+| R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners; `make sensor` at tt (build/signoff/sensor.tt, schematic): the whole sensor's trim tried taps 8, 10, 9, 8 and kept 8, as the core alone predicted | shown at tt; the trim at ss in the sensor bench is not run (whole-sensor cost) |
 | R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on the trimmed tap's delay, which the matching gates make the code times the LSB | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs: offset at code 0 0.87, 0.77, 0.87 LSB at -20, 30, 85 C (flat within 1.9 ps) | shown at tt; alpha is still fitted on the core's delay, not on codes (open) |
 | R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and measures the line as 16 tap spacings | dll bench hand runs (build/signoff/dll.corners): reset delay 6.85 ns (ss -20 C), 7.58 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.11 (tt), 5.86/6.55 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
-| R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns | shown in the logic and the co-simulation; not yet in a whole-sensor measure run |
+| R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns; `make sensor` at tt: both measure runs read M = 8 back at EN and converted (241 at -20 C, 323 at 85 C) | shown |
 | R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 4u/0.13u, cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB; slopes 14.8-16.8 ps/C; core 223-318 uW | shown on the core's schematic (core_resolution met at tt, ss, ff) |
 | R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE | 40 ns at tt: 94.7 s with KLU, 99.6 s without; a run's cost measured at 84-132 min a simulated us loaded (tt trim run of `make sensor`: 500 ns in 41 min, 750 ns in 62 min beside eight other simulations); 1,274 MOSFET instances (benches/devices.py on the cells and the kit cells); lock 54-85 cycles after DLL_RST (dll bench) | open: above 1,000 devices, lock above 70 cycles at tt -20 C, ss 85 C and fs 85 C and missing at fs -20 C; no whole-sensor run fits CI |
 | R18 selects at the clean supply | the interpolator makes each unit's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice); the dither lines through the C path's kit buffers; no bridge on WB, DTH, or MS outside the mux (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run (open) |
