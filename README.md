@@ -25,7 +25,8 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
 The whole sensor has converted on transistors at typical, once, outside CI (`make sensor`, schematic): the DLL
 locked by the controller's rule, the trim chose tap 8 and stored N_C = 278 at 30 C, and the measure runs read 241
 at -20 C and 323 at 85 C, that is -17.43 C and 89.33 C with the committed alpha: 1.35 C/LSB, first code 1.08-1.28 us
-after EN, 0.87 mW, and an error of +4.33 C at 85 C against the ±4 C of function_tt. In CI no code comes. Where it
+after EN, 0.87 mW, a code that moved by 1 LSB under the 40 mV ripple (278, 278, 279), and an error of +4.33 C at
+85 C against the ±4 C of function_tt. In CI no code comes. Where it
 stands:
 
 1. **The reference DLL now locks by the controller's rule at nine of ten corner points.** bbpd_r is a pair of kit
@@ -55,12 +56,12 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 4.33 C: M = 8, N_C = 278 at 30 C; 241 at -20 C reads -17.43 C (+2.57 C), 323 at 85 C reads 89.33 C (+4.33 C) with the committed alpha 0.83939; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed), schematic | open: 0.33 C over |
-| function: residual at bbpd_m ≤ 1 LSB | 0.857 (30 C), 0.672 (-20 C), 0.312 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed), schematic | met at tt in that run; ss and ff not run |
-| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 241, 278, 323); the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); core bench, hand runs (`make alpha-corners`), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 1.280 us (trim run: LOCKED at 0.860 us, trim search over taps 8, 10, 9, 8, first code at 1.340 us; EN at 60 ns), 1.080 us (-20 C), 1.130 us (85 C) at tt; the DLL locks 54-85 cycles after DLL_RST at nine points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); dll bench hand runs, schematic | met at tt in that run; ss and ff not run |
-| power ≤ 1.2 mW | 0.874 mW at tt, 30 C (0.853 at -20 C, 0.903 at 85 C), supply power from LOCKED to the first code; core 223-318 uW, rdll with its loads 240-424 uW over the corners | `make sensor` at tt (build/signoff/sensor.tt; codes read from its three runs' waveforms by benches/sertel_meas.py, since the trim run was still taking its two ripple codes when this was written and the bench had not printed); core and dll benches, hand runs, schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | no code; the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | vreg_line, vreg_step hand runs, schematic | open |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 4.33 C: M = 8, N_C = 278 at 30 C; 241 at -20 C reads -17.43 C (+2.57 C), 323 at 85 C reads 89.33 C (+4.33 C) with the committed alpha 0.83939; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout), schematic | open: 0.33 C over |
+| function: residual at bbpd_m ≤ 1 LSB | 0.857 (30 C), 0.672 (-20 C), 0.312 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout), schematic | met at tt in that run; ss and ff not run |
+| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 241, 278, 323); the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); core bench, hand runs (`make alpha-corners`), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 1.280 us (trim run: LOCKED at 0.860 us, trim search over taps 8, 10, 9, 8, first code at 1.340 us; EN at 60 ns), 1.080 us (-20 C), 1.130 us (85 C) at tt; the DLL locks 54-85 cycles after DLL_RST at nine points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); dll bench hand runs, schematic | met at tt in that run; ss and ff not run |
+| power ≤ 1.2 mW | 0.874 mW at tt, 30 C (0.853 at -20 C, 0.903 at 85 C), supply power from LOCKED to the first code; core 223-318 uW, rdll with its loads 240-424 uW over the corners | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); core and dll benches, hand runs, schematic | met at tt in that run |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 278, then 278 and 279 with the 40 mV, 12.5 MHz square on the supply); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | `make sensor` at tt (build/signoff/sensor.tt), vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
 | dll_lock ≤ 19.5 ps | CI: nine of ten points met, fs -20 C 10000 (no LOCKED); hand runs: 6.4 (ss -20 C), 6.8 (ss 85 C), 11.5 (tt -20 C), 9.4 (tt 85 C), 16.2 (ff -20 C), 10.5 (ff 85 C), 11.3 (sf -20 C), 10.2 (sf 85 C), 16.7 (fs 85 C) ps after 54-85 cycles; fs -20 C no LOCKED in 1.0 us (the bench prints 10000 ps) | dll bench, hand runs (build/signoff/dll.corners), schematic | met at nine points, open at fs -20 C |
 | vreg_stability ≥ 45° | 61.0° (tt), 60.8° (ss), 57.0° (ff), 59.4° (sf), 56.8° (fs), the worse of the light and heavy line | vreg bench, hand runs, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.318 (tt), 1.286 (ss), 1.236 (ff) | core bench (core.toml), hand runs, schematic | met on the schematic; the row waits for the layout |
@@ -68,7 +69,7 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
-CI: `.ci/run` on a clean clone of commit 53515c4 (the commits after it change only the docs and the reasons in signoff/pending), with an empty HOME, on this machine beside one other simulation: passed in 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 1908c4e (the commit after it changes only the README and the reasons in signoff/pending), with an empty HOME, on this machine beside one other simulation: passed in 2,835 s; the same on 53515c4 took 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17)
 
@@ -78,7 +79,7 @@ CI: `.ci/run` on a clean clone of commit 53515c4 (the commits after it change on
 | time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
 | cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
 | one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 54-85 cycles after it (dll bench), trim search 4 decisions, a conversion 36 cycles: 1.1-1.3 us to the first code at tt (`make sensor`); wall time 1.14-1.34 us of simulated time in 111-151 min with 9-15 simulations sharing the 8 cores, about 95-115 min a simulated us | `make sensor` at tt (build/signoff/sensor.tt), run-folder file times |
-| CI's total | 3,087 s (51 min) for `.ci/run` on a clean clone (commit 53515c4): build, tests, signoff on sertel.toml (spec 2,481 s, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| CI's total | 2,835 s (47 min) for `.ci/run` on a clean clone of commit 1908c4e, 3,087 s (51 min) on 53515c4: build, tests, signoff on sertel.toml (spec 2,481 s on 53515c4, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
 took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running
