@@ -69,8 +69,9 @@ XFB2 BB BBM CLK DONE VDD VSS sg13g2_dlhrq_1
 XFBN BBN BB VDD VSS sg13g2_inv_1
 * Early detector for COARSE's end: TAP16 two kit inverters late (about 80 ps at ss, 50 at ff). COARSE stops when it
 * reads 0 (D > T - 80 ps) and FINE starts on it; the edge in flight and the loop's one-cycle latency still carry D
-* one or two COARSE steps on, so FINE starts near T, not 85-100 ps past it (dll bench, ss -20 C: FINE's walk back
-* from 10.099 ns took 37 cycles at 2.7 ps).
+* one or two COARSE steps on. Measured with bbpd_r's latches on CLK (dll bench, build/signoff/dll.corners): FINE
+* starts at T + 8 ps at ss 85 C but at T + 96 ps at tt -20 C, where COARSE's 60-70 ps steps outrun the gates'
+* margin and FINE's walk back takes about 25 cycles (design failures, Reference DLL 21-22). Open.
 XED1 T16A TAP16 VDD VSS sg13g2_inv_1
 XED2 T16D T16A VDD VSS sg13g2_inv_1
 XFBE BE BEN CLK T16D DONE VDD VSS sg13g2_dfrbp_1

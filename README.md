@@ -69,7 +69,7 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
-CI: `.ci/run` on a clean clone of commit 1908c4e (the commit after it changes only the README and the reasons in signoff/pending), with an empty HOME, on this machine beside one other simulation: passed in 2,835 s; the same on 53515c4 took 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 1908c4e (the commits after it change only the README, comments, the reasons in signoff/pending and the time cap of sensor_full, a bench that no row runs), with an empty HOME, on this machine beside one other simulation: passed in 2,835 s; the same on 53515c4 took 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17)
 
@@ -85,7 +85,7 @@ The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 47
 took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running
 sensor is about three times that, so even one run exceeds CI's 120 minutes. In CI the sensor bench therefore has 10
 minutes and is cut, and its rows stand on signoff/pending with that reason; `make sensor` runs the same bench with
-four hours. Looser time-step control is not a way out (it moves edges by 5-40 ps). What would cut the cost, in order
+six hours (the tt bench took 222 min of wall time on a loaded machine). Looser time-step control is not a way out (it moves edges by 5-40 ps). What would cut the cost, in order
 of gain: a shorter run (lock in fewer cycles, the measure runs' lock shared with no loss of the first_code row's
 meaning), fewer devices (the eight kit flops of rdll are 272 instances, the interpolator 398), and fewer time
 points (the sensing line idle until the search needs it).
