@@ -13,7 +13,7 @@ paths: code 0 of the sensor's own D and C paths from one clock edge, the core's 
 * 8.5-10.3 ns after the clock edge, after the next one at 85 C.
 * Start (as the pi bench): short open-loop runs find the VCTRL that puts the line at 7.8 ns, then the run starts
 * there by .ic with a 0.3 ns reset pulse; the DLL is in FINE (after FAST and COARSE) by cycle j0 = 35. The
-* regulator starts from its idle operating point and recovers from the line's start while the DLL locks (about
+* regulator starts from VREG held at 1.0 V (below) and recovers from the line's start while the DLL locks (about
 * 350 ns; the core bench's 700 ns holds the core's own delay to 1 ps, but the offset leaves that delay out and sees
 * VREG only through the edges at the core's two ports). The bench shows it: 8 cycles from j0, figures from the last
 * 4, and offset_drift_ps is the offset's mean over the last 4 less that over the first 4.
@@ -52,6 +52,11 @@ rck ck0 clk 50
 vrst rst0 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 rrst rst0 rst 50
 .ic v(vctrl)={vc0}
+* The operating point: with the 8u-PMOS sensing cell, gmin and source stepping lost it at tt, -20 C (timestep too
+* small at the first point) for VCTRL at 0.5-0.7 V, with or without start guesses and 1 TOhm shunts. Holding VREG at
+* its 1.0 V target for the operating point as well converges at every VCTRL from 0.42 to 0.9 V (operating-point
+* runs of this deck, hand runs); the regulator then holds VREG from the first time step.
+.ic v(vreg)=1.0
 xclk clk ckd ckc vdl 0 clkin
 xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
 * D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (every W low)

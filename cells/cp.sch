@@ -125,15 +125,15 @@ C {lab_pin.sym} 2020 -110 0 1 {name=l57 lab=d1}
 C {lab_pin.sym} 1980 -80 0 0 {name=l58 lab=BB}
 C {lab_pin.sym} 2020 -50 0 1 {name=l59 lab=x}
 C {lab_pin.sym} 2020 -80 0 1 {name=l60 lab=VSS}
-T {MO1 steering: takes the sink current to VDD outside FINE} 2260 20 0 0 0.15 0.15 {}
+T {MO1 steering: takes the sink current to the replica node vr outside FINE} 2260 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 40 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 10 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2220 10 0 1 {name=l61 lab=vr}
 C {lab_pin.sym} 2180 40 0 0 {name=l62 lab=FN}
 C {lab_pin.sym} 2220 70 0 1 {name=l63 lab=x}
 C {lab_pin.sym} 2220 40 0 1 {name=l64 lab=VSS}
-T {MO2 steering: takes the sink current to VDD while bbpd_r is low} 2460 20 0 0 0.15 0.15 {}
+T {MO2 steering: takes the sink current to vr while bbpd_r is low, so the idle x waits at VCTRL's level and has no charge to hand VCTRL when the sink turns on} 2460 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 40 0 0 {name=MO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 10 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 2420 10 0 1 {name=l65 lab=vr}
 C {lab_pin.sym} 2380 40 0 0 {name=l66 lab=BBN}
 C {lab_pin.sym} 2420 70 0 1 {name=l67 lab=x}
 C {lab_pin.sym} 2420 40 0 1 {name=l68 lab=VSS}
@@ -155,18 +155,43 @@ C {lab_pin.sym} 2820 -50 0 1 {name=l77 lab=VCTRL}
 C {lab_pin.sym} 2780 -80 0 0 {name=l78 lab=FN}
 C {lab_pin.sym} 2820 -110 0 1 {name=l79 lab=u1}
 C {lab_pin.sym} 2820 -80 0 1 {name=l80 lab=VDD}
-T {MQ1 steering: takes the source current to VSS outside FINE} 3060 20 0 0 0.15 0.15 {}
+T {MQ1 steering: takes the source current to vr outside FINE} 3060 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 70 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 3020 70 0 1 {name=l81 lab=vr}
 C {lab_pin.sym} 2980 40 0 0 {name=l82 lab=F}
 C {lab_pin.sym} 3020 10 0 1 {name=l83 lab=y}
 C {lab_pin.sym} 3020 40 0 1 {name=l84 lab=VDD}
-T {MQ2 steering: takes the source current to VSS while bbpd_r is high} 3260 20 0 0 0.15 0.15 {}
+T {MQ2 steering: takes the source current to vr while bbpd_r is high, so the idle y waits one PMOS drop above VCTRL's level, as when it feeds VCTRL} 3260 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 40 0 0 {name=MQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=vr}
 C {lab_pin.sym} 3180 40 0 0 {name=l86 lab=BBN}
 C {lab_pin.sym} 3220 10 0 1 {name=l87 lab=y}
 C {lab_pin.sym} 3220 40 0 1 {name=l88 lab=VDD}
+T {Replica of the bias branch (MBP, MBN) at a fifth of its current: MVP on VPB feeds the diode MVN, whose gate vr then sits at VCTRL (-4..-18 mV off at the lock VCTRL of tt and ff -20 C, fs -20 C, ss and sf 85 C; +-3 mV for the dumps' +-50 nA), the level at which the FINE dumps hold x and y; 2.0-3.0 uA (2.4 uA at tt -20 C)} 2060 300 0 0 0.15 0.15 {}
+T {MVP: MBP's length, a fifth of its width (0.3u against 1.5u)} 2060 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 360 0 0 {name=MVP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1980 360 0 0 {name=l112 lab=VPB}
+C {lab_pin.sym} 2020 390 0 1 {name=l113 lab=vr}
+C {lab_pin.sym} 2020 360 0 1 {name=l114 lab=VDD}
+T {MVN diode: MBN's length; 0.5u rather than a fifth of MBN's 2u, which offsets the narrow devices' threshold shifts (0.4u reads 13-34 mV above VCTRL, 0.6u 26-47 mV below)} 2060 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MVN l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 450 0 1 {name=l115 lab=vr}
+C {lab_pin.sym} 1980 480 0 0 {name=l116 lab=vr}
+C {lab_pin.sym} 2020 510 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2020 480 0 1 {name=l118 lab=VSS}
+T {MDX dummy: half of MD2 (0.15u against 0.3u, both its ends on d1), gate BBN: as BB turns MD2 on, BBN turns MDX off and takes back MD2's channel and overlap charge on d1 (VCTRL in FINE); it switches onto VCTRL only while MD1 connects d1. Kick on VCTRL as the sink turns on (cp_kick bench, five corners at -20 C, against a FINE step of 42-128 uV a cycle): +38..+125 uV the wrong way with the dumps at VDD, +35..+44 uV with the replica dumps alone (same test, seven corner points), -8..+3 uV with MDX and MUX} 2060 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MDX l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l119 lab=d1}
+C {lab_pin.sym} 1980 600 0 0 {name=l120 lab=BBN}
+C {lab_pin.sym} 2020 630 0 1 {name=l121 lab=d1}
+C {lab_pin.sym} 2020 600 0 1 {name=l122 lab=VSS}
+T {MUX dummy: half of MU1 (0.15u against 0.3u, both its ends on u1), gate BBN: cancels MU1's channel and overlap charge on u1 (VCTRL through MU2 in FINE). Kick as the source turns on (cp_kick, five corners at -20 C): -27..-59 uV the wrong way before, -5..-9 uV with it} 2860 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MUX l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=l123 lab=u1}
+C {lab_pin.sym} 2780 600 0 0 {name=l124 lab=BBN}
+C {lab_pin.sym} 2820 630 0 1 {name=l125 lab=u1}
+C {lab_pin.sym} 2820 600 0 1 {name=l126 lab=VDD}
 T {CS filter to VSS: with the cells' gate capacitance it sets the step per cycle of each gear} 3660 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=CS model=cap_cmim w=67u l=67u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -230 0 1 {name=l89 lab=VCTRL}

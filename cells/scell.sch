@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {scell: one cell of the sensing line, two equal cmim-loaded inverters on VREG, each with a long NMOS and a short, wide PMOS; OUT repeats IN one cell delay later (about 0.56 ns at 30 C, tt). Either edge through the cell has one slow NMOS pull-down, so both edges carry the same temperature law. TAP is OUT inverted by a short buffer that drives the tap mux.} -300 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MP1: PMOS 4u/0.13u: short and wide, so the rising edge is fast and nearly temperature-free in time; the cell's delay is then the long NMOS's falling edge, which carries the temperature law} 60 50 0 0 0.12 0.12 {}
+T {scell: one cell of the sensing line, two equal cmim-loaded inverters on VREG, each with a long NMOS and a short, wide PMOS; OUT repeats IN one cell delay later (about 0.57 ns at 30 C, tt). Either edge through the cell has one slow NMOS pull-down, so both edges carry the same temperature law. TAP is OUT inverted by a short buffer that drives the tap mux.} -300 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: PMOS 8u/0.13u: short and wide. The long NMOS's falling edge alone bends upward in log-log (slope 0.94 from -20 to 30 C, 1.13 from 30 to 85 C at 4u), the PMOS's rising edge bends the other way; at 8u the two bends cancel best with the cell's alpha kept: slopes 0.858/0.886 against 0.858/0.911 at 4u (tt, 8-cell chain on an ideal 1.0 V, schematic); 12u and 16u lower alpha, 1.5u and 2u bend more} 60 50 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MID}
@@ -21,8 +21,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=2e-6 l=2e-6 m=1 s
 T {C1: cmim 2u x 2u (about 6 fF): linear load, a small share of the node next to the gates (a larger flat share lowers alpha); same plate in every cell} 860 50 0 0 0.12 0.12 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=MID}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MP2: PMOS 4u/0.13u: equal to MP1 (two equal inverters): fast rising edge} 60 350 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: PMOS 8u/0.13u: equal to MP1 (two equal inverters)} 60 350 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 270 0 1 {name=l11 lab=VREG}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=MID}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=OUT}

@@ -1,7 +1,8 @@
 # The core: alpha over the five corners, and the committed alpha constant (model/alpha.json).
 #   make alpha-corners   the core bench (benches/core.py: trimmed tap at 30 C, delays at -20, 30, 85 C) at
 #                        tt ss ff sf fs; prints alpha per corner and the spread (the architecture's budget: +-3%)
-#   make alpha-json      refits the committed alpha from the tt run and rewrites model/alpha.json
+#   make alpha-json      refits the committed alpha on codes at tt (core bench delays plus the paths bench's offset
+#                        at code 0, -20/30/85 C; the paths runs take 25-30 min) and rewrites model/alpha.json
 # Each corner is one `signoff sim` of the core bench (three runs of 0.7-0.8 us, 10-15 minutes a corner, one ngspice
 # at a time; each corner has its own run folder build/alpha/sim.C, so `make -j2 alpha-corners` runs two at once).
 # tt, ss and ff are the core's own configuration (signoff/core.toml: the core_resolution row's corners); sf and fs
@@ -27,5 +28,11 @@ $(ALPHA_DIR)/%.txt: $(ALPHA_CFG) $(NET) spice/core.spice benches/core.py
 alpha-corners: $(foreach c,$(ALPHA_CORNERS),$(ALPHA_DIR)/$(c).txt)
 	$(PYTHON) model/fit_alpha.py --spread $^
 
-alpha-json: | $(ALPHA_DIR)/tt.txt
-	$(PYTHON) model/fit_alpha.py --write model/alpha.json $(ALPHA_DIR)/tt.txt
+# the paths bench at tt, -20, 30 and 85 C: the C path's offset at code 0, which the fit adds to the core's delay
+$(ALPHA_DIR)/paths.txt: $(NET) benches/paths.sp
+	@mkdir -p $(ALPHA_DIR)
+	signoff sim signoff/sertel.toml paths --corner tt --at temp=-20,30,85 --out $(ALPHA_DIR)/sim.paths > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+alpha-json: | $(ALPHA_DIR)/tt.txt $(ALPHA_DIR)/paths.txt
+	$(PYTHON) model/fit_alpha.py --write model/alpha.json $(ALPHA_DIR)/tt.txt $(ALPHA_DIR)/paths.txt

@@ -2,8 +2,9 @@
 # that sertel.toml does not list yet (dll_cell, rdll_vstep); runs go to build/signoff/dll.*.
 #   make dll-cell        σ(cell delay) from fixed-seed mismatch draws at tt (R19): 8 samples of 16 cells each
 #   make dll-fine        the FINE loop from near lock, cycle by cycle (tt, -20 C; DLL_VC0 = the lock VCTRL)
+#   make dll-kick        the FINE pump alone: VCTRL's kick at each bbpd_r flip (tt, ss, ff, sf, fs at -20 C)
 #   make dll-corners     the dll bench at the five corners, -20 and 85 C, two runs at a time (about an hour)
-.PHONY: dll-cell dll-corners dll-fine
+.PHONY: dll-cell dll-corners dll-fine dll-kick
 DLL_VC0 ?= 0.5166
 DLL_CFG := build/scratch/dll/cfg.toml
 DLL_VC ?= 0.6
@@ -14,7 +15,8 @@ $(DLL_CFG): signoff/sertel.toml mk/dll.mk
 	  printf '\n[[bench]]\nname = "dll"\ndeck = "benches/dll.sp"\nminutes = 60\n'; \
 	  printf '\n[[bench]]\nname = "dll_cell"\ndeck = "benches/dll_cell.sp"\n'; \
 	  printf '\n[[bench]]\nname = "rdll_vstep"\ndeck = "benches/rdll_vstep.sp"\n'; \
-	  printf '\n[[bench]]\nname = "dll_fine"\ndeck = "benches/dll_fine.sp"\nminutes = 30\n'; } > $@
+	  printf '\n[[bench]]\nname = "dll_fine"\ndeck = "benches/dll_fine.sp"\nminutes = 30\n'; \
+	  printf '\n[[bench]]\nname = "cp_kick"\ndeck = "benches/cp_kick.sp"\n'; } > $@
 
 dll-cell: netlist $(DLL_CFG)
 	signoff sim -j 2 $(DLL_CFG) dll_cell --corner tt --at vc=$(DLL_VC) --samples 8 --out build/signoff/dll.cell
@@ -24,3 +26,6 @@ dll-corners: netlist $(DLL_CFG)
 
 dll-fine: netlist $(DLL_CFG)
 	signoff sim $(DLL_CFG) dll_fine --corner tt --at temp=-20 --at vc0=$(DLL_VC0) --out build/signoff/dll.fine
+
+dll-kick: netlist $(DLL_CFG)
+	signoff sim -j 2 $(DLL_CFG) cp_kick --corner tt,ss,ff,sf,fs --at temp=-20 --out build/signoff/dll.kick

@@ -22,31 +22,33 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
 
 ## State, plainly
 
-The whole sensor has converted on transistors at typical, once, outside CI (`make sensor`, schematic): the DLL
-locked by the controller's rule, the trim chose tap 8 and stored N_C = 278 at 30 C, and the measure runs read 241
-at -20 C and 323 at 85 C, that is -17.43 C and 89.33 C with the committed alpha: 1.35 C/LSB, first code 1.08-1.28 us
-after EN, 0.87 mW, a code that moved by 1 LSB under the 40 mV ripple (278, 278, 279), and an error of +4.33 C at
-85 C against the ±4 C of function_tt. In CI no code comes. Where it
-stands:
+The whole sensor has converted on transistors at typical outside CI (`make sensor`, schematic), twice. The second
+run (build/signoff/sensor.tt2), with the present sensing cell and the present alpha but the FINE pump before its
+dummy switches, met function_tt: the trim chose tap 8 and stored N_C = 282 at 30 C, the measure runs read 245 at
+-20 C and 326 at 85 C, that is -17.55 C and 88.30 C with alpha 0.82435: 3.30 C at 85 C against 4 C; 1.35 C/LSB,
+first code 1.05-1.25 us after EN, 0.91 mW, and no code moved under the 40 mV ripple (282, 282, 282). In CI no
+code comes, so these rows stay open. Where it stands:
 
-1. **The reference DLL now locks by the controller's rule at nine of ten corner points.** bbpd_r is a pair of kit
-   latches (the kit flop's 20 ps hysteresis kept the rule from firing), clocked with the gear flops and fed TAP16
-   through two kit inverters of its own, so its decision sits within 2 ps of the period (dll_fine bench, tt -20 C
-   and ss 85 C). The dll bench (1.0 us from a supply ramp, hand runs, schematic) gives LOCKED 54-85 cycles after
-   DLL_RST with the last tap 6.4-16.7 ps from the clock edge (row: 19.5 ps) at tt, ss, ff, sf at -20 and 85 C and
-   fs at 85 C; at fs -20 C the FINE loop's runs of one BBPD value last 4-9 cycles and the rule never fires. The
-   cause is known and open: each BBPD flip kicks VCTRL about three FINE steps the wrong way (docs/failures.md,
-   Reference DLL 22). The lock also takes longer than the 70-cycle budget at tt -20 C, ss 85 C and fs 85 C.
-2. **A whole-sensor run is too slow for CI.** One run to its first code costs one and a half to three hours of one
+1. **A whole-sensor run is too slow for CI.** One run to its first code costs one to two and a half hours of one
    thread on this machine, more than CI's 120 minutes for everything, so CI cuts the sensor bench at 10 minutes
    and its rows stand on signoff/pending (see "Simulation speed" below). `make sensor` runs the same bench whole.
-3. **The one run's error at 85 C is 4.33 C.** Its codes follow exponents of 0.79 between -20 and 30 C and 0.90
-   between 30 and 85 C (ln of the code ratio over ln of the kelvin ratio), against the committed alpha of 0.839,
-   fitted on the core's own delay. The candidates, neither measured yet: alpha fitted on codes at the trimmed tap
-   (R13's second half) and the DLL's tap spacing, up to 17-26 ps off one sixteenth of the period in the dll bench.
+2. **The reference DLL locks at all ten corner points.** The FINE pump's dumps now sit at a copy of VCTRL and
+   half-size dummy switches take back the BB switches' charge, so a BBPD flip no longer kicks VCTRL the wrong way
+   (the pump alone: -12 to +3 uV against +38 to +125 uV before, cp_kick bench). The dll bench (1.0 us from a supply
+   ramp, hand runs, schematic, build/signoff/dll.pump) locks at tt, ss, ff, sf and fs at -20 and 85 C, 4.7-14.3 ps
+   from the clock edge after 47-74 cycles; fs 85 C is over the 70-cycle budget. No whole-sensor run has been made
+   with this pump yet.
+3. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
+   log-log slope rises with temperature, so one alpha leaves the two ends warm; with the PMOS at 8u (it was 4u) the
+   bend leaves 1.48 C at tt (1.99 C before), alpha now fitted on codes and anchored at the trim point
+   (model/fit_alpha.py). In both whole-sensor runs the 30 C code (with its residual) came out 0.7 LSB (second run) and
+   1.0 LSB (first run) below the core and paths benches' prediction, while -20 and 85 C agreed within 0.4 LSB: in
+   the trim runs the reference taps 8-9 sat about 20 ps late against taps 10 and 12 (the DLL's tap spacing, read
+   from the runs' D and C edges at each trial), and N_C carries that into both ends.
 
 The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
-on its schematic, alpha spreads ±2.5% over five corners, and the controller, its reset test and its flow pass.
+on its schematic, alpha spreads ±2.5% over five corners, the interpolator's INL is 0.31 LSB and the dither steps
+are within 0.024 LSB of a quarter (tt), and the controller, its reset test and its flow pass.
 
 ## Results
 
@@ -56,15 +58,15 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 4.33 C: M = 8, N_C = 278 at 30 C; 241 at -20 C reads -17.43 C (+2.57 C), 323 at 85 C reads 89.33 C (+4.33 C) with the committed alpha 0.83939; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout), schematic | open: 0.33 C over |
-| function: residual at bbpd_m ≤ 1 LSB | 0.857 (30 C), 0.672 (-20 C), 0.312 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout), schematic | met at tt in that run; ss and ff not run |
-| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 241, 278, 323); the core alone: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); core bench, hand runs (`make alpha-corners`), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 1.280 us (trim run: LOCKED at 0.860 us, trim search over taps 8, 10, 9, 8, first code at 1.340 us; EN at 60 ns), 1.080 us (-20 C), 1.130 us (85 C) at tt; the DLL locks 54-85 cycles after DLL_RST at nine points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); dll bench hand runs, schematic | met at tt in that run; ss and ff not run |
-| power ≤ 1.2 mW | 0.874 mW at tt, 30 C (0.853 at -20 C, 0.903 at 85 C), supply power from LOCKED to the first code; core 223-318 uW, rdll with its loads 240-424 uW over the corners | `make sensor` at tt (build/signoff/sensor.tt; the bench's own printout); core and dll benches, hand runs, schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 278, then 278 and 279 with the 40 mV, 12.5 MHz square on the supply); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6) | `make sensor` at tt (build/signoff/sensor.tt), vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
-| dll_lock ≤ 19.5 ps | CI: nine of ten points met, fs -20 C 10000 (no LOCKED); hand runs: 6.4 (ss -20 C), 6.8 (ss 85 C), 11.5 (tt -20 C), 9.4 (tt 85 C), 16.2 (ff -20 C), 10.5 (ff 85 C), 11.3 (sf -20 C), 10.2 (sf 85 C), 16.7 (fs 85 C) ps after 54-85 cycles; fs -20 C no LOCKED in 1.0 us (the bench prints 10000 ps) | dll bench, hand runs (build/signoff/dll.corners), schematic | met at nine points, open at fs -20 C |
-| vreg_stability ≥ 45° | 61.0° (tt), 60.8° (ss), 57.0° (ff), 59.4° (sf), 56.8° (fs), the worse of the light and heavy line | vreg bench, hand runs, schematic | met |
-| core_resolution ≤ 1.5 C/LSB | 1.318 (tt), 1.286 (ss), 1.236 (ff) | core bench (core.toml), hand runs, schematic | met on the schematic; the row waits for the layout |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 3.30 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 326 at 85 C reads 88.30 C (+3.30 C) with the committed alpha 0.82435; the first run (PMOS-4u cell, alpha 0.83939 fitted on the core's delay, build/signoff/sensor.tt) gave 4.33 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches | met at tt in that run; open in CI |
+| function: residual at bbpd_m ≤ 1 LSB | 0.860 (30 C), 0.25 (-20 C), 0.22 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches | met at tt in that run; ss and ff not run |
+| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 326); the core alone: 1.312 (tt), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; core bench, hand runs (`make alpha-corners`, build/alpha), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 1.250 us (trim run: LOCKED at 0.830 us, first code at 1.310 us; EN at 60 ns), 1.050 us (-20 C), 1.160 us (85 C) at tt; with the present pump the DLL locks 47-74 cycles after DLL_RST at all ten points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; dll bench hand runs (build/signoff/dll.pump), schematic | met at tt in that run; ss and ff not run |
+| power ≤ 1.2 mW | 0.909 mW at tt, 30 C, supply power from LOCKED to the first code; core 255-358 uW over the corners (297 at tt), rdll with its loads 242-427 uW | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; core and dll benches, hand runs, schematic | met at tt in that run |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 0 LSB at tt (the trim run's codes 282, then 282 and 282 with the 40 mV, 12.5 MHz square on the supply); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
+| dll_lock ≤ 19.5 ps | hand runs with the present pump: 8.6 (tt -20 C), 5.5 (tt 85 C), 4.7 (ss -20 C), 7.2 (ss 85 C), 11.2 (ff -20 C), 5.6 (ff 85 C), 10.0 (sf -20 C), 7.8 (sf 85 C), 14.3 (fs -20 C), 12.4 (fs 85 C) ps after 47-74 cycles; CI on 1908c4e (the earlier pump): nine of ten, fs -20 C no LOCKED | dll bench, hand runs (build/signoff/dll.pump/k.a2.*), schematic | met at the ten points in hand runs |
+| vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line) | vreg bench, hand runs (build/signoff/vreg.c), schematic | met |
+| core_resolution ≤ 1.5 C/LSB | 1.312 (tt), 1.244 (ss), 1.258 (ff) | core bench (core.toml), hand runs (build/alpha), schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
@@ -75,10 +77,10 @@ CI: `.ci/run` on a clean clone of commit 1908c4e (the commits after it change on
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 1,274 MOSFET instances (1,522 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 508, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
+| whole-sensor netlist | 1,278 MOSFET instances (1,526 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 512, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
 | time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
 | cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
-| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 54-85 cycles after it (dll bench), trim search 4 decisions, a conversion 36 cycles: 1.1-1.3 us to the first code at tt (`make sensor`); wall time 1.14-1.34 us of simulated time in 111-151 min with 9-15 simulations sharing the 8 cores, about 95-115 min a simulated us | `make sensor` at tt (build/signoff/sensor.tt), run-folder file times |
+| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 47-74 cycles after it (dll bench, present pump), trim search 4 decisions, a conversion 36 cycles: 1.05-1.25 us to the first code at tt; second tt bench (build/signoff/sensor.tt2): -20 C run 1.111 us in 5,914 s, 85 C run 1.221 us in 5,407 s, trim run with two ripple codes 2.03 us in 9,600 s (ngspice's elapsed time), 74-89 min a simulated us with 6-12 simulations sharing the 8 cores; the bench took 163 min of wall time | `make sensor` at tt (build/signoff/sensor.tt and sensor.tt2), ngspice `rusage`, run-folder file times |
 | CI's total | 2,835 s (47 min) for `.ci/run` on a clean clone of commit 1908c4e, 3,087 s (51 min) on 53515c4: build, tests, signoff on sertel.toml (spec 2,481 s on 53515c4, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)

@@ -303,6 +303,23 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     time constant from about 14 ns to about 4 ns): tt -20 C locked after 78 cycles (76 before), 12.9 ps. All three
     reverted. Open: a pump whose switching charge cancels (dummy switches or a VCTRL-following dump), then the lock
     budget of 70 cycles and fs -20 C.
+23. **Dumps at VCTRL's level alone halved the kick but did not remove it.** The four dump switches were moved to a
+    node vr held near VCTRL by a fifth-current copy of the VPB branch (MVP 0.3u/0.5u into the diode MVN 0.5u/3u). In
+    dll_fine (tt -20 C, schematic) the idle x moved from 0.71 V to 0.51 V, against VCTRL 0.52 V. The pump alone
+    (benches/cp_kick.sp, seven corner points, schematic) still kicked +35 to +44 uV as the sink turned on and -35 to
+    -47 uV as the source turned on, both the wrong way, about half a FINE step. Cause: MD2 and MU1, both gated by BB,
+    put their channel and overlap charge on d1 and u1, which are VCTRL while FINE is on. Fix: half-size dummies MDX
+    and MUX gated by BBN, both ends on d1 and u1. cp_kick at -20 C: sink kick +38 to +125 uV and source kick -27 to
+    -59 uV before, -7.7 to +2.8 and -5.3 to -8.9 uV after (-2.5 to -12 uV at 85 C), against a FINE step of 42-128
+    uV a cycle. The dll bench (1.0 us, schematic, build/signoff/dll.pump/k.a2.*) then locks at all ten corner and
+    temperature points, fs -20 C included: 4.7-14.3 ps after 47-74 cycles. The pump alone with the dumps removed did
+    not freeze in a quick check (tt -20 C: x swung 0-0.52 V and the kick went the right way), so the freeze of 22
+    (a) and (b) is not a property of the pump alone; it was not pursued.
+24. **fs 85 C takes 74 cycles to lock (budget 70).** dll bench, build/signoff/dll.pump/k.a2.fs85, schematic. Cause:
+    the sink and source steps differ at fs 85 C (84 against 68 uV a cycle, cp_kick), so bbpd_r's runs are 3 and 5
+    cycles and 4 alternations take the full 16, after a 22-cycle FINE walk from T + 47 ps. Open: the sink's mirror
+    ratio against the source's over the corners. tt -20 C locks at 69 cycles with one to spare: COARSE still
+    overshoots to T + 96 ps there (the early detector, 21), and FINE walks back for about 25 cycles.
 
 ## Core (sensing line, regulator, multiplexer, level shifters)
 
@@ -551,3 +568,25 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
    delay from its own input, not on codes at the trimmed tap (R13 asks for codes), and the DLL's taps are spaced up
    to 17-26 ps off T/16 (dll bench), which bends the code against the delay. Open: alpha fitted on codes by a
    committed generator from the sensor's runs, and the tap spacing.
+5. **The sensing law bends: one alpha leaves about 2 C at each end, and the error table has no line for it.**
+   The core bench at tt (schematic, PMOS 4u) gave 4.7107, 5.4519 and 6.3042 ns at -20, 30 and 85 C at tap 8: a
+   log-log slope of 0.81 from -20 to 30 C and 0.87 from 30 to 85 C. The formula T = T_C (N/N_C)^(1/alpha) holds
+   N_C at 30 C, so with one alpha both ends read warm: 2.24 C at 85 C with the least-squares alpha, 1.99 C at best.
+   Cause, from an 8-cell chain on an ideal 1.0 V (hand runs, tt, schematic): the long NMOS's falling edge alone
+   bends up (slope 0.94 then 1.13), the PMOS's rising edge bends down (0.75 then 0.59), and at 4u the NMOS's bend
+   won (cell slopes 0.858 then 0.911). Weaker PMOS (2u, 1.5u, 1u) bent more and lowered alpha; 12u and 16u bent
+   less but lowered alpha; the cmim's place and size moved little (the NMOS gate is most of the load); NMOS L =
+   2.0u bent least (0.020) but gave 0.79-0.83 ns cells, beyond the mux's taps. Fix: PMOS 8u (cell slopes 0.858 then
+   0.886 at tt; the bend is smaller at all five corners: 0.028-0.044 against 0.040-0.071), and alpha fitted on
+   codes anchored at the trim point (model/fit_alpha.py), which balances the two ends instead of fitting a line
+   that misses 30 C.
+
+6. **The 30 C code sits below the benches' prediction in both whole-sensor runs.** Second `make sensor` at tt
+   (build/signoff/sensor.tt2, schematic, PMOS-8u cell, alpha 0.82435, the FINE pump before its dummy switches):
+   N_C = 282, 245 at -20 C, 326 at 85 C: 3.30 C at 85 C, within function_tt. With their residuals the codes are
+   282.86, 245.25 and 326.22 against 283.54, 245.57 and 326.42 from the core and paths benches (model/alpha.json):
+   the 30 C code is 0.7 LSB low (1.0 LSB in the first run), the ends within 0.4. Reading the runs' D and C edges at
+   each trial of the last conversion, the reference is linear within about 10 ps in the measure runs, but in the
+   trim runs taps 8 and 9 sit about 20 ps late against taps 10 and 12. Cause: the DLL's tap spacing (the dll
+   bench's largest spacing error is 17-26 ps); N_C carries it into both ends' temperatures. Open: the tap spacing
+   at lock (the taps' loads), then a whole-sensor run with the present pump.

@@ -9,23 +9,23 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
-| R1 gear change through the controller overshoots; LOCKED too early | gear flops (win, COARSE, FINE, early detector) are kit flops clocked by TAP0 in rdll, bbpd_r a pair of kit latches on the same clock with TAP16 through two inv_2 (no hysteresis; decision within 2 ps of T); an early detector (TAP16 two gates late) ends COARSE; LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (1.0 us, emulates the controller's rule), hand runs at five corners, -20 and 85 C (build/signoff/dll.corners): LOCKED at nine points after 54-85 cycles, lock error 6.4-16.7 ps; fs -20 C no LOCKED (BBPD runs of 4-9 cycles); ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | open at fs -20 C: each BBPD flip kicks VCTRL about three FINE steps the wrong way (design failures, Reference DLL 21-22) |
-| R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs, five corners at -20/85 C (build/signoff/dll.corners): FAST 72.8 (ss 85 C) to 169.9 (ff -20 C) ps a cycle typical; COARSE typical 23.9 (ss 85 C) to 69.6 (fs -20 C), largest 100.1 (ff -20 C); FINE largest 4.7 (ss -20 C) to 10.9 (fs -20 C) | open: COARSE above 80 ps at ff -20 C and fs -20 C and below 30 ps at ss 85 C and sf 85 C; FINE above 5 ps at eight points; FAST below 150 ps typical at the hot points and tt -20 C |
+| R1 gear change through the controller overshoots; LOCKED too early | gear flops (win, COARSE, FINE, early detector) are kit flops clocked by TAP0 in rdll, bbpd_r a pair of kit latches on the same clock with TAP16 through two inv_2 (no hysteresis; decision within 2 ps of T); an early detector (TAP16 two gates late) ends COARSE; the FINE pump's dumps held at a copy of VCTRL and half-size dummy switches on BBN, so a BBPD flip no longer kicks VCTRL the wrong way (cells/cp.sch); LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (1.0 us, emulates the controller's rule), hand runs at five corners, -20 and 85 C, with the new pump (build/signoff/dll.pump/k.a2.*): LOCKED at all ten points after 47-74 cycles, lock error 4.7-14.3 ps (before: nine points, fs -20 C never); cp_kick bench: kick at a flip -12 to +3 uV against a FINE step of 42-128 uV (before +38 to +125 and -27 to -59 uV); ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | shown at the ten points (schematic); the lock budget of 70 cycles is missed at fs 85 C (74) |
+| R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs, five corners at -20/85 C (build/signoff/dll.corners, the earlier pump): FAST 72.8 (ss 85 C) to 169.9 (ff -20 C) ps a cycle typical; COARSE typical 23.9 (ss 85 C) to 69.6 (fs -20 C), largest 100.1 (ff -20 C); with the new FINE pump (build/signoff/dll.pump/k.a2.*): COARSE typical 23.7-69.8 ps, largest 100.2 (ff -20 C); FINE largest 4.4 (tt 85 C) to 11.1 (ff -20 C) ps | open: COARSE above 80 ps at ff -20 C and below 30 ps at ss 85 C and sf 85 C; FINE above 5 ps at seven points; FAST below 150 ps typical at the hot points and tt -20 C |
 | R3 false crossing at T/2 | win flop (now TAP0's falling edge samples TAP9 inverted: rising edges only, 0.89T-1.78T) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
 | R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp) on the sensor's own blocks at code 0, tt, hand runs (build/signoff/paths.h.m20, .30, .85), schematic: offset 16.6, 14.8, 16.7 ps (0.87, 0.77, 0.87 LSB) at -20, 30, 85 C, of which about 10-11 ps is rcell (driving lvl_dn) against XL0 (driving TAP0's loads); bbpd_m's decision point is no longer swept (the shared clock keeps C and D a core delay apart) | shown at tt with 2.5 ps of margin; ss and ff not run |
-| R5 alpha budget | long-NMOS sensing cell (R16); alpha fitted at tt on the trimmed tap's delay, committed in model/alpha.json by model/fit_alpha.py | `make alpha-corners` (core bench, five corners, hand runs): alpha 0.812 (ss) to 0.853 (ff), spread ±2.47% against ±3% | shown on the core's schematic; the model's error row is not built |
-| R6 interpolator INL | long-enable units as current sources, 432 fF on the summing node, minimum-width inputs, shapers biased from the DLL's mirror | pi bench (benches/pi.sp), scratch sweeps: 0.16-0.27 LSB | built; the pi bench behind the present DLL is not recorded (open) |
-| R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (first cut): 4.78, 7.88, 12.65 ps for steps 1-3, then MV1 widened to 5.4u; ctrl bench checks the sequence | built; the dither bench with MV1 = 5.4u is not recorded (open) |
+| R5 alpha budget | long-NMOS sensing cell (R16) with the PMOS at 8u, where the NMOS's and PMOS's bends of the law cancel best; alpha one constant at tt, fitted on codes (core delay plus the C path's offset at code 0) and anchored at the trim point, committed in model/alpha.json by model/fit_alpha.py (`make alpha-json`) | `make alpha-corners` (core bench, five corners, hand runs, PMOS 8u, build/alpha): path alpha (least squares) 0.801 (sf) to 0.843 (fs), spread ±2.52% against ±3%; `make alpha-json`: alpha 0.82435, the law's bend leaving 1.48 C at the ends at tt (1.99 C with PMOS 4u) | spread shown on the core's schematic; the bend is not in the architecture's error table (design failures, Whole sensor 5); the model's error row is not built |
+| R6 interpolator INL | long-enable units as current sources, 432 fF on the summing node, minimum-width inputs, shapers biased from the DLL's mirror | pi bench (benches/pi.sp) behind the present locked DLL at tt, hand run (build/signoff/pi.tt.sim.pi), schematic: INL 0.31 LSB, DNL 0.07 LSB over the 33 steps at n = 0, span 612.8 ps against a first tap spacing of 619.0 ps, odd-against-even mux skew -5.6 ps, pi 125.8 uW | open: INL 0.31 LSB against 0.25; ss and ff not run |
+| R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (benches/dither.sp) behind the present locked DLL at tt, hand run (build/signoff/dither.tt.sim.dither), schematic: steps 0.243, 0.488, 0.726 LSB against 1/4, 1/2, 3/4 (worst 0.024 LSB off), cpath 146.5 uW; ctrl bench checks the sequence | shown at tt; ss and ff not run |
 | R8 DC supply budget | folded-cascode gain stage, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs, heavy/light line load: ss 0.52/0.16 mV, tt 0.65/0.27 mV, ff 1.29/0.82 mV; loop gain 50.3 dB at ss -20 C | open: above 0.5 mV at ff, tt and (by 0.02 mV) ss; the gain stage's bias follows VDD |
 | R9 ripple budget | pass gate referenced to VDD through the compensation; DLL filter split between VSS and VDD | vreg_step hand run at tt: 4.39 mV peak, 1.27 mV at 40 ns, against 0.6 mV; rdll_vstep not re-run on the present DLL | open |
 | R10 model follows the controller | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
 | R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded; a run to the first code 2-3 hours | open (see R17) |
 | R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners; `make sensor` at tt (build/signoff/sensor.tt, schematic): the whole sensor's trim tried taps 8, 10, 9, 8 and kept 8, as the core alone predicted | shown at tt; the trim at ss in the sensor bench is not run (whole-sensor cost) |
-| R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on the trimmed tap's delay, which the matching gates make the code times the LSB | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs: offset at code 0 0.87, 0.77, 0.87 LSB at -20, 30, 85 C (flat within 1.9 ps) | shown at tt; alpha is still fitted on the core's delay, not on codes (open) |
+| R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on codes: the core bench's delay at the trimmed tap plus the paths bench's offset at code 0, at -20, 30 and 85 C (model/fit_alpha.py) | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs (build/alpha/sim.paths, PMOS-8u core, the earlier FINE pump): offset at code 0 18.0, 15.6, 15.6 ps (0.92, 0.80, 0.80 LSB) at -20, 30, 85 C | shown at tt; ss and ff not run |
 | R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and measures the line as 16 tap spacings | dll bench hand runs (build/signoff/dll.corners): reset delay 6.85 ns (ss -20 C), 7.58 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.11 (tt), 5.86/6.55 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
 | R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns; `make sensor` at tt: both measure runs read M = 8 back at EN and converted (241 at -20 C, 323 at 85 C) | shown |
-| R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 4u/0.13u, cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs: 1.318 (tt), 1.286 (ss), 1.236 (ff), 1.213 (sf), 1.273 (fs) C/LSB; slopes 14.8-16.8 ps/C; core 223-318 uW | shown on the core's schematic (core_resolution met at tt, ss, ff) |
-| R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE | 40 ns at tt: 94.7 s with KLU, 99.6 s without; a run's cost measured at 84-132 min a simulated us loaded (tt trim run of `make sensor`: 500 ns in 41 min, 750 ns in 62 min beside eight other simulations); 1,274 MOSFET instances (benches/devices.py on the cells and the kit cells); lock 54-85 cycles after DLL_RST (dll bench) | open: above 1,000 devices, lock above 70 cycles at tt -20 C, ss 85 C and fs 85 C and missing at fs -20 C; no whole-sensor run fits CI |
+| R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 8u/0.13u (4u bent the law twice as much, design failures, Whole sensor 5), cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs (`make alpha-corners`, build/alpha, PMOS 8u): 1.312 (tt), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB; slopes 14.5-16.4 ps/C; core 255-358 uW; trimmed taps 7-10 | shown on the core's schematic (core_resolution met at tt, ss, ff); the core's 358 uW at ff is over the line's 300 uW column |
+| R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE | 40 ns at tt: 94.7 s with KLU, 99.6 s without; a run's cost measured at 84-132 min a simulated us loaded (tt trim run of `make sensor`: 500 ns in 41 min, 750 ns in 62 min beside eight other simulations); 1,278 MOSFET instances (benches/devices.py on the cells and the kit cells, `make devices`); lock 47-74 cycles after DLL_RST with the new FINE pump (dll bench, build/signoff/dll.pump/k.a2.*) | open: above 1,000 devices, lock above 70 cycles at fs 85 C (74); no whole-sensor run fits CI |
 | R18 selects at the clean supply | the interpolator makes each unit's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice); the dither lines through the C path's kit buffers; no bridge on WB, DTH, or MS outside the mux (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run (open) |
 | R19 the DLL cell's matching and timing share a device | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
 | R20 ngspice crashes at start on some decks | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
