@@ -17,9 +17,9 @@ makes the formula's worst temperature error over the other temperatures smallest
 
     alpha = argmin_a  max_T | T_C (N(T) / N(T_C))^(1/a) - T |.
 
-For a pure power law this is its exponent. The sensing path's law is not pure (its log-log slope is about 0.81 from
--20 to 30 C and 0.87 from 30 to 85 C at tt), so a least-squares fit of ln N on ln T, which does not pass through the
-trim point, leaves a larger error at one end than at the other; the anchored fit balances the two ends.
+For a pure power law this is its exponent. The sensing path's law is not pure (its log-log slope is about 0.80 from
+-20 to 30 C and 0.85 from 30 to 85 C at tt, PMOS-8u cell), so a least-squares fit of ln N on ln T, which does not
+pass through the trim point, leaves a larger error at one end than at the other; the anchored fit balances the ends.
 
     --write model/alpha.json CORE PATHS   the committed constant from the core bench's tt result (CORE, as
                                           mk/core.mk writes it) and the paths bench's tt output at -20, 30 and 85 C

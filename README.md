@@ -71,7 +71,7 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
-CI: `.ci/run` on a clean clone of commit 1908c4e (the commits after it change only the README, comments, the reasons in signoff/pending and the time cap of sensor_full, a bench that no row runs), with an empty HOME, on this machine beside one other simulation: passed in 2,835 s; the same on 53515c4 took 3,087 s. It printed SIGNOFF OPEN for sertel.toml (the model row, the sensor bench's rows cut at 10 minutes, dll_lock at fs -20 C: ten values from 6.4 ps to 10000, one outside the limit) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 38bb1af (the commit after it changes only a docstring and the README), with an empty HOME, on this machine beside one whole-sensor bench (three runs): passed in 2,987 s. It printed SIGNOFF OPEN for sertel.toml (the model row and the sensor bench's rows, the bench cut at 10 minutes; dll_lock met: ten values from 4.7 to 14.3 ps; vreg_stability met: 57.1-60.8°) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17)
 
@@ -81,7 +81,7 @@ CI: `.ci/run` on a clean clone of commit 1908c4e (the commits after it change on
 | time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
 | cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
 | one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 47-74 cycles after it (dll bench, present pump), trim search 4 decisions, a conversion 36 cycles: 1.05-1.25 us to the first code at tt; second tt bench (build/signoff/sensor.tt2): -20 C run 1.111 us in 5,914 s, 85 C run 1.221 us in 5,407 s, trim run with two ripple codes 2.03 us in 9,600 s (ngspice's elapsed time), 74-89 min a simulated us with 6-12 simulations sharing the 8 cores; the bench took 163 min of wall time | `make sensor` at tt (build/signoff/sensor.tt and sensor.tt2), ngspice `rusage`, run-folder file times |
-| CI's total | 2,835 s (47 min) for `.ci/run` on a clean clone of commit 1908c4e, 3,087 s (51 min) on 53515c4: build, tests, signoff on sertel.toml (spec 2,481 s on 53515c4, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| CI's total | 2,987 s (50 min) for `.ci/run` on a clean clone of commit 38bb1af beside a three-run sensor bench (spec 2,364 s), 2,835 s on 1908c4e, 3,087 s on 53515c4: build, tests, signoff on sertel.toml (spec 2,481 s on 53515c4, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
 took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running
