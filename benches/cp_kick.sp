@@ -3,6 +3,8 @@ cp_kick: the reference DLL's charge pump alone in FINE, the charge each bbpd_r f
 * VCTRL started at vc0 (the lock VCTRL of the dll bench at that corner; tt -20 C: 0.517 V). BB is driven as in rdll:
 * a kit inv_1 stands in for the bbpd_r latch's output stage, BBN is a kit inv_1 on BB (XFBN) and BB carries the
 * flag's buf_1 (XOB). BB flips every 50 ns, so each flip starts from a pump settled in the other direction.
+* The gear levels (DONE, C, F, FN, FEN, BE, RST) are DC bench sources standing in for the kit flops that hold them
+* in rdll; none switches during the run, and only BB and BBN carry edges (through kit gates, as in rdll).
 * Prints, for the sink turning on (BB rising) and the source turning on (BB falling), the jump of VCTRL across the
 * flip (from 0.1 ns before to 0.5 ns after it) less 0.6 ns of the pump's own slope, worst case over two flips each:
 * kick_sink_uv > 0 and kick_source_uv < 0 are kicks the wrong way. step_sink_uv and step_source_uv are the pump's

@@ -6,7 +6,7 @@ S {}
 E {}
 T {scell: one cell of the sensing line, two equal cmim-loaded inverters on VREG, each with a long NMOS and a short, wide PMOS; OUT repeats IN one cell delay later (about 0.57 ns at 30 C, tt). Either edge through the cell has one slow NMOS pull-down, so both edges carry the same temperature law. TAP is OUT inverted by a short buffer that drives the tap mux.} -300 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MP1: PMOS 8u/0.13u: short and wide. The long NMOS's falling edge alone bends upward in log-log (slope 0.94 from -20 to 30 C, 1.13 from 30 to 85 C at 4u), the PMOS's rising edge bends the other way; at 8u the two bends cancel best with the cell's alpha kept: slopes 0.858/0.886 against 0.858/0.911 at 4u (tt, 8-cell chain on an ideal 1.0 V, schematic); 12u and 16u lower alpha, 1.5u and 2u bend more} 60 50 0 0 0.12 0.12 {}
+T {MP1: PMOS 8u/0.13u: short and wide. The long NMOS's falling edge alone bends upward in log-log (slope 0.94 from -20 to 30 C, 1.13 from 30 to 85 C at 4u), the PMOS's rising edge bends the other way; at 8u the cell bends about half as much as at 4u with its alpha kept: slopes 0.858/0.886 against 0.858/0.911 (tt, 8-cell chain on an ideal 1.0 V, schematic hand runs); 12u and 16u bend slightly less (0.025, 0.023) but lower alpha to 0.85, 1.5u and 2u bend more} 60 50 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MID}

@@ -41,14 +41,15 @@ code comes, so these rows stay open. Where it stands:
 3. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
    log-log slope rises with temperature, so one alpha leaves the two ends warm; with the PMOS at 8u (it was 4u) the
    bend leaves 1.48 C at tt (1.99 C before), alpha now fitted on codes and anchored at the trim point
-   (model/fit_alpha.py). In both whole-sensor runs the 30 C code (with its residual) came out 0.7 LSB (second run) and
+   (model/fit_alpha.py on the core and paths benches' hand runs at tt, build/alpha, schematic; `make alpha-json`). In both whole-sensor runs the 30 C code (with its residual) came out 0.7 LSB (second run) and
    1.0 LSB (first run) below the core and paths benches' prediction, while -20 and 85 C agreed within 0.4 LSB: in
    the trim runs the reference taps 8-9 sat about 20 ps late against taps 10 and 12 (the DLL's tap spacing, read
    from the runs' D and C edges at each trial), and N_C carries that into both ends.
 
 The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
 on its schematic, alpha spreads ±2.5% over five corners, the interpolator's INL is 0.31 LSB and the dither steps
-are within 0.024 LSB of a quarter (tt), and the controller, its reset test and its flow pass.
+are within 0.024 LSB of a quarter (pi and dither benches at tt behind the locked DLL, hand runs,
+build/signoff/pi.tt.sim.pi and dither.tt.sim.dither, schematic), and the controller, its reset test and its flow pass.
 
 ## Results
 
@@ -71,7 +72,7 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
 
-CI: `.ci/run` on a clean clone of commit 38bb1af (the commit after it changes only a docstring and the README), with an empty HOME, on this machine beside one whole-sensor bench (three runs): passed in 2,987 s. It printed SIGNOFF OPEN for sertel.toml (the model row and the sensor bench's rows, the bench cut at 10 minutes; dll_lock met: ten values from 4.7 to 14.3 ps; vreg_stability met: 57.1-60.8°) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 38bb1af (the commits after it change only comments, a docstring, the README and the docs), with an empty HOME, on this machine beside one whole-sensor bench (three runs): passed in 2,987 s. It printed SIGNOFF OPEN for sertel.toml (the model row and the sensor bench's rows, the bench cut at 10 minutes; dll_lock met: ten values from 4.7 to 14.3 ps; vreg_stability met: 57.1-60.8°) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17)
 

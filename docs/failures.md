@@ -530,6 +530,15 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
   term) and a slower shaper ramp (1.9 ns): 0.19 LSB in the scratch sweep at 4-code steps (0.32 with 2.5u x 2.5u,
   0.25 with 2.1 ns ramps and 1.15u enables). The pi bench's figure is the one that counts.
 
+### The paths bench's operating point lost at -20 C after the cell change
+- Seen: with the PMOS-8u sensing cell, `make alpha-json`'s paths runs at tt, -20 C ended at their first search run:
+  gmin and source stepping failed, then "timestep too small" at the first point (VCTRL held at 0.7 V by .ic; with
+  start guesses for VREG and VPB, at 0.54 V). 30 and 85 C ran.
+- Cause: the whole deck's operating point with the regulator's loop free; not narrowed further. Start guesses and
+  1 TOhm shunts helped at some VCTRL values and not at others (operating-point runs of the deck, hand runs).
+- Fix: VREG held at its 1.0 V target by .ic for the operating point as well (benches/paths.sp): converges from
+  VCTRL 0.42 to 0.9 V; the three points then ran (build/alpha/sim.paths).
+
 ## Whole sensor (integration, benches, simulation cost)
 
 1. **No code at tt in 2.75 us (the first landing's `make sensor`): the DLL's FINE regime never satisfies the lock

@@ -12,14 +12,14 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 | R1 gear change through the controller overshoots; LOCKED too early | gear flops (win, COARSE, FINE, early detector) are kit flops clocked by TAP0 in rdll, bbpd_r a pair of kit latches on the same clock with TAP16 through two inv_2 (no hysteresis; decision within 2 ps of T); an early detector (TAP16 two gates late) ends COARSE; the FINE pump's dumps held at a copy of VCTRL and half-size dummy switches on BBN, so a BBPD flip no longer kicks VCTRL the wrong way (cells/cp.sch); LOCKED comes from the controller's detector (4 alternations of BBPD in FINE within 16 cycles, WIN = 1) | dll bench (1.0 us, emulates the controller's rule), hand runs at five corners, -20 and 85 C, with the new pump (build/signoff/dll.pump/k.a2.*): LOCKED at all ten points after 47-74 cycles, lock error 4.7-14.3 ps (before: nine points, fs -20 C never); cp_kick bench: kick at a flip -12 to +3 uV against a FINE step of 42-128 uV (before +38 to +125 and -27 to -59 uV); ctrl bench: limit cycles with runs of 1-4 lock within 11-14 cycles of FINE, runs of 6 or more never | shown at the ten points (schematic); the lock budget of 70 cycles is missed at fs 85 C (74) |
 | R2 constant-charge pump too slow at fast corners | FAST (a diode on VCTRL of the cells' length), COARSE, FINE in cells/cp.sch; FAST stops at the edge whose sample reads win | dll bench hand runs, five corners at -20/85 C (build/signoff/dll.corners, the earlier pump): FAST 72.8 (ss 85 C) to 169.9 (ff -20 C) ps a cycle typical; COARSE typical 23.9 (ss 85 C) to 69.6 (fs -20 C), largest 100.1 (ff -20 C); with the new FINE pump (build/signoff/dll.pump/k.a2.*): COARSE typical 23.7-69.8 ps, largest 100.2 (ff -20 C); FINE largest 4.4 (tt 85 C) to 11.1 (ff -20 C) ps | open: COARSE above 80 ps at ff -20 C and below 30 ps at ss 85 C and sf 85 C; FINE above 5 ps at seven points; FAST below 150 ps typical at the hot points and tt -20 C |
 | R3 false crossing at T/2 | win flop (now TAP0's falling edge samples TAP9 inverted: rising edges only, 0.89T-1.78T) qualifies the crossing; 4 blank cycles after DLL_RST; WIN = 0 drops LOCKED and restarts; LOCK_FAIL after 512 cycles; no CODE_VALID without LOCKED | ctrl bench (restart, EN dropped mid-conversion, no DLL edges: `make rtl-bad`), 0 failures | built; the transistor run with ripple during acquisition is not made (open) |
-| R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp) on the sensor's own blocks at code 0, tt, hand runs (build/signoff/paths.h.m20, .30, .85), schematic: offset 16.6, 14.8, 16.7 ps (0.87, 0.77, 0.87 LSB) at -20, 30, 85 C, of which about 10-11 ps is rcell (driving lvl_dn) against XL0 (driving TAP0's loads); bbpd_m's decision point is no longer swept (the shared clock keeps C and D a core delay apart) | shown at tt with 2.5 ps of margin; ss and ff not run |
+| R4 C and D paths not the same gates | cpath repeats the D path after the tap (mux leaf on a nine-gate node, VCTRL-biased shaper, 32 interpolator units with frozen weights, obuf); bbpd_m is a mutual-exclusion element of two kit NANDs | paths bench (benches/paths.sp) on the sensor's own blocks at code 0, tt, hand runs (build/signoff/paths.h.m20, .30, .85), schematic, PMOS-4u core: offset 16.6, 14.8, 16.7 ps (0.87, 0.77, 0.87 LSB) at -20, 30, 85 C; with the PMOS-8u core (build/alpha/sim.paths): 18.0, 15.6, 15.6 ps (0.92, 0.80, 0.80 LSB); of which about 10-11 ps is rcell (driving lvl_dn) against XL0 (driving TAP0's loads); bbpd_m's decision point is no longer swept (the shared clock keeps C and D a core delay apart) | shown at tt; ss and ff not run |
 | R5 alpha budget | long-NMOS sensing cell (R16) with the PMOS at 8u, where the NMOS's and PMOS's bends of the law cancel best; alpha one constant at tt, fitted on codes (core delay plus the C path's offset at code 0) and anchored at the trim point, committed in model/alpha.json by model/fit_alpha.py (`make alpha-json`) | `make alpha-corners` (core bench, five corners, hand runs, PMOS 8u, build/alpha): path alpha (least squares) 0.801 (sf) to 0.843 (fs), spread ±2.52% against ±3%; `make alpha-json`: alpha 0.82435, the law's bend leaving 1.48 C at the ends at tt (1.99 C with PMOS 4u) | spread shown on the core's schematic; the bend is not in the architecture's error table (design failures, Whole sensor 5); the model's error row is not built |
 | R6 interpolator INL | long-enable units as current sources, 432 fF on the summing node, minimum-width inputs, shapers biased from the DLL's mirror | pi bench (benches/pi.sp) behind the present locked DLL at tt, hand run (build/signoff/pi.tt.sim.pi), schematic: INL 0.31 LSB, DNL 0.07 LSB over the 33 steps at n = 0, span 612.8 ps against a first tap spacing of 619.0 ps, odd-against-even mux skew -5.6 ps, pi 125.8 uW | open: INL 0.31 LSB against 0.25; ss and ff not run |
 | R7 noiseless codes average nothing | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (benches/dither.sp) behind the present locked DLL at tt, hand run (build/signoff/dither.tt.sim.dither), schematic: steps 0.243, 0.488, 0.726 LSB against 1/4, 1/2, 3/4 (worst 0.024 LSB off), cpath 146.5 uW; ctrl bench checks the sequence | shown at tt; ss and ff not run |
 | R8 DC supply budget | folded-cascode gain stage, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs, heavy/light line load: ss 0.52/0.16 mV, tt 0.65/0.27 mV, ff 1.29/0.82 mV; loop gain 50.3 dB at ss -20 C | open: above 0.5 mV at ff, tt and (by 0.02 mV) ss; the gain stage's bias follows VDD |
 | R9 ripple budget | pass gate referenced to VDD through the compensation; DLL filter split between VSS and VDD | vreg_step hand run at tt: 4.39 mV peak, 1.27 mV at 40 ns, against 0.6 mV; rdll_vstep not re-run on the present DLL | open |
 | R10 model follows the controller | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
-| R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded; a run to the first code 2-3 hours | open (see R17) |
+| R11 rows' whole-sensor runs don't fit CI | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": 84-132 min of one thread a simulated us loaded (first tt bench), 74-89 min (second, build/signoff/sensor.tt2, ngspice's elapsed time); a run to the first code 1.5-2.5 hours | open (see R17) |
 | R12 the trim wraps a period | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners; `make sensor` at tt (build/signoff/sensor.tt, schematic): the whole sensor's trim tried taps 8, 10, 9, 8 and kept 8, as the core alone predicted | shown at tt; the trim at ss in the sensor bench is not run (whole-sensor cost) |
 | R13 code zero is not the line's zero | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on codes: the core bench's delay at the trimmed tap plus the paths bench's offset at code 0, at -20, 30 and 85 C (model/fit_alpha.py) | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs (build/alpha/sim.paths, PMOS-8u core, the earlier FINE pump): offset at code 0 18.0, 15.6, 15.6 ps (0.92, 0.80, 0.80 LSB) at -20, 30, 85 C | shown at tt; ss and ff not run |
 | R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and measures the line as 16 tap spacings | dll bench hand runs (build/signoff/dll.corners): reset delay 6.85 ns (ss -20 C), 7.58 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.11 (tt), 5.86/6.55 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
