@@ -27,10 +27,10 @@ clean:
 sensor: netlist cosim
 	signoff sim signoff/sertel.toml sensor_full --corner tt
 
-# Device count of the whole-sensor netlist (the cells as signoff supplies them, the top, the kit's cells).
+# Device count of the whole-sensor netlist: the leaf cells, the blocks above them, the top and the kit's cells.
 devices: netlist
-	@ls build/signoff/*/spec/sensor*/tt/cells.spice >/dev/null 2>&1 || { echo "run make sensor first"; exit 1; }
-	$(PYTHON) benches/devices.py sertel $$(ls -t build/signoff/*/spec/sensor*/tt/cells.spice | head -1) spice/ctrl.spice spice/sertel.spice \
+	$(PYTHON) benches/devices.py sertel build/xschem/*.spice spice/clkin.spice spice/rdll.spice spice/tapmux.spice \
+	  spice/pi.spice spice/rcell.spice spice/core.spice spice/cpath.spice spice/ctrl.spice spice/sertel.spice \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # What CI runs: the project's own tests, then signoff on every configuration, then the pending list.

@@ -46,18 +46,17 @@ REFERENCE = TRIM_LIMIT         # the trim's reference edge (N = 307, 6.0 ns); ev
 
 # ---------------------------------------------------------------- measurement (product code, tested in tests/)
 def mux_taps(netlist_text):
-    """The taps that the core muxes, from its `.subckt core` line: MSk and MSBk ports, k consecutive, each with its
-    complement. Returns the sorted list of k."""
+    """The taps that the core muxes, from its `.subckt core` line: MSk ports, k consecutive (the core makes each
+    complement with its own kit gates). Returns the sorted list of k."""
     lines = [l for l in netlist_text.splitlines() if l.lower().split()[:2] == [".subckt", "core"]]
     if len(lines) != 1:
         raise ValueError(f"the netlist has {len(lines)} .subckt core lines, not one")
     ports = [p.lower() for p in lines[0].split()[2:]]
     ms = sorted(int(p[2:]) for p in ports if p[:2] == "ms" and p[2:].isdigit())
-    msb = sorted(int(p[3:]) for p in ports if p[:3] == "msb" and p[3:].isdigit())
     if not ms:
         raise ValueError("the core has no MSk ports")
-    if ms != msb:
-        raise ValueError(f"the core's selects and complements differ: MS {ms}, MSB {msb}")
+    if any(p[:3] == "msb" for p in ports):
+        raise ValueError("the core takes no MSBk ports: it makes the complements itself (R23)")
     if ms != list(range(ms[0], ms[-1] + 1)) or ms[0] < 1 or ms[-1] > NTAPS:
         raise ValueError(f"the core's muxed taps are not one run of consecutive taps within 1..{NTAPS}: {ms}")
     return ms
@@ -216,7 +215,7 @@ def schedule(taps):
 
 
 def select_source(k, sched, high):
-    """PWL text for MSk (high=True) or MSBk: high while tap k is selected, 100 ps edges (the bridges')."""
+    """PWL text for MSk (high=True) or its complement: high while tap k is selected, 100 ps edges (the bridges')."""
     on = [(t0, (sched[i + 1][1] if i + 1 < len(sched) else None)) for i, (tap, t0) in enumerate(sched) if tap == k]
     lv = lambda sel: ("{vdd}" if sel == high else "0")
     pts = [(0.0, lv(bool(on) and on[0][0] == 0.0))]
@@ -232,10 +231,8 @@ def select_source(k, sched, high):
 
 def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed):
     sched = schedule(taps)
-    ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}\nvmsb{k} msb{k} 0 {select_source(k, sched, False)}"
-                       for k in muxed)
+    ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}" for k in muxed)
     pins_ms = " ".join(f"ms{k}" for k in muxed)
-    pins_msb = " ".join(f"msb{k}" for k in muxed)
     load = "\n".join(f"xleaf{k} 0 leaf 0 vdd vdd 0 tg" for k in range(2, 10))
     return f"""core bench: taps {taps} at {temp:g} C
 .include "{header}"
@@ -257,7 +254,7 @@ vref vr 0 1.0
 rref vr vref 10k
 ven en 0 {{vdd}}
 {ms_src}
-xdut ckc vref en {pins_ms} {pins_msb} cout vreg vddc 0 core
+xdut ckc vref en {pins_ms} cout vreg vddc 0 core
 * COUT's load: the C path's mux leaf (nine tg on one node, this one on) and a 4x-minimum inverter
 xleaf1 cout leaf vdd 0 vdd 0 tg
 {load}

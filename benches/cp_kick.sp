@@ -1,9 +1,9 @@
 cp_kick: the reference DLL's charge pump alone in FINE, the charge each bbpd_r flip kicks onto VCTRL
-* The pump (cells/cp) with its own VPB mirror and filter, FINE on (DONE, C, F high; FN, FEN, BE low, RST low) and
+* The pump (cells/cp) with its own VPB mirror and filter, FINE on (DONE, C, F high; FN, FEN, BE low, RST low, ENB low) and
 * VCTRL started at vc0 (the lock VCTRL of the dll bench at that corner; tt -20 C: 0.517 V). BB is driven as in rdll:
-* a kit inv_1 stands in for the bbpd_r latch's output stage, BBN is a kit inv_1 on BB (XFBN) and BB carries the
-* flag's buf_1 (XOB). BB flips every 50 ns, so each flip starts from a pump settled in the other direction.
-* The gear levels (DONE, C, F, FN, FEN, BE, RST) are DC bench sources standing in for the kit flops that hold them
+* a kit inv_1 stands in for the bbpd_r latch's output stage, BBN is a kit inv_1 on BB (XFBN) and BBN carries the
+* flag's output inverter (XOB). BB flips every 50 ns, so each flip starts from a pump settled in the other direction.
+* The gear levels (DONE, C, F, FN, FEN, BE, RST, ENB) are DC bench sources standing in for the flops that hold them
 * in rdll; none switches during the run, and only BB and BBN carry edges (through kit gates, as in rdll).
 * Prints, for the sink turning on (BB rising) and the source turning on (BB falling), the jump of VCTRL across the
 * flip (from 0.1 ns before to 0.5 ns after it) less 0.6 ns of the pump's own slope, worst case over two flips each:
@@ -14,6 +14,7 @@ cp_kick: the reference DLL's charge pump alone in FINE, the charge each bbpd_r f
 .param vc0=0.517
 vdd vdd 0 {vdd}
 vrst rst 0 0
+venb enb 0 0
 vdone done 0 {vdd}
 vc c 0 {vdd}
 vfen fen 0 0
@@ -23,8 +24,8 @@ vbe be 0 0
 vbb bb0 0 pulse({vdd} 0 50n 100p 100p 50n 100n)
 xd1 bb bb0 vdd 0 sg13g2_inv_1
 xbn bbn bb vdd 0 sg13g2_inv_1
-xob bbpd bb vdd 0 sg13g2_buf_1
-xcp vctrl vpb rst done c fen f fn bb bbn be vdd 0 cp
+xob bbpd bbn vdd 0 sg13g2_inv_1
+xcp vctrl vpb rst enb done c fen f fn bb bbn be vdd 0 cp
 .ic v(vctrl)={vc0}
 .save v(vctrl)
 .tran 50p 250n

@@ -31,10 +31,10 @@ xck2 ckd ck2 vaux 0 sg13g2_inv_2
 vrst rst0 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 rrst rst0 rst 50
 .ic v(vctrl)={vc0}
-xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
-* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (W low, WB high)
-xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vdp 0 tapmux
-xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
+xdll ckd rst vdl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
+* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every segment on EV (every W low)
+xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 vaux 0 0 0 0 0 0 0 vctrl vpb ev od vdp 0 tapmux
+xpi ev od 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
 * zero-length stand-in for the sensing line: a second clock chain (as the D clock's) into a replica of the DLL's
 * first cell XL0 on the same VCTRL and VPB, whose tap buffer drives COUT: the kind of edge that TAP0 has. As XL0,
 * the replica's chain output drives a second cell (outputs open), and COUT carries TAP0's flop-path inverter

@@ -1,42 +1,48 @@
-dll: the reference DLL (rdll) from a supply ramp and DLL_RST to lock
+dll: the reference DLL (rdll) behind clkin, from a supply ramp, EN and DLL_RST to lock
 * Supplies ramp from 0 to vdd in 2 ns, so the run starts from the all-zero state (no operating point to find).
-* CKD: a 100 MHz pulse (60 ps edges, 50 Ohm) through two sg13g2_inv_2, as clkin. DLL_RST as the controller's bridge
-* gives it: high with the supply, falls at 42.1 ns (100 ps after the fourth CLK edge at 42 ns) with a 100 ps edge.
+* CLK: a 100 MHz pulse (60 ps edges, 50 Ohm) into clkin, running from the start; clkin's stage D drives the DLL, its
+* stage C the rcell. EN (the controller's VREG_EN) and DLL_RST as the controller's bridges give them (100 ps edges,
+* 50 Ohm): EN low from the supply ramp (clock stopped at clkin's input, VCTRL parked), then EN and DLL_RST rise
+* 100 ps after the CLK edge at 62 ns and DLL_RST falls 100 ps after the fourth edge after it (102 ns).
 * Loads as in the sensor: every tap drives one tapmux switch (cells/tg) on the shared even or odd mux node (TAP8 and
 * TAP9 selected); VCTRL/VPB bias three edge shapers (cells/shaper: the two of tapmux on the mux nodes, the C path's
-* on the rcell's tap) and the rcell, a dcell as the DLL's first cell with its own input stage (R13).
+* on the rcell's tap) and the rcell (R13).
 * The flags go to the controller's bridges (no load). The deck's control section reads BBPD, WIN and FINE at each
 * CLK edge and applies the controller's lock rule (rtl/README.md, "Start and lock"; rtl/sertel_ctrl.sv): two
 * synchroniser flops, blanking until the 4th edge after DLL_RST fell, then at each edge the history of the last 16
-* BBPD alternations, cleared where FINE or WIN reads 0; LOCKED at the edge where it holds 4.
+* BBPD alternations, cleared where FINE or WIN reads 0; LOCKED at the edge where it holds 4. The run goes in steps of
+* 10 cycles and ends 5 cycles after LOCKED, or 80 cycles after DLL_RST's fall without it (R25).
 * D of each cycle is the line measured as 16 tap spacings (TAP0 to TAP1, ..., TAP15 to TAP16 of the same edge, each
 * hop shorter than T), so a line of two periods reads as about 20 ns, never as 10.
 * Prints lock_error_ps (worst |D - T| over the cycles launched from LOCKED to the end; 10000 if LOCKED never rises,
-* with the last cycle's error as last_cycle_error_ps), lock_cycles (CLK edges from
-* DLL_RST's fall to LOCKED; 999 if none), min_delay_ns (D of the edge launched at DLL_RST's fall, the delay that
-* DLL_RST sets), the steps of each gear at TAP16 (least and largest), tap_spacing_max_err_ps and power_uw.
+* with the last cycle's error as last_cycle_error_ps), lock_cycles (CLK edges from DLL_RST's fall to LOCKED; 999 if
+* none by the cap), min_delay_ns (D of the edge launched at DLL_RST's fall, the delay that DLL_RST sets), the steps
+* of each gear at TAP16 (least and largest), tap_spacing_max_err_ps and power_uw (rdll with its loads, from LOCKED
+* to the end; the last 100 ns without LOCKED).
+.include ../spice/clkin.spice
 .include ../spice/rdll.spice
+.include ../spice/rcell.spice
 .include ../build/xschem/tg.spice
 .include ../build/xschem/shaper.spice
 .param vdd=1.2
-* 1.0 us: about 96 cycles after DLL_RST, so a lock later than the 70-cycle budget still shows its error (lock_cycles
-* prints the count against that budget)
-.param tstop=1.0u
+* the cap: DLL_RST's fall at 102 ns, 80 cycles, 25 ns for the last edges' lines
+.param tstop=0.93u
 vdut vddd 0 pwl(0 0 2n {vdd})
 vdrv vdda 0 pwl(0 0 2n {vdd})
-* clock: pulse source with 50 Ohm and 60 ps edges, then two kit inverters (the input stage's edge)
+* clock: pulse source with 50 Ohm and 60 ps edges into clkin (on its own supply, as the sensor's VDD)
 vck ck0 0 pulse(0 {vdd} 2n 60p 60p 4.94n 10n)
-rck ck0 ck1 50
-xck1 ck2 ck1 vdda 0 sg13g2_inv_2
-xck2 ckd ck2 vdda 0 sg13g2_inv_2
-* the replica input stage and the rcell of the C path (R13)
-xcr1 cr2 ck1 vdda 0 sg13g2_inv_2
-xcr2 ckr cr2 vdda 0 sg13g2_inv_2
-xrc ckr rco rct vctrl vpb vddd 0 dcell
-* DLL_RST: high with the supply, falls 100 ps after the CLK edge at 42 ns (4 cycles after the first edge)
-vrst rst0 0 pwl(0 0 2n {vdd} 42.1n {vdd} 42.2n 0)
+rck ck0 clk 50
+vclk vddc 0 pwl(0 0 2n {vdd})
+xclk clk en ckd ckc vddc 0 clkin
+* the C path's rcell on stage C (R13)
+xrc ckc rct vctrl vpb vddd 0 rcell
+* EN (VREG_EN) and DLL_RST from the controller's bridges: both rise 100 ps after the CLK edge at 62 ns, DLL_RST falls
+* 100 ps after the edge at 102 ns
+ven en0 0 pwl(0 0 62.1n 0 62.2n {vdd})
+ren en0 en 50
+vrst rst0 0 pwl(0 0 62.1n 0 62.2n {vdd} 102.1n {vdd} 102.2n 0)
 rrst rst0 rst 50
-xdut ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vddd 0 rdll
+xdut ckd rst en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vddd 0 rdll
 * tapmux load: one switch per tap; TAP8 and TAP9 selected (a mid-line code), the rest off
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg
@@ -68,21 +74,98 @@ xlc scpb scp vddd 0 sg13g2_inv_1
 .options klu
 .tran 100p {tstop}
 .control
+let tper = 10n
+* DLL_RST falls after CLK edge j0 (edge j crosses at 2n + 30p + j*T); the cap: 80 edges later; 5 cycles after LOCKED
+let j0 = 10
+let jcap = j0 + 80
+let nafter = 5
+let ten = 2n + 30p + 6*tper
+* ---- run in steps of 10 cycles, of one once FINE reads 1; at each stop read the flags at the new CLK edges and
+* apply the controller's rule (samples at edges j-2 and j-3 enter the history at edge j; blanking to j0+3); end 5
+* cycles after LOCKED and 25 ns later (the last edges' lines), or at the cap
+let nmax = jcap + nafter + 2
+let bbr = vector(nmax)*0
+let wir = vector(nmax)*0
+let fir = vector(nmax)*0
+let hist = vector(16)*0
+let nclk = 0
+let jr = j0 + 4
+let jlock = -1
+let jend = jcap
+let tnext = 2n + (j0 + 4)*tper
+stop when time > $&tnext
 run
+let going = 1
+while going > 0
+  let tnow = time[length(time)-1]
+  let vh = 0.5*v(vddd)[length(time)-1]
+  let tc = 2n + 30p + nclk*tper
+  while (tc < tnow - 100p) & (nclk < nmax)
+    meas tran xb find v(bbpd) at=$&tc
+    meas tran xw find v(win) at=$&tc
+    meas tran xf find v(fine) at=$&tc
+    let bbr[nclk] = xb gt vh
+    let wir[nclk] = xw gt vh
+    let fir[nclk] = xf gt vh
+    let nclk = nclk + 1
+    let tc = 2n + 30p + nclk*tper
+  end
+  while (jr < nclk) & (jlock < 0)
+    if (fir[jr-2] gt 0.5) & (wir[jr-2] gt 0.5)
+      let m = 15
+      while m > 0
+        let hist[m] = hist[m-1]
+        let m = m - 1
+      end
+      let hist[0] = abs(bbr[jr-2] - bbr[jr-3])
+    else
+      let hist = vector(16)*0
+    end
+    let nalt = 0
+    let m = 0
+    while m < 16
+      let nalt = nalt + hist[m]
+      let m = m + 1
+    end
+    if nalt ge 4
+      let jlock = jr
+      let jend = jlock + nafter
+    end
+    let jr = jr + 1
+  end
+  let tfin = 2n + jend*tper + 25n
+  if (tnow ge tfin) | (tnow < tnext - 1n)
+    let going = 0
+  else
+    let nstep = 10
+    if nclk > 0
+      if fir[nclk-1] gt 0.5
+        let nstep = 1
+      end
+    end
+    let tnext = tnow + nstep*tper
+    if tnext > tfin
+      let tnext = tfin
+    end
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
 let vdv = v(vddd)[length(time)-1]
 let vh = 0.5*vdv
 let tend = time[length(time)-1]
-let tper = 10n
 let lsb = tper/512
-* ---- the line, cycle by cycle: D as 16 tap spacings, and the pump state just after each TAP0 edge
-let ncyc = floor((tend - 2n - 25n)/tper)
+* ---- the line, cycle by cycle: D as 16 tap spacings, and the pump state just after each TAP0 edge, for the edges
+* launched up to 25 ns before the end (so each one's TAP16 lies in the record)
+let ncyc = floor((tend - 25n - ten)/tper) + 1
 let dk = vector(ncyc)
 let tk = vector(ncyc)
 let gk = vector(ncyc)
 let k = 0
 while k < ncyc
   let kk = k + 1
-  meas tran tz when v(tap0)=$&vh rise=$&kk
+  meas tran tz when v(tap0)=$&vh rise=$&kk td=$&ten
   let tprev = tz
   let n = 1
   while n < 17
@@ -108,54 +191,7 @@ while k < ncyc
   if fz gt vh
     let gk[k] = 3
   end
-  if tk[k] > tend - 25n
-    let ncyc = k
-  end
   let k = k + 1
-end
-* ---- the controller's lock rule on the flags read at each CLK edge (ck0 crosses vh at 2n + 30p + j*T)
-let nclk = floor((tend - 3n)/tper)
-let bbr = vector(nclk)*0
-let wir = vector(nclk)*0
-let fir = vector(nclk)*0
-let j = 0
-while j < nclk
-  let tc = 2n + 30p + j*tper
-  meas tran xb find v(bbpd) at=$&tc
-  meas tran xw find v(win) at=$&tc
-  meas tran xf find v(fine) at=$&tc
-  let bbr[j] = xb gt vh
-  let wir[j] = xw gt vh
-  let fir[j] = xf gt vh
-  let j = j + 1
-end
-* DLL_RST falls after edge j0 = 4 (42 ns); edges j0+1..j0+3 blank; from j0+4 the history counts at edge j the
-* samples taken at edges j-2 (s2) and j-3 (s3).
-let j0 = 4
-let hist = vector(16)*0
-let jlock = -1
-let j = j0 + 4
-while (j < nclk) & (jlock < 0)
-  if (fir[j-2] gt 0.5) & (wir[j-2] gt 0.5)
-    let m = 15
-    while m > 0
-      let hist[m] = hist[m-1]
-      let m = m - 1
-    end
-    let hist[0] = abs(bbr[j-2] - bbr[j-3])
-  else
-    let hist = vector(16)*0
-  end
-  let nalt = 0
-  let m = 0
-  while m < 16
-    let nalt = nalt + hist[m]
-    let m = m + 1
-  end
-  if nalt ge 4
-    let jlock = j
-  end
-  let j = j + 1
 end
 let lock_cycles = 999
 let tlock = tend
@@ -186,9 +222,10 @@ if jlock < 0
   let lock_error_ps = 10000
 end
 let cycles_after_lock = nl
-* ---- the delay that DLL_RST sets: the edge launched by the CLK edge at 42 ns (first TAP0 rise after 42 ns)
+* ---- the delay that DLL_RST sets: the edge launched by the CLK edge at DLL_RST's fall (first TAP0 rise after it)
 let kr = 0
-while tk[kr] < 42n
+let trf = 2n + j0*tper
+while tk[kr] < trf
   let kr = kr + 1
 end
 let min_delay_ns = dk[kr]*1e9
@@ -234,6 +271,9 @@ while n < 17
 end
 let tap_spacing_max_err_ps = spmax*1e12
 let tpw = tend - 100n
+if jlock > 0
+  let tpw = tlock
+end
 meas tran ivdd avg i(vdut) from=$&tpw to=$&tend
 let power_uw = -ivdd*vdv*1e6
 echo "lock_error_ps = $&lock_error_ps"
@@ -251,7 +291,10 @@ echo "coarse_step_max_ps = $&coarse_step_max_ps"
 echo "fine_step_max_ps = $&fine_step_max_ps"
 echo "tap_spacing_max_err_ps = $&tap_spacing_max_err_ps"
 echo "power_uw = $&power_uw"
+let sim_end_ns = tend*1e9
+echo "sim_end_ns = $&sim_end_ns"
 print tk dk gk > dll_cycles.txt
 print bbr wir fir > dll_flags.txt
+rusage all
 .endc
 .end

@@ -1,5 +1,5 @@
 dll_cell: delay and mismatch of the reference DLL's cell (R19), open loop at a fixed VCTRL
-* 18 dcells as in rdll (XL0 ahead of TAP0, XL17 as the last cell's load), each a separate instance so that each
+* 17 dcells as in rdll (XL0 ahead of TAP0) and cell 16's OUT load (XL17P, XL17N), each a separate instance so that each
 * draws its own mismatch; VPB from the cp's bias mirror (pump off); the taps load one tapmux switch each, all off (equal loads: a selected switch adds about 10 ps to its tap, a
 * systematic offset that the mismatch figure must not carry).
 * VCTRL comes from the bench through 100 Ohm (the filter capacitors hold it). Prints, for the rising edge launched
@@ -35,9 +35,11 @@ xl13 o12 o13 tap13 vctrl vpb vddd 0 dcell
 xl14 o13 o14 tap14 vctrl vpb vddd 0 dcell
 xl15 o14 o15 tap15 vctrl vpb vddd 0 dcell
 xl16 o15 o16 tap16 vctrl vpb vddd 0 dcell
-xl17 o16 o17 t17 vctrl vpb vddd 0 dcell
-* pump off (RST, DONE, C, F low): only the VPB mirror and the filter act
-xcp vctrl vpb 0 0 0 vddd 0 vddd 0 vddd 0 vddd 0 cp
+* cell 16's OUT load as in rdll: a next cell's input pair (gates only)
+xl17p vddd o16 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xl17n 0 o16 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+* pump off (RST, ENB, DONE, C, F low): only the VPB mirror and the filter act
+xcp vctrl vpb 0 0 0 0 vddd 0 vddd 0 vddd 0 vddd 0 cp
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg
 xg2 tap2 muxe 0 vdda vdda 0 tg

@@ -1,6 +1,6 @@
 dll_fine: the reference DLL's FINE loop from near lock, cycle by cycle (where the FINE limit cycle's lag sits)
 * A short bench beside dll.sp: supplies on from the start (an operating point, no ramp) and VCTRL started at vc0,
-* the lock value of the dll bench at that corner (tt -20 C: 0.5166 V), so the gear passes DONE (3 edges) and sets
+* the lock value of the dll bench at that corner (tt -20 C: 0.5166 V), so the gear passes DONE (2 edges) and sets
 * C and F within a few cycles and FINE runs from about cycle 5. DLL_RST stays low (50 Ohm to VSS): the reset point
 * would pull VCTRL away. Clock, replica stage, rcell, tapmux and shaper loads as in dll.sp.
 * Prints one line a cycle k (CYC): TAP0's rise, D (16 tap spacings of the edge launched at k), the flop's margin
@@ -27,7 +27,7 @@ xrc ckr rco rct vctrl vpb vddd 0 dcell
 * DLL_RST held low through the bridge's 50 Ohm
 vrst rst0 0 0
 rrst rst0 rst 50
-xdut ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vddd 0 rdll
+xdut ckd rst vddd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vddd 0 rdll
 * tapmux load: one switch per tap; TAP8 and TAP9 selected (a mid-line code), the rest off
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg

@@ -57,17 +57,17 @@ rrst rst0 rst 50
 * its 1.0 V target for the operating point as well converges at every VCTRL from 0.42 to 0.9 V (operating-point
 * runs of this deck, hand runs); the regulator then holds VREG from the first time step.
 .ic v(vreg)=1.0
-xclk clk ckd ckc vdl 0 clkin
-xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
-* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every unit on EV (every W low)
-xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vdp 0 tapmux
-xpi ev od 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
+xclk clk vdl ckd ckc vdl 0 clkin
+xdll ckd rst vdl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
+* D path at code 0: tapmux with SE0 and SO0 on (static selects), pi with every segment on EV (every W low)
+xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 vaux 0 0 0 0 0 0 0 vctrl vpb ev od vdp 0 tapmux
+xpi ev od 0 0 0 0 0 0 0 0 0 0 d vdp 0 pi
 * C path: rcell on the DLL's VCTRL and VPB; the core on tap 8 (MS8 high, MSB8 low; the other MSk low, MSBk high),
 * EN high, VREF 1.00 V through 10 kOhm; cpath with its dither loads off (DTHB0 = DTHB1 high), RST = DLL_RST
 vref vr 0 1.0
 rref vr vref 10k
 xrc ckc ckr vctrl vpb vcr 0 rcell
-xcore ckr vref vaux 0 0 vaux 0 0 0 vaux vaux 0 vaux vaux vaux cout vreg vcr 0 core
+xcore ckr vref vaux 0 0 vaux 0 0 0 cout vreg vcr 0 core
 xcp cout d vaux vaux rst vctrl vpb early vcp 0 cpath
 .save v(vaux) v(tap0) v(tap4) v(tap16) v(fine) v(ckd) v(ckc) v(ckr) v(cout) v(xcp.c) v(d) v(vreg) i(vcp)
 .tran 100p {tstop}

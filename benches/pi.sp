@@ -2,9 +2,10 @@ pi: the interpolator's 33 steps at code n = 0 behind the locked reference DLL an
 * The locked rdll (clock and reset as in the dll bench) drives tapmux at n = 0 (SE0 and SO0 on: TAP0 to the even
 * node, TAP1 to the odd node, every other switch off), and pi turns EV and OD into D. D is loaded by its next
 * stage, the C path's bbpd_m: a real cpath instance whose line input COUT is held low (its shaper and pi_rep also
-* load VCTRL and VPB as in the sensor). The weights are bench sources, 100 ps edges through 100 Ohm, stepping
-* k = 0..32 one clock cycle at a time after lock: Wi rises (WBi falls) 3.3 ns after the TAP0 edge that closes step
-* i, while EV, OD and X are settled, so each TAP0 rising edge of cycle j0 + k carries step k.
+* load VCTRL and VPB as in the sensor). The ten segment selects W0-W9 are bench sources, 100 ps edges through
+* 100 Ohm, stepping k = 0..32 through the controller's map one clock cycle at a time after lock: each change comes
+* 3.3 ns after the TAP0 edge that closes the step before, while EV, OD and X are settled, so each TAP0 rising edge
+* of cycle j0 + k carries step k.
 * Start: to save simulated time the DLL starts near its lock point. The control section first finds, with short
 * runs of the same circuit (four of the DLL's cells, TAP0 -> TAP4, on the first edge, before the gear starts), the
 * VCTRL initial value that puts the line at 7.8 ns; the bench then runs from there with .ic: a 0.3 ns reset pulse
@@ -12,10 +13,10 @@ pi: the interpolator's 33 steps at code n = 0 behind the locked reference DLL an
 * The bench prints lock_error_ps (TAP16 against the next TAP0, last cycle before the steps) and checks FINE.
 * Each step's delay is D's rising edge minus TAP0's rising edge of the same cycle, so the DLL's FINE dither (a
 * few ps at TAP16, 1/16 of it at TAP1) stays out of the figures. LSB = tap_ps / 32, tap_ps the measured TAP1 - TAP0.
-* Prints inl_lsb, dnl_lsb (worst magnitudes against the end-point line), span_ps (D at k = 32 minus k = 0),
-* tap_ps, mux_skew_ps (odd path TAP1 -> OD minus even path TAP0 -> EV, at the ramps' mid-points, mean of the 33
-* steps), ramp_ns (shorter of the EV and OD 10-90% falls, the edges that make D's rising edge), ramp_rise_ns,
-* tapmux_uw, pi_uw, lock_error_ps.
+* Prints inl_lsb, dnl_lsb (worst magnitudes against the end-point line), monotonic (1 if every step is later than
+* the one before), span_ps (D at k = 32 minus k = 0), tap_ps, mux_skew_ps (odd path TAP1 -> OD minus even path
+* TAP0 -> EV, at the ramps' mid-points, mean of the 33 steps), ramp_ns (shorter of the EV and OD 10-90% falls, the
+* edges that make D's rising edge), ramp_rise_ns, tapmux_uw, pi_uw, lock_error_ps; ngspice's rusage at the end.
 .include ../spice/rdll.spice
 .include ../spice/tapmux.spice
 .include ../spice/pi.spice
@@ -37,75 +38,55 @@ xck2 ckd ck2 vaux 0 sg13g2_inv_2
 vrst rst0 0 pwl(0 {vdd} {trst} {vdd} {trst+100p} 0)
 rrst rst0 rst 50
 .ic v(vctrl)={vc0}
-xdll ckd rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
+xdll ckd rst vdl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vctrl vpb bbpd win fine vdl 0 rdll
 * select lines at n = 0 (static): SE0, SO0 on; the controller's bridges are static here
-xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vaux vaux 0 0 0 0 0 0 0 0 vaux vaux vaux vaux vaux vaux vaux vctrl vpb ev od vtm 0 tapmux
-* weights: Wi rises at the end of step i (100 ps edges, 100 Ohm); pi makes WBi with its own kit gates (R18)
-vw0 w0s 0 pwl(0 0 {6n + 10n*(j0 + 0)} 0 {6.1n + 10n*(j0 + 0)} {vdd})
+xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vaux 0 0 0 0 0 0 0 0 vaux 0 0 0 0 0 0 0 vctrl vpb ev od vtm 0 tapmux
+* weights: the controller's map for step k (c = k at n = 0): a = min(k/4, 7) of W0-W6 high, then W7 for b = k - 4a
+* of 1, W7 W8 for 2, W7 W9 for 3, W7 W8 W9 for 4 (k = 32); each change 3.3 ns after the TAP0 edge that closes the
+* step before (100 ps edges, 100 Ohm); pi makes W and WB with its own kit gates (R18)
+vw0 w0s 0 pwl(0 0 {6n + 10n*(j0 + 3)} 0 {6.1n + 10n*(j0 + 3)} {vdd})
 rw0 w0s w0 100
-vw1 w1s 0 pwl(0 0 {6n + 10n*(j0 + 1)} 0 {6.1n + 10n*(j0 + 1)} {vdd})
+vw1 w1s 0 pwl(0 0 {6n + 10n*(j0 + 7)} 0 {6.1n + 10n*(j0 + 7)} {vdd})
 rw1 w1s w1 100
-vw2 w2s 0 pwl(0 0 {6n + 10n*(j0 + 2)} 0 {6.1n + 10n*(j0 + 2)} {vdd})
+vw2 w2s 0 pwl(0 0 {6n + 10n*(j0 + 11)} 0 {6.1n + 10n*(j0 + 11)} {vdd})
 rw2 w2s w2 100
-vw3 w3s 0 pwl(0 0 {6n + 10n*(j0 + 3)} 0 {6.1n + 10n*(j0 + 3)} {vdd})
+vw3 w3s 0 pwl(0 0 {6n + 10n*(j0 + 15)} 0 {6.1n + 10n*(j0 + 15)} {vdd})
 rw3 w3s w3 100
-vw4 w4s 0 pwl(0 0 {6n + 10n*(j0 + 4)} 0 {6.1n + 10n*(j0 + 4)} {vdd})
+vw4 w4s 0 pwl(0 0 {6n + 10n*(j0 + 19)} 0 {6.1n + 10n*(j0 + 19)} {vdd})
 rw4 w4s w4 100
-vw5 w5s 0 pwl(0 0 {6n + 10n*(j0 + 5)} 0 {6.1n + 10n*(j0 + 5)} {vdd})
+vw5 w5s 0 pwl(0 0 {6n + 10n*(j0 + 23)} 0 {6.1n + 10n*(j0 + 23)} {vdd})
 rw5 w5s w5 100
-vw6 w6s 0 pwl(0 0 {6n + 10n*(j0 + 6)} 0 {6.1n + 10n*(j0 + 6)} {vdd})
+vw6 w6s 0 pwl(0 0 {6n + 10n*(j0 + 27)} 0 {6.1n + 10n*(j0 + 27)} {vdd})
 rw6 w6s w6 100
-vw7 w7s 0 pwl(0 0 {6n + 10n*(j0 + 7)} 0 {6.1n + 10n*(j0 + 7)} {vdd})
+vw7 w7s 0 pwl(0 0 {6n + 10n*(j0 + 0)} 0 {6.1n + 10n*(j0 + 0)} {vdd}
++ {6n + 10n*(j0 + 3)} {vdd} {6.1n + 10n*(j0 + 3)} 0 {6n + 10n*(j0 + 4)} 0 {6.1n + 10n*(j0 + 4)} {vdd}
++ {6n + 10n*(j0 + 7)} {vdd} {6.1n + 10n*(j0 + 7)} 0 {6n + 10n*(j0 + 8)} 0 {6.1n + 10n*(j0 + 8)} {vdd}
++ {6n + 10n*(j0 + 11)} {vdd} {6.1n + 10n*(j0 + 11)} 0 {6n + 10n*(j0 + 12)} 0 {6.1n + 10n*(j0 + 12)} {vdd}
++ {6n + 10n*(j0 + 15)} {vdd} {6.1n + 10n*(j0 + 15)} 0 {6n + 10n*(j0 + 16)} 0 {6.1n + 10n*(j0 + 16)} {vdd}
++ {6n + 10n*(j0 + 19)} {vdd} {6.1n + 10n*(j0 + 19)} 0 {6n + 10n*(j0 + 20)} 0 {6.1n + 10n*(j0 + 20)} {vdd}
++ {6n + 10n*(j0 + 23)} {vdd} {6.1n + 10n*(j0 + 23)} 0 {6n + 10n*(j0 + 24)} 0 {6.1n + 10n*(j0 + 24)} {vdd}
++ {6n + 10n*(j0 + 27)} {vdd} {6.1n + 10n*(j0 + 27)} 0 {6n + 10n*(j0 + 28)} 0 {6.1n + 10n*(j0 + 28)} {vdd})
 rw7 w7s w7 100
-vw8 w8s 0 pwl(0 0 {6n + 10n*(j0 + 8)} 0 {6.1n + 10n*(j0 + 8)} {vdd})
+vw8 w8s 0 pwl(0 0 {6n + 10n*(j0 + 1)} 0 {6.1n + 10n*(j0 + 1)} {vdd}
++ {6n + 10n*(j0 + 2)} {vdd} {6.1n + 10n*(j0 + 2)} 0 {6n + 10n*(j0 + 5)} 0 {6.1n + 10n*(j0 + 5)} {vdd}
++ {6n + 10n*(j0 + 6)} {vdd} {6.1n + 10n*(j0 + 6)} 0 {6n + 10n*(j0 + 9)} 0 {6.1n + 10n*(j0 + 9)} {vdd}
++ {6n + 10n*(j0 + 10)} {vdd} {6.1n + 10n*(j0 + 10)} 0 {6n + 10n*(j0 + 13)} 0 {6.1n + 10n*(j0 + 13)} {vdd}
++ {6n + 10n*(j0 + 14)} {vdd} {6.1n + 10n*(j0 + 14)} 0 {6n + 10n*(j0 + 17)} 0 {6.1n + 10n*(j0 + 17)} {vdd}
++ {6n + 10n*(j0 + 18)} {vdd} {6.1n + 10n*(j0 + 18)} 0 {6n + 10n*(j0 + 21)} 0 {6.1n + 10n*(j0 + 21)} {vdd}
++ {6n + 10n*(j0 + 22)} {vdd} {6.1n + 10n*(j0 + 22)} 0 {6n + 10n*(j0 + 25)} 0 {6.1n + 10n*(j0 + 25)} {vdd}
++ {6n + 10n*(j0 + 26)} {vdd} {6.1n + 10n*(j0 + 26)} 0 {6n + 10n*(j0 + 29)} 0 {6.1n + 10n*(j0 + 29)} {vdd}
++ {6n + 10n*(j0 + 30)} {vdd} {6.1n + 10n*(j0 + 30)} 0 {6n + 10n*(j0 + 31)} 0 {6.1n + 10n*(j0 + 31)} {vdd})
 rw8 w8s w8 100
-vw9 w9s 0 pwl(0 0 {6n + 10n*(j0 + 9)} 0 {6.1n + 10n*(j0 + 9)} {vdd})
+vw9 w9s 0 pwl(0 0 {6n + 10n*(j0 + 2)} 0 {6.1n + 10n*(j0 + 2)} {vdd}
++ {6n + 10n*(j0 + 3)} {vdd} {6.1n + 10n*(j0 + 3)} 0 {6n + 10n*(j0 + 6)} 0 {6.1n + 10n*(j0 + 6)} {vdd}
++ {6n + 10n*(j0 + 7)} {vdd} {6.1n + 10n*(j0 + 7)} 0 {6n + 10n*(j0 + 10)} 0 {6.1n + 10n*(j0 + 10)} {vdd}
++ {6n + 10n*(j0 + 11)} {vdd} {6.1n + 10n*(j0 + 11)} 0 {6n + 10n*(j0 + 14)} 0 {6.1n + 10n*(j0 + 14)} {vdd}
++ {6n + 10n*(j0 + 15)} {vdd} {6.1n + 10n*(j0 + 15)} 0 {6n + 10n*(j0 + 18)} 0 {6.1n + 10n*(j0 + 18)} {vdd}
++ {6n + 10n*(j0 + 19)} {vdd} {6.1n + 10n*(j0 + 19)} 0 {6n + 10n*(j0 + 22)} 0 {6.1n + 10n*(j0 + 22)} {vdd}
++ {6n + 10n*(j0 + 23)} {vdd} {6.1n + 10n*(j0 + 23)} 0 {6n + 10n*(j0 + 26)} 0 {6.1n + 10n*(j0 + 26)} {vdd}
++ {6n + 10n*(j0 + 27)} {vdd} {6.1n + 10n*(j0 + 27)} 0 {6n + 10n*(j0 + 30)} 0 {6.1n + 10n*(j0 + 30)} {vdd})
 rw9 w9s w9 100
-vw10 w10s 0 pwl(0 0 {6n + 10n*(j0 + 10)} 0 {6.1n + 10n*(j0 + 10)} {vdd})
-rw10 w10s w10 100
-vw11 w11s 0 pwl(0 0 {6n + 10n*(j0 + 11)} 0 {6.1n + 10n*(j0 + 11)} {vdd})
-rw11 w11s w11 100
-vw12 w12s 0 pwl(0 0 {6n + 10n*(j0 + 12)} 0 {6.1n + 10n*(j0 + 12)} {vdd})
-rw12 w12s w12 100
-vw13 w13s 0 pwl(0 0 {6n + 10n*(j0 + 13)} 0 {6.1n + 10n*(j0 + 13)} {vdd})
-rw13 w13s w13 100
-vw14 w14s 0 pwl(0 0 {6n + 10n*(j0 + 14)} 0 {6.1n + 10n*(j0 + 14)} {vdd})
-rw14 w14s w14 100
-vw15 w15s 0 pwl(0 0 {6n + 10n*(j0 + 15)} 0 {6.1n + 10n*(j0 + 15)} {vdd})
-rw15 w15s w15 100
-vw16 w16s 0 pwl(0 0 {6n + 10n*(j0 + 16)} 0 {6.1n + 10n*(j0 + 16)} {vdd})
-rw16 w16s w16 100
-vw17 w17s 0 pwl(0 0 {6n + 10n*(j0 + 17)} 0 {6.1n + 10n*(j0 + 17)} {vdd})
-rw17 w17s w17 100
-vw18 w18s 0 pwl(0 0 {6n + 10n*(j0 + 18)} 0 {6.1n + 10n*(j0 + 18)} {vdd})
-rw18 w18s w18 100
-vw19 w19s 0 pwl(0 0 {6n + 10n*(j0 + 19)} 0 {6.1n + 10n*(j0 + 19)} {vdd})
-rw19 w19s w19 100
-vw20 w20s 0 pwl(0 0 {6n + 10n*(j0 + 20)} 0 {6.1n + 10n*(j0 + 20)} {vdd})
-rw20 w20s w20 100
-vw21 w21s 0 pwl(0 0 {6n + 10n*(j0 + 21)} 0 {6.1n + 10n*(j0 + 21)} {vdd})
-rw21 w21s w21 100
-vw22 w22s 0 pwl(0 0 {6n + 10n*(j0 + 22)} 0 {6.1n + 10n*(j0 + 22)} {vdd})
-rw22 w22s w22 100
-vw23 w23s 0 pwl(0 0 {6n + 10n*(j0 + 23)} 0 {6.1n + 10n*(j0 + 23)} {vdd})
-rw23 w23s w23 100
-vw24 w24s 0 pwl(0 0 {6n + 10n*(j0 + 24)} 0 {6.1n + 10n*(j0 + 24)} {vdd})
-rw24 w24s w24 100
-vw25 w25s 0 pwl(0 0 {6n + 10n*(j0 + 25)} 0 {6.1n + 10n*(j0 + 25)} {vdd})
-rw25 w25s w25 100
-vw26 w26s 0 pwl(0 0 {6n + 10n*(j0 + 26)} 0 {6.1n + 10n*(j0 + 26)} {vdd})
-rw26 w26s w26 100
-vw27 w27s 0 pwl(0 0 {6n + 10n*(j0 + 27)} 0 {6.1n + 10n*(j0 + 27)} {vdd})
-rw27 w27s w27 100
-vw28 w28s 0 pwl(0 0 {6n + 10n*(j0 + 28)} 0 {6.1n + 10n*(j0 + 28)} {vdd})
-rw28 w28s w28 100
-vw29 w29s 0 pwl(0 0 {6n + 10n*(j0 + 29)} 0 {6.1n + 10n*(j0 + 29)} {vdd})
-rw29 w29s w29 100
-vw30 w30s 0 pwl(0 0 {6n + 10n*(j0 + 30)} 0 {6.1n + 10n*(j0 + 30)} {vdd})
-rw30 w30s w30 100
-vw31 w31s 0 pwl(0 0 {6n + 10n*(j0 + 31)} 0 {6.1n + 10n*(j0 + 31)} {vdd})
-rw31 w31s w31 100
-xpi ev od w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 d vpi 0 pi
+xpi ev od w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 d vpi 0 pi
 * D's next stage: the C path's bbpd_m (a real cpath; COUT held low, dither lines high)
 xcp 0 d vaux vaux rst vctrl vpb early vaux 0 cpath
 .save v(vaux) v(ckd) v(tap0) v(tap1) v(tap4) v(tap16) v(ev) v(od) v(d) v(fine) i(vtm) i(vpi)
@@ -205,6 +186,7 @@ let lsb = tap/32
 let span = tk[32] - tk[0]
 let inl = 0
 let dnl = 0
+let mono = 1
 let k = 0
 while k < 33
   let e = abs(tk[k] - tk[0] - k*span/32)/lsb
@@ -215,6 +197,9 @@ while k < 33
     let e = abs(tk[k+1] - tk[k] - span/32)/lsb
     if e > dnl
       let dnl = e
+    end
+    if tk[k+1] - tk[k] <= 0
+      let mono = 0
     end
   end
   let k = k + 1
@@ -251,6 +236,7 @@ echo "lock_error_ps = $&lock_error_ps"
 if fin > vh
   echo "inl_lsb = $&inl_lsb"
   echo "dnl_lsb = $&dnl_lsb"
+  echo "monotonic = $&mono"
   echo "span_ps = $&span_ps"
   echo "tap_ps = $&tap_ps"
   echo "mux_skew_ps = $&mux_skew_ps"
@@ -265,5 +251,7 @@ let delay_ps = tk*1e12
 let tap_each_ps = sp*1e12
 let skew_each_ps = mk*1e12
 print delay_ps tap_each_ps skew_each_ps
+* the run's cost (time points, CPU) for the log
+rusage all
 .endc
 .end

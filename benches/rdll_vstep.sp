@@ -1,5 +1,5 @@
 rdll_vstep: open-loop tap 10 move for a 40 mV VDD step (the rdll's part of the ripple budget)
-* The rdll's line, pump, bias and loop filter as in spice/rdll.spice, with the pump off (RST, DONE, C, F low):
+* The rdll's line, pump, bias and loop filter as in spice/rdll.spice, with the pump off (RST, ENB, DONE, C, F low):
 * VCTRL and VPB are held by the filter capacitors alone. VCTRL starts at its typical lock value (vlock, from the dll
 * bench at tt 30 C). VDD steps by 40 mV through a 1 Ohm source resistance with a 200 ps edge. The clock drivers
 * sit on their own supply, so the move is the rdll's alone. Prints tap10_move_ps: the largest change of the CKD to
@@ -36,7 +36,9 @@ xl13 o12 o13 tap13 vctrl vpb vddd 0 dcell
 xl14 o13 o14 tap14 vctrl vpb vddd 0 dcell
 xl15 o14 o15 tap15 vctrl vpb vddd 0 dcell
 xl16 o15 o16 tap16 vctrl vpb vddd 0 dcell
-xl17 o16 o17 t17 vctrl vpb vddd 0 dcell
+* cell 16's OUT load as in rdll: a next cell's input pair (gates only)
+xl17p vddd o16 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xl17n 0 o16 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xq0 ck1q tap0 vddd 0 sg13g2_inv_1
 xqck clkq ck1q vddd 0 sg13g2_inv_2
 xfl0 q0 qn0 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
@@ -46,7 +48,7 @@ xfl3 q3 qn3 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl4 q4 qn4 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 xfl5 q5 qn5 clkq 0 vddd vddd 0 sg13g2_dfrbp_1
 * pump off: no reset, no count, no gear (FEN high, but DONE low keeps FAST off)
-xcp vctrl vpb 0 0 0 vddd 0 vddd 0 vddd 0 vddd 0 cp
+xcp vctrl vpb 0 0 0 0 vddd 0 vddd 0 vddd 0 vddd 0 cp
 * tapmux switches (TAP8, TAP9 selected), as in the dll bench
 xg0 tap0 muxe 0 vdda vdda 0 tg
 xg1 tap1 muxo 0 vdda vdda 0 tg

@@ -16,6 +16,19 @@ class MeasureError(Exception):
     pass
 
 
+# What ngspice prints when a run can't be trusted. d_cosim that fails to load its library only prints a message,
+# and the run goes on without the controller.
+SIMULATOR_FAILURES = ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR", "failed to load",
+                      "Cannot open")
+
+
+def check_log(name, text, where):
+    """Raise if an ngspice log shows a failure of the simulator."""
+    for bad in SIMULATOR_FAILURES:
+        if bad in text:
+            raise MeasureError(f"{name}: ngspice printed '{bad}'; see {where}")
+
+
 def read_raw(path, names=None):
     """Read an ngspice binary raw file (real transient data) into {lower-case name: numpy array}."""
     try:
@@ -155,11 +168,40 @@ def worst_abs(values):
     return max(abs(v) for v in values)
 
 
+def average(t, v, start, stop):
+    """The time average of v over [start, stop]."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g}-{stop:.4g} s lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+
 def average_power_w(t, i_supply, vdd, start, stop):
     """Average power drawn from a supply source over [start, stop]; ngspice's source current is negative when the
     source delivers, so the power is -vdd * mean(i)."""
-    t, i_supply = np.asarray(t, float), np.asarray(i_supply, float)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"power window {start:.4g}-{stop:.4g} s lies outside the run")
-    grid = np.linspace(start, stop, 20001)
-    return float(-vdd * np.trapezoid(np.interp(grid, t, i_supply), grid) / (stop - start))
+    return -vdd * average(t, i_supply, start, stop)
+
+
+RUSAGE = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+          "cpu_s": "Transient analysis time", "load_s": "Transient load time"}
+
+
+def parse_rusage(text):
+    """The `rusage all` blocks of an ngspice log, in order: [{field: value}] for the fields of RUSAGE (cumulative
+    counters of the run); a block that lacks a field or has a garbled number is an error."""
+    blocks, current = [], {}
+    for line in text.splitlines():
+        for key, label in RUSAGE.items():
+            found = re.fullmatch(rf"\s*{re.escape(label)}\s*=\s*(\S+)\s*", line)
+            if found:
+                try:
+                    current[key] = float(found[1])
+                except ValueError:
+                    raise MeasureError(f"rusage: '{line.strip()}' is not a number") from None
+        if current.keys() == RUSAGE.keys():
+            blocks.append(current)
+            current = {}
+    if current:
+        raise MeasureError(f"rusage: a block ends without {sorted(RUSAGE.keys() - current.keys())}")
+    return blocks

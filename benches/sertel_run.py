@@ -20,7 +20,12 @@ T_RST = 5e-9          # RST_N rises here; the controller's two-flop release lets
 T_LOAD = (38e-9, 52e-9)  # LOAD high over the edges at 40 and 50 ns, after the release: taken at 40 ns (R15)
 T_EN = 60e-9          # EN rises here, after the LOAD pulse
 T_STOP = 3.2e-6       # the first_code row is 3 us from EN; a run that has no code by then has failed
-CONVERSION_S = 360e-9  # back-to-back conversions: 9 decisions of 4 clock cycles
+DECISION_CYCLES = 3   # clock cycles a decision (rtl/README.md)
+CONVERSION_S = 9 * DECISION_CYCLES * 10e-9  # back-to-back conversions: 9 decisions
+T_MOVE = 20e-9        # the supply's move to the other end of its range, a ramp
+T_SUPPLY_SETTLE = 150e-9  # after the move, before LOAD restarts the conversion (VREG's settling, checked in measure)
+T_LOAD_AGAIN = 15e-9  # the restart's LOAD pulse: high over one clock edge
+VREG_SETTLED_V = 0.1e-3  # VREG over the clock period before the restart against the period before the supply code
 
 
 @dataclasses.dataclass
@@ -31,8 +36,9 @@ class Run:
     trim: bool                  # TRIM input: 1 = production trim, 0 = measure
     m_in: int = 0               # M_IN loaded with LOAD before EN (measure runs)
     ripple_mv: float = 0.0      # peak-to-peak square ripple switched on at the first CODE_VALID (12.5 MHz)
-    vdd_after: float = 0.0      # volts: the supply source ramps here (20 ns) from the first CODE_VALID on
-    codes: int = 1              # back-to-back single codes to wait for
+    vdd_after: float = 0.0      # volts: the supply ramps here from the first CODE_VALID on; once VREG has settled,
+                                # a LOAD pulse restarts the conversion, whose code is the supply row's (R24)
+    codes: int = 1              # back-to-back single codes to wait for (with vdd_after: 2, the first and the restarted)
 
 
 @dataclasses.dataclass
@@ -46,6 +52,11 @@ class Result:
     power_mw: float
     t_valid: float
     log: str
+    cpu_min: float = 0.0        # ngspice's transient analysis time (rusage), minutes of one thread
+    sim_us: float = 0.0         # simulated length of the run
+    points_per_ns: float = 0.0  # accepted time points a simulated ns
+    rejected_pct: float = 0.0   # rejected time points, % of all
+    vreg_settle_mv: float = 0.0  # supply runs: VREG before the restart against before the supply code
 
 
 def mux_taps(path=ROOT / "spice/core.spice"):
@@ -119,13 +130,13 @@ def deck(run, header, netlist, folder):
     for node, wave in logic.items():
         lines += [f"V{node} s_{node} 0 {wave}", f"R{node} s_{node} {node} 100"]
     lines += ["XS " + " ".join(ports) + " sertel"]
-    saved = ["v(xs.d)", "v(xs.xcp.c)", "v(code_valid)", "v(locked)", "v(lock_fail)", "v(en)", "i(vsup)"]
+    saved = ["v(xs.d)", "v(xs.xcp.c)", "v(code_valid)", "v(locked)", "v(lock_fail)", "v(en)", "v(load)", "i(vsup)"]
     saved += [f"v({b})" for b in bits("code", 9)] + [f"v(xs.ms{k})" for k in mux_taps()]
     saved += [f"v({b})" for b in bits("m", 5)]
     # where a run stands when no code comes: the DLL's reset, flags and control voltage, the regulator, EARLY
     saved += ["v(xs.dll_rst)", "v(xs.bbpd)", "v(xs.win)", "v(xs.fine)", "v(xs.vctrl)", "v(xs.vreg)", "v(xs.early)"]
     high = 0.92 * vdd
-    t_stop = T_STOP + (run.codes - 1) * CONVERSION_S
+    t_stop = T_STOP + after_first_code(run)
     lines += [".save " + " ".join(saved),
               f".tran 100p {t_stop}",
               ".control",
@@ -146,7 +157,7 @@ def deck(run, header, netlist, folder):
               "  if seen = 0",
               f"    if v(code_valid)[n] > {high}",
               "      let seen = 1",
-              f"      let t_end = t_now + {(run.codes - 1) * CONVERSION_S + 1e-9}",
+              f"      let t_end = t_now + {after_first_code(run) + 1e-9}",
               *event_lines(run),
               "    end",
               "  end",
@@ -180,8 +191,16 @@ def deck(run, header, netlist, folder):
     return path
 
 
+def after_first_code(run):
+    """Simulated time that a run needs after its first CODE_VALID."""
+    if run.vdd_after:
+        return 1e-9 + T_MOVE + T_SUPPLY_SETTLE + T_LOAD_AGAIN + CONVERSION_S + 2 * DECISION_CYCLES * 10e-9
+    return (run.codes - 1) * CONVERSION_S
+
+
 def event_lines(run):
-    """Control lines run once, at the first CODE_VALID: the ripple switched on, or the supply's move started."""
+    """Control lines run once, at the first CODE_VALID: the ripple switched on, or the supply's move started and,
+    once VREG has settled, a LOAD pulse (the same M_IN) that restarts the conversion at the new supply (R24)."""
     if run.ripple_mv and run.vdd_after:
         raise sm.MeasureError(f"{run.name}: a run takes the ripple or the supply move, not both")
     if run.ripple_mv:
@@ -189,8 +208,15 @@ def event_lines(run):
         return ["      let t_on = t_now + 1n",
                 f"      alter @vrip[pulse] = [ {-half} {half} $&t_on 1n 1n 39n 80n ]"]
     if run.vdd_after:
-        return ["      let t_a = t_now + 1n", "      let t_b = t_now + 21n",
-                f"      alter @vmove[pwl] = [ 0 0 $&t_a 0 $&t_b {run.vdd_after - run.vdd} ]"]
+        if run.trim:
+            raise sm.MeasureError(f"{run.name}: LOAD restarts a trim from its search; the supply move is a measure run's")
+        l0, l1 = T_LOAD
+        first = f"0 0 {l0} 0 {l0 + 1e-10} {run.vdd} {l1} {run.vdd} {l1 + 1e-10} 0"
+        return ["      let t_a = t_now + 1n", f"      let t_b = t_a + {T_MOVE}",
+                f"      alter @vmove[pwl] = [ 0 0 $&t_a 0 $&t_b {run.vdd_after - run.vdd} ]",
+                f"      let t_c = t_b + {T_SUPPLY_SETTLE}", "      let t_d = t_c + 0.1n",
+                f"      let t_e = t_c + {T_LOAD_AGAIN}", "      let t_f = t_e + 0.1n",
+                f"      alter @vload[pwl] = [ {first} $&t_c 0 $&t_d {run.vdd} $&t_e {run.vdd} $&t_f 0 ]"]
     return []
 
 
@@ -222,9 +248,7 @@ def check_exit(name, folder, code):
 def measure(run, folder):
     """The figures of a finished run, from its log and raw file."""
     text = (folder / "run.log").read_text(errors="replace")
-    for bad in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
-        if bad in text:
-            raise sm.MeasureError(f"{run.name}: ngspice printed '{bad}'; see {folder / 'run.log'}")
+    sm.check_log(run.name, text, folder / "run.log")
     raw = sm.read_raw(folder / "run.raw")
     t, vdd = raw["time"], run.vdd
     if raw["v(lock_fail)"].max() > vdd / 2:
@@ -238,13 +262,16 @@ def measure(run, folder):
         raise sm.MeasureError(f"{run.name}: no code by {t[-1] * 1e6:.3f} us; " + where_it_stood(t, raw, vdd))
     t_valid = sm.first_rise(t, raw["v(code_valid)"], vdd)
     rises = sm.crossings(t, raw["v(code_valid)"], vdd / 2, "rise")
+    settle = 0.0
+    if run.vdd_after:
+        rises, settle = restarted_code(run, t, raw, rises)
     if len(rises) < run.codes:
         raise sm.MeasureError(f"{run.name}: {len(rises)} codes, {run.codes} wanted")
     codes = [sm.bus_at(t, [raw[f"v(code{k})"] for k in range(9)], when + 0.5e-9, vdd) for when in rises[:run.codes]]
     code = codes[0]
     taps = mux_taps()
     m = taps[sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in taps], t_valid + 0.5e-9, vdd)]
-    # The last decision's edges: the reference and sensing edges at the phase detector two to three clock periods
+    # The last decision's edges: the reference and sensing edges at the phase detector one to two clock periods
     # before CODE_VALID, while the trial code N | 1 was set (rtl/README.md gives the decision's timing).
     # The trimmed tap M is read from the one-hot MS lines (the M port holds it only after the trim's 16 codes).
     d_edges = sm.crossings(t, raw["v(xs.d)"], vdd / 2, "rise")
@@ -257,12 +284,41 @@ def measure(run, folder):
     if periods < 10:
         raise sm.MeasureError(f"{run.name}: only {periods} clock periods from LOCKED to the first code")
     power = sm.average_power_w(t, raw["i(vsup)"], vdd, t_valid - periods * 10e-9, t_valid)
-    return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid, str(folder / "run.log"))
+    cost = sm.parse_rusage(text)
+    if not cost:
+        raise sm.MeasureError(f"{run.name}: no rusage figures in {folder / 'run.log'}")
+    last = cost[-1]
+    points = last["accepted"] + last["rejected"]
+    return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid,
+                  str(folder / "run.log"), cpu_min=last["cpu_s"] / 60, sim_us=t[-1] * 1e6,
+                  points_per_ns=last["accepted"] / (t[-1] * 1e9), rejected_pct=100 * last["rejected"] / points,
+                  vreg_settle_mv=settle * 1e3)
 
 
-# The controller decides at a CLK edge E on EARLY as it was two edges earlier (two flip-flops), and CODE_VALID rises
-# at E. The reference edge that set EARLY for the last decision is therefore the last one before E - 2 periods.
-DECISION_LAG = 20e-9
+def restarted_code(run, t, raw, rises):
+    """The first code, and the code of the conversion that the second LOAD pulse restarted at the other supply end;
+    VREG must have settled by the restart: its mean over the clock period before the restart against the period
+    before that code, within VREG_SETTLED_V."""
+    vdd = run.vdd
+    loads = sm.crossings(t, raw["v(load)"], vdd / 2, "rise")
+    if len(loads) < 2:
+        raise sm.MeasureError(f"{run.name}: the restart's LOAD pulse never came")
+    again = loads[1]
+    later = rises[rises > again + CONVERSION_S - DECISION_CYCLES * 10e-9]
+    if not later.size:
+        raise sm.MeasureError(f"{run.name}: no code from the conversion restarted at {again * 1e6:.3f} us")
+    before = sm.average(t, raw["v(xs.vreg)"], again - 10e-9, again)
+    after = sm.average(t, raw["v(xs.vreg)"], later[0] - 10e-9, later[0])
+    if abs(after - before) > VREG_SETTLED_V:
+        raise sm.MeasureError(f"{run.name}: VREG moved {(after - before) * 1e3:+.3f} mV during the restarted "
+                              f"conversion: it had not settled {T_SUPPLY_SETTLE * 1e9:.0f} ns after the supply's move")
+    return [rises[0], later[0]], after - before
+
+
+# The controller decides at a CLK edge E on EARLY as its one synchroniser flop sampled it an edge earlier, and
+# CODE_VALID rises at E. The reference edge that set EARLY for the last decision is therefore the last one before
+# E - 1 period (rtl/README.md).
+DECISION_LAG = 10e-9
 
 
 def where_it_stood(t, raw, vdd):

@@ -17,21 +17,15 @@ vref vr 0 1.0
 rref vr vref 10k
 ven en 0 {vdd}
 vms6 ms6 0 0
-vmsb6 msb6 0 {vdd}
 vms7 ms7 0 0
-vmsb7 msb7 0 {vdd}
 vms8 ms8 0 {vdd}
-vmsb8 msb8 0 0
 vms9 ms9 0 0
-vmsb9 msb9 0 {vdd}
 vms10 ms10 0 0
-vmsb10 msb10 0 {vdd}
 vms11 ms11 0 0
-vmsb11 msb11 0 {vdd}
 * instance a: input stage and core on supply vdda
 xin1a ck2a ck1 vdda 0 sg13g2_inv_2
 xin2a ckca ck2a vdda 0 sg13g2_inv_2
-xa ckca vref en ms6 ms7 ms8 ms9 ms10 ms11 msb6 msb7 msb8 msb9 msb10 msb11 couta vrega vdda 0 core
+xa ckca vref en ms6 ms7 ms8 ms9 ms10 ms11 couta vrega vdda 0 core
 xleaf1a couta leafa vdda 0 vdda 0 tg
 xleaf2a 0 leafa 0 vdda vdda 0 tg
 xleaf3a 0 leafa 0 vdda vdda 0 tg
@@ -46,7 +40,7 @@ xleafinva leafoa leafa vdda 0 sg13g2_inv_4
 * instance b: input stage and core on supply vddb
 xin1b ck2b ck1 vddb 0 sg13g2_inv_2
 xin2b ckcb ck2b vddb 0 sg13g2_inv_2
-xb ckcb vref en ms6 ms7 ms8 ms9 ms10 ms11 msb6 msb7 msb8 msb9 msb10 msb11 coutb vregb vddb 0 core
+xb ckcb vref en ms6 ms7 ms8 ms9 ms10 ms11 coutb vregb vddb 0 core
 xleaf1b coutb leafb vddb 0 vddb 0 tg
 xleaf2b 0 leafb 0 vddb vddb 0 tg
 xleaf3b 0 leafb 0 vddb vddb 0 tg

@@ -17,7 +17,7 @@ T {MBP diode: 3/8 of a cell's MPS, so each MPS carries 4/3 of the cell's NMOS cu
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=VPB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=VPB}
-C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=vdp}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VDD}
 T {Reset (R14): while RST is high, MRD (a diode of the cells' MNS length, 6 of their width) takes the current of RR from VDD, so VCTRL sits one diode drop at a set current above VSS: the cells' current is then RR's current / 12 at every corner, the start delay about 6 ns (below 8 ns at ss on the steep part of the curve), reached in under 3 cycles from VCTRL = 0 or VDD} 460 -400 0 0 0.15 0.15 {}
 T {MRIP, MRIN: RST inverted for the PMOS switch} 460 -340 0 0 0.15 0.15 {}
@@ -99,7 +99,7 @@ T {MFR FINE reference: narrow and long on VPB, a few hundred times below the cel
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MFR l=23u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l41 lab=vnf}
 C {lab_pin.sym} 1580 -200 0 0 {name=l42 lab=VPB}
-C {lab_pin.sym} 1620 -230 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 1620 -230 0 1 {name=l43 lab=vdp}
 C {lab_pin.sym} 1620 -200 0 1 {name=l44 lab=VDD}
 T {MFN diode: takes the FINE reference for the sink mirror} 1660 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=MFN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +141,7 @@ T {MUP FINE source: equal to MFR, so it matches the sink; always on, its current
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -320 0 0 {name=MUP l=23u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -290 0 1 {name=l69 lab=y}
 C {lab_pin.sym} 2780 -320 0 0 {name=l70 lab=VPB}
-C {lab_pin.sym} 2820 -350 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 2820 -350 0 1 {name=l71 lab=vdp}
 C {lab_pin.sym} 2820 -320 0 1 {name=l72 lab=VDD}
 T {MU1 switch: bbpd_r low (line long): less delay} 2860 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 3220 40 0 1 {name=l88 lab=VDD}
 T {Replica of the bias branch (MBP, MBN) at a fifth of its current: MVP on VPB feeds the diode MVN, whose gate vr then sits at VCTRL (-4..-18 mV off at the lock VCTRL of tt and ff -20 C, fs -20 C, ss and sf 85 C; +-3 mV for the dumps' +-50 nA), the level at which the FINE dumps hold x and y; 2.0-3.0 uA (2.4 uA at tt -20 C)} 2060 300 0 0 0.15 0.15 {}
 T {MVP: MBP's length, a fifth of its width (0.3u against 1.5u)} 2060 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 360 0 0 {name=MVP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 2020 330 0 1 {name=l111 lab=vdp}
 C {lab_pin.sym} 1980 360 0 0 {name=l112 lab=VPB}
 C {lab_pin.sym} 2020 390 0 1 {name=l113 lab=vr}
 C {lab_pin.sym} 2020 360 0 1 {name=l114 lab=VDD}
@@ -200,9 +200,29 @@ T {CD filter to VDD: its share of the filter lifts VCTRL with VDD and cancels th
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CD model=cap_cmim w=32.9u l=32.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 1 {name=l91 lab=VCTRL}
 C {lab_pin.sym} 3600 30 0 1 {name=l92 lab=VDD}
+T {Off (R22): while EN is low (ENB high) MPK holds VCTRL and MPV holds VPB at VSS, and MHD cuts vdp, the source of every PMOS on VPB in cp (MBP, MVP, MFR, MUP): no DC path, and the cells' MPS (on VPB at VSS) hold every MID high behind the stopped clock, as they hold the shapers' outputs; with VPB near VDD instead the MIDs floated to mid-rail and the chain inverters drew about 0.3 mA} 460 120 0 0 0.15 0.15 {}
+T {MPK: 0.3u at minimum length empties the filter from 0.25 V in tens of ns; it leaks well under 1 nA onto VCTRL once EN is high} 460 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MPK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l127 lab=VCTRL}
+C {lab_pin.sym} 380 200 0 0 {name=l128 lab=ENB}
+C {lab_pin.sym} 420 230 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l130 lab=VSS}
+T {MPV: VPB to VSS, as MPK} 460 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MPV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 290 0 1 {name=l131 lab=VPB}
+C {lab_pin.sym} 380 320 0 0 {name=l132 lab=ENB}
+C {lab_pin.sym} 420 350 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 420 320 0 1 {name=l134 lab=VSS}
+T {MHD header of vdp: wide, so its drop (about 3 mV at the bias branch's and replica's current) moves the PMOS mirrors by about 2%} 460 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 440 0 0 {name=MHD l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 410 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 380 440 0 0 {name=l136 lab=ENB}
+C {lab_pin.sym} 420 470 0 1 {name=l137 lab=vdp}
+C {lab_pin.sym} 420 440 0 1 {name=l138 lab=VDD}
 C {iopin.sym} -380 -200 0 1 {name=p1 lab=VCTRL}
 C {iopin.sym} -380 -180 0 1 {name=p2 lab=VPB}
 C {ipin.sym} -380 -160 0 0 {name=p3 lab=RST}
+C {ipin.sym} -380 -150 0 0 {name=p14 lab=ENB}
 C {ipin.sym} -380 -140 0 0 {name=p4 lab=DONE}
 C {ipin.sym} -380 -120 0 0 {name=p5 lab=C}
 C {ipin.sym} -380 -100 0 0 {name=p6 lab=FEN}

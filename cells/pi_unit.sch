@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pi_unit: one of the 32 units of the phase interpolator, two tri-state inverters on one output OUT (the summing node X). W = 0 enables the EV side (even-tap ramp), W = 1 the OD side (odd-tap ramp); exactly one drives OUT. Input devices at the rails, enable devices next to OUT, so a disabled side's toggling input is shielded from OUT.} -300 -400 0 0 0.2 0.2 {}
+T {pi_unit: the weight-1 segment of the phase interpolator (XU7, XU8 of pi), two tri-state inverters on one output OUT (the summing node X). W = 0 enables the EV side (even-tap ramp), W = 1 the OD side (odd-tap ramp); exactly one drives OUT. Input devices at the rails, enable devices next to OUT, so a disabled side's toggling input is shielded from OUT. pi_unit2 and pi_unit4 are these devices at m = 2 and m = 4.} -300 -400 0 0 0.2 0.2 {}
 T {MPE, MPO 0.15u/0.13u input PMOS: minimum width. In an enabled unit the node between input and enable jumps from the summing node's low level to VDD when the ramp arrives and kicks charge into the ramp through the input's gate-drain capacitance; a disabled unit's does not, so the ramps' timing followed the number of enabled units (55 ps over the code at 0.6u, the INL's main term). At minimum width the kick is under 1 ps.} 60 -170 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}

@@ -6,7 +6,8 @@
 #   make rtl-bad      short runs with bad inputs, printing what the controller did
 #   make ctrl-spice   spice/ctrl.spice from the RTL (its trim bracket M_LO, M_HI and the wrapper's bit map)
 #   make ctrl-test    pytest of the report readers, the bench commands, spice/ctrl.spice's ports and generation,
-#                     the R12 bracket case (a whole-line bracket must fail the bench), R15 through d_cosim
+#                     the interpolator's segment map, the R12 bracket case (a whole-line bracket must fail the
+#                     bench), R15 through d_cosim
 #   make flow         the kit's stock OpenROAD flow on sertel_ctrl (flow/run_flow.sh): route and slack figures
 
 CTRL_RTL    := rtl/sertel_ctrl.sv
@@ -93,7 +94,7 @@ rtl-bad: $(CTRL_SIM)/tb_sertel_ctrl.vvp
 
 ctrl-test:
 	$(PYTHON) -m pytest -q tests/test_ctrl_flow_report.py tests/test_ctrl_bench_cmd.py tests/test_ctrl_spice_ports.py \
-	  tests/test_ctrl_spice_gen.py tests/test_ctrl_trim_wrap.py tests/test_ctrl_cosim_r15.py
+	  tests/test_ctrl_spice_gen.py tests/test_ctrl_wmap.py tests/test_ctrl_trim_wrap.py tests/test_ctrl_cosim_r15.py
 
 # ---- OpenROAD flow (build/flow/) ----
 FLOW_HOME ?= /opt/orfs/flow

@@ -1,17 +1,18 @@
 // SERTEL controller: start, lock detection, trim search of the sensing tap M, floor search of the code
 // N = 32 n + k, dither and 16-code averaging (the architecture, sections "Controller" and "Reference DLL start
-// and lock"; the design review R1, R3, R7, R10, R12, R15). rtl/README.md states every rule.
+// and lock"; the design review R1, R3, R7, R10, R12, R15, R18, R23, R25). rtl/README.md states every rule.
 //
 // The trim's bracket [M_LO, M_HI] (R12) is the module's one parameter pair, below: the only place to change it.
-// spice/ctrl.spice (its MS/MSB bridges and port list) is generated from it (`make ctrl-spice`), and the benches
-// read it from the instance.
+// spice/ctrl.spice (its MS bridges and port list) is generated from it (`make ctrl-spice`), and the benches read
+// it from the instance.
 //
 // One clock, CLK (the 100 MHz bench clock). RST_N is asynchronous: it clears every register at once and is
 // released through a two-flop synchroniser. EN, TRIM, LOAD, M_IN and NC_IN come from the radio's logic on CLK.
-// EARLY (bbpd_m, clocked by the reference edge D) and BBPD, WIN, FINE (the DLL's gear flops, clocked by TAP0)
-// are asynchronous to CLK and pass through two flip-flops each.
-// Every output is a flip-flop output (complements from their own flip-flops), so the analog blocks see clean
-// edges one clock-to-output after CLK rises.
+// EARLY (bbpd_m's flip-flop, clocked by the reference edge D) passes one flip-flop, which has one CLK period less
+// the decision logic's delay to resolve; BBPD, WIN, FINE (the DLL's gear flops, clocked by TAP0) pass two.
+// Every output is a flip-flop output, so the analog blocks see clean edges one clock-to-output after CLK rises.
+// Only true selects leave the block (and DTHB, the dither's one line): the analog blocks make every complement
+// with their own kit gates on VDD (R18, R23).
 
 `timescale 1ns / 1ps
 
@@ -35,14 +36,9 @@ module sertel_ctrl #(
     output logic        VREG_EN,
     output logic        DLL_RST,
     output logic [8:0]  SE,
-    output logic [8:0]  SEB,
     output logic [7:0]  SO,
-    output logic [7:0]  SOB,
-    output logic [31:0] W,
-    output logic [31:0] WB,
+    output logic [9:0]  W,
     output logic [24:1] MS,
-    output logic [24:1] MSB,
-    output logic [1:0]  DTH,
     output logic [1:0]  DTHB,
     output logic [8:0]  CODE,
     output logic        CODE_VALID,
@@ -69,7 +65,7 @@ module sertel_ctrl #(
   localparam logic [8:0] N_FIRST = 9'd256;  // first trial of a conversion: n = 8, k = 0
   // The trim's bisection runs on lo = M_LO - 1 (the tap precedes the reference, or "no tap") and hi = M_HI + 1
   // (does not precede, or past the bracket); its first trial (M_LO + M_HI) / 2 lies inside the bracket, and so does
-  // every later one. M_HI - M_LO + 2 outcomes take at most 5 decisions (20 cycles) for any bracket in 1..24.
+  // every later one. M_HI - M_LO + 2 outcomes take at most 5 decisions (15 cycles) for any bracket in 1..24.
   localparam logic [4:0] M_BOT = 5'(M_LO - 1);  // lo at the start: no tap in the bracket precedes
   localparam logic [4:0] M_TOP = 5'(M_HI + 1);  // hi at the start: past the bracket
   localparam logic [4:0] M_FIRST = 5'((M_LO + M_HI) / 2);  // first trial of the trim
@@ -83,7 +79,7 @@ module sertel_ctrl #(
   // ---- Decoders for the analog selects ----
   // Code N = 32 n + k. n even: SE(n/2) passes TAP n, SO(n/2) passes TAP n+1, k units on the odd side.
   // n odd: SO((n-1)/2) passes TAP n, SE((n+1)/2) passes TAP n+1, 32-k units on the odd side.
-  // Units are a thermometer: W[i] = 1 (odd side) for i < count.
+  // Segmented interpolator: W[6:0] seven units of weight 4 (a thermometer), W7 and W8 weight 1, W9 weight 2.
   function automatic logic [8:0] dec_se(input logic [3:0] n);  // n = N[8:5]
     logic [3:0] idx;
     idx = {1'b0, n[3:1]} + {3'd0, n[0]};  // n even: n/2; n odd: (n+1)/2
@@ -94,15 +90,22 @@ module sertel_ctrl #(
     dec_so = 8'd1 << nh;
   endfunction
 
-  function automatic logic [31:0] dec_w(input logic [5:0] nk);  // nk = {n[0], k} = N[5:0]
-    logic [5:0] count;
-    logic [31:0] w;
+  function automatic logic [9:0] dec_w(input logic [5:0] nk);  // nk = {n[0], k} = N[5:0]
+    logic [5:0] count;  // units of 1/32 on the odd side, 0..32
+    logic [2:0] a;  // weight-4 units on, min(count / 4, 7)
+    logic [2:0] b;  // small weight left, count - 4 a: 0..3, 4 only at count = 32
+    logic [9:0] w;
     count = nk[5] ? 6'd32 - {1'b0, nk[4:0]} : {1'b0, nk[4:0]};
-    for (int i = 0; i < 32; i++) w[i] = (6'(i) < count);
+    a = count[5] ? 3'd7 : count[4:2];
+    b = count[5] ? 3'd4 : {1'b0, count[1:0]};
+    for (int i = 0; i < 7; i++) w[i] = (3'(i) < a);
+    w[7] = (b != 3'd0);  // 1, 2, 3, 4
+    w[8] = (b == 3'd2) || (b == 3'd4);  // 2 = 1 + 1, 4 = 1 + 1 + 2
+    w[9] = b[2] | (b == 3'd3);  // 3 = 1 + 2
     dec_w = w;
   endfunction
 
-  // Only the bracket's taps exist in the sensing mux: MS outside [M_LO, M_HI] stays 0 (MSB 1).
+  // Only the bracket's taps exist in the sensing mux: MS outside [M_LO, M_HI] stays 0.
   function automatic logic [24:1] dec_ms(input logic [4:0] tap);
     logic [24:1] ms;
     for (int i = 1; i <= 24; i++) ms[i] = (i >= M_LO) && (i <= M_HI) && (tap == 5'(i));
@@ -129,13 +132,14 @@ module sertel_ctrl #(
   end
 
   // ---- Synchronisers for the asynchronous flags ----
-  logic early_s1, early_s2, bbpd_s1, bbpd_s2, bbpd_s3, win_s1, win_s2, fine_s1, fine_s2;
+  // EARLY comes from bbpd_m's own flip-flop: one flop here, read by the decision one edge later (rtl/README.md,
+  // "One decision").
+  logic early_s1, bbpd_s1, bbpd_s2, bbpd_s3, win_s1, win_s2, fine_s1, fine_s2;
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n) begin
-      {early_s1, early_s2, bbpd_s1, bbpd_s2, bbpd_s3, win_s1, win_s2, fine_s1, fine_s2} <= '0;
+      {early_s1, bbpd_s1, bbpd_s2, bbpd_s3, win_s1, win_s2, fine_s1, fine_s2} <= '0;
     end else begin
       early_s1 <= EARLY;
-      early_s2 <= early_s1;
       bbpd_s1  <= BBPD;
       bbpd_s2  <= bbpd_s1;
       bbpd_s3  <= bbpd_s2;  // previous synchronised sample, for alternations
@@ -154,7 +158,7 @@ module sertel_ctrl #(
   logic [1:0] rs, rs_d;  // run sub-state
   logic mode_trim, mode_trim_d;  // TRIM as sampled when the search started
   logic store_pend, store_pend_d;  // trim running: store M and NC after its 16th code
-  logic [1:0] ph, ph_d;  // cycle within a 4-cycle decision
+  logic [1:0] ph, ph_d;  // cycle within a 3-cycle decision: 0, 1, 2 (decides)
   logic [3:0] bitpos, bitpos_d;  // bit of N under decision, 8 down to 0
   logic [8:0] nacc, nacc_d;  // bits of N kept so far
   logic [8:0] ncur, ncur_d;  // code applied to the reference path (SE, SO, W)
@@ -184,13 +188,15 @@ module sertel_ctrl #(
   logic [8:0] nacc_n;
   logic [12:0] sum_n;
   logic [3:0] ccnt_n;
-  assign lo_n   = early_s2 ? mcur : mlo;  // EARLY = 1: the sensing edge precedes the reference: keep
-  assign hi_n   = early_s2 ? mhi : mcur;
+  assign lo_n   = early_s1 ? mcur : mlo;  // EARLY = 1: the sensing edge precedes the reference: keep
+  assign hi_n   = early_s1 ? mhi : mcur;
   assign span_n = {1'b0, hi_n} - {1'b0, lo_n};
   assign mid_n  = 5'(({1'b0, lo_n} + {1'b0, hi_n}) >> 1);
-  assign nacc_n = early_s2 ? nacc : ncur;  // EARLY = 0: the reference edge precedes: keep the trial bit
+  assign nacc_n = early_s1 ? nacc : ncur;  // EARLY = 0: the reference edge precedes: keep the trial bit
   assign sum_n  = sum + {4'd0, nacc_n};
   assign ccnt_n = ccnt + 4'd1;
+  logic decide;  // the decision's edge, third after the setting
+  assign decide = (ph == 2'd2);
 
   always_comb begin
     st_d = st;
@@ -255,8 +261,8 @@ module sertel_ctrl #(
           end else begin
             case (rs)
               R_MSRCH: begin
-                ph_d = ph + 2'd1;
-                if (ph == 2'd3) begin
+                ph_d = decide ? 2'd0 : ph + 2'd1;
+                if (decide) begin
                   mlo_d = lo_n;
                   mhi_d = hi_n;
                   if (span_n == 6'd1) begin
@@ -283,8 +289,8 @@ module sertel_ctrl #(
                 end
               end
               R_CONV: begin
-                ph_d = ph + 2'd1;
-                if (ph == 2'd3) begin
+                ph_d = decide ? 2'd0 : ph + 2'd1;
+                if (decide) begin
                   if (bitpos == 4'd0) begin
                     code_d = nacc_n;
                     code_valid_d = 1'b1;
@@ -402,14 +408,9 @@ module sertel_ctrl #(
       VREG_EN <= 1'b0;
       DLL_RST <= 1'b0;
       SE <= 9'd1;
-      SEB <= ~9'd1;
       SO <= 8'd1;
-      SOB <= ~8'd1;
-      W <= 32'd0;
-      WB <= ~32'd0;
+      W <= 10'd0;
       MS <= 24'd0;
-      MSB <= ~24'd0;
-      DTH <= 2'd0;
       DTHB <= 2'b11;
       CODE <= 9'd0;
       CODE_VALID <= 1'b0;
@@ -442,14 +443,9 @@ module sertel_ctrl #(
       VREG_EN <= EN;
       DLL_RST <= (st_d == S_DRST);
       SE <= dec_se(ncur_d[8:5]);
-      SEB <= ~dec_se(ncur_d[8:5]);
       SO <= dec_so(ncur_d[8:6]);
-      SOB <= ~dec_so(ncur_d[8:6]);
       W <= dec_w(ncur_d[5:0]);
-      WB <= ~dec_w(ncur_d[5:0]);
       MS <= dec_ms(mcur_d);
-      MSB <= ~dec_ms(mcur_d);
-      DTH <= dth_d;
       DTHB <= ~dth_d;
       CODE <= code_d;
       CODE_VALID <= code_valid_d;

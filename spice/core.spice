@@ -9,14 +9,15 @@
 * With no tap selected the mux bus MUXO is held low by lvl_up's weak pull-down, so COUT is low, never floating.
 * Wire loads are estimates (kit cparasitic) until the layout is extracted: 3 fF on each muxed tap wire and 12 fF on
 * the mux bus (6 taps at about 10 um pitch).
-* Devices: vreg 21 MOS, lvl_dn 2, 24 scells x 6, 6 tg x 2, lvl_up 5: 184 MOS; 51 cmim, 3 kit resistors.
+* Devices: vreg 21 MOS, lvl_dn 2, 24 scells x 6, 6 tg x 2, 12 select inverters x 2, lvl_up 5: 208 MOS; 51 cmim,
+* 3 kit resistors.
 .include ../build/xschem/vreg.spice
 .include ../build/xschem/lvl_dn.spice
 .include ../build/xschem/scell.spice
 .include ../build/xschem/tg.spice
 .include ../build/xschem/lvl_up.spice
 
-.subckt core CKC VREF EN MS6 MS7 MS8 MS9 MS10 MS11 MSB6 MSB7 MSB8 MSB9 MSB10 MSB11 COUT VREG VDD VSS
+.subckt core CKC VREF EN MS6 MS7 MS8 MS9 MS10 MS11 COUT VREG VDD VSS
 * regulator: VREG follows VREF; its feedback input FB is VREG itself here (the vreg bench breaks the loop there)
 xvreg VREF VREG EN VREG VDD VSS vreg
 * clock into the VREG domain: one inverter, a replica of a sensing inverter (T0 is CKC inverted)
@@ -48,13 +49,26 @@ xc21 VSS T21 P21 VREG VSS scell
 xc22 VSS T22 P22 VREG VSS scell
 xc23 VSS T23 P23 VREG VSS scell
 xc24 VSS T24 P24 VREG VSS scell
+* mux selects: each through two kit inverters on VDD, for its complement and its true level (R23)
+xgb6 MSB6 MS6 VDD VSS sg13g2_inv_1
+xgt6 MST6 MSB6 VDD VSS sg13g2_inv_1
+xgb7 MSB7 MS7 VDD VSS sg13g2_inv_1
+xgt7 MST7 MSB7 VDD VSS sg13g2_inv_1
+xgb8 MSB8 MS8 VDD VSS sg13g2_inv_1
+xgt8 MST8 MSB8 VDD VSS sg13g2_inv_1
+xgb9 MSB9 MS9 VDD VSS sg13g2_inv_1
+xgt9 MST9 MSB9 VDD VSS sg13g2_inv_1
+xgb10 MSB10 MS10 VDD VSS sg13g2_inv_1
+xgt10 MST10 MSB10 VDD VSS sg13g2_inv_1
+xgb11 MSB11 MS11 VDD VSS sg13g2_inv_1
+xgt11 MST11 MSB11 VDD VSS sg13g2_inv_1
 * tap mux: the kit's tg leaf on one bus, on taps 6..11 only; PMOS wells on VREG with the line; gates driven at VDD level
-xm6 P6 MUXO MS6 MSB6 VREG VSS tg
-xm7 P7 MUXO MS7 MSB7 VREG VSS tg
-xm8 P8 MUXO MS8 MSB8 VREG VSS tg
-xm9 P9 MUXO MS9 MSB9 VREG VSS tg
-xm10 P10 MUXO MS10 MSB10 VREG VSS tg
-xm11 P11 MUXO MS11 MSB11 VREG VSS tg
+xm6 P6 MUXO MST6 MSB6 VREG VSS tg
+xm7 P7 MUXO MST7 MSB7 VREG VSS tg
+xm8 P8 MUXO MST8 MSB8 VREG VSS tg
+xm9 P9 MUXO MST9 MSB9 VREG VSS tg
+xm10 P10 MUXO MST10 MSB10 VREG VSS tg
+xm11 P11 MUXO MST11 MSB11 VREG VSS tg
 * back to VDD level (non-inverting): COUT rises with CKC; holds MUXO low while no tap is selected
 xup MUXO COUT VREG VDD VSS lvl_up
 * estimated wire loads

@@ -1,6 +1,6 @@
 * cpath: the C path after the sensing line, a replica of the D path's gates, and the measuring phase detector bbpd_m.
 * COUT (the core's edge, VDD level) passes the same gates as a DLL tap does in the D path: one tg leaf on a node of
-* nine tgs, one VCTRL-biased shaper, a 32-unit interpolator with frozen weights (all units on one side, as the D
+* nine tgs, one VCTRL-biased shaper, the interpolator with frozen weights (every segment on one side, as the D
 * path at k = 0), and obuf, whose two dither loads are switched in here when DTHB0/DTHB1 are low (0, 1/4, 1/2, 3/4
 * LSB later). The estimated wire loads (kit cparasitic) are those of the D path's matching nets in tapmux and pi.
 * RST (DLL_RST) clears bbpd_m's output flop. EARLY = 1 when the sensing edge C came before the reference edge D.
@@ -22,12 +22,12 @@ XMO7 VSS NM VSS VDD VDD VSS tg
 XMO8 VSS NM VSS VDD VDD VSS tg
 XWM NM VSS cparasitic c=5f
 XSH NM VCTRL VPB CE VDD VSS shaper
-* the ramp's wire along the 32 units, as EV's in pi
+* the ramp's wire along the segments, as EV's in pi
 XWE CE VSS cparasitic c=20f
-* pi_rep: the 32 units of the interpolator with frozen weights, every unit on the EV side (W = 0, WB = 1), the
-* OD inputs parked at VSS; sizes and terminals are those of cells/pi_unit (tests/test_paths_replica.py checks it). All 32 share input, enables and output, so they are written as the devices of one
-* cells/pi_unit with m = 32 (same sizes; ngspice takes no m on a subcircuit call). One mismatch draw serves the 32:
-* pessimistic against 32 independent draws, which would average.
+* pi_rep: the interpolator at k = 0, every segment on the EV side (W = 0, WB = 1), the OD inputs parked at VSS.
+* pi's ten segments are pi_unit's devices at m = their weights (seven of 4, two of 1, one of 2), so at k = 0 they
+* are pi_unit's devices at m = 32 in parallel, written so here (8 instances, one mismatch draw, a flat offset);
+* tests/test_paths_replica.py checks the sizes, terminals and the weights' sum against cells/pi_unit* and pi.
 XRPE XR1 CE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32
 XRPEW X VSS XR1 VDD sg13_lv_pmos w=0.6u l=1.25u ng=1 m=32
 XRNEW X VDD XR2 VSS sg13_lv_nmos w=0.3u l=1.25u ng=1 m=32

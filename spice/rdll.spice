@@ -1,14 +1,14 @@
 * rdll: the SERTEL reference DLL. 16 current-starved cells locked to one 10 ns period from TAP0 to TAP16, the
 * bbpd_r and win flags, the FAST/COARSE/FINE gear in the TAP0 domain, the charge pump, loop filter and reset.
 * Architecture, sections "Blocks and budgets" and "Reference DLL start and lock"; design review R1-R3.
-.subckt rdll CKD RST TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VCTRL VPB BBPD WIN FINE VDD VSS
+.subckt rdll CKD RST EN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VCTRL VPB BBPD WIN FINE VDD VSS
 .include ../build/xschem/dcell.spice
 .include ../build/xschem/cp.spice
+.include ../build/xschem/dffr.spice
 
 * Line. Each dcell passes its edge to the next through OUT and drives its tap through its own two-inverter buffer,
 * so the load on a tap (a selected mux node, a flop) does not slow the line. XL0 is the first stage, equal to the
-* cells, so TAP0 has the same edge and drive as every other tap. XL17 gives cell 16 the same OUT load as the others
-* (its outputs are left open).
+* cells, so TAP0 has the same edge and drive as every other tap.
 XL0 CKD O0 TAP0 VCTRL VPB VDD VSS dcell
 XL1 O0 O1 TAP1 VCTRL VPB VDD VSS dcell
 XL2 O1 O2 TAP2 VCTRL VPB VDD VSS dcell
@@ -26,24 +26,28 @@ XL13 O12 O13 TAP13 VCTRL VPB VDD VSS dcell
 XL14 O13 O14 TAP14 VCTRL VPB VDD VSS dcell
 XL15 O14 O15 TAP15 VCTRL VPB VDD VSS dcell
 XL16 O15 O16 TAP16 VCTRL VPB VDD VSS dcell
-XL17 O16 O17 T17 VCTRL VPB VDD VSS dcell
+* cell 16's OUT load: the gates of a next cell's input pair (MPW 3u/0.13u, MNW 1.5u/0.13u), channels on the rails,
+* as rcell loads its OUT (a whole dummy cell was 10 devices)
+XL17P VDD O16 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XL17N VSS O16 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 
 * Flop clock: TAP0 through two inverters to the flops and bbpd_r's latches (CLK), and through one (CK1, TAP0's
-* falling edge) to the win flop.
+* falling edge) to the win flop. CKB: CLK inverted for the light flops (dffr), one inverter for the four.
 XQ0 CK1 TAP0 VDD VSS sg13g2_inv_1
 XQCK CLK CK1 VDD VSS sg13g2_inv_2
+XQB CKB CLK VDD VSS sg13g2_inv_1
 
-* Reset: RST high clears the start count (RSTB low) and sets VCTRL to the reset point of cp (a diode of the cells'
-* length at a resistor's current, R14): 5.7 ns from TAP0 to TAP16 at tt, 6.8 ns (ss, -20 C) and 7.6 ns (ss, 85 C),
-* dll bench from a supply ramp.
-XRI RSTB RST VDD VSS sg13g2_inv_1
-* Start count (Gray, saturating): AB = 00, 01, 11, 10 and stays; DONE = A & !B after the third TAP0 edge.
-* The flags and gear flops are held cleared until then: the first sample taken is the fourth edge's, the gear acts
-* on it at the fifth, and the pump stays off through the first three cycles.
-XOA AD A B VDD VSS sg13g2_or2_1
-XFA A AN CLK AD RSTB VDD VSS sg13g2_dfrbp_1
-XFB B BN CLK AN RSTB VDD VSS sg13g2_dfrbp_1
-XDN DONE AN B VDD VSS sg13g2_nor2_1
+* Off and reset (R14, R22). EN low (ENB high) clears the start count, and with it the flags and the gear, and parks
+* VCTRL at VSS in cp (no DC path: the bias branch and every mirror off); the clock is already stopped at clkin's
+* input. RST high clears the start count and sets VCTRL to the reset point of cp (a diode of the cells' length at a
+* resistor's current): the line starts below 8 ns at ss (R14) from the parked VCTRL.
+XEI ENB EN VDD VSS sg13g2_inv_1
+XRC RC RST ENB VDD VSS sg13g2_or2_1
+* Start count: two light flops in a shift, B takes 1 and DONE takes B, so DONE rises at the second TAP0 edge after
+* the reset. The flags and gear are held cleared until then: the first sample taken is the third edge's, and the
+* pump stays off through the first two cycles. DONEN (DONE's kept complement) clears the gear flops.
+XFB VDD CLK CKB RC B BN VDD VSS dffr
+XFA B CLK CKB RC DONE DONEN VDD VSS dffr
 * Flags: bbpd_r (TAP0 samples TAP16: 1 for T/2 < D < T) and win (1 for 0.89T < D < 1.78T, so COARSE spans about
 * 1.1 ns below T and win still excludes T/2, R3, R17). win samples TAP9 inverted on TAP0's falling edge (CK1 rises),
 * half a period after the edge that TAP9 carries: it reads 1 while that edge has not yet reached TAP9 (9D/16 > T/2),
@@ -79,18 +83,19 @@ XWI T9N TAP9 VDD VSS sg13g2_inv_1
 XFW W WN CK1 T9N DONE VDD VSS sg13g2_dfrbp_1
 * Gear: C (COARSE or later) sets on win; F (FINE) sets on win with the early detector BE low. FAST = DONE & !C &
 * !win (FEN: the pump stops at the falling TAP0 edge whose sample reads win, half a cycle before C sets), COARSE =
-* C & !F & BE; in FINE bbpd_r drives the pump directly. C and F hold until RST.
-XOC CD C W VDD VSS sg13g2_or2_1
-XFC C CN CLK CD DONE VDD VSS sg13g2_dfrbp_1
-XAF FD W BEN F VDD VSS sg13g2_a21o_1
-XFF F FN CLK FD DONE VDD VSS sg13g2_dfrbp_1
+* C & !F & BE; in FINE bbpd_r drives the pump directly. C and F hold until DONE falls. CD = C | win as
+* NAND(CN, WN); FD = (win & !BE) | F as O21AI(WN, BE, FN).
+XNC CD CN WN VDD VSS sg13g2_nand2_1
+XFC CD CLK CKB DONEN C CN VDD VSS dffr
+XAF FD WN BE FN VDD VSS sg13g2_o21ai_1
+XFF FD CLK CKB DONEN F FN VDD VSS dffr
 XFE FEN C W VDD VSS sg13g2_nor2_1
 
-* Charge pump, VPB bias, reset switch and loop filter.
-XCP VCTRL VPB RST DONE C FEN F FN BB BBN BE VDD VSS cp
+* Charge pump, VPB bias, reset switch, park switch and loop filter.
+XCP VCTRL VPB RST ENB DONE C FEN F FN BB BBN BE VDD VSS cp
 
-* Output gates of the flags (into the controller's bridges).
-XOB BBPD BB VDD VSS sg13g2_buf_1
-XOW WIN W VDD VSS sg13g2_buf_1
-XOF FINE F VDD VSS sg13g2_buf_1
+* Output gates of the flags (into the controller's bridges): inverters on the flags' complements.
+XOB BBPD BBN VDD VSS sg13g2_inv_1
+XOW WIN WN VDD VSS sg13g2_inv_1
+XOF FINE FN VDD VSS sg13g2_inv_1
 .ends rdll

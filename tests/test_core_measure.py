@@ -175,25 +175,25 @@ def test_average_known_answer():
 # ---------------------------------------------------------------- the muxed taps and the trim's window
 def test_mux_taps_known_answer():
     text = ("* a comment naming .subckt core in passing\n.include x.spice\n"
-            ".subckt core CKC VREF EN MS6 MS7 MS8 MSB6 MSB7 MSB8 COUT VREG VDD VSS\nxa a b c\n.ends core\n")
+            ".subckt core CKC VREF EN MS6 MS7 MS8 COUT VREG VDD VSS\nxa a b c\n.ends core\n")
     assert core.mux_taps(text) == [6, 7, 8]
     # lower case and another order of the ports give the same taps
-    assert core.mux_taps(".SUBCKT core ckc vref en msb7 ms7 ms6 msb6 cout vreg vdd vss\n") == [6, 7]
+    assert core.mux_taps(".SUBCKT core ckc vref en ms7 ms6 cout vreg vdd vss\n") == [6, 7]
 
 
 def test_mux_taps_garbled_fails():
     with pytest.raises(ValueError):
-        core.mux_taps(".subckt core CKC VREF EN MS6 MS7 MSB6 COUT VREG VDD VSS\n")      # a complement missing
+        core.mux_taps(".subckt core CKC VREF EN MS6 MS7 MSB6 MSB7 COUT VREG VDD VSS\n")  # complements from outside
     with pytest.raises(ValueError):
-        core.mux_taps(".subckt core CKC VREF EN MS6 MS8 MSB6 MSB8 COUT VREG VDD VSS\n")  # not consecutive
+        core.mux_taps(".subckt core CKC VREF EN MS6 MS8 COUT VREG VDD VSS\n")            # not consecutive
     with pytest.raises(ValueError):
         core.mux_taps(".subckt core CKC VREF EN COUT VREG VDD VSS\n")                    # no selects
     with pytest.raises(ValueError):
         core.mux_taps(".subckt tg A B EN ENB VDD VSS\n")                                  # no core
     with pytest.raises(ValueError):
-        core.mux_taps(".subckt core MS1 MSB1\n.subckt core MS2 MSB2\n")                  # two cores
+        core.mux_taps(".subckt core MS1\n.subckt core MS2\n")                            # two cores
     with pytest.raises(ValueError):
-        core.mux_taps(".subckt core MS24 MS25 MSB24 MSB25\n")                            # past the line
+        core.mux_taps(".subckt core MS24 MS25\n")                                        # past the line
 
 
 def test_tap_window_both_orders():

@@ -1,7 +1,8 @@
 """R15 through ngspice's d_cosim (spice/ctrl.spice and the Verilator library of `make cosim`): with the
 whole-sensor deck's timing (CLK rising at 0, 10, 20 ns ...; RST_N up at 5.1 ns; LOAD high from 38 to 52 ns; EN at
 60 ns) M reads back M_IN from the 40 ns edge on, and reads 0 before it; a LOAD over the 10 ns edge only (the first
-cut's deck) is lost. Also: EN reaches VREG_EN and DLL_RST, and the bridged selects rest at their idle levels."""
+cut's deck) is lost. Also: EN reaches VREG_EN and DLL_RST, and the bridged selects (true lines only: the blocks
+make the complements) rest at their idle levels."""
 
 import re
 import shutil
@@ -26,8 +27,8 @@ def ports():
 
 
 def first_tap():
-    """The first MSB port of the subcircuit: the trim bracket's lowest tap."""
-    return min(int(p[3:]) for p in ports() if re.fullmatch(r"MSB\d+", p))
+    """The first MS port of the subcircuit: the trim bracket's lowest tap."""
+    return min(int(p[2:]) for p in ports() if re.fullmatch(r"MS\d+", p))
 
 
 def deck(folder, m_in, nc_in, load):
@@ -50,10 +51,11 @@ def deck(folder, m_in, nc_in, load):
         meas += [f"meas tran m{k}_{t} find v(m{k}) at={t}n" for k in range(5)]
         meas += [f"meas tran nc{k}_{t} find v(nc{k}) at={t}n" for k in range(13)]
     meas += ["meas tran vreg_75 find v(vreg_en) at=75n", "meas tran dllrst_75 find v(dll_rst) at=75n",
-             "meas tran se0_75 find v(se0) at=75n", "meas tran seb0_75 find v(seb0) at=75n",
-             f"meas tran msb_75 find v(msb{first_tap()}) at=75n", "meas tran dthb0_75 find v(dthb0) at=75n"]
+             "meas tran se0_75 find v(se0) at=75n", "meas tran so0_75 find v(so0) at=75n",
+             "meas tran se1_75 find v(se1) at=75n", "meas tran w9_75 find v(w9) at=75n",
+             f"meas tran ms_75 find v(ms{first_tap()}) at=75n", "meas tran dthb0_75 find v(dthb0) at=75n"]
     saved = [f"v(m{k})" for k in range(5)] + [f"v(nc{k})" for k in range(13)]
-    saved += ["v(vreg_en)", "v(dll_rst)", "v(se0)", "v(seb0)", f"v(msb{first_tap()})", "v(dthb0)"]
+    saved += ["v(vreg_en)", "v(dll_rst)", "v(se0)", "v(so0)", "v(se1)", "v(w9)", f"v(ms{first_tap()})", "v(dthb0)"]
     text = f"""ctrl alone: the whole-sensor deck's reset, LOAD and EN timing (R15)
 .param vdd={VDD}
 .include ctrl.spice
@@ -98,9 +100,9 @@ def test_deck_timing_loads(tmp_path):
     assert bus("m", 5, 45) == 7 and bus("nc", 13, 45) == 4321
     assert bus("m", 5, 59) == 7
     assert vals["vreg_75"] > 0.9 * VDD and vals["dllrst_75"] > 0.9 * VDD
-    # at rest: N = 0 (SE0 on), no sensing tap, dither 0
-    assert vals["se0_75"] > 0.9 * VDD and vals["seb0_75"] < 0.1 * VDD
-    assert vals["msb_75"] > 0.9 * VDD and vals["dthb0_75"] > 0.9 * VDD
+    # at rest: N = 0 (SE0 and SO0 on, no interpolator unit on the odd side), no sensing tap, dither 0
+    assert vals["se0_75"] > 0.9 * VDD and vals["so0_75"] > 0.9 * VDD and vals["se1_75"] < 0.1 * VDD
+    assert vals["w9_75"] < 0.1 * VDD and vals["ms_75"] < 0.1 * VDD and vals["dthb0_75"] > 0.9 * VDD
 
 
 def test_first_cut_load_is_lost(tmp_path):

@@ -1,6 +1,6 @@
 """Tests of flow/ctrl_spice.py, which writes spice/ctrl.spice from the RTL's trim bracket and the wrapper's bit map:
-the committed file is what the RTL gives, the bracket moves the MS/MSB ports, DTH is never bridged, and a missing
-or doubled parameter, or a bracket outside taps 1..24, fails."""
+the committed file is what the RTL gives, the bracket moves the MS ports, no complement and no DTH is ever bridged,
+and a missing or doubled parameter, or a bracket outside taps 1..24, fails."""
 
 import importlib.util
 import re
@@ -50,31 +50,32 @@ def test_bad_bracket_fails(text):
 def test_ports_follow_the_bracket(lo, hi):
     ports = subckt_ports(cs.render(lo, hi, BITS))
     ms = [int(p[2:]) for p in ports if re.fullmatch(r"MS\d+", p)]
-    msb = [int(p[3:]) for p in ports if re.fullmatch(r"MSB\d+", p)]
-    assert ms == list(range(lo, hi + 1)) and msb == ms
-    assert "DTH0" not in ports and "DTH1" not in ports
+    assert ms == list(range(lo, hi + 1))
+    assert not any(re.fullmatch(r"(SEB|SOB|WB|MSB|DTH)\d+", p) for p in ports)
     assert ports[-2:] == ["LOCKED", "LOCK_FAIL"] and ports[:2] == ["CLK", "RST_N"]
-    # 27 inputs + 196 outputs - unbridged (24 - n MS, 24 - n MSB, 2 DTH, 32 WB)
+    # 27 inputs + 99 outputs - unbridged (24 - n MS)
     n = hi - lo + 1
-    assert len(ports) == 27 + 196 - 2 * (24 - n) - 2 - 32
-    assert not any(re.fullmatch(r"WB\d+", p) for p in ports) and "W31" in ports
+    assert len(ports) == 27 + 99 - (24 - n)
+    assert "W9" in ports and "W10" not in ports
 
 
 def test_cosim_keeps_every_output():
     text = cs.render(5, 13, BITS)
     adut = re.sub(r"\n\+", " ", text).split("\nadut ")[1].splitlines()[0]
     vecs = re.findall(r"\[([^\]]*)\]", adut)
-    assert len(vecs[0].split()) == 27 and len(vecs[1].split()) == 196
+    assert len(vecs[0].split()) == 27 and len(vecs[1].split()) == 99
     assert vecs[1].split()[0] == "d_lock_fail" and vecs[1].split()[-1] == "d_vreg_en"
     assert vecs[0].split()[0] == "d_fine" and vecs[0].split()[-1] == "d_clk"
 
 
 def test_bridged_known_answers():
-    assert cs.bridged("MS5", 5, 13) and cs.bridged("MSB13", 5, 13)
-    assert not cs.bridged("MS4", 5, 13) and not cs.bridged("MSB14", 5, 13)
+    assert cs.bridged("MS5", 5, 13) and cs.bridged("MS13", 5, 13)
+    assert not cs.bridged("MS4", 5, 13) and not cs.bridged("MS14", 5, 13)
     assert not cs.bridged("DTH0", 5, 13) and cs.bridged("DTHB0", 5, 13)
-    assert cs.bridged("M4", 5, 13) and cs.bridged("SE8", 5, 13) and cs.bridged("W31", 5, 13)
-    assert not cs.bridged("WB31", 5, 13) and not cs.bridged("WB0", 5, 13)
+    assert cs.bridged("M4", 5, 13) and cs.bridged("SE8", 5, 13) and cs.bridged("W9", 5, 13)
+    # complements are made inside the analog blocks (R18, R23): never bridged, even if the wrapper held them
+    for name in ("SEB0", "SOB7", "WB9", "MSB5", "MSB13"):
+        assert not cs.bridged(name, 5, 13)
 
 
 def test_garbled_bit_map_fails():

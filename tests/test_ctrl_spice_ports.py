@@ -1,8 +1,8 @@
 """spice/ctrl.spice against the controller's port list and the co-simulation wrapper's bit map
 (rtl/sertel_cosim.sv): every analog port reaches the wrapper bit of the same name, in d_cosim's order
-(first node of each list = the vector's most significant bit); only the outputs a block reads are bridged
-(R18): MS/MSB on the trim bracket's taps (rtl/sertel_ctrl.sv's M_LO, M_HI), no DTH, no WB (the interpolator
-makes WB from W with its own kit gates)."""
+(first node of each list = the vector's most significant bit); only the outputs an analog block reads are
+bridged (R18, R23): the true selects, MS on the trim bracket's taps (rtl/sertel_ctrl.sv's M_LO, M_HI) and DTHB;
+no complement (the blocks make them with their own kit gates on VDD) and no DTH."""
 
 import re
 from pathlib import Path
@@ -37,15 +37,14 @@ def expand(spec):
 INPUTS = expand([("CLK", 1), ("RST_N", 1), ("EN", 1), ("TRIM", 1), ("M_IN", 5), ("NC_IN", 13), ("LOAD", 1),
                  ("EARLY", 1), ("BBPD", 1), ("WIN", 1), ("FINE", 1)])
 # The wrapper's whole output vector (d_cosim drives every bit) ...
-COSIM_OUTPUTS = expand([("VREG_EN", 1), ("DLL_RST", 1), ("SE", 9), ("SEB", 9), ("SO", 8), ("SOB", 8), ("W", 32),
-                        ("WB", 32), ("MS", (1, 24)), ("MSB", (1, 24)), ("DTH", 2), ("DTHB", 2), ("CODE", 9),
-                        ("CODE_VALID", 1), ("AVG", 13), ("AVG_VALID", 1), ("M", 5), ("NC", 13), ("LOCKED", 1),
-                        ("LOCK_FAIL", 1)])
+COSIM_OUTPUTS = expand([("VREG_EN", 1), ("DLL_RST", 1), ("SE", 9), ("SO", 8), ("W", 10), ("MS", (1, 24)),
+                        ("DTHB", 2), ("CODE", 9), ("CODE_VALID", 1), ("AVG", 13), ("AVG_VALID", 1), ("M", 5),
+                        ("NC", 13), ("LOCKED", 1), ("LOCK_FAIL", 1)])
 # ... and the subcircuit's output ports: only what a block reads.
-OUTPUTS = expand([("VREG_EN", 1), ("DLL_RST", 1), ("SE", 9), ("SEB", 9), ("SO", 8), ("SOB", 8), ("W", 32),
-                  ("MS", (M_LO, M_HI)), ("MSB", (M_LO, M_HI)), ("DTHB", 2), ("CODE", 9),
-                  ("CODE_VALID", 1), ("AVG", 13), ("AVG_VALID", 1), ("M", 5), ("NC", 13), ("LOCKED", 1),
-                  ("LOCK_FAIL", 1)])
+OUTPUTS = expand([("VREG_EN", 1), ("DLL_RST", 1), ("SE", 9), ("SO", 8), ("W", 10), ("MS", (M_LO, M_HI)),
+                  ("DTHB", 2), ("CODE", 9), ("CODE_VALID", 1), ("AVG", 13), ("AVG_VALID", 1), ("M", 5),
+                  ("NC", 13), ("LOCKED", 1), ("LOCK_FAIL", 1)])
+NOUT = len(COSIM_OUTPUTS)  # 99
 
 
 def spice_statements(text):
@@ -96,10 +95,23 @@ def test_subckt_ports_in_order(parts):
     assert sub[0].split()[2:] == INPUTS + OUTPUTS
 
 
+def test_subckt_ports_known_answer(parts):
+    """The port list the top's XCTRL line is written against (MS6-11 for today's bracket [6, 11])."""
+    stmts, _ = parts
+    sub = [s for s in stmts if s.lower().startswith(".subckt ctrl ")][0].split()[2:]
+    want = ("CLK RST_N EN TRIM M_IN0-4 NC_IN0-12 LOAD EARLY BBPD WIN FINE VREG_EN DLL_RST SE0-8 SO0-7 W0-9 "
+            f"MS{M_LO}-{M_HI} DTHB0-1 CODE0-8 CODE_VALID AVG0-12 AVG_VALID M0-4 NC0-12 LOCKED LOCK_FAIL").split()
+    full = []
+    for w in want:
+        m = re.fullmatch(r"([A-Z_]+?)(\d+)-(\d+)", w)
+        full += [f"{m.group(1)}{i}" for i in range(int(m.group(2)), int(m.group(3)) + 1)] if m else [w]
+    assert sub == full and len(sub) == 27 + 75 + (M_HI - M_LO + 1)
+
+
 def test_bit_map_complete(parts):
     _, bm = parts
     assert [bm[("din", i)] for i in range(27)] == INPUTS
-    assert [bm[("dout", i)] for i in range(196)] == COSIM_OUTPUTS
+    assert [bm[("dout", i)] for i in range(NOUT)] == COSIM_OUTPUTS
 
 
 def test_bridges_and_cosim_agree(parts):
@@ -113,11 +125,11 @@ def test_bridges_and_cosim_agree(parts):
     node_of_port = dict(zip(a_in, a_dig))
     port_of_node = dict(zip(d_dig, d_out))
     assert sorted(a_in) == sorted(INPUTS) and sorted(d_out) == sorted(OUTPUTS)
-    assert len(c_in) == 27 and len(c_out) == 196 and len(set(c_out)) == 196
+    assert len(c_in) == 27 and len(c_out) == NOUT and len(set(c_out)) == NOUT
     for i, node in enumerate(c_in):  # first node = din[26]
         assert node == node_of_port[bm[("din", 26 - i)]]
-    for i, node in enumerate(c_out):  # first node = dout[195]
-        name = bm[("dout", 195 - i)]
+    for i, node in enumerate(c_out):  # first node = dout[NOUT - 1]
+        name = bm[("dout", NOUT - 1 - i)]
         if name in OUTPUTS:
             assert port_of_node[node] == name
         else:  # no bridge: a digital node that nothing else in the subcircuit uses
@@ -128,10 +140,9 @@ def test_no_bridge_without_a_reader(parts):
     stmts, _ = parts
     dac = [s for s in stmts if s.lower().startswith("adac_out")][0]
     _, d_out = vectors(dac)
-    assert not [p for p in d_out if re.fullmatch(r"DTH\d", p)]
+    assert not [p for p in d_out if re.fullmatch(r"(DTH|SEB|SOB|WB|MSB)\d+", p)]
     taps = sorted(int(p[2:]) for p in d_out if re.fullmatch(r"MS\d+", p))
     assert taps == list(range(M_LO, M_HI + 1))
-    assert sorted(int(p[3:]) for p in d_out if re.fullmatch(r"MSB\d+", p)) == taps
     assert "DTHB0" in d_out and "DTHB1" in d_out
 
 

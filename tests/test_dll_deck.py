@@ -1,5 +1,6 @@
 """Tests of the dll bench's measurements (benches/dll.sp, its .control section): the line as 16 tap spacings, the
-delay that DLL_RST sets, the lock error and the controller's lock rule, run by ngspice on synthetic waveforms."""
+delay that DLL_RST sets, the lock error, the controller's lock rule, and the run's end (5 cycles after LOCKED, or the
+cap of 80 cycles after DLL_RST), run by ngspice on synthetic waveforms."""
 import os
 import re
 import shutil
@@ -11,6 +12,12 @@ _HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(_HERE, "..", "benches", "dll.sp")
 T = 10e-9
 EDGE = 50e-12
+# the bench's timing: EN and DLL_RST rise after CLK edge 6, DLL_RST falls after edge J0 (CLK edge j at 2 ns + j T)
+J_EN = 6
+J0 = 10
+T_LINE = 2.5e-9 + J_EN * T
+
+
 @pytest.fixture(autouse=True)
 def tools_present():
     """A check that can't run fails: no skip when a tool is missing."""
@@ -39,13 +46,16 @@ def flag_events(values):
     return [(2e-9 + j * T - 1e-9, x) for j, x in enumerate(values)]
 
 
-def deck(delays, bbpd, win, fine, ncyc=40, load_ohm=12e3):
-    """delays[k]: TAP0 to TAP16 of the edge launched at 2.5 ns + k T (evenly spread over the 16 spacings)."""
-    lines = ["dll measurement test", ".param tstop=%g" % (ncyc * T + 2e-9)]
+def deck(delays, bbpd, win, fine, load_ohm=12e3, tstop=None):
+    """delays[k]: TAP0 to TAP16 of the edge launched at T_LINE + k T (the first after EN; evenly spread over the 16
+    spacings); the flags' lists run over the CLK edges from 0."""
+    ncyc = len(delays)
+    tstop = tstop or (T_LINE + ncyc * T)
+    lines = ["dll measurement test", ".param tstop=%g" % tstop]
     for n in range(17):
         ev = []
         for k in range(ncyc):
-            t0 = 2.5e-9 + k * T + n * delays[k] / 16
+            t0 = T_LINE + k * T + n * delays[k] / 16
             ev += [(t0, 1), (t0 + T / 2, 0)]
         lines.append(pwl("vt%d" % n, "tap%d" % n, ev))
     for name, vals in (("bbpd", bbpd), ("win", win), ("fine", fine)):
@@ -59,12 +69,12 @@ def deck(delays, bbpd, win, fine, ncyc=40, load_ohm=12e3):
 
 def run(tmp_path, text):
     (tmp_path / "d.sp").write_text(text)
-    r = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     out = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
     return r, {k: float(v) for k, v in out.items() if re.match(r"^[-+0-9.eE]+$", v)}
 
 
-def lock_edge(bb, ok, j0=4):
+def lock_edge(bb, ok, j0=J0):
     """Reference of the controller's rule (rtl/README.md, Start and lock), written apart from the deck."""
     hist = []
     for j in range(j0 + 4, len(bb)):
@@ -77,70 +87,89 @@ def lock_edge(bb, ok, j0=4):
     return None
 
 
-def scenario(n=40, fine_from=20, alt_from=24, drop=None):
+def scenario(n=60, fine_from=26, alt_from=30, drop=None):
     fine = [1 if j >= fine_from and j != drop else 0 for j in range(n)]
-    win = [1 if j >= 10 else 0 for j in range(n)]
+    win = [1 if j >= 16 else 0 for j in range(n)]
     bb = [0 if j < alt_from else (1 if (j - alt_from) % 2 == 0 else 0) for j in range(n)]
     return bb, win, fine
 
 
+def delays_for(n_edges, reset=6e-9, lock=10.008e-9):
+    """One delay a line edge (launched after CLK edges 6, 7, ...): the reset delay for the first 6, then near T."""
+    ncyc = n_edges - J_EN
+    return [reset] * 6 + [lock] * (ncyc - 6)
+
+
 def test_lock_rule_known_answer(tmp_path):
     bb, win, fine = scenario()
-    # by hand: alternations enter the history at edges 26..29 (samples of edges 24..27 against the one before)
-    assert lock_edge(bb, [f & w for f, w in zip(fine, win)]) == 29
-    delays = [6e-9] * 6 + [10.008e-9] * 34
-    r, out = run(tmp_path, deck(delays, bb, win, fine))
+    # by hand: alternations enter the history at edges 32..35 (samples of edges 30..33 against the one before)
+    assert lock_edge(bb, [f & w for f, w in zip(fine, win)]) == 35
+    r, out = run(tmp_path, deck(delays_for(60), bb, win, fine))
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     assert out["lock_cycles"] == 25
-    # a FINE dropout at edge 26 clears the history: lock three edges later
-    bb, win, fine = scenario(drop=26)
-    assert lock_edge(bb, [f & w for f, w in zip(fine, win)]) == 32
-    _, out2 = run(tmp_path, deck(delays, bb, win, fine))
+    # a FINE dropout at edge 32 clears the history: lock three edges later
+    bb, win, fine = scenario(drop=32)
+    assert lock_edge(bb, [f & w for f, w in zip(fine, win)]) == 38
+    _, out2 = run(tmp_path, deck(delays_for(60), bb, win, fine))
     assert out2["lock_cycles"] == 28
+
+
+def test_run_ends_after_lock(tmp_path):
+    """The run stops 5 cycles after LOCKED (and 25 ns for the last edges' lines), not at the deck's tstop."""
+    bb, win, fine = scenario()
+    _, out = run(tmp_path, deck(delays_for(60), bb, win, fine))
+    assert out["sim_end_ns"] == pytest.approx(2 + (35 + 5) * 10 + 25, abs=0.5)
+    assert 5 <= out["cycles_after_lock"] <= 6
+
+
+def test_cap_without_lock(tmp_path):
+    """No alternations: the run goes to the cap (80 cycles after DLL_RST's fall) and prints 999 and 10000."""
+    bb, win, fine = scenario(n=96, alt_from=999)
+    _, out = run(tmp_path, deck(delays_for(96, lock=10.03e-9), bb, win, fine))
+    assert out["lock_cycles"] == 999
+    assert out["lock_error_ps"] == 10000
+    assert out["last_cycle_error_ps"] == pytest.approx(30.0, abs=1.0)
+    assert out["sim_end_ns"] == pytest.approx(2 + (J0 + 80) * 10 + 25, abs=0.5)
 
 
 def test_line_delay_and_error(tmp_path):
     bb, win, fine = scenario()
-    delays = [6e-9] * 6 + [10.008e-9] * 34
+    delays = delays_for(60)
     _, out = run(tmp_path, deck(delays, bb, win, fine))
-    # the edge launched after 42 ns is cycle 4 (42.5 ns): 6 ns; the cycles after lock: 8 ps off T
+    # the edge launched after DLL_RST's fall (102 ns) is line edge 4 (102.5 ns): 6 ns; after lock: 8 ps off T
     assert out["min_delay_ns"] == pytest.approx(6.0, abs=0.005)
     assert out["lock_error_ps"] == pytest.approx(8.0, abs=1.0)
     assert out["tap_spacing_max_err_ps"] == pytest.approx(0.5, abs=0.3)
     assert out["power_uw"] == pytest.approx(120.0, rel=0.01)
-    # unequal errors: the worst after lock is taken, wherever it lies
+    # unequal errors: the worst after lock is taken, wherever it lies (LOCKED at edge 35 is line edge 29)
     d2 = list(delays)
-    d2[33] = 10.015e-9
+    d2[31] = 10.015e-9
     _, out2 = run(tmp_path, deck(d2, bb, win, fine))
     assert out2["lock_error_ps"] == pytest.approx(15.0, abs=1.0)
     d3 = list(delays)
-    d3[35] = 9.985e-9
+    d3[33] = 9.985e-9
     _, out3 = run(tmp_path, deck(d3, bb, win, fine))
     assert out3["lock_error_ps"] == pytest.approx(15.0, abs=1.0)
+    # an error before LOCKED is not counted
+    d4 = list(delays)
+    d4[27] = 10.05e-9
+    _, out4 = run(tmp_path, deck(d4, bb, win, fine))
+    assert out4["lock_error_ps"] == pytest.approx(8.0, abs=1.0)
 
 
 def test_two_period_line_fails(tmp_path):
     """A line of two periods reads as 20 ns (16 hops of 1.25 ns), not as 10 ns with no error."""
     bb, win, fine = scenario()
-    delays = [20.004e-9] * 40
+    delays = [20.004e-9] * 54
     _, out = run(tmp_path, deck(delays, bb, win, fine))
     # no lock rule applies here (the flags say FINE): the error is that of a two-period line
     assert out["lock_error_ps"] == pytest.approx(10004.0, abs=2.0)
     assert out["min_delay_ns"] == pytest.approx(20.004, abs=0.005)
 
 
-def test_no_lock_without_alternations(tmp_path):
-    bb, win, fine = scenario(alt_from=99)
-    delays = [6e-9] * 6 + [10.03e-9] * 34
-    _, out = run(tmp_path, deck(delays, bb, win, fine))
-    assert out["lock_cycles"] == 999
-    assert out["lock_error_ps"] == 10000
-    assert out["last_cycle_error_ps"] == pytest.approx(30.0, abs=1.0)
-
-
 def test_missing_tap_fails(tmp_path):
     bb, win, fine = scenario()
-    text = deck([10e-9] * 40, bb, win, fine)
+    text = deck([10e-9] * 54, bb, win, fine)
     text = re.sub(r"^vt16 tap16 0 pwl\(.*\)$", "vt16 tap16 0 0", text, flags=re.M)
     r, out = run(tmp_path, text)
     assert r.returncode != 0 or "lock_error_ps" not in out or "rror" in r.stdout + r.stderr

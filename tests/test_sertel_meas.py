@@ -126,3 +126,50 @@ def test_one_hot_index_and_faults():
         sm.one_hot_at(t, [hi, hi, lo], 0.5, 1.2)
     with pytest.raises(sm.MeasureError):
         sm.one_hot_at(t, [lo, lo, lo], 0.5, 1.2)
+
+
+RUSAGE_LOG = """Total elapsed time (seconds) = 10.5
+Transient iterations = 300
+Transient timepoints = 130
+Accepted timepoints = 100
+Rejected timepoints = 30
+Transient analysis time = 12.5
+Transient load time = 11.0
+Accepted timepoints = 250
+Rejected timepoints = 80
+Transient analysis time = 31.0
+Transient load time = 27.5
+"""
+
+
+def test_parse_rusage_known_blocks():
+    blocks = sm.parse_rusage(RUSAGE_LOG)
+    assert blocks == [{"accepted": 100, "rejected": 30, "cpu_s": 12.5, "load_s": 11.0},
+                      {"accepted": 250, "rejected": 80, "cpu_s": 31.0, "load_s": 27.5}]
+    assert sm.parse_rusage("no rusage here\n") == []
+
+
+def test_parse_rusage_garbled_or_cut_fails():
+    with pytest.raises(sm.MeasureError):
+        sm.parse_rusage(RUSAGE_LOG.replace("= 31.0", "= nan-ish"))
+    with pytest.raises(sm.MeasureError):
+        sm.parse_rusage(RUSAGE_LOG.rsplit("Transient load time", 1)[0])    # the last block cut short
+
+
+def test_average_known_answer_and_window_outside():
+    t = np.linspace(0.0, 10e-9, 101)
+    v = np.where(t < 5e-9, 1.0, 3.0)
+    assert abs(sm.average(t, v, 0.0, 10e-9) - 2.0) < 0.02
+    assert abs(sm.average(t, v, 6e-9, 9e-9) - 3.0) < 1e-9
+    with pytest.raises(sm.MeasureError):
+        sm.average(t, v, 5e-9, 11e-9)
+
+
+def test_check_log_refuses_a_run_without_its_controller():
+    sm.check_log("hot", "Circuit: sertel\nTotal analysis time (seconds) = 3.2\n", "run.log")
+    with pytest.raises(sm.MeasureError) as caught:
+        sm.check_log("hot", "Instance: a.xs.xctrl.adut   Message: d_cosim failed to load simulation binary x.so.\n",
+                     "run.log")
+    assert "failed to load" in str(caught.value)
+    with pytest.raises(sm.MeasureError):
+        sm.check_log("hot", "doAnalyses: Timestep too small; time = 1e-07\n", "run.log")

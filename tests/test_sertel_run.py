@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -63,30 +64,62 @@ def test_deck_names_every_file_by_a_relative_path_and_writes_as_it_goes(tmp_path
 def test_event_lines_set_the_ripple_or_the_supply_move_but_not_both():
     ripple = sr.event_lines(sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=3))
     assert any("alter @vrip[pulse] = [ -0.02 0.02" in line for line in ripple)
-    move = sr.event_lines(sr.Run("cold", -20.0, 1.14, trim=False, m_in=9, vdd_after=1.26, codes=3))
+    move = sr.event_lines(sr.Run("cold", -20.0, 1.14, trim=False, m_in=9, vdd_after=1.26, codes=2))
     assert any("alter @vmove[pwl]" in line and line.rstrip().endswith(f"{1.26 - 1.14} ]") for line in move)
-    down = sr.event_lines(sr.Run("hot", 85.0, 1.26, trim=False, m_in=9, vdd_after=1.14, codes=3))
+    # the restart: LOAD keeps its first pulse and gets a second one, at 1.14 V high, after the settling time
+    load = [line for line in move if "alter @vload[pwl]" in line]
+    assert len(load) == 1 and "$&t_c 0 $&t_d 1.14 $&t_e 1.14 $&t_f 0 ]" in load[0]
+    assert f"{sr.T_LOAD[0]} 0 {sr.T_LOAD[0] + 1e-10} 1.14" in load[0]
+    assert any(line.strip() == f"let t_c = t_b + {sr.T_SUPPLY_SETTLE}" for line in move)
+    down = sr.event_lines(sr.Run("hot", 85.0, 1.26, trim=False, m_in=9, vdd_after=1.14, codes=2))
     assert any(line.rstrip().endswith(f"{1.14 - 1.26} ]") for line in down)
     assert sr.event_lines(sr.Run("hot", 85.0, 1.2, trim=False, m_in=9)) == []
     with pytest.raises(sm.MeasureError):
         sr.event_lines(sr.Run("bad", 30.0, 1.2, trim=True, ripple_mv=40.0, vdd_after=1.26))
+    with pytest.raises(sm.MeasureError):
+        sr.event_lines(sr.Run("bad", 30.0, 1.2, trim=True, vdd_after=1.26))   # LOAD would restart the trim
+
+
+def _restart_waves(vreg_step_mv):
+    t = np.linspace(0, 2.2e-6, 22001)
+    load = np.where((t > 38e-9) & (t < 52e-9) | (t > 1.2e-6) & (t < 1.215e-6), 1.14, 0.0)
+    vreg = 1.0 + np.where(t > 1.3e-6, vreg_step_mv * 1e-3, 0.0)
+    return t, {"v(load)": load, "v(xs.vreg)": vreg}
+
+
+def test_the_supply_code_is_the_restarted_conversions_and_vreg_must_have_settled():
+    run = sr.Run("cold_m9", -20.0, 1.14, trim=False, m_in=9, vdd_after=1.26, codes=2)
+    rises = np.array([1.0e-6, 1.27e-6, 1.9e-6])     # the first code; one too soon after the restart; the restarted
+    t, raw = _restart_waves(0.0)
+    chosen, moved = sr.restarted_code(run, t, raw, rises)
+    assert chosen == [1.0e-6, 1.9e-6] and abs(moved) < 1e-9
+    t, raw = _restart_waves(0.3)                     # VREG still moving by 0.3 mV during the restarted conversion
+    with pytest.raises(sm.MeasureError):
+        sr.restarted_code(run, t, raw, rises)
+    t, raw = _restart_waves(0.0)
+    raw["v(load)"] = np.where(t < 52e-9, raw["v(load)"], 0.0)    # no second LOAD pulse
+    with pytest.raises(sm.MeasureError):
+        sr.restarted_code(run, t, raw, rises)
+    with pytest.raises(sm.MeasureError):
+        sr.restarted_code(run, *_restart_waves(0.0), np.array([1.0e-6, 1.27e-6]))   # no code after the restart
 
 
 def test_the_supply_row_moves_to_the_far_end():
     assert sensor.other_end(1.14) == 1.26
     assert sensor.other_end(1.26) == 1.14
     runs = sensor.measure_runs(9, 1.14, "ss")
-    assert [r.vdd_after for r in runs] == [1.26, 1.26] and [r.codes for r in runs] == [3, 3]
+    assert [r.vdd_after for r in runs] == [1.26, 1.26] and [r.codes for r in runs] == [2, 2]
+    assert [r.name for r in runs] == ["cold_m9", "hot_m9"] and [r.temp for r in runs] == [-20.0, 85.0]
     assert [r.vdd_after for r in sensor.measure_runs(9, 1.2, "tt")] == [0.0, 0.0]
 
 
 def test_mux_taps_reads_the_cores_select_ports(tmp_path):
     good = tmp_path / "core.spice"
-    good.write_text(".subckt core CKC VREF EN MS6 MS7\n+ MS8 MSB6 MSB7 MSB8 COUT VREG VDD VSS\n.ends core\n")
+    good.write_text(".subckt core CKC VREF EN MS6 MS7\n+ MS8 COUT VREG VDD VSS\n.ends core\n")
     assert sr.mux_taps(good) == [6, 7, 8]
     assert sr.mux_taps() == list(range(sr.mux_taps()[0], sr.mux_taps()[-1] + 1))
     gap = tmp_path / "gap.spice"
-    gap.write_text(".subckt core CKC MS6 MS8 MSB6 MSB8 COUT VDD VSS\n.ends\n")
+    gap.write_text(".subckt core CKC MS6 MS8 COUT VDD VSS\n.ends\n")
     with pytest.raises(sm.MeasureError):
         sr.mux_taps(gap)
     none = tmp_path / "none.spice"

@@ -3,8 +3,9 @@
 // Every rising CLK edge (time t0) launches one reference edge D and one sensing edge C:
 //   reference: TAPa passes the even or odd tap multiplexer at t0 + d_in_d + tap[a]; a multiplexer's output
 //     rises with the first of its taps whose select (SE for even taps, SO for odd taps) is on as that tap's edge
-//     passes. The interpolator puts D between the even edge te and the odd edge to by its unit count c =
-//     popcount(W) (units on the odd side): D = te + (c/32)(to - te) + d_out_d.
+//     passes. The interpolator puts D between the even edge te and the odd edge to by its weight on the odd side,
+//     c = 4 popcount(W[6:0]) + W7 + W8 + 2 W9 (segments of 4, 1, 1 and 2 units of 1/32): D = te + (c/32)(to - te)
+//     + d_out_d.
 //   sensing: the line's tap m passes the sensing multiplexer at t0 + d_in_c + kT * (lcell[1] + ... + lcell[m]),
 //     kT = ((T + 273.15) / 303.15)^alpha; the multiplexer passes the first tap whose MS is on; the dither
 //     delays C by DTH x LSB / 4; C = that + d_out_c + DTH LSB/4.
@@ -39,7 +40,7 @@ module sertel_edges (
     input  logic        CLK,
     input  logic [8:0]  SE,
     input  logic [7:0]  SO,
-    input  logic [31:0] W,
+    input  logic [9:0]  W,
     input  logic [24:1] MS,
     input  logic [1:0]  DTH,
     input  logic        DLL_RST,
@@ -88,9 +89,9 @@ module sertel_edges (
     t_ref = d_in_d + tap[n] + (k / 32.0) * (tap[n+1] - tap[n]) + d_out_d;
   endfunction
 
-  function automatic int popcount32(input logic [31:0] v);
-    popcount32 = 0;
-    for (int i = 0; i < 32; i++) popcount32 += v[i];
+  function automatic int w_weight(input logic [9:0] v);  // units of 1/32 on the odd side
+    w_weight = v[7] + v[8] + 2 * v[9];
+    for (int i = 0; i < 7; i++) w_weight += 4 * v[i];
   endfunction
 
   // ---- Edges ----
@@ -122,7 +123,7 @@ module sertel_edges (
       end
     join
     if (te >= 0.0 && to >= 0.0) begin
-      c  = popcount32(W);
+      c  = w_weight(W);
       td = te + (c / 32.0) * (to - te) + d_out_d;
       if (td > $realtime) #(td - $realtime);
       D = 1'b1;

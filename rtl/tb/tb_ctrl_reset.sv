@@ -11,26 +11,27 @@ module tb_ctrl_reset;
   logic [4:0] M_IN;
   logic [12:0] NC_IN;
   wire VREG_EN, DLL_RST, CODE_VALID, AVG_VALID, LOCKED, LOCK_FAIL;
-  wire [8:0] SE, SEB, CODE;
-  wire [7:0] SO, SOB;
-  wire [31:0] W, WB;
-  wire [24:1] MS, MSB;
-  wire [1:0] DTH, DTHB;
+  wire [8:0] SE, CODE;
+  wire [7:0] SO;
+  wire [9:0] W;
+  wire [24:1] MS;
+  wire [1:0] DTHB;
   wire [12:0] AVG, NC;
   wire [4:0] M;
 
   sertel_ctrl dut (.*);
 
-  // All outputs as one vector (196 bits, the co-simulation wrapper's order).
-  wire [195:0] outs = {LOCK_FAIL, LOCKED, NC, M, AVG_VALID, AVG, CODE_VALID, CODE, DTHB, DTH, MSB, MS, WB, W, SOB,
-                       SO, SEB, SE, DLL_RST, VREG_EN};
-  logic [195:0] bad = '0;  // bits seen unknown
+  // All outputs as one vector (99 bits, the co-simulation wrapper's order).
+  localparam int NOUT = 99;
+  wire [NOUT-1:0] outs = {LOCK_FAIL, LOCKED, NC, M, AVG_VALID, AVG, CODE_VALID, CODE, DTHB, MS, W, SO, SE, DLL_RST,
+                          VREG_EN};
+  logic [NOUT-1:0] bad = '0;  // bits seen unknown
   int points = 0;
 
   task automatic look(input string where);
     int n;
     n = 0;
-    for (int i = 0; i < 196; i++)
+    for (int i = 0; i < NOUT; i++)
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) begin
         bad[i] = 1'b1;
         n++;
@@ -66,14 +67,14 @@ module tb_ctrl_reset;
     run(1'b0);
     run(1'b1);
     if (points != 6) $display("error: %0d of 6 points looked at", points);
-    $display("unknown_outputs = %0d", (points == 6) ? $countones(bad) : 196);
+    $display("unknown_outputs = %0d", (points == 6) ? $countones(bad) : NOUT);
     $finish;
   end
 
   initial begin
     #100000;
     $display("error: time-out");
-    $display("unknown_outputs = 196");
+    $display("unknown_outputs = %0d", NOUT);
     $finish;
   end
 endmodule

@@ -6,15 +6,17 @@
 //   - start and lock, cycle by cycle: VREG_EN, DLL_RST (4 cycles), LOCKED (4 BBPD alternations in FINE within
 //     16 cycles with WIN), the restart when WIN reads 0, LOCK_FAIL 512 cycles after DLL_RST rose, EN low;
 //   - every code: the floor (largest N whose reference edge precedes the sensing edge, from the model's delays at
-//     the model's temperature and dither), its latency (36 cycles a code, the trim's decisions before the first),
+//     the model's temperature and dither), its latency (27 cycles a code, 3 a decision, the trim's decisions
+//     before the first),
 //     the tap in use, the dither sequence (0,0,0,0,1,1,1,1,2,...,3 in every group of 16), AVG (sum of the group);
 //   - the trim (R12): M_C, the largest tap of the bracket whose sensing edge precedes the reference at N = 307 in
 //     true time (0 if none: a tap a period late never counts), every trial inside the bracket and within T/2 of
 //     the reference, M and NC stored after the 16th code, M = 0 and NC = 0 after a failed trim;
 //   - storage: M and NC change only by RST_N, an accepted LOAD or a trim; LOAD outside the bracket is refused;
-//   - on every cycle: complements, one select per tap multiplexer on adjacent taps, thermometer weights, at
-//     most one sensing tap and only inside the bracket, CODE_VALID only while LOCKED, AVG_VALID only with the 16th
-//     code of a group.
+//   - on every cycle: one select per tap multiplexer on adjacent taps, the interpolator's segments (W = the map
+//     of the code's unit count c, weighted sum 4 popcount(W[6:0]) + W7 + W8 + 2 W9 = c; all 64 of {n[0], k} at
+//     the start), at most one sensing tap and only inside the bracket, CODE_VALID only while LOCKED, AVG_VALID
+//     only with the 16th code of a group.
 // Seeds: three draws of the real sensing cell (0.50-0.80 ns at 30 C) and the first cut's cell at ss (0.92 ns, the
 // R12 case: 24 cells over two periods). Scenarios per seed: the whole-sensor deck's RST_N, LOAD and EN timing
 // (R15: a LOAD over the 10 ns edge only is lost, the deck's 38-52 ns LOAD is taken at 40 ns, M reads back M_IN,
@@ -43,20 +45,21 @@ module tb_sertel_ctrl;
   logic [12:0] NC_IN = 13'd0;
   wire EARLY, BBPD, WIN, FINE;
   wire VREG_EN, DLL_RST, CODE_VALID, AVG_VALID, LOCKED, LOCK_FAIL;
-  wire [8:0] SE, SEB, CODE;
-  wire [7:0] SO, SOB;
-  wire [31:0] W, WB;
-  wire [24:1] MS, MSB;
-  wire [1:0] DTH, DTHB;
+  wire [8:0] SE, CODE;
+  wire [7:0] SO;
+  wire [9:0] W;
+  wire [24:1] MS;
+  wire [1:0] DTHB;
   wire [12:0] AVG, NC;
   wire [4:0] M;
 
   sertel_ctrl dut (.*);
+  wire [1:0] DTH = ~DTHB;  // the dither step, as the C path's own gates make it
 
   // The analog blocks see the outputs one clock-to-output (0.2 ns) after CLK.
   wire [8:0] se_a;
   wire [7:0] so_a;
-  wire [31:0] w_a;
+  wire [9:0] w_a;
   wire [24:1] ms_a;
   wire [1:0] dth_a;
   wire dll_rst_a;
@@ -109,6 +112,39 @@ module tb_sertel_ctrl;
     if (ones(v) == 1)
       for (int i = 0; i < 32; i++) if (v[i]) onehot_index = i;
   endfunction
+
+  // The interpolator's segments for c units of 1/32 on the odd side (rtl/README.md): a = min(c / 4, 7) units of
+  // weight 4 on W[6:0], b = c - 4 a on W7, W8 (weight 1) and W9 (weight 2).
+  function automatic logic [9:0] w_map(input int c);
+    int a, b;
+    a = (c / 4 < 7) ? c / 4 : 7;
+    b = c - 4 * a;
+    w_map = 10'd0;
+    for (int i = 0; i < a; i++) w_map[i] = 1'b1;
+    case (b)
+      1: w_map[7] = 1'b1;
+      2: w_map[8:7] = 2'b11;
+      3: w_map[9:7] = 3'b101;
+      4: w_map[9:7] = 3'b111;
+      default: ;
+    endcase
+  endfunction
+
+  function automatic int w_count(input int nk);  // units on the odd side for N[5:0] = nk: k, or 32 - k for n odd
+    w_count = (nk >= 32) ? 64 - nk : nk;
+  endfunction
+
+  // Every code's segments: W depends on N[5:0] only, so the 64 values of {n[0], k} cover all 512 codes.
+  task automatic check_w_map();
+    int c;
+    logic [9:0] w;
+    for (int nk = 0; nk < 64; nk++) begin
+      c = w_count(nk);
+      w = dut.dec_w(nk[5:0]);
+      check(em.w_weight(w) == c && w === w_map(c),
+            $sformatf("N[5:0] %0d: W %b, weight %0d, %0d units expected", nk, w, em.w_weight(w), c));
+    end
+  endtask
 
   // ---- Expectations from the model ----
   // Floor: the largest N whose reference edge precedes the sensing edge (0 if none does).
@@ -257,14 +293,14 @@ module tb_sertel_ctrl;
   always @(negedge CLK) begin : monitor
     int ie, io, lo, c, k, npins, expc, want_lat, dth_used, mi;
     if (RST_N && dut.rst_n) begin
-      // complements
-      check(SEB === ~SE && SOB === ~SO && WB === ~W && MSB === ~MS && DTHB === ~DTH, "complement outputs");
       // tap multiplexers and interpolator
       ie = onehot_index({23'd0, SE});
       io = onehot_index({24'd0, SO});
-      c = ones(W);
+      c = em.w_weight(W);
       check(ie >= 0 && io >= 0, $sformatf("SE %b SO %b: not one select each", SE, SO));
-      check(W === ((c == 32) ? 32'hffff_ffff : ((32'd1 << c) - 1)), $sformatf("W %h not a thermometer", W));
+      check(W === w_map(c) && c == w_count(dut.ncur[5:0]),
+            $sformatf("W %b: weight %0d, segments of %0d units expected (N %0d)", W, c, w_count(dut.ncur[5:0]),
+                      dut.ncur));
       npins = -1;
       if (ie >= 0 && io >= 0) begin
         check((2 * ie - (2 * io + 1) == 1) || ((2 * io + 1) - 2 * ie == 1),
@@ -280,7 +316,7 @@ module tb_sertel_ctrl;
         check(mi >= m_lo && mi <= m_hi, $sformatf("MS selects tap %0d, outside the bracket [%0d, %0d]", mi, m_lo,
                                                   m_hi));
         // R12: every tap the trim tries lies within T/2 of the reference at N = 307 (bbpd_m reads modulo T)
-        if (s_on && s_trim_mode && cyc - s_start < 4 * s_ndec && !em.sense_dead) begin
+        if (s_on && s_trim_mode && cyc - s_start < 3 * s_ndec && !em.sense_dead) begin
           check(from_ref(mi) > -T / 2.0 && from_ref(mi) < T / 2.0,
                 $sformatf("the trim tried tap %0d, %.2f ns from the reference at N = %0d: beyond T/2", mi,
                           from_ref(mi), N_TRIM));
@@ -303,7 +339,7 @@ module tb_sertel_ctrl;
       if (!LOCKED) s_on = 0;
       locked_q = LOCKED;
 
-      if (s_on && s_trim && s_mexp == 0 && cyc == s_start + 4 * s_ndec) begin
+      if (s_on && s_trim && s_mexp == 0 && cyc == s_start + 3 * s_ndec) begin
         bench_m  = 0;  // failed trim: stores M = 0 and NC = 0
         bench_nc = 0;
         s_trim   = 0;
@@ -314,7 +350,7 @@ module tb_sertel_ctrl;
         if (!s_on) fail("CODE_VALID with no search running");
         else if (s_mexp == 0) fail("CODE_VALID with no sensing tap");
         else begin
-          want_lat = (s_codes == 0) ? s_start + 4 * s_ndec + 36 : s_last + 36;
+          want_lat = (s_codes == 0) ? s_start + 3 * s_ndec + 27 : s_last + 27;
           check(cyc == want_lat, $sformatf("code at cycle %0d, expected at %0d", cyc, want_lat));
           if (s_codes == 0) first_code_latency = cyc - s_start;
           s_last = cyc;
@@ -396,7 +432,7 @@ module tb_sertel_ctrl;
     int c0, t0;
     c0 = codes_seen;
     t0 = cyc;
-    while (codes_seen - c0 < n && cyc - t0 < 36 * n + 200) cycles(1);
+    while (codes_seen - c0 < n && cyc - t0 < 27 * n + 200) cycles(1);
     if (codes_seen - c0 < n) fail($sformatf("%0d codes expected, %0d came", n, codes_seen - c0));
   endtask
 
@@ -670,7 +706,7 @@ module tb_sertel_ctrl;
       c0 = codes_seen;
       wait_locked(800);
       if (pass == 0) begin
-        wait_trim_done(56 + 16 * 36 + 10);
+        wait_trim_done(15 + 16 * 27 + 10);
         check(M == m_hi, $sformatf("every tap precedes: M %0d, %0d (M_HI) expected", M, m_hi));
       end else begin
         cycles(40);
@@ -822,7 +858,7 @@ module tb_sertel_ctrl;
     TRIM = 1;
     EN = 1;
     wait_locked(800);
-    wait_trim_done(56 + 16 * 36 + 10);
+    wait_trim_done(15 + 16 * 27 + 10);
     mc = M;
     check(mc == exp_mc(), $sformatf("trim at 30 C: M %0d, %0d expected", mc, exp_mc()));
     $display("seed %0d: trim at 30 C: M %0d, NC %0d (%.4f), first code after %0d cycles", seed, M, NC, NC / 16.0,
@@ -864,7 +900,7 @@ module tb_sertel_ctrl;
     cycles(6);
     em.temp_c = 30.0;
     set_trim(1);
-    wait_trim_done(56 + 16 * 36 + 10);
+    wait_trim_done(15 + 16 * 27 + 10);
     check(M == mc, $sformatf("second trim at 30 C: M %0d, %0d expected", M, mc));
     bench_m_restore = (M > 0) ? M : mfuse;
     bench_nc_restore = (M > 0) ? NC : 4000;
@@ -900,6 +936,7 @@ module tb_sertel_ctrl;
     m_lo = dut.M_LO;
     m_hi = dut.M_HI;
     $display("trim bracket [M_LO, M_HI] = [%0d, %0d] (rtl/sertel_ctrl.sv)", m_lo, m_hi);
+    check_w_map();
     if ($test$plusargs("bad")) begin
       verbose = 1;
       seed_now = SEED0;
@@ -926,7 +963,7 @@ module tb_sertel_ctrl;
       TRIM = 1;
       EN = 1;
       wait_locked(800);
-      wait_trim_done(56 + 16 * 36 + 10);
+      wait_trim_done(15 + 16 * 27 + 10);
       $display("seed %0d: trim at 30 C: M %0d, NC %0d (%.4f), first code after %0d cycles", seed_now, M, NC,
                NC / 16.0, first_code_latency);
       // With a bracket that holds no tap before the reference for this cell (its true tap lies below M_LO), the
@@ -961,9 +998,9 @@ module tb_sertel_ctrl;
 
   // +trace prints every decision of the conversions (debugging aid)
   always @(posedge CLK)
-    if ($test$plusargs("trace") && dut.st == 3 && dut.rs == 2 && dut.ph == 3)
-      $display("  trace cycle %0d: N %0d EARLY_s2 %b  t_ref %.4f t_sense %.4f (tap %0d dth %0d)", cyc, dut.ncur,
-               dut.early_s2, em.t_ref(dut.ncur), em.t_sense(dut.msel, dut.dth), dut.msel, dut.dth);
+    if ($test$plusargs("trace") && dut.st == 3 && dut.rs == 2 && dut.ph == 2)
+      $display("  trace cycle %0d: N %0d EARLY_s1 %b  t_ref %.4f t_sense %.4f (tap %0d dth %0d)", cyc, dut.ncur,
+               dut.early_s1, em.t_ref(dut.ncur), em.t_sense(dut.msel, dut.dth), dut.msel, dut.dth);
 
   // A bench that hangs fails.
   initial begin

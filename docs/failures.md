@@ -599,3 +599,15 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
    trim runs taps 8 and 9 sit about 20 ps late against taps 10 and 12. Cause: the DLL's tap spacing (the dll
    bench's largest spacing error is 17-26 ps); N_C carries it into both ends' temperatures. Open: the tap spacing
    at lock (the taps' loads), then a whole-sensor run with the present pump.
+7. **A deck whose controller library did not load ran on without the controller.** A copy of the cost map's deck
+   moved to another folder kept its relative path to build/cosim/sertel_cosim.so; ngspice printed "d_cosim failed
+   to load simulation binary" and simulated the blocks with no DLL_RST and no selects (34 time points a ns, the DLL
+   stalled). Nothing in the benches' log checks caught the message. Fix: one list of the simulator's failure
+   messages in benches/sertel_meas.py (`check_log`), used by the sensor and cost-map benches, now with "failed to
+   load" and "Cannot open"; a test feeds it d_cosim's message.
+8. **No time-step setting cuts the rejected points.** Over the cost map's window (120-220 ns, the DLL alone with its
+   controller, tt, hand runs of the cost map's deck on a work tree of 4c1354d) about 31% of the time points are
+   rejected. A maximum step of 10, 20 or 40 ps left the CPU time within 5% (176 s today's settings, 169, 166 and
+   172 s), and `itl4=30` gave the same accepted and rejected points to the last one: the rejections come from the
+   truncation-error control on the DLL's edges, not from Newton's iteration limit. Today's settings stay, and a
+   run's cost is cut by its device count and its length.

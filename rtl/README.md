@@ -3,7 +3,7 @@
 `sertel_ctrl.sv` is the synthesisable controller of the SERTEL sensor: start, DLL lock detection, the trim search
 of the sensing tap M, the floor search of the code N, the dither and the 16-code sums. It follows the SERTEL
 architecture, sections "Controller", "Reference DLL start and lock" and "Top ports", and the design review R1,
-R3, R7, R10, R12, R15 and R18. The Python model of the sensor follows the rules below exactly (R10).
+R3, R7, R10, R12, R15, R18, R23 and R25. The Python model of the sensor follows the rules below exactly (R10).
 
 | file | what |
 |---|---|
@@ -17,19 +17,22 @@ R3, R7, R10, R12, R15 and R18. The Python model of the sensor follows the rules 
 
 `spice/ctrl.spice` is the block as ngspice sees it, generated from the RTL (never edited by hand): `.subckt ctrl`
 with analog ports, adc_bridge on every input (threshold vdd/2), the d_cosim instance loading
-`$ROOT/build/cosim/sertel_cosim.so` with the wrapper's whole vectors, and dac_bridge (0 to vdd, 100 ps edges) only on
-the outputs that a block reads (R18): the IP's own outputs (CODE, CODE_VALID, AVG, AVG_VALID, M, NC, LOCKED,
-LOCK_FAIL: the radio reads them), VREG_EN, DLL_RST, SE/SEB, SO/SOB, W/WB, DTHB (the C path reads only DTHB) and MS/MSB
-on the bracket's taps only (the sensing mux has no others). MS/MSB outside the bracket and DTH stay on digital
-nodes inside the subcircuit and are not ports. The controller's outputs change 100 ps after the CLK crossing
+`$ROOT/build/cosim/sertel_cosim.so` with the wrapper's whole vectors, and dac_bridge (0 to vdd, 100 ps edges) only
+where an analog block reads the line (R18, R23): the IP's own outputs (CODE, CODE_VALID, AVG, AVG_VALID, M, NC,
+LOCKED, LOCK_FAIL: the radio reads them), VREG_EN, DLL_RST, the true selects SE, SO, W, DTHB (the C path reads
+only DTHB) and MS on the bracket's taps only (the sensing mux has no others). The analog blocks make every
+complement from the true select with their own kit gates on VDD: no SEB, SOB, WB, MSB or DTH leaves the
+controller. MS outside the bracket stays on digital nodes inside the subcircuit. Port list, in order: `CLK RST_N EN TRIM M_IN0-4 NC_IN0-12 LOAD
+EARLY BBPD WIN FINE VREG_EN DLL_RST SE0-8 SO0-7 W0-9 MS6-11 DTHB0-1 CODE0-8 CODE_VALID AVG0-12 AVG_VALID M0-4
+NC0-12 LOCKED LOCK_FAIL` (MS follows the bracket). The controller's outputs change 100 ps after the CLK crossing
 (d_cosim delay). `make ctrl-test` checks that the committed file is what the RTL gives.
 
 ## The trim bracket: where to change it
 
-`M_LO` and `M_HI`, the two parameters at the top of `sertel_ctrl.sv` (provisional: 5 and 13), are the only place.
+`M_LO` and `M_HI`, the two parameters at the top of `sertel_ctrl.sv` (today 6 and 11), are the only place.
 They must be the taps that lie within T/2 of the reference at N = 307 at every corner (the sensing line's designer
 sets them from the core's corner runs, and checks them again on the extracted core: R12, R16). After a change:
-`make ctrl-spice` (rewrites spice/ctrl.spice: the MS/MSB ports follow), then `make cosim`, `make ctrl-check`,
+`make ctrl-spice` (rewrites spice/ctrl.spice: the MS ports follow), then `make cosim`, `make ctrl-check`,
 `make flow`; the integrator adapts the top's `XCTRL` line and the sensor bench's MS reading to the new port list.
 The benches read the bracket from the instance (`dut.M_LO`, `dut.M_HI`); nothing else holds a copy.
 
@@ -37,10 +40,10 @@ The benches read the bracket from the instance (`dut.M_LO`, `dut.M_HI`); nothing
 
 Inputs: `CLK` (100 MHz bench clock), `RST_N` (asynchronous), `EN`, `TRIM`, `M_IN[4:0]`, `NC_IN[12:0]`, `LOAD`,
 `EARLY` (bbpd_m), `BBPD`, `WIN`, `FINE` (the DLL's gear flops). Outputs: `VREG_EN`, `DLL_RST`, `SE[8:0]`,
-`SO[7:0]`, `W[31:0]`, `MS[24:1]`, `DTH[1:0]`, each with its complement (`SEB`, `SOB`, `WB`, `MSB`, `DTHB`),
-`CODE[8:0]`, `CODE_VALID`, `AVG[12:0]`, `AVG_VALID`, `M[4:0]`, `NC[12:0]`, `LOCKED`, `LOCK_FAIL`.
-Every output, complements included, comes straight from its own flip-flop, except `MS`/`MSB` outside the bracket,
-which are constants at rest (0 and 1: the sensing mux has no such tap) and are not ports of `.subckt ctrl`.
+`SO[7:0]`, `W[9:0]`, `MS[24:1]`, `DTHB[1:0]` (the dither's complement: DTH = ~DTHB), `CODE[8:0]`, `CODE_VALID`,
+`AVG[12:0]`, `AVG_VALID`, `M[4:0]`, `NC[12:0]`, `LOCKED`, `LOCK_FAIL`.
+Every output comes straight from its own flip-flop, except `MS` outside the bracket, which is 0 at all times (the
+sensing mux has no such tap) and is not a port of `.subckt ctrl`.
 
 ## Clocking
 
@@ -52,8 +55,16 @@ which are constants at rest (0 and 1: the sensing mux has no such tap) and are n
   from 30 ns on (the deck's 38-52 ns pulse is taken at 40 ns; a pulse over the 10 ns edge only is lost: R15).
 - `EN`, `TRIM`, `LOAD`, `M_IN`, `NC_IN` come from the radio's logic on CLK and are taken as they are at a rising
   edge (no synchroniser).
-- `EARLY`, `BBPD`, `WIN`, `FINE` are asynchronous to CLK: each passes two flip-flops. Below, "reads X" means the
-  value at the second flip-flop, i.e. the input as it was just before the second-to-last rising edge.
+- `EARLY`, `BBPD`, `WIN`, `FINE` are asynchronous to CLK. `BBPD`, `WIN`, `FINE` pass two flip-flops: "reads X"
+  means the value at the second, i.e. the input as it was just before the second-to-last rising edge. `EARLY`
+  already leaves bbpd_m's own flip-flop (clocked by D) and passes one, `early_s1`: a decision reads EARLY as it was
+  just before the rising edge one period before the decision's edge.
+- Resolution of `early_s1`: one CLK period (10 ns) less the decision logic's delay. The flow's worst path from
+  `early_s1` (slow corner, 1.08 V, 125 C, 5% derate) arrives 5.8 ns after CLK with 3.9 ns of setup slack:
+  t_r >= 3.9 ns. MTBF = exp(t_r / tau) / (T_w f_CLK f_EARLY); a kit flop's tau is tens of ps: at tau = 50 ps,
+  T_w = 20 ps and f_CLK = f_EARLY = 100 MHz, above 1e28 s; even with every change of EARLY inside the window
+  (a D edge at a CLK edge, every cycle), exp(t_r / tau) / f_CLK is above 1e25 s. Where EARLY changes at the
+  sampling edge, both of its values answer a D edge launched after the selects changed (below).
 
 ## Codes and selects
 
@@ -61,26 +72,35 @@ which are constants at rest (0 and 1: the sensing mux has no such tap) and are n
   (19.53 ps) after its position at N = 0.
 - n even: `SE[n/2]` = 1 (TAP n through the even mux) and `SO[n/2]` = 1 (TAP n+1 through the odd mux).
   n odd: `SO[(n-1)/2]` = 1 (TAP n) and `SE[(n+1)/2]` = 1 (TAP n+1). Exactly one SE and one SO bit is 1.
-- Interpolator: unit i takes the odd mux's edge when `W[i]` = 1. The number of units on the odd side is k for n
-  even and 32 - k for n odd, as a thermometer: `W[i]` = 1 for i below that count. TAP n+1 thus weighs k/32.
+- Interpolator: 10 segments of a 32-unit whole. `W[0]`..`W[6]` are units of weight 4, `W[7]` and `W[8]` of
+  weight 1, `W[9]` of weight 2; a segment takes the odd mux's edge when its bit is 1 (the interpolator makes the
+  complements). The weight on the odd side is c = k for n even and 32 - k for n odd (0..32): TAP n+1 weighs k/32.
+  With a = min(c >> 2, 7) and b = c - 4a (0..3, 4 only at c = 32): `W[i]` = (i < a) for i = 0..6, and b = 0: none
+  of `W[9:7]`, 1: `W[7]`, 2: `W[7]`, `W[8]`, 3: `W[7]`, `W[9]`, 4: `W[7]`, `W[8]`, `W[9]`.
+  So 4 popcount(W[6:0]) + W[7] + W[8] + 2 W[9] = c for every code (c = 0: 0; 1: W7; 4: W0; 5: W0 W7; 31: W0-6 W7
+  W9; 32: all ten).
 - `MS[m]` = 1 selects the sensing line's tap m (m = M_LO..M_HI, the only taps the sensing mux has), one-hot; all
   zero selects none.
-- `DTH` = 0..3 delays the sensing edge by 0, 1/4, 1/2, 3/4 LSB.
+- The dither step DTH = 0..3 (on the port as `DTHB` = ~DTH) delays the sensing edge by 0, 1/4, 1/2, 3/4 LSB.
 - Outside a search (EN low, DLL reset, acquisition, LOCK_FAIL, idle) the selects rest at N = 0 (`SE[0]`,
   `SO[0]`, `W` = 0), `MS` = 0 and `DTH` = 0.
 
-## One decision: 4 cycles
+## One decision: 3 cycles
 
-At a rising edge the controller sets a trial (N, or M with N = 307) on its outputs. The edge launched by the
-next rising edge is the first that passes the new selects whole ("wait one cycle"); bbpd_m's answer is taken by
-the first synchronising flop at the second edge after the setting, reaches the second flop at the third, and is
-read at the fourth edge, where the next trial is set. So trials change every 4 cycles, and the answer read is the
-EARLY that followed the edge launched one cycle after the setting (or, for reference edges later than one
-period, the one launched at the setting, which passes the multiplexers well after the selects changed).
+At a rising edge E0 the controller sets a trial (N, or M with N = 307) on its outputs. The edges launched by E0+1
+are the first that pass the new selects whole ("wait one cycle"); bbpd_m's flop answers at that D edge, `early_s1`
+takes EARLY at E0+2, and the decision is taken at E0+3 on `early_s1`, where the next trial is set. So trials change
+every 3 cycles, and the answer read is the EARLY that followed the D edge launched by E0+1 (or, for a reference edge
+later than one period, the one launched by E0, which passes the multiplexers well after the selects changed).
+
+Timing of a code: `CODE` and `CODE_VALID` rise at the 9th decision's edge E (100 ps after it in d_cosim). The
+EARLY read there was sampled at E - 1 period: the reference edge that set the last decision's EARLY is the last D
+edge before E - 10 ns (a whole-sensor bench looks back 10 ns from CODE_VALID's edge, not 20 ns as with the former
+4-cycle decision).
 
 EARLY = 1 means the sensing edge C precedes the reference edge D.
 
-## Conversion (floor search): 36 cycles a code
+## Conversion (floor search): 27 cycles a code
 
 - 9 decisions, most significant bit first, starting at N = 256 (n = 8, k = 0): 4 decisions on n (with k = 0),
   then 5 on k. A trial sets its bit on top of the bits kept so far; the bit is kept when EARLY reads 0 (the
@@ -88,7 +108,7 @@ EARLY = 1 means the sensing edge C precedes the reference edge D.
 - The result is the largest N in 0..511 whose reference edge precedes the sensing edge (0 if none does, 511 if
   all do), when the edges lie within half a period of each other.
 - At the 9th decision's edge: `CODE` = the result with `CODE_VALID` = 1 for one cycle, and the next conversion's
-  first trial (N = 256) is set at the same edge: conversions run back to back, one code every 36 cycles.
+  first trial (N = 256) is set at the same edge: conversions run back to back, one code every 27 cycles.
   `CODE` keeps its value until the next code.
 
 ## Dither and sums
@@ -125,22 +145,22 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
 ### Trim (TRIM = 1)
 
 - The reference is set to N = 307 (n = 9, k = 19), DTH = 0.
-- The trim tries only the taps of the bracket [M_LO, M_HI] (provisional 5..13), the taps that lie within T/2 of
+- The trim tries only the taps of the bracket [M_LO, M_HI] (today 6..11), the taps that lie within T/2 of
   that reference at every corner (R12): bbpd_m orders two edges only modulo T, so a tap more than T/2 after the
   reference would read as preceding it and the search would land a period off. Within the bracket the answer is
   monotonic in M.
 - M_C is the largest M in [M_LO, M_HI] whose sensing edge precedes the reference (EARLY = 1 keeps it). Bisection
   on a bracket: lo = M_LO - 1 (precedes, or no tap), hi = M_HI + 1 (does not, or past the bracket); trial
-  M = (lo + hi) / 2 rounded down, first M = (M_LO + M_HI) / 2 (9), inside the bracket, as is every later trial;
+  M = (lo + hi) / 2 rounded down, first M = (M_LO + M_HI) / 2 (8), inside the bracket, as is every later trial;
   EARLY reading 1 sets lo = M, else hi = M; the search ends when hi = lo + 1, after ceil(log2(M_HI - M_LO + 2))
-  decisions or one fewer (3 or 4 decisions, 12 or 16 cycles, for 5..13; at most 5 decisions, 20 cycles, for any
+  decisions or one fewer (2 or 3 decisions, 6 or 9 cycles, for 6..11; at most 5 decisions, 15 cycles, for any
   bracket inside 1..24); M_C = lo.
 - The bracket's ends: every tap of the bracket precedes the reference (a fast line): M_C = M_HI, a valid tap, and
   the trim goes on as below. No tap of the bracket precedes it (lo stays M_LO - 1: the sensing line too slow, or
   no sensing edge): the trim has failed. At that edge `M` = 0 and `NC` = 0 are stored, and the controller idles
   (no code) until a new search starts. M = 0 reads as "not trimmed", the same as after RST_N.
 - Otherwise conversions with MS = M_C run back to back from that edge; the first CODE_VALID is the first single
-  code (16 + 36 = 52 cycles after LOCKED at most for 5..13; 20 + 36 for any bracket). At the 16th code `M` = M_C
+  code (9 + 27 = 36 cycles after LOCKED at most for 6..11; 15 + 27 for any bracket). At the 16th code `M` = M_C
   and `NC` = the 16-code sum are stored together, with `AVG` = the same sum and `AVG_VALID`. M and NC do not
   change before then.
 - After the store, conversions go on with that M exactly as in measurement (new groups, AVG every 16 codes),
@@ -178,8 +198,9 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
   from the model's delays at its temperature (-20, 30, 85 C) and dither; the lock, restart and LOCK_FAIL timing
   cycle by cycle with the bench's own reference of the rules above; M_C (the largest tap of the bracket whose
   edge precedes the reference in true time, not modulo T), every trim trial inside the bracket and within T/2
-  of the reference, the bracket's two ends, NC, AVG, the dither sequence, the whole-sensor deck's RST_N, LOAD and
-  EN timing (R15), LOAD with EN low and high, the EN off-on case, lock on the DLL's FINE limit cycle (below) and
+  of the reference, the bracket's two ends, NC, AVG, the dither sequence, the code latency (3 cycles a decision),
+  the interpolator's segments on every cycle and for all 64 values of N[5:0], the whole-sensor deck's RST_N, LOAD
+  and EN timing (R15), LOAD with EN low and high, the EN off-on case, lock on the DLL's FINE limit cycle (below) and
   the storage rules as listed in the bench's header. Prints `failures = N`. `+wrap` runs the R12 case alone;
   `+lockstudy` prints lock times over a sweep of limit cycles.
 - Lock on a limit cycle. The rule counts alternations of BBPD, so it needs runs of one BBPD value of about 4
@@ -195,6 +216,7 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
 - `make ctrl-check`: both, the `ctrl` command bench of signoff/sertel.toml.
 - `tests/faults/ctrl_floor.patch`: a planted slip (the floor keeps a bit on the wrong EARLY polarity) that the
   bench catches (`failures > 0` when applied to a copy).
+- `tests/test_ctrl_wmap.py`: the segment map, known answers and the weighted sum for every code.
 - `tests/test_ctrl_trim_wrap.py`: the bench run on the R12 case with the whole line as the bracket (first trial
   12, as in the first cut) must fail; `tests/test_ctrl_cosim_r15.py`: the deck's LOAD timing through ngspice's
   d_cosim and the generated spice/ctrl.spice.
