@@ -9,8 +9,10 @@ controller) is held low through 10 kOhm.
 Prints, for each copy NAME (dll, dll_mux, dll_mux_pi, whole) over the window:
   NAME_points_per_ns     accepted time points a simulated ns
   NAME_rejected_pct      rejected time points, % of all
-  NAME_cpu_s_per_ns      ngspice's transient analysis time (CPU seconds) a simulated ns
+  NAME_wall_s_per_ns     ngspice's transient analysis time (wall-clock seconds) a simulated ns: CPU time only while
+                         the machine has fewer jobs than cores
   NAME_load_pct          share of that time in device evaluation (matrix load)
+  NAME_cpu_s             CPU seconds of the whole copy (0 to the window's end), from the kernel
   NAME_mos               MOSFET instances that the simulator evaluates (benches/devices.py)
 """
 import os
@@ -35,11 +37,11 @@ def window_cost(first, second, seconds):
     if any(value < 0 for value in diff.values()):
         raise sm.MeasureError(f"rusage counters went back between the two blocks: {diff}")
     points = diff["accepted"] + diff["rejected"]
-    if points <= 0 or diff["cpu_s"] <= 0:
+    if points <= 0 or diff["wall_s"] <= 0:
         raise sm.MeasureError("no time points or no CPU time in the window")
     ns = seconds * 1e9
     return {"points_per_ns": diff["accepted"] / ns, "rejected_pct": 100 * diff["rejected"] / points,
-            "cpu_s_per_ns": diff["cpu_s"] / ns, "load_pct": 100 * diff["load_s"] / diff["cpu_s"]}
+            "wall_s_per_ns": diff["wall_s"] / ns, "load_pct": 100 * diff["load_s"] / diff["wall_s"]}
 
 
 def top_copy(kept):
@@ -91,8 +93,10 @@ def main():
         (where / "run.sp").write_text(deck(where, top))
         log = open(where / "run.log", "w")
         started[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
+    cpu = {}
     for name, process in started.items():
-        sr.check_exit(name, folder / name, process.wait())
+        code, cpu[name] = sr.wait_cpu(process)
+        sr.check_exit(name, folder / name, code)
     for name in COPIES:
         text = (folder / name / "run.log").read_text(errors="replace")
         sm.check_log(name, text, folder / name / "run.log")
@@ -103,6 +107,7 @@ def main():
         mos = devices.count(devices.read(files + [str(folder / name / "top.spice")]), "sertel")["mos_instances"]
         for key, value in figures.items():
             print(f"{name}_{key} = {value:.4g}")
+        print(f"{name}_cpu_s = {cpu[name]:.1f}")
         print(f"{name}_mos = {int(mos)}")
 
 

@@ -19,7 +19,8 @@ Prints (figures of rows resolution, first_code, power, function_tt, function, ri
   abs_error_c           the largest |T from T = T_C (N_m/N_C)^(1/alpha) - true T| at -20 and 85 C
   ripple_shift_lsb      (tt) the largest |code under ripple - first code| in the trim run
   supply_shift_lsb      (ss, ff) the largest |code at the other supply end - first code| of the measure runs
-  cpu_min_RUN, sim_us_RUN  each run's CPU minutes (ngspice's rusage) and simulated length, RUN = trim, cold, hot
+  cpu_min_RUN, wall_min_RUN, sim_us_RUN  each run's CPU minutes (the kernel's count for the ngspice process), its
+                        wall-clock minutes (ngspice's rusage) and its simulated length, RUN = trim, cold, hot
 alpha is the committed constant of model/alpha.json (its generator is model/fit_alpha.py).
 The core is simulated as signoff supplies it: its schematic with estimated wire loads until it is drawn.
 """
@@ -105,7 +106,8 @@ def main():
     for r, temp in ((a, 30), (b, -20), (c, 85)):
         print(f"# {r.name}: {temp} C, M = {r.m}, codes = {r.codes}, first code at {r.first_code_us:.3f} us, "
               f"residual {r.residual_lsb:+.2f} LSB, {r.sim_us:.3f} us simulated in {r.cpu_min:.1f} CPU-min "
-              f"({r.points_per_ns:.0f} points a ns, {r.rejected_pct:.0f}% rejected)", file=sys.stderr)
+              f"({r.wall_min:.1f} min of wall time, {r.points_per_ns:.0f} points a ns, {r.rejected_pct:.0f}% rejected)",
+              file=sys.stderr)
     for r in (b, c):
         if r.m != a.m:
             raise sm.MeasureError(f"{r.name} measured with M = {r.m}, the trim chose {a.m}")
@@ -130,6 +132,7 @@ def main():
         print(f"vreg_settle_mv = {sm.worst_abs(r.vreg_settle_mv for r in (b, c)):.4f}")
     for tag, r in (("trim", a), ("cold", b), ("hot", c)):
         print(f"cpu_min_{tag} = {r.cpu_min:.2f}")
+        print(f"wall_min_{tag} = {r.wall_min:.2f}")
         print(f"sim_us_{tag} = {r.sim_us:.4f}")
 
 

@@ -183,8 +183,9 @@ def average_power_w(t, i_supply, vdd, start, stop):
     return -vdd * average(t, i_supply, start, stop)
 
 
+# ngspice's analysis and load times are wall-clock seconds (checked against the kernel's count of a run's CPU)
 RUSAGE = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
-          "cpu_s": "Transient analysis time", "load_s": "Transient load time"}
+          "wall_s": "Transient analysis time", "load_s": "Transient load time"}
 
 
 def parse_rusage(text):

@@ -1,6 +1,6 @@
 """One whole-sensor transient of SERTEL: deck, ngspice run and the figures of its first single code.
 
-Used by the command benches sensor, supply and ripple, and by `make sensor`. The deck includes signoff's header
+Used by the command benches sensor (and `make sensor`) and costmap. The deck includes signoff's header
 ($SIGNOFF_HEADER: models, corner, vdd) and cells ($SIGNOFF_NETLIST: the analog blocks as signed off), then the
 co-simulated controller (spice/ctrl.spice) and the top (spice/sertel.spice). Every input reaches the sensor through a
 real source impedance with a real edge. The run stops once the first CODE_VALID has risen (or LOCK_FAIL has), so a
@@ -52,7 +52,8 @@ class Result:
     power_mw: float
     t_valid: float
     log: str
-    cpu_min: float = 0.0        # ngspice's transient analysis time (rusage), minutes of one thread
+    cpu_min: float = 0.0        # CPU minutes of the ngspice process (user and system), from the kernel
+    wall_min: float = 0.0       # ngspice's transient analysis time (rusage), wall-clock minutes
     sim_us: float = 0.0         # simulated length of the run
     points_per_ns: float = 0.0  # accepted time points a simulated ns
     rejected_pct: float = 0.0   # rejected time points, % of all
@@ -231,9 +232,17 @@ def simulate(run, folder):
 def finish(run, folder, process):
     """Wait for the run and measure its first single code. A run that ends on a signal is a crash of the
     simulator, reported with its signal and deck (R20), never measured and never retried."""
-    code = process.wait()
+    code, cpu_s = wait_cpu(process)
     check_exit(run.name, folder, code)
-    return measure(run, folder)
+    return dataclasses.replace(measure(run, folder), cpu_min=cpu_s / 60)
+
+
+def wait_cpu(process):
+    """Wait for a child process; its exit code (negative: the signal that ended it) and the CPU seconds it used,
+    user and system, as the kernel counts them. ngspice's own analysis time is wall-clock time."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def check_exit(name, folder, code):
@@ -290,7 +299,7 @@ def measure(run, folder):
     last = cost[-1]
     points = last["accepted"] + last["rejected"]
     return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid,
-                  str(folder / "run.log"), cpu_min=last["cpu_s"] / 60, sim_us=t[-1] * 1e6,
+                  str(folder / "run.log"), wall_min=last["wall_s"] / 60, sim_us=t[-1] * 1e6,
                   points_per_ns=last["accepted"] / (t[-1] * 1e9), rejected_pct=100 * last["rejected"] / points,
                   vreg_settle_mv=settle * 1e3)
 

@@ -49,7 +49,8 @@ xc21 VSS T21 P21 VREG VSS scell
 xc22 VSS T22 P22 VREG VSS scell
 xc23 VSS T23 P23 VREG VSS scell
 xc24 VSS T24 P24 VREG VSS scell
-* mux selects: each through two kit inverters on VDD, for its complement and its true level (R23)
+* mux selects: each through two kit inverters on VDD, for its complement and its true level (R23); inv_1, since
+* each drives one tg gate
 xgb6 MSB6 MS6 VDD VSS sg13g2_inv_1
 xgt6 MST6 MSB6 VDD VSS sg13g2_inv_1
 xgb7 MSB7 MS7 VDD VSS sg13g2_inv_1

@@ -9,15 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import costmap  # noqa: E402
 import sertel_meas as sm  # noqa: E402
 
-FIRST = {"accepted": 7000, "rejected": 3000, "cpu_s": 80.0, "load_s": 72.0}
-SECOND = {"accepted": 20000, "rejected": 9000, "cpu_s": 240.0, "load_s": 216.0}
+FIRST = {"accepted": 7000, "rejected": 3000, "wall_s": 80.0, "load_s": 72.0}
+SECOND = {"accepted": 20000, "rejected": 9000, "wall_s": 240.0, "load_s": 216.0}
 
 
 def test_window_known_answer():
     figures = costmap.window_cost(FIRST, SECOND, 100e-9)
     assert figures["points_per_ns"] == pytest.approx(130.0)          # 13,000 accepted in 100 ns
     assert figures["rejected_pct"] == pytest.approx(100 * 6000 / 19000)
-    assert figures["cpu_s_per_ns"] == pytest.approx(1.6)
+    assert figures["wall_s_per_ns"] == pytest.approx(1.6)
     assert figures["load_pct"] == pytest.approx(90.0)
 
 

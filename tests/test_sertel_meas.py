@@ -144,8 +144,8 @@ Transient load time = 27.5
 
 def test_parse_rusage_known_blocks():
     blocks = sm.parse_rusage(RUSAGE_LOG)
-    assert blocks == [{"accepted": 100, "rejected": 30, "cpu_s": 12.5, "load_s": 11.0},
-                      {"accepted": 250, "rejected": 80, "cpu_s": 31.0, "load_s": 27.5}]
+    assert blocks == [{"accepted": 100, "rejected": 30, "wall_s": 12.5, "load_s": 11.0},
+                      {"accepted": 250, "rejected": 80, "wall_s": 31.0, "load_s": 27.5}]
     assert sm.parse_rusage("no rusage here\n") == []
 
 

@@ -126,3 +126,16 @@ def test_mux_taps_reads_the_cores_select_ports(tmp_path):
     none.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(sm.MeasureError):
         sr.mux_taps(none)
+
+
+def test_wait_cpu_counts_the_childs_cpu_and_its_signal():
+    busy = subprocess.Popen([sys.executable, "-c",
+                             "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end: pass"])
+    code, cpu = sr.wait_cpu(busy)
+    assert code == 0 and 0.4 < cpu < 2.0 and busy.returncode == 0
+    idle = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.5)"])
+    code, cpu = sr.wait_cpu(idle)
+    assert code == 0 and cpu < 0.3                   # half a second of wall time, little CPU
+    crash = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGSEGV)"])
+    code, _ = sr.wait_cpu(crash)
+    assert code == -signal.SIGSEGV

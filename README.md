@@ -11,45 +11,41 @@ period and stores the code N_C; in use it finds the code N_m = 32 n + k (DLL tap
 whose reference edge last precedes the sensing edge, and the radio's firmware computes T = T_C (N_m/N_C)^(1/alpha).
 
 ```
- CLK ─► clkin ─┬─► rdll: 16 current-starved cells, TAP0..16 ─► tapmux (9:1 even, 8:1 odd) + shapers ─► pi (k/32) ─► obuf ─ D ─┐
-               │          bbpd_r / win / early / gear flops (TAP0 domain), FAST/COARSE/FINE pump, cmim filter VSS|VDD     │
-               └─► rcell (copy of the DLL's first cell) ─► core: lvl_dn ─► 24 cmim-loaded long-NMOS inverter pairs      ▼
-                   ─► mux on taps 6..11 (M) ─► lvl_up ─► cpath: mux leaf, shaper, pi_rep, dither, obuf ─ C ─► bbpd_m ─► EARLY
+ CLK ─► clkin ─┬─► rdll: 16 current-starved cells, TAP0..16 ─► tapmux (9:1 even, 8:1 odd) + shapers ─► pi (10 segments) ─► obuf ─ D ─┐
+   (stopped    │          bbpd_r / win / early / gear flops (TAP0 domain), FAST/COARSE/FINE pump, cmim filter VSS|VDD           │
+   while EN    └─► rcell (copy of the DLL's first cell) ─► core: lvl_dn ─► 24 cmim-loaded long-NMOS inverter pairs            ▼
+   is low)         ─► mux on taps 6..11 (M) ─► lvl_up ─► cpath: mux leaf, shaper, pi_rep, dither, obuf ─ C ─► bbpd_m ─► EARLY
                    vreg: VREF ─► cascoded gain stage + PMOS pass ─► VREG (line, mux, level shifters only)
  ctrl (SystemVerilog, co-simulated through d_cosim + Verilator): start, lock detect, bounded trim search of M in [6, 11],
-      floor search of (n,k), dither, 16-code sums; selects into each block's own kit gates on VDD
+      floor search of (n,k) in 3-cycle decisions, dither, 16-code sums; true selects into each block's own kit gates on VDD
 ```
+
+The interpolator has seven units of weight 4 and units of weight 1, 1 and 2 (W0-W6, W7, W8, W9); the controller's
+map from the step k to these lines is in rtl/README.md. Every select that gates a signal path (tapmux, the core's
+mux, the interpolator, the dither) enters through its block's own kit gates on VDD, so it follows the supply. With
+EN low the clock stops at clkin's input, and rdll clears its gear and parks VCTRL and VPB at VSS with no DC path.
 
 ## State, plainly
 
-The whole sensor has converted on transistors at typical outside CI (`make sensor`, schematic), twice. The second
-run (build/signoff/sensor.tt2), with the present sensing cell and the present alpha but the FINE pump before its
-dummy switches, met function_tt: the trim chose tap 8 and stored N_C = 282 at 30 C, the measure runs read 245 at
--20 C and 326 at 85 C, that is -17.55 C and 88.30 C with alpha 0.82435: 3.30 C at 85 C against 4 C; 1.35 C/LSB,
-first code 1.05-1.25 us after EN, 0.91 mW, and no code moved under the 40 mV ripple (282, 282, 282). In CI no
-code comes, so these rows stay open. Where it stands:
+The whole sensor has converted on transistors at typical outside CI (`make sensor`, schematic). In CI the sensor
+bench is still cut at 10 minutes, so no whole-sensor row is judged there. Where it stands:
 
-1. **A whole-sensor run is too slow for CI.** One run to its first code costs one to two and a half hours of one
-   thread on this machine, more than CI's 120 minutes for everything, so CI cuts the sensor bench at 10 minutes
-   and its rows stand on signoff/pending (see "Simulation speed" below). `make sensor` runs the same bench whole.
-2. **The reference DLL locks at all ten corner points.** The FINE pump's dumps now sit at a copy of VCTRL and
-   half-size dummy switches take back the BB switches' charge, so a BBPD flip no longer kicks VCTRL the wrong way
-   (the pump alone: -12 to +3 uV against +38 to +125 uV before, cp_kick bench). The dll bench (1.0 us from a supply
-   ramp, hand runs, schematic, build/signoff/dll.pump) locks at tt, ss, ff, sf and fs at -20 and 85 C, 4.7-14.3 ps
-   from the clock edge after 47-74 cycles; fs 85 C is over the 70-cycle budget. No whole-sensor run has been made
-   with this pump yet.
-3. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
-   log-log slope rises with temperature, so one alpha leaves the two ends warm; with the PMOS at 8u (it was 4u) the
-   bend leaves 1.48 C at tt (1.99 C before), alpha now fitted on codes and anchored at the trim point
-   (model/fit_alpha.py on the core and paths benches' hand runs at tt, build/alpha, schematic; `make alpha-json`). In both whole-sensor runs the 30 C code (with its residual) came out 0.7 LSB (second run) and
-   1.0 LSB (first run) below the core and paths benches' prediction, while -20 and 85 C agreed within 0.4 LSB: in
-   the trim runs the reference taps 8-9 sat about 20 ps late against taps 10 and 12 (the DLL's tap spacing, read
-   from the runs' D and C edges at each trial), and N_C carries that into both ends.
-
-The blocks that can be judged alone are further on: the core meets its resolution row with margin at every corner
-on its schematic, alpha spreads ±2.5% over five corners, the interpolator's INL is 0.31 LSB and the dither steps
-are within 0.024 LSB of a quarter (pi and dither benches at tt behind the locked DLL, hand runs,
-build/signoff/pi.tt.sim.pi and dither.tt.sim.dither, schematic), and the controller, its reset test and its flow pass.
+1. **A whole-sensor run costs less, but not yet what CI can hold.** The interpolator in segments, light flops in
+   rdll and the select gates bring the netlist from 1,278 to 1,007 MOSFET instances, and a conversion from 36 to
+   27 cycles; a simulated ns costs 17% less (cost map below). `make sensor` at tt on 511d01a (hand run, schematic) trimmed
+   to M = 8 and N_C = 282 and read 245 at -20 C and 325 at 85 C: -17.55 C and 86.95 C, 2.45 C off against the
+   row's 4 C. Its measure runs cost 70-80 minutes of wall time each and its trim run with the ripple codes 103 CPU-min,
+   against budgets of 45 and 60, so CI still cuts the sensor bench at 10 minutes.
+2. **The reference DLL locks at all ten corner points from EN** (dll bench, hand runs, schematic, commit 511d01a):
+   4.0-14.9 ps from the clock edge after 46-72 cycles; tt 85 C, ss 85 C, ff 85 C, sf -20 C and fs 85 C take more
+   than the 60 cycles that the run's cost budget allows.
+3. **The segmented interpolator misses its matching budget.** Nominal INL 0.31 LSB and DNL 0.16 LSB, monotonic;
+   with three fixed-seed mismatch draws DNL is 0.72-1.21 LSB against 0.25, at the weight-4 segments' carries (pi
+   bench, `make pi-mismatch`, tt, schematic, commit 511d01a). The error per unit of weight is about 0.15 LSB (σ),
+   which the minimum-size input devices set, so the 32 equal units would miss as well.
+4. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
+   log-log slope rises with temperature, so one alpha leaves the two ends warm: 1.48 C at tt with alpha fitted on
+   codes and anchored at the trim point (model/fit_alpha.py, `make alpha-json`, schematic).
 
 ## Results
 
@@ -59,39 +55,55 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 3.30 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 326 at 85 C reads 88.30 C (+3.30 C) with the committed alpha 0.82435; the first run (PMOS-4u cell, alpha 0.83939 fitted on the core's delay, build/signoff/sensor.tt) gave 4.33 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches | met at tt in that run; open in CI |
-| function: residual at bbpd_m ≤ 1 LSB | 0.860 (30 C), 0.25 (-20 C), 0.22 (85 C) LSB at tt; no code in CI | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches | met at tt in that run; ss and ff not run |
-| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 326); the core alone: 1.312 (tt), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; core bench, hand runs (`make alpha-corners`, build/alpha), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 1.250 us (trim run: LOCKED at 0.830 us, first code at 1.310 us; EN at 60 ns), 1.050 us (-20 C), 1.160 us (85 C) at tt; with the present pump the DLL locks 47-74 cycles after DLL_RST at all ten points of the dll bench | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; dll bench hand runs (build/signoff/dll.pump), schematic | met at tt in that run; ss and ff not run |
-| power ≤ 1.2 mW | 0.909 mW at tt, 30 C, supply power from LOCKED to the first code; core 255-358 uW over the corners (297 at tt), rdll with its loads 242-427 uW | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; core and dll benches, hand runs, schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 0 LSB at tt (the trim run's codes 282, then 282 and 282 with the 40 mV, 12.5 MHz square on the supply); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt (build/signoff/sensor.tt2; the bench's own printout), schematic, the FINE pump before its dummy switches; vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
-| dll_lock ≤ 19.5 ps | hand runs with the present pump: 8.6 (tt -20 C), 5.5 (tt 85 C), 4.7 (ss -20 C), 7.2 (ss 85 C), 11.2 (ff -20 C), 5.6 (ff 85 C), 10.0 (sf -20 C), 7.8 (sf 85 C), 14.3 (fs -20 C), 12.4 (fs 85 C) ps after 47-74 cycles; CI on 1908c4e (the earlier pump): nine of ten, fs -20 C no LOCKED | dll bench, hand runs (build/signoff/dll.pump/k.a2.*), schematic | met at the ten points in hand runs |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 2.45 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 325 at 85 C reads 86.95 C (+1.95 C) with the committed alpha 0.82435; the run before it (4c1354d's blocks with the earlier FINE pump) gave 3.30 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; open in CI |
+| function: residual at bbpd_m ≤ 1 LSB | 0.44 (30 C), 0.10 (-20 C), 0.93 (85 C) LSB at tt; no code in CI | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; ss and ff not run |
+| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 325); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 46-72 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs on 511d01a (`make dll-corners`), schematic | met at tt in that run; ss and ff not run |
+| power ≤ 1.2 mW | 0.892 mW at tt, 30 C, supply power from LOCKED to the first code (0.872 and 0.922 mW in the -20 and 85 C runs); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply; the phase is not chosen, R21); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
+| dll_lock ≤ 19.5 ps | 5.4 (tt -20 C), 8.5 (tt 85 C), 6.1 (ss -20 C), 6.7 (ss 85 C), 8.9 (ff -20 C), 5.7 (ff 85 C), 7.5 (sf -20 C), 4.0 (sf 85 C), 14.9 (fs -20 C), 10.7 (fs 85 C) ps after 46-72 cycles; CI on 511d01a: met at the ten points | dll bench from EN, hand runs and CI on 511d01a, schematic | met |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line) | vreg bench, hand runs (build/signoff/vreg.c), schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.312 (tt), 1.244 (ss), 1.258 (ff) | core bench (core.toml), hand runs (build/alpha), schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
-| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic | met |
-| flow_route, flow_setup, flow_hold | 0 violations; +2.29 ns setup, +0.096 ns hold | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run | met |
+| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
+| flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
 
-CI: `.ci/run` on a clean clone of commit 38bb1af (the commits after it change only comments, a docstring, the README and the docs), with an empty HOME, on this machine beside one whole-sensor bench (three runs): passed in 2,987 s. It printed SIGNOFF OPEN for sertel.toml (the model row and the sensor bench's rows, the bench cut at 10 minutes; dll_lock met: ten values from 4.7 to 14.3 ps; vreg_stability met: 57.1-60.8°) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 511d01a, with an empty HOME, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
 
-## Simulation speed (R11, R17)
+## Simulation speed (R11, R17, R25)
+
+A whole-sensor transient costs its device count times its simulated length. The time step follows the running DLL
+(about 130 accepted points a simulated ns, with or without the other blocks), 31-32% of the points are rejected by
+the truncation-error control, and 92% of the CPU time is device evaluation: about 3.3 ms of CPU a simulated ns for
+each MOSFET instance on an unloaded machine. ngspice's OSDI models have no bypass, so a block that holds still costs as much as one that
+switches. The cost map (`make cost-map`, tt, the trim run's deck in copies of the top with blocks removed, window
+120-220 ns after EN at 60 ns, one thread a copy, four copies at once, schematic) gives:
+
+| copy | 4c1354d: MOSFETs | points a ns | rejected | wall s a ns | 511d01a: MOSFETs | points a ns | rejected | wall s a ns |
+|---|---|---|---|---|---|---|---|---|
+| DLL alone (clkin, rdll, controller) | 524 | 134.2 | 31.0% | 1.62 | 429 | 131.3 | 31.3% | 1.51 |
+| with tapmux | 568 | 132.2 | 31.9% | 1.78 | 541 | 129.4 | 32.4% | 1.84 |
+| with tapmux and pi | 966 | 131.9 | 31.8% | 3.03 | 671 | 129.0 | 32.0% | 2.23 |
+| whole sensor | 1,278 | 135.0 | 31.7% | 4.18 | 1,007 | 132.3 | 32.0% | 3.46 |
+
+"Wall s a ns" is ngspice's analysis time over the window, which is wall-clock time (docs/failures.md, Whole sensor
+9); it stands for CPU time only while the machine has fewer jobs than cores. The 4c1354d copies ran with two to four
+other simulations on the 8 cores, the 511d01a copies with five to seven, so the second set reads about 5% high (3.27
+against 3.44 ms a MOSFET a ns). Device evaluation was 92.1-92.3% of the
+time in every copy. A maximum time step of 10, 20 or 40 ps, or `itl4=30`, cut nothing (docs/failures.md, Whole
+sensor 8), so the time-step control stays as it is.
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 1,278 MOSFET instances (1,526 devices with m expanded), 86 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; rdll 512, pi 398 (with R18's 64 kit inverters), core 184, cpath 116, tapmux 44, clkin 12, rcell 12 | benches/devices.py on the cells that signoff supplies (`make devices`) |
-| time points and iterations | about 27 time points a simulated ns while only the clock and the DLL move (before EN), about 125 once EN is up (every block switches somewhere in each cycle); 3.4 Newton iterations a point | ngspice `rusage all` on 0-40 ns of the tt trim run's deck; the time vector of the tt trim run to 750 ns |
-| cost of a simulated microsecond, tt, one thread | 0-40 ns: 94.7 s with `.options klu`, 99.6 s without (KLU 5% faster); 0-250 ns in 21 min and 250-500 ns in 33 min of CPU with six to eight other simulations on the machine: 84-132 min a simulated us once the whole sensor runs | hand runs of the tt trim run's deck (the first landing's blocks with the later rdll and paths) |
-| one whole-sensor run | EN at 60 ns, DLL_RST about 40 ns later, lock 47-74 cycles after it (dll bench, present pump), trim search 4 decisions, a conversion 36 cycles: 1.05-1.25 us to the first code at tt; second tt bench (build/signoff/sensor.tt2): -20 C run 1.111 us in 5,914 s, 85 C run 1.221 us in 5,407 s, trim run with two ripple codes 2.03 us in 9,600 s (ngspice's elapsed time), 74-89 min a simulated us with 6-12 simulations sharing the 8 cores; the bench took 163 min of wall time | `make sensor` at tt (build/signoff/sensor.tt and sensor.tt2), ngspice `rusage`, run-folder file times |
-| CI's total | 2,987 s (50 min) for `.ci/run` on a clean clone of commit 38bb1af beside a three-run sensor bench (spec 2,364 s), 2,835 s on 1908c4e, 3,087 s on 53515c4: build, tests, signoff on sertel.toml (spec 2,481 s on 53515c4, with the dll bench's ten 1.0 us runs and the sensor bench cut at 10 minutes at each corner) and core.toml; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| whole-sensor netlist | 1,007 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 116, tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), commit 511d01a |
+| one whole-sensor run | EN at 60 ns, DLL_RST 70-110 ns, LOCKED 55-61 cycles after it, the trim search 2-3 decisions and a conversion 27 cycles: first codes 0.91-0.96 us after EN at tt. Trim run with its two ripple codes: 1.561 us simulated, 103 CPU-min (the kernel's count), 112 min of wall time; -20 C run: 0.971 us, 80 min of wall time; 85 C run: 0.991 us, 70 min of wall time (their CPU was not counted; 30-40 of those minutes shared the 8 cores with CI's 10-16 simulations); 118-140 accepted points a ns over the run, 32% rejected | `make sensor` at tt, commit 511d01a (the bench's own printout from ngspice's rusage) |
+| CI's total | 2,483 s (41 min) for `.ci/run` on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
-The architecture's plan (R17: about 33 min a us, 9 whole-sensor runs in about 470 CPU-min, CI within 90 minutes)
-took its cost from the first 100 ns of a run, before the line and the DLL's pump run; the measured cost of a running
-sensor is about three times that, so even one run exceeds CI's 120 minutes. In CI the sensor bench therefore has 10
-minutes and is cut, and its rows stand on signoff/pending with that reason; `make sensor` runs the same bench with
-six hours (the tt bench took 222 min of wall time on a loaded machine). Looser time-step control is not a way out (it moves edges by 5-40 ps). What would cut the cost, in order
-of gain: a shorter run (lock in fewer cycles, the measure runs' lock shared with no loss of the first_code row's
-meaning), fewer devices (the eight kit flops of rdll are 272 instances, the interpolator 398), and fewer time
-points (the sensing line idle until the search needs it).
+The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
+cut) are not met yet, so CI still gives the sensor bench 10 minutes and its rows stand on signoff/pending. What is
+left to cut: the lock (46-72 cycles after DLL_RST; at most 60 is the plan, and each cycle is about 0.55 CPU-min of a
+run), and devices that hold still in a run (the 12 sensing cells past the dummy, 72 MOSFETs, exist for the layout's
+row).
 
 ## Commands
 
@@ -99,7 +111,9 @@ points (the sensing line idle until the search needs it).
     make test       # what CI runs: the project's tests, signoff on every configuration, the pending list
 
 `make sensor` prints the trimmed tap, the three codes, the temperature error, the first-code time, the residual at
-the phase detector, the power and the resolution. Other targets: `make netlist` (xschem leaf cells),
+the phase detector, the power, the resolution, and each run's CPU minutes and simulated length. Other targets:
+`make cost-map` (points and CPU a simulated ns with blocks removed), `make pi-mismatch` (the interpolator with three
+fixed-seed mismatch draws), `make dll-off` (the DLL's supply current with EN low), `make netlist` (xschem leaf cells),
 `make cosim` (the controller's Verilator library for d_cosim), `make ctrl-spice` (spice/ctrl.spice from the RTL),
 `make dll`, `make dll-cell`, `make dll-corners`, `make alpha-corners`, `make ctrl-check`, `make flow`,
 `make rtl-bad`, `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
@@ -119,4 +133,4 @@ rows not yet met and parts not yet built, which CI prints.
     benches/  ngspice decks and command benches     model/    the Python model (alpha fit so far)
     flow/     the controller's OpenROAD flow        signoff/  configurations, locked limits, pending
     tests/    unit tests, cases/, fixtures/, faults/ (deliberate test bugs as patches)
-    docs/     review table (docs/review.md: R1-R20), failure notes (docs/failures.md)
+    docs/     review table (docs/review.md: R1-R25), failure notes (docs/failures.md)

@@ -611,3 +611,21 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
    172 s), and `itl4=30` gave the same accepted and rejected points to the last one: the rejections come from the
    truncation-error control on the DLL's edges, not from Newton's iteration limit. Today's settings stay, and a
    run's cost is cut by its device count and its length.
+9. **ngspice's "Transient analysis time" is wall-clock time, not CPU.** Two copies of one deck pinned to one core
+   (hand run) each printed 67.6 s of analysis time for 25.8 s of user and 8.0 s of system CPU. The sensor bench's
+   "CPU minutes" and the cost map's "CPU s a ns" had been read from it, so on a loaded machine they counted other
+   jobs' time. Fix: the sensor bench and the cost map take each ngspice process's CPU from the kernel (`os.wait4`,
+   benches/sertel_run.py `wait_cpu`, tested with a busy and an idle child) and print ngspice's figure as wall time.
+10. **The segmented interpolator misses its matching budget.** Ten segments of pi_unit's devices with kit m (seven
+    of weight 4, two of 1, one of 2; pi bench at tt behind the locked DLL, schematic, commit 511d01a): nominal INL
+    0.306 LSB, DNL 0.158 LSB, monotonic; three fixed-seed mismatch draws (`make pi-mismatch`): DNL 0.724, 0.726,
+    1.208 LSB and INL 0.837, 0.636, 1.256 LSB against 0.25, the errors repeating every four steps at the weight-4
+    segments' carries. Cause: about 0.15 LSB (σ) of error per unit of weight, from the minimum-size input devices'
+    threshold spread against ramps of about 0.5 V/ns; a carry sums seven units' errors. A longer input (0.5u) on one
+    draw broke the interpolator (INL 5.95 LSB, scratch run), so the unit needs sizing as a whole. Open.
+11. **Lock above 60 cycles at five corner points.** dll bench from EN on 511d01a (hand runs, schematic): 61 (tt
+    85 C), 68 (ss 85 C), 72 (ff 85 C), 63 (sf -20 C), 64 (fs 85 C) cycles after DLL_RST. A wider FAST diode (1.8u
+    against 1.3u, scratch runs) gave 44-56 cycles at seven points but 79 at fs 85 C: the early detector's threshold
+    lies at or past T at the fast-NMOS corners, so COARSE takes one step past T and FINE walks back 45-100 ps at 2-3.5
+    ps a cycle; which corner lands there follows where COARSE's steps fall. Not copied into the design. Open: a
+    detector threshold a fixed amount below bbpd_r's decision point at every corner, and pump steps that spread less.

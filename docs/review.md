@@ -25,15 +25,15 @@ run made while designing, outside CI; "CI" means the clean-clone run that the RE
 | R14 DLL_RST does not reach minimum delay at ss | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and EN, with VCTRL parked at VSS while EN was low (R22), and measures the line as 16 tap spacings | dll bench hand runs (build/signoff/dll.light, schematic): reset delay 6.86 ns (ss -20 C), 7.61 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.12 (tt), 5.86/6.56 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
 | R15 M_IN never loaded | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns; `make sensor` at tt: both measure runs read M = 8 back at EN and converted (241 at -20 C, 323 at 85 C) | shown |
 | R16 the sensing law too flat | two equal inverters, NMOS 2u/1.5u, PMOS 8u/0.13u (4u bent the law twice as much, design failures, Whole sensor 5), cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs (`make alpha-corners`, build/alpha, PMOS 8u): 1.312 (tt), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB; slopes 14.5-16.4 ps/C; core 255-358 uW; trimmed taps 7-10 | shown on the core's schematic (core_resolution met at tt, ss, ff); the core's 358 uW at ff is over the line's 300 uW column |
-| R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE | 40 ns at tt: 94.7 s with KLU, 99.6 s without; a run's cost measured at 84-132 min a simulated us loaded (tt trim run of `make sensor`: 500 ns in 41 min, 750 ns in 62 min beside eight other simulations); 1,278 MOSFET instances (benches/devices.py on the cells and the kit cells, `make devices`); lock 47-74 cycles after DLL_RST with the new FINE pump (dll bench, build/signoff/dll.pump/k.a2.*) | open: above 1,000 devices, lock above 70 cycles at fs 85 C (74); no whole-sensor run fits CI |
-| R18 selects at the clean supply | the interpolator makes each unit's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice); the dither lines through the C path's kit buffers; no bridge on WB, DTH, or MS outside the mux (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run (open) |
+| R17 a whole-sensor run costs an hour | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE; since R25 fewer devices and 3-cycle decisions | cost map (`make cost-map`, tt, schematic; README, "Simulation speed"): 4.18 CPU-s a simulated ns with 1,278 MOSFETs on 4c1354d, 3.46 with 1,007 on 511d01a (the machine busier); KLU 5% faster over 0-40 ns (earlier hand runs); lock 46-72 cycles after DLL_RST (dll bench, build/signoff/dll.light) | open: a measure run above 45 CPU-min, lock above 60 cycles at five points; no whole-sensor run fits CI |
+| R18 selects at the clean supply | the interpolator makes each segment's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice, 10 segments since R25); the dither lines through the C path's kit buffers; since R23 the tapmux and core selects too; no bridge on a complement or on an output that no block reads (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run in CI (open) |
 | R19 the DLL cell's matching and timing share a device | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
 | R20 ngspice crashes at start on some decks | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
-| R21 the ripple row taken at one phase | decisions now come every 30 ns (3 cycles) against the ripple's 80 ns period, so the decisions of one conversion fall at phases 30 ns apart rather than at one; the worst phase from the block benches and the two codes at it and 20 ns from it are not built | — | open |
+| R21 the ripple row taken at one phase | decisions now come every 30 ns (3 cycles) against the ripple's 80 ns period, so the decisions of one conversion fall at phases 30 ns apart rather than at one; the worst phase from the block benches and the two codes at it and 20 ns from it are not built | `make sensor` at tt on 511d01a (hand run, schematic): codes 282, then 282 and 281 under the ripple, switched on 1 ns after the first code (phase not chosen) | open |
 | R22 EN low does not switch the sensor off | clkin's input gate is a kit nand2 on CLK and VREG_EN, so both stages stop alike (spice/clkin.spice); with VREG_EN low rdll clears its start count, flags and gear, parks VCTRL and VPB at VSS and cuts the pump's bias header (cells/cp.sch, spice/rdll.spice), so nothing in rdll has a DC path; the controller keeps DLL_RST low and the selects at rest while EN is low | dll_off deck (benches/dll_off.sp, `make dll-off`: rdll with its loads and clkin, the clock running at clkin's input, EN low, average over 0.4-0.5 us, build/signoff/dll.off, schematic): 26.1 nA (rdll) and -13.0 nA (clkin, clock coupling), 15.8 nW, at tt 30 C; 120 nA and 6.8 nA, 152 nW, at tt 85 C; `make sensor` at tt (build/signoff/sensor.tt4): VCTRL at 27-31 mV before EN, the reset then sets it to 0.66-0.68 V | shown for rdll and clkin; the whole sensor's current with EN low is not taken |
 | R23 selects at a fixed level when the supply moves | every select that gates a signal path enters through two kit inverters on VDD in its own block: tapmux (SE0-8, SO0-7), the core's mux (MS6-11), the interpolator (W0-9, as R18); the controller's bridges carry only true selects (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py (the bridged list), tests/test_core_measure.py (the core takes no complements); core bench at tt with the select gates (build/signoff/core.r23, schematic): delays 4.7787, 5.5226, 6.3598 ns at -20, 30, 85 C against 4.7782, 5.5223, 6.3598 before, 1.313 C/LSB | built; the supply and ripple rows that show it need whole-sensor runs at ss, ff and tt |
 | R24 long supply runs and a missed tap prediction | a supply run takes its first code, moves the supply (20 ns), waits 150 ns and pulses LOAD with the same M_IN, which restarts the conversion at the new supply: two codes, none wasted; the run fails unless VREG moved less than 0.1 mV between the restart and that code; the measure runs start at both candidate taps where the core's delay at the predicted tap or the next lies within 2 LSB of the trim's threshold, the C path's offset at code 0 included (benches/sensor.py, benches/sertel_run.py) | tests/test_sertel_run.py (the restart's LOAD pulse, the restarted code, VREG not settled fails), tests/test_sensor_predict.py (the offset and both candidates) | built; no ss or ff whole-sensor run made |
-| R25 a run's cost is its device count times its length | the interpolator in 10 segments of kit devices with m (seven of weight 4, two of 1, one of 2) with 20 select inverters; lighter flops for rdll's start count and gear; decisions in 3 cycles (one synchroniser flop on EARLY, resolution time at least 3.9 ns); the cost map as a bench (`make cost-map`) | COSTMAP_ROW | COSTMAP_STATE |
+| R25 a run's cost is its device count times its length | the interpolator in 10 segments of kit devices with m (seven of weight 4, two of 1, one of 2) with 20 select inverters; lighter flops for rdll's start count and gear; decisions in 3 cycles (one synchroniser flop on EARLY, resolution time at least 3.9 ns); the cost map as a bench (`make cost-map`) | cost map (`make cost-map`, tt, window 120-220 ns, schematic; README, "Simulation speed"): 1,278 MOSFETs and 4.18 wall s a simulated ns on 4c1354d, 1,007 and 3.46 on 511d01a, 130-135 points a ns and 31-32% rejected in both, 92% device evaluation; the DLL alone 1.62 and 1.51; a maximum step or `itl4=30` cut nothing (docs/failures.md, Whole sensor 8); `make sensor` at tt on 511d01a (hand run, schematic): first codes 0.91-0.96 us after EN, LOCKED 55-61 cycles after DLL_RST, the trim run with its ripple codes 1.561 us in 103 CPU-min, the measure runs 0.97-0.99 us in 70-80 min of wall time on a shared machine; the dll bench 7.8-11.0 min a run; CI on 511d01a 2,483 s with the sensor bench cut | open: 1,007 MOSFETs against 1,000, a measure run above 45 CPU-min, the trim run above 60, lock above 60 cycles at five points, so the sensor bench is still cut in CI |
 
 ## Second review of the plan
 
