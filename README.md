@@ -68,7 +68,7 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
 
-CI: `.ci/run` on a clean clone of commit 511d01a, with an empty HOME, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 6a4e153 (the commit after it changes only the README), with an empty HOME and a copy of shared/ beside the clone, on an otherwise idle machine: passed in 2,046 s, with the lock check passed and the same figures as the run on 511d01a below. On 511d01a, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17, R25)
 
@@ -97,7 +97,7 @@ sensor 8), so the time-step control stays as it is.
 |---|---|---|
 | whole-sensor netlist | 1,007 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 116, tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), commit 511d01a |
 | one whole-sensor run | EN at 60 ns, DLL_RST 70-110 ns, LOCKED 55-61 cycles after it, the trim search 2-3 decisions and a conversion 27 cycles: first codes 0.91-0.96 us after EN at tt. Trim run with its two ripple codes: 1.561 us simulated, 103 CPU-min (the kernel's count), 112 min of wall time; -20 C run: 0.971 us, 80 min of wall time; 85 C run: 0.991 us, 70 min of wall time (their CPU was not counted; 30-40 of those minutes shared the 8 cores with CI's 10-16 simulations); 118-140 accepted points a ns over the run, 32% rejected | `make sensor` at tt, commit 511d01a (the bench's own printout from ngspice's rusage) |
-| CI's total | 2,483 s (41 min) for `.ci/run` on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| CI's total | 2,046 s (34 min) for `.ci/run` on a clean clone of 6a4e153 on an otherwise idle machine (spec on sertel.toml 1,405 s); 2,483 s (41 min) on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
 cut) are not met yet, so CI still gives the sensor bench 10 minutes and its rows stand on signoff/pending. What is
