@@ -45,7 +45,7 @@ bench is still cut at 10 minutes, so no whole-sensor row is judged there. Where 
    which the minimum-size input devices set, so the 32 equal units would miss as well.
 4. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
    log-log slope rises with temperature, so one alpha leaves the two ends warm: 1.48 C at tt with alpha fitted on
-   codes and anchored at the trim point (model/fit_alpha.py, `make alpha-json`, schematic).
+   codes and anchored at the trim point (model/fit_alpha.py, `make alpha-json` on 38bb1af, schematic).
 
 ## Results
 
@@ -62,8 +62,8 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | power ≤ 1.2 mW | 0.892 mW at tt, 30 C, supply power from LOCKED to the first code (0.872 and 0.922 mW in the -20 and 85 C runs); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run |
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply; the phase is not chosen, R21); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
 | dll_lock ≤ 19.5 ps | 5.4 (tt -20 C), 8.5 (tt 85 C), 6.1 (ss -20 C), 6.7 (ss 85 C), 8.9 (ff -20 C), 5.7 (ff 85 C), 7.5 (sf -20 C), 4.0 (sf 85 C), 14.9 (fs -20 C), 10.7 (fs 85 C) ps after 46-72 cycles; CI on 511d01a: met at the ten points | dll bench from EN, hand runs and CI on 511d01a, schematic | met |
-| vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line) | vreg bench, hand runs (build/signoff/vreg.c), schematic | met |
-| core_resolution ≤ 1.5 C/LSB | 1.312 (tt), 1.244 (ss), 1.258 (ff) | core bench (core.toml), hand runs (build/alpha), schematic | met on the schematic; the row waits for the layout |
+| vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
+| core_resolution ≤ 1.5 C/LSB | 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml): CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
