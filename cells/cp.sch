@@ -53,8 +53,8 @@ C {lab_pin.sym} 620 10 0 1 {name=l107 lab=rd}
 C {lab_pin.sym} 580 40 0 0 {name=l108 lab=RST}
 C {lab_pin.sym} 620 70 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 620 40 0 1 {name=l110 lab=VSS}
-T {MFD FAST sink: a diode on VCTRL with the cells' channel length, so its current follows theirs; sized for at most about 350 ps a cycle near win (8.9 ns), so the overshoot past win stays inside COARSE's 1.1 ns, and about 150 ps at 6-7 ns} 860 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MFD FAST sink: a diode on VCTRL with the cells' channel length, so its current follows theirs; 1.6u (1.3u before) for about 100 ps a cycle at the hot corners' start (81 ps at tt 85 C), at most about 575 ps near win (ff -20 C), which FAST's overshoot past win still leaves below T} 860 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MFD l=3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 lab=VCTRL}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=VCTRL}
 C {lab_pin.sym} 820 -170 0 1 {name=l15 lab=f1}
