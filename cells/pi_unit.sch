@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {pi_unit: the weight-1 segment of the phase interpolator (XU7, XU8 of pi), two tri-state inverters on one output OUT (the summing node X). W = 0 enables the EV side (even-tap ramp), W = 1 the OD side (odd-tap ramp); exactly one drives OUT. Input devices at the rails, enable devices next to OUT, so a disabled side's toggling input is shielded from OUT. pi_unit2 and pi_unit4 are these devices at m = 2 and m = 4.} -300 -400 0 0 0.2 0.2 {}
-T {MPE, MPO 0.15u/0.13u input PMOS: minimum width. In an enabled unit the node between input and enable jumps from the summing node's low level to VDD when the ramp arrives and kicks charge into the ramp through the input's gate-drain capacitance; a disabled unit's does not, so the ramps' timing followed the number of enabled units (55 ps over the code at 0.6u, the INL's main term). At minimum width the kick is under 1 ps.} 60 -170 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPE, MPO 1.0u/0.22u input PMOS: they switch the measuring edge (ramp falling, OUT rising), so their threshold spread against the ramp's slope is each unit's timing error; at 0.15u/0.13u it gave about 0.1 LSB a unit and 0.35 LSB a weight-4 segment (quick bench, tt, fitted per segment). 1.0u x 0.22u is 11x the area; the length sets the code's bow (0.13u: mid codes 2.4 LSB early; 0.25u: late; 0.22u: the least, quick bench). The input NMOS stays minimum: it carries no measuring edge, and a wide one bowed the code by 2 LSB.} 60 -170 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPE l=0.22u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=EV}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=ne1}
@@ -21,13 +21,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNEW l=1.25u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} -20 -30 0 0 {name=l8 lab=WB}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=ne2}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VSS}
-T {MNE, MNO 0.15u/0.13u input NMOS: minimum width, for the same reason as the PMOS} 60 10 0 0 0.13 0.13 {}
+T {MNE, MNO 0.15u/0.13u input NMOS: minimum: they switch only the other edge; at 0.6u/0.25u the code bowed by 2 LSB (quick bench, tt)} 60 10 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 30 0 0 {name=l11 lab=EV}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=VSS}
 T {MPO: as MPE, on the OD side} 660 -170 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPO l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPO l=0.22u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=OD}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 lab=no1}

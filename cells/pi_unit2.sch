@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pi_unit2: the weight-2 segment of the phase interpolator (XU9 of pi): pi_unit's devices, sizes and nets, each at m = 2, as 2 units drawn side by side. m keeps the width per unit of weight (the minimum-width inputs, see pi_unit) and the ratio to pi_unit exact; the kit scales the vto and uo mismatch of a device by 1/sqrt(m), as for 2 units (its dw draw is one for the 2).} -300 -400 0 0 0.2 0.2 {}
-T {MPE, MPO 0.15u/0.13u input PMOS: minimum width, m = 2 (reasons in pi_unit)} 60 -170 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPE l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {pi_unit2: the weight-2 segment of the phase interpolator (XU9 of pi): pi_unit's devices, sizes and nets, each at m = 2, as 2 units drawn side by side. m keeps the devices' size per unit of weight (see pi_unit) and the ratio to pi_unit exact; the kit scales the vto and uo mismatch of a device by 1/sqrt(m), as for 2 units (its dw draw is one for the 2).} -300 -400 0 0 0.2 0.2 {}
+T {MPE, MPO 1.0u/0.22u input PMOS, m = 2: matching of the measuring edge (reasons in pi_unit)} 60 -170 0 0 0.13 0.13 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPE l=0.22u w=1.0u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=EV}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=ne1}
@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 30 0 0 {name=l11 lab=EV}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=VSS}
 T {MPO: as MPE, on the OD side} 660 -170 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPO l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPO l=0.22u w=1.0u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l15 lab=OD}
 C {lab_pin.sym} 620 -120 0 1 {name=l16 lab=no1}

@@ -12,14 +12,10 @@
 XWC COUT VSS cparasitic c=3f
 * mux leaf: the on gate and eight off gates on one node, as the even mux of the D path
 XML COUT NM VDD VSS VDD VSS tg
-XMO1 VSS NM VSS VDD VDD VSS tg
-XMO2 VSS NM VSS VDD VDD VSS tg
-XMO3 VSS NM VSS VDD VDD VSS tg
-XMO4 VSS NM VSS VDD VDD VSS tg
-XMO5 VSS NM VSS VDD VDD VSS tg
-XMO6 VSS NM VSS VDD VDD VSS tg
-XMO7 VSS NM VSS VDD VDD VSS tg
-XMO8 VSS NM VSS VDD VDD VSS tg
+* the eight off gates as the kit devices of cells/tg with m=8 (a load only, so one mismatch draw serves; 2
+* instances in place of 16)
+XMON VSS VSS NM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=8
+XMOP VSS VDD NM VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=8
 XWM NM VSS cparasitic c=5f
 XSH NM VCTRL VPB CE VDD VSS shaper
 * the ramp's wire along the segments, as EV's in pi
@@ -28,11 +24,11 @@ XWE CE VSS cparasitic c=20f
 * pi's ten segments are pi_unit's devices at m = their weights (seven of 4, two of 1, one of 2), so at k = 0 they
 * are pi_unit's devices at m = 32 in parallel, written so here (8 instances, one mismatch draw, a flat offset);
 * tests/test_paths_replica.py checks the sizes, terminals and the weights' sum against cells/pi_unit* and pi.
-XRPE XR1 CE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32
+XRPE XR1 CE VDD VDD sg13_lv_pmos w=1.0u l=0.22u ng=1 m=32
 XRPEW X VSS XR1 VDD sg13_lv_pmos w=0.6u l=1.25u ng=1 m=32
 XRNEW X VDD XR2 VSS sg13_lv_nmos w=0.3u l=1.25u ng=1 m=32
 XRNE XR2 CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
-XRPO XR3 VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32
+XRPO XR3 VSS VDD VDD sg13_lv_pmos w=1.0u l=0.22u ng=1 m=32
 XRPOW X VDD XR3 VDD sg13_lv_pmos w=0.6u l=1.25u ng=1 m=32
 XRNOW X VSS XR4 VSS sg13_lv_nmos w=0.3u l=1.25u ng=1 m=32
 XRNO XR4 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
