@@ -12,6 +12,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 import sertel_meas as sm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +24,8 @@ T_EN = 60e-9          # EN rises here, after the LOAD pulse
 T_STOP = 3.2e-6       # the first_code row is 3 us from EN; a run that has no code by then has failed
 DECISION_CYCLES = 3   # clock cycles a decision (rtl/README.md)
 CONVERSION_S = 9 * DECISION_CYCLES * 10e-9  # back-to-back conversions: 9 decisions
+RIPPLE_PERIOD = 80e-9  # the ripple row's 12.5 MHz square
+RIPPLE_EDGE = 1e-9     # its rise and fall times
 T_MOVE = 20e-9        # the supply's move to the other end of its range, a ramp
 T_SUPPLY_SETTLE = 150e-9  # after the move, before LOAD restarts the conversion (VREG's settling, checked in measure)
 T_LOAD_AGAIN = 15e-9  # the restart's LOAD pulse: high over one clock edge
@@ -35,7 +39,8 @@ class Run:
     vdd: float                  # V at the supply source
     trim: bool                  # TRIM input: 1 = production trim, 0 = measure
     m_in: int = 0               # M_IN loaded with LOAD before EN (measure runs)
-    ripple_mv: float = 0.0      # peak-to-peak square ripple switched on at the first CODE_VALID (12.5 MHz)
+    ripple_mv: float = 0.0      # peak-to-peak square ripple switched on after the first CODE_VALID (12.5 MHz)
+    ripple_phase_ns: float = 0.0  # the next code's last decision launched this long after a ripple edge (R21)
     vdd_after: float = 0.0      # volts: the supply ramps here from the first CODE_VALID on; once VREG has settled,
                                 # a LOAD pulse restarts the conversion, whose code is the supply row's (R24)
     codes: int = 1              # back-to-back single codes to wait for (with vdd_after: 2, the first and the restarted)
@@ -58,6 +63,7 @@ class Result:
     points_per_ns: float = 0.0  # accepted time points a simulated ns
     rejected_pct: float = 0.0   # rejected time points, % of all
     vreg_settle_mv: float = 0.0  # supply runs: VREG before the restart against before the supply code
+    ripple_phase_ns: float = -1.0  # ripple runs: as asked of Run, as measured
 
 
 def mux_taps(path=ROOT / "spice/core.spice"):
@@ -136,6 +142,8 @@ def deck(run, header, netlist, folder):
     saved += [f"v({b})" for b in bits("m", 5)]
     # where a run stands when no code comes: the DLL's reset, flags and control voltage, the regulator, EARLY
     saved += ["v(xs.dll_rst)", "v(xs.bbpd)", "v(xs.win)", "v(xs.fine)", "v(xs.vctrl)", "v(xs.vreg)", "v(xs.early)"]
+    if run.ripple_mv:
+        saved += ["v(vsup1)", "v(vsup0)"]
     high = 0.92 * vdd
     t_stop = T_STOP + after_first_code(run)
     lines += [".save " + " ".join(saved),
@@ -205,9 +213,17 @@ def event_lines(run):
     if run.ripple_mv and run.vdd_after:
         raise sm.MeasureError(f"{run.name}: a run takes the ripple or the supply move, not both")
     if run.ripple_mv:
+        # The next code's last decision takes the C and D edges that the clock edge two periods before its
+        # CODE_VALID launched (CLK's source edges lie on the 10 ns grid). The ripple starts its rising edge the phase
+        # ahead of that edge, whole periods earlier while it still starts after the first code.
         half = run.ripple_mv / 2000
-        return ["      let t_on = t_now + 1n",
-                f"      alter @vrip[pulse] = [ {-half} {half} $&t_on 1n 1n 39n 80n ]"]
+        return ["      let t_v = floor(t_now / 10n) * 10n",
+                f"      let t_on = t_v + {CONVERSION_S - LAUNCH_LAG - run.ripple_phase_ns * 1e-9}",
+                f"      while t_on - {RIPPLE_PERIOD} > t_now + 1n",
+                f"        let t_on = t_on - {RIPPLE_PERIOD}",
+                "      end",
+                f"      alter @vrip[pulse] = [ {-half} {half} $&t_on {RIPPLE_EDGE} {RIPPLE_EDGE} "
+                f"{RIPPLE_PERIOD / 2 - RIPPLE_EDGE} {RIPPLE_PERIOD} ]"]
     if run.vdd_after:
         if run.trim:
             raise sm.MeasureError(f"{run.name}: LOAD restarts a trim from its search; the supply move is a measure run's")
@@ -293,6 +309,7 @@ def measure(run, folder):
     if periods < 10:
         raise sm.MeasureError(f"{run.name}: only {periods} clock periods from LOCKED to the first code")
     power = sm.average_power_w(t, raw["i(vsup)"], vdd, t_valid - periods * 10e-9, t_valid)
+    phase = ripple_phase_ns(run, t, raw, rises) if run.ripple_mv else -1.0
     cost = sm.parse_rusage(text)
     if not cost:
         raise sm.MeasureError(f"{run.name}: no rusage figures in {folder / 'run.log'}")
@@ -301,7 +318,22 @@ def measure(run, folder):
     return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid,
                   str(folder / "run.log"), wall_min=last["wall_s"] / 60, sim_us=t[-1] * 1e6,
                   points_per_ns=last["accepted"] / (t[-1] * 1e9), rejected_pct=100 * last["rejected"] / points,
-                  vreg_settle_mv=settle * 1e3)
+                  vreg_settle_mv=settle * 1e3, ripple_phase_ns=phase)
+
+
+def ripple_phase_ns(run, t, raw, rises):
+    """The phase of the ripple code's last decision (R21): the clock edge that launched its C and D edges, in ns
+    after the start of the ripple's last rising edge before it. The ripple must be off through the first code."""
+    ripple = raw["v(vsup1)"] - raw["v(vsup0)"]
+    ups = sm.crossings(t, ripple, 0.0, "rise") - RIPPLE_EDGE / 2
+    if not ups.size:
+        raise sm.MeasureError(f"{run.name}: the ripple never came on")
+    if ups[0] <= rises[0]:
+        raise sm.MeasureError(f"{run.name}: the ripple came on at {ups[0] * 1e6:.4f} us, before the first code")
+    if len(rises) < 2:
+        raise sm.MeasureError(f"{run.name}: no code under the ripple")
+    launch = np.floor(rises[1] / CLOCK_PERIOD + 1e-6) * CLOCK_PERIOD - LAUNCH_LAG
+    return (launch - sm.edge_before(ups, launch)) * 1e9
 
 
 def restarted_code(run, t, raw, rises):
@@ -328,6 +360,8 @@ def restarted_code(run, t, raw, rises):
 # CODE_VALID rises at E. The reference edge that set EARLY for the last decision is therefore the last one before
 # E - 1 period (rtl/README.md).
 DECISION_LAG = 10e-9
+CLOCK_PERIOD = 10e-9
+LAUNCH_LAG = 2 * CLOCK_PERIOD  # the last decision's edges leave two clock edges before CODE_VALID's (rtl/README.md)
 
 
 def where_it_stood(t, raw, vdd):

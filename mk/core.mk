@@ -16,7 +16,7 @@ ALPHA_CFG := $(ALPHA_DIR)/alpha.toml
 $(ALPHA_CFG): mk/core.mk
 	@mkdir -p $(ALPHA_DIR)
 	@printf '%s\n' 'include = "signoff/sertel.limits.toml"' 'name = "alpha"' '[library]' 'cells = ["core"]' \
-	  'schematic = "spice/{cell}.spice"' '[spice]' 'options = "method=gear reltol=1e-4"' 'init = ["set num_threads=1"]' \
+	  'schematic = "spice/{cell}.spice"' '[spice]' 'options = "method=gear reltol=1e-4 trtol=1"' 'init = ["set num_threads=1"]' \
 	  '[[bench]]' 'name = "core"' 'command = "python3 benches/core.py"' 'cell = ["core"]' > $@
 
 ALPHA_CFG_OF = $(if $(filter tt ss ff,$(1)),signoff/core.toml,$(ALPHA_CFG))

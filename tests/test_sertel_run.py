@@ -1,6 +1,7 @@
 """Short tests of the whole-sensor run wrapper (benches/sertel_run.py) and the sensor bench's choices
 (benches/sensor.py): a simulator that ends on a signal is reported as a crash (R20), decks name their files by
-relative paths, the ripple and the supply move are set at the first code, and the supply row's other end."""
+relative paths, the ripple and the supply move are set at the first code, the ripple code's phase, and the supply
+row's other end."""
 import os
 import signal
 import subprocess
@@ -139,3 +140,43 @@ def test_wait_cpu_counts_the_childs_cpu_and_its_signal():
     crash = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGSEGV)"])
     code, _ = sr.wait_cpu(crash)
     assert code == -signal.SIGSEGV
+
+
+def _ripple_waves(t_on):
+    """The ripple (1 ns edges) from t_on, -20 mV before; vsup0 flat."""
+    t = np.linspace(0.9e-6, 1.3e-6, 400001)
+    phase = (t - t_on) % 80e-9
+    ripple = np.where(t < t_on, -0.02, np.where(phase < 1e-9, -0.02 + 0.04 * phase / 1e-9,
+                                                 np.where(phase < 40e-9, 0.02, -0.02)))
+    return t, {"v(vsup1)": ripple, "v(vsup0)": np.zeros_like(t)}
+
+
+def test_the_ripple_phase_is_the_launching_clock_edge_after_the_ripples_rise():
+    run = sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=2)
+    rises = np.array([1.0003e-6, 1.2703e-6])        # CODE_VALID 0.3 ns after the edges at 1.0 and 1.27 us
+    # the last decision's edges left at 1.25 us
+    for t_on, want in ((1.1e-6, 70.0), (1.13e-6, 40.0), (1.25e-6, 0.0), (1.2e-6, 50.0)):
+        assert sr.ripple_phase_ns(run, *_ripple_waves(t_on), rises) == pytest.approx(want, abs=0.01)
+    with pytest.raises(sm.MeasureError):                              # on before the first code
+        sr.ripple_phase_ns(run, *_ripple_waves(0.95e-6), rises)
+    t, raw = _ripple_waves(1.1e-6)
+    raw["v(vsup1)"] = np.full_like(t, -0.02)                          # never on
+    with pytest.raises(sm.MeasureError):
+        sr.ripple_phase_ns(run, t, raw, rises)
+    with pytest.raises(sm.MeasureError):                              # no code under the ripple
+        sr.ripple_phase_ns(run, *_ripple_waves(1.1e-6), rises[:1])
+
+
+def test_the_ripple_starts_the_phase_ahead_of_the_launching_edge():
+    lines = sr.event_lines(sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=2, ripple_phase_ns=30.0))
+    assert any(line.strip() == "let t_v = floor(t_now / 10n) * 10n" for line in lines)
+    assert any(line.strip() == f"let t_on = t_v + {sr.CONVERSION_S - 20e-9 - 30e-9}" for line in lines)
+    assert any("alter @vrip[pulse] = [ -0.02 0.02 $&t_on 1e-09 1e-09" in line and line.rstrip().endswith("8e-08 ]")
+               for line in lines)
+
+
+def test_at_typical_the_trim_and_cold_runs_take_the_ripple_codes_twenty_ns_apart():
+    cold, hot = sensor.measure_runs(9, 1.2, "tt")
+    assert (cold.ripple_mv, cold.codes, hot.ripple_mv, hot.codes) == (40.0, 2, 0.0, 1)
+    assert (cold.ripple_phase_ns - sensor.RIPPLE_PHASE_NS) % 80 == pytest.approx(20.0)
+    assert all(r.ripple_mv == 0.0 for r in sensor.measure_runs(9, 1.14, "ss"))

@@ -31,18 +31,20 @@ The whole sensor has converted on transistors at typical outside CI (`make senso
 bench is still cut at 10 minutes, so no whole-sensor row is judged there. Where it stands:
 
 1. **A whole-sensor run costs less, but not yet what CI can hold.** The interpolator in segments, light flops in
-   rdll and the select gates bring the netlist from 1,278 to 1,007 MOSFET instances, and a conversion from 36 to
+   rdll and the select gates bring the netlist from 1,278 to 993 MOSFET instances, and a conversion from 36 to
    27 cycles; a simulated ns costs 17% less (cost map below). `make sensor` at tt on 511d01a (hand run, schematic) trimmed
    to M = 8 and N_C = 282 and read 245 at -20 C and 325 at 85 C: -17.55 C and 86.95 C, 2.45 C off against the
    row's 4 C. Its measure runs cost 70-80 minutes of wall time each and its trim run with the ripple codes 103 CPU-min,
    against budgets of 45 and 60, so CI still cuts the sensor bench at 10 minutes.
-2. **The reference DLL locks at all ten corner points from EN** (dll bench, hand runs, schematic, commit 511d01a):
-   4.0-14.9 ps from the clock edge after 46-72 cycles; tt 85 C, ss 85 C, ff 85 C, sf -20 C and fs 85 C take more
-   than the 60 cycles that the run's cost budget allows.
-3. **The segmented interpolator misses its matching budget.** Nominal INL 0.31 LSB and DNL 0.16 LSB, monotonic;
-   with three fixed-seed mismatch draws DNL is 0.72-1.21 LSB against 0.25, at the weight-4 segments' carries (pi
-   bench, `make pi-mismatch`, tt, schematic, commit 511d01a). The error per unit of weight is about 0.15 LSB (σ),
-   which the minimum-size input devices set, so the 32 equal units would miss as well.
+2. **The reference DLL locks at all ten corner points from EN** (dll bench, `make dll-corners`, schematic, trtol 1,
+   commit d94c14f): 3.0-11.7 ps from the clock edge after 49-66 cycles; tt 85 C (62), ss 85 C (66), sf 85 C (65),
+   fs -20 C (62) and fs 85 C (64) take more than the 60 cycles that the run's cost budget allows: COARSE ends past T
+   at most points and FINE walks back (docs/failures.md, Reference DLL 25-26).
+3. **The segmented interpolator misses its INL budget.** With input PMOS of 1.0u/0.22u the three fixed-seed
+   mismatch draws give DNL 0.146, 0.152, 0.270 LSB (0.72-1.21 before) and INL 0.544, 0.555, 0.537 LSB against
+   0.25, monotonic; nominal INL 0.398, DNL 0.104 LSB (pi bench, `make pi-mismatch` and `make pi`, tt, schematic,
+   commit 2572ed0). The INL is a bow from the ramps'
+   timing following the number of units enabled on each (docs/failures.md); pi draws 134 uW against 120.
 4. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
    log-log slope rises with temperature, so one alpha leaves the two ends warm: 1.48 C at tt with alpha fitted on
    codes and anchored at the trim point (model/fit_alpha.py, `make alpha-json` on 38bb1af, schematic).
@@ -58,17 +60,17 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 2.45 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 325 at 85 C reads 86.95 C (+1.95 C) with the committed alpha 0.82435; the run before it (4c1354d's blocks with the earlier FINE pump) gave 3.30 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; open in CI |
 | function: residual at bbpd_m ≤ 1 LSB | 0.44 (30 C), 0.10 (-20 C), 0.93 (85 C) LSB at tt; no code in CI | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; ss and ff not run |
 | resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 325); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 46-72 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs on 511d01a (`make dll-corners`), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs (`make dll-corners` on d94c14f, trtol 1), schematic | met at tt in that run; ss and ff not run |
 | power ≤ 1.2 mW | 0.892 mW at tt, 30 C, supply power from LOCKED to the first code (0.872 and 0.922 mW in the -20 and 85 C runs); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply; the phase is not chosen, R21); dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); vreg_line, vreg_step hand runs, schematic | ripple met at tt in that run; dc_supply open |
-| dll_lock ≤ 19.5 ps | 5.4 (tt -20 C), 8.5 (tt 85 C), 6.1 (ss -20 C), 6.7 (ss 85 C), 8.9 (ff -20 C), 5.7 (ff 85 C), 7.5 (sf -20 C), 4.0 (sf 85 C), 14.9 (fs -20 C), 10.7 (fs 85 C) ps after 46-72 cycles; CI on 511d01a: met at the ten points | dll bench from EN, hand runs and CI on 511d01a, schematic | met |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply, phase not chosen); the bench now takes the ripple codes at the worst phase and 20 ns from it (R21), not yet run whole; the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); `make ripple-phase` on 5813d6e (tt, open loop, schematic); vreg_line, vreg_step hand runs, schematic | ripple met at tt in the 511d01a run at an unchosen phase; dc_supply open |
+| dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on 74f464b (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on d94c14f (the FAST sink 1.6u and the interpolator of 2572ed0), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml): CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
 
-CI: `.ci/run` on a clean clone of commit 6a4e153 (the commit after it changes only the README), with an empty HOME and a copy of shared/ beside the clone, on an otherwise idle machine: passed in 2,046 s, with the lock check passed and the same figures as the run on 511d01a below. On 511d01a, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of commit 1e15fb1 (the commits after it change only the README and review table), with an empty HOME and a copy of shared/ beside the clone, beside two of the dll bench's hand runs for its first 15 minutes: passed in 4,103 s (spec on sertel.toml 2,798 s, with the dll bench's ten runs at trtol 1; core.toml 1,254 s). SIGNOFF OPEN for both configurations, lock passed, 7 of 16 spec items of sertel.toml passed (dll_lock 3.0-11.7 ps at the ten points), the faults ctrl_floor and vreg_cc_node caught. Earlier: `.ci/run` on a clean clone of commit 6a4e153 (the commit after it changes only the README), with an empty HOME and a copy of shared/ beside the clone, on an otherwise idle machine: passed in 2,046 s, with the lock check passed and the same figures as the run on 511d01a below. On 511d01a, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17, R25)
 
@@ -91,19 +93,26 @@ switches. The cost map (`make cost-map`, tt, the trim run's deck in copies of th
 other simulations on the 8 cores, the 511d01a copies with five to seven, so the second set reads about 5% high (3.27
 against 3.44 ms a MOSFET a ns). Device evaluation was 92.1-92.3% of the
 time in every copy. A maximum time step of 10, 20 or 40 ps, or `itl4=30`, cut nothing (docs/failures.md, Whole
-sensor 8), so the time-step control stays as it is.
+sensor 8). A looser truncation tolerance cuts points but moves edges by more than the 1 ps allowed: the whole deck
+at trtol 1, 2, 3 and 7 took 132.3, 103.3, 89.2 and 64.3 accepted points a ns and moved TAP16's edges by up to 3.1,
+5.7 and 12.9 ps against trtol 1 (hand runs on 156711e, tt, schematic; Whole sensor 12). ngspice runs at trtol 1
+whenever the controller's d_cosim is in the deck, so every configuration sets `trtol=1` and the block benches
+integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (Whole sensor 13).
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 1,007 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 116, tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), commit 511d01a |
+| whole-sensor netlist | 993 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), on the commit that brought cpath to 102 ("C path: the mux leaf's off gates as kit devices with m") |
 | one whole-sensor run | EN at 60 ns, DLL_RST 70-110 ns, LOCKED 55-61 cycles after it, the trim search 2-3 decisions and a conversion 27 cycles: first codes 0.91-0.96 us after EN at tt. Trim run with its two ripple codes: 1.561 us simulated, 103 CPU-min (the kernel's count), 112 min of wall time; -20 C run: 0.971 us, 80 min of wall time; 85 C run: 0.991 us, 70 min of wall time (their CPU was not counted; 30-40 of those minutes shared the 8 cores with CI's 10-16 simulations); 118-140 accepted points a ns over the run, 32% rejected | `make sensor` at tt, commit 511d01a (the bench's own printout from ngspice's rusage) |
+| a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min (the kernel's count) with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, commit 895c05a (hand run, schematic) |
 | CI's total | 2,046 s (34 min) for `.ci/run` on a clean clone of 6a4e153 on an otherwise idle machine (spec on sertel.toml 1,405 s); 2,483 s (41 min) on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
-cut) are not met yet, so CI still gives the sensor bench 10 minutes and its rows stand on signoff/pending. What is
-left to cut: the lock (46-72 cycles after DLL_RST; at most 60 is the plan, and each cycle is about 0.55 CPU-min of a
-run), and devices that hold still in a run (the 12 sensing cells past the dummy, 72 MOSFETs, exist for the layout's
-row).
+cut) are not met yet, so CI still gives the sensor bench 10 minutes and its rows stand on signoff/pending. The
+ripple codes no longer lengthen one run: the trim run and the cold run each take one, so the longest run at tt is a
+measure run and one conversion (about 1.29 us). What is left to cut: the lock (49-66 cycles after DLL_RST on the
+present rdll; at most 60 is the plan, and each cycle is about 0.55 CPU-min of a run), and devices that hold still in
+a run (the 12 sensing cells past the dummy, 72 MOSFETs, exist for the layout's row). A PSP library compiled here
+runs no faster than the kit's (docs/failures.md, Whole sensor 17).
 
 ## Commands
 
@@ -113,8 +122,9 @@ row).
 `make sensor` prints the trimmed tap, the three codes, the temperature error, the first-code time, the residual at
 the phase detector, the power, the resolution, and each run's CPU minutes and simulated length. Other targets:
 `make cost-map` (points and CPU a simulated ns with blocks removed), `make pi-mismatch` (the interpolator with three
-fixed-seed mismatch draws), `make dll-off` (the DLL's supply current with EN low), `make netlist` (xschem leaf cells),
-`make cosim` (the controller's Verilator library for d_cosim), `make ctrl-spice` (spice/ctrl.spice from the RTL),
+fixed-seed mismatch draws), `python3 benches/pi_quick.py NAME [--seed N]` (the interpolator alone
+behind ideal taps, a sizing bench, not a signoff figure), `make dll-off` (the DLL's supply current with EN low), `make netlist` (xschem leaf cells),
+`make cosim` (the controller's Verilator library for d_cosim), `make ripple-phase` (the C-D shift against the ripple's phase), `make ctrl-spice` (spice/ctrl.spice from the RTL),
 `make dll`, `make dll-cell`, `make dll-corners`, `make alpha-corners`, `make ctrl-check`, `make flow`,
 `make rtl-bad`, `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
 

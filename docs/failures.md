@@ -320,6 +320,36 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     cycles and 4 alternations take the full 16, after a 22-cycle FINE walk from T + 47 ps. Open: the sink's mirror
     ratio against the source's over the corners. tt -20 C locks at 69 cycles with one to spare: COARSE still
     overshoots to T + 96 ps there (the early detector, 21), and FINE walks back for about 25 cycles.
+25. **A detector threshold a fixed margin before T: every delay added to the detector grows at ss 85 C, where
+    COARSE's steps are the smallest.** dll_det bench (benches/dll_det.sp: TAP0 and TAP16 from two dcells at VCTRL =
+    0.54 V, TAP16 moving 2 ps a cycle through T, rdll's sampling network; schematic, on 895c05a, `make dll-det`
+    points by hand): rdll's detector decides only 27.3 (tt -20 C), 23.0 (tt 85 C), 37.8-41.2 (ss 85 C), 16.8-17.9
+    (ff -20 C) and 15.2 ps (fs 85 C) before bbpd_r, since bbpd_r's data took two inverters as well (21). In the dll
+    bench COARSE stops at the first cycle whose D passes the threshold (T - 30 to T + 40 ps) and the pump's last
+    edge adds about 0.6 of a step, so FINE starts 35-85 ps past T where the steps are 50-70 ps (tt) and walks back
+    20-22 cycles (26). Tried in dll_det, each beside rdll's detector: an rppd (0.5u by 6u) with a 2.6u cmim between
+    the inverters: 101 ps (tt -20 C), 86 (fs 85 C), more than 170 (ss 85 C); resistor-dominated RCs (rppd 0.5u by
+    24-60u with no cmim or 1.2-2u): more than 150 ps at tt -20, ss 85 and ff -20 C; the detector's flop clocked by
+    TAP0 itself (the clock's two inverters skipped): 103 (ff -20 C) and more than 150 (tt 85, ss 85 C); a cmim of 1.5u
+    square on the first inverter's output: 30 (ff -20 C), 42 (tt 85 C), 68 (ss 85 C); 2.5u: 47, 68, 109. Cause: every
+    added delay is a kit gate driving a load, about 2.2 times slower at ss 85 C than at ff -20 C, while the margin
+    that centres COARSE's end on T (about 1.1 COARSE steps) is about 35 ps at ss 85 C (steps 24-33 ps), 55 at tt
+    85 C and 75-100 at tt and ff -20 C (65-92 ps): the opposite trend. A 2.5u cmim would centre tt 85 C but start
+    FINE about 45 ps short of T at ss 85 C (FINE 1.8 ps a cycle: about 25 more cycles there). Not copied into rdll.
+    Open: a margin that follows COARSE's step, or COARSE steps that spread less over the corners (so that one
+    margin serves all).
+26. **A wider FAST sink (1.6u against 1.3u) does not bring the lock under 60 cycles.** dll bench from EN, ten points,
+    `make dll-corners DLL_J=3` on 74f464b (schematic, trtol 1): LOCKED after 64 (tt -20 C), 68 (tt 85 C), 40 (ss
+    -20 C), 55 (ss 85 C), 53 (ff -20 C), 52 (ff 85 C), 55 (sf -20 C), 55 (sf 85 C), 69 (fs -20 C), 73 (fs 85 C)
+    cycles, lock error 3.4-10.4 ps; FAST's least step 92-218 ps a cycle (sf 85 C to ff -20 C; tt 85 C 100.6 against
+    80.7 before), largest 554 ps (ff -20 C), FAST now ends 460-870 ps short of T. On 156711e at trtol 1 tt took 51
+    (-20 C) and 76 (85 C). Cause: where COARSE's last step falls against the early detector's threshold (25) decides
+    the rest. FINE starts at +84 (tt -20 C), +54 (tt 85 C), +112 (ff -20 C), +95 (fs -20 C) and +61 ps (fs 85 C)
+    and walks back 20-25 cycles at 3-5 ps a cycle; where it starts within 10 ps of T (ss at -20 and 85 C) the lock
+    takes 40-55 cycles, COARSE's 24-33 ps steps costing 27 cycles at ss 85 C. The sink is kept (the FAST budget, four
+    fewer FAST cycles at tt 85 C). Open: the detector's margin (25), then COARSE's spread. With the interpolator's
+    heavier shaper bias on VCTRL and VPB (`make dll-corners` on d94c14f, schematic, trtol 1) the ten points locked
+    after 57, 62, 49, 66, 58, 51, 53, 65, 62 and 64 cycles (same order), 3.0-11.7 ps: five above 60.
 
 ## Core (sensing line, regulator, multiplexer, level shifters)
 
@@ -530,6 +560,52 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
   term) and a slower shaper ramp (1.9 ns): 0.19 LSB in the scratch sweep at 4-code steps (0.32 with 2.5u x 2.5u,
   0.25 with 2.1 ns ramps and 1.15u enables). The pi bench's figure is the one that counts.
 
+### Interpolator's mismatch: which devices, and the sizes that bent the code
+Figures from benches/pi_quick.py (the interpolator behind ideal taps, one fixed-seed draw, tt, schematic); each
+draw's 33 step delays less the same netlist's typical run are fitted by least squares to one error a segment plus a
+smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
+- Seen: at 895c05a (0.15u/0.13u inputs) one draw (seed 1): INL 0.48, DNL 0.66 LSB; fitted errors of
+  0.2-0.7 LSB on the weight-4 segments, 0.07-0.12 on the weight-1 ones and 0.25 on the weight-2 one.
+- Cause: the input PMOS. D's rising edge is the ramps' fall, which the input PMOS switch; their threshold spread
+  (2.2 mV/sqrt(WL) in the kit, 16 mV at minimum size) against a ramp of about 0.5 mV/ps moves each unit's start by
+  tens of ps. A wide input NMOS (0.6u/0.25u, minimum PMOS) left the fitted errors as they were (0.50, -0.24, -0.61
+  on the same draw): the NMOS switch only the other edge.
+- Failed sizes (quick bench, tt, typical unless a seed is named):
+  - both inputs 0.3u/0.5u (shapers 16u/7.6u): INL 2.33 LSB, a bow with the first steps 0.26 LSB long and the last
+    0.29 short, though the small segments' errors fell to 0.02;
+  - input NMOS 0.6u/0.25u alone: INL 2.01 LSB, the same bow; both inputs 0.6u/0.25u: 2.51;
+  - long input PMOS, 0.3u/0.5u and 1.0u/0.5u: INL 2.36 and 2.00 LSB, bowed, with a four-step pattern at the
+    small segments' changes; the longer enables (1.4u) that should bend the other way moved it by 0.08 LSB;
+  - minimum-length wide input PMOS, 1.2u/0.13u: INL 2.42 LSB the other way (mid codes early);
+  - enables 2.5u long (1.2u and 0.6u wide) against the bow: a pattern at every fourth step of 2-3 LSB and 230 uW;
+  - a slower ramp (MNB 7u, 2.7 ns) with 1.0u/0.22u inputs: INL 1.20 LSB (mid codes early).
+  The input PMOS length turns the bow from early (0.13u) to late (0.25u, INL 0.46); the input NMOS must stay small.
+- Fix: input PMOS 1.0u/0.22u (11x the area), input NMOS minimum, shapers' bias 20u (MPB) and 9.5u (MNB) for a
+  1.9 ns falling ramp into the heavier inputs: quick bench typical INL 0.365, DNL 0.110 LSB (an S, -0.33 to +0.37);
+  seed 2 INL 0.43, DNL 0.18 LSB, fitted weight-4 errors within 0.2 LSB and the small segments' within 0.06.
+  The S that is left misses the 0.25 LSB INL by itself.
+- pi bench behind the locked DLL (tt, schematic, commit 2572ed0; `make pi-mismatch`, `make pi`): DNL 0.146,
+  0.152, 0.270 LSB on the three fixed-seed draws (0.724, 0.726, 1.208 at 511d01a), INL 0.544, 0.555,
+  0.537 LSB, monotonic in each; nominal INL 0.398, DNL 0.104 LSB, monotonic, span 611.9 ps against a tap
+  spacing of 623.4 ps, falling ramp 1.96 ns, pi 134.0 uW. INL misses: a bow, -0.54 LSB at k = 7 and +0.2 late,
+  and the bench's mux skew (OD's ramp against EV's) moves from -66 to +25 ps over the code (-59 to +30 on draw 2).
+  Cause: the kick of "Interpolator steps bent by the shapers' load", back with 1.0u inputs: an enabled unit's node
+  between input and enable jumps from the summing node's low level to VDD when its ramp falls and kicks charge
+  into the ramp through the wide input's gate-drain capacitance, so each ramp is later the more units are enabled
+  on it (quick bench, typical: OD - EV from 580 to 671 ps over the code, against 619 to 631 ps at 0.15u). The
+  rising ramps are 1.10 and 1.14 ns (D's other edge), under the 1.25 ns of R6, as at 0.15u (MPB 8u, about 1.1 ns);
+  pi 134.0 and 133.7 uW against 120 (128.0 at 511d01a). Open: a unit whose ramps see the same load enabled or
+  not (for example the PMOS enable at VDD and the input next to the summing node, so that an input's drain is the
+  summing node in both states), then the S; not tried.
+
+### The quick bench changed the selects on the summing node's falling edge
+- Seen: benches/pi_quick.py moved the selects 1 ns after TAP0 fell, while the summing node was falling; the pi
+  bench moves them 3.3 ns after TAP0 rises, with the node high and settled. The same design (0.15u/0.13u inputs)
+  read INL 0.314 LSB on the first and 0.236 on the second; longer enables read a 2-3 LSB pattern on one only.
+  It also ran without the kit's OSDI models (its .spiceinit was never written).
+- Fix: the quick bench changes the selects as the pi bench does and writes its own .spiceinit (one thread, the
+  kit's OSDI models).
+
 ### The paths bench's operating point lost at -20 C after the cell change
 - Seen: with the PMOS-8u sensing cell, `make alpha-json`'s paths runs at tt, -20 C ended at their first search run:
   gmin and source stepping failed, then "timestep too small" at the first point (VCTRL held at 0.7 V by .ic; with
@@ -622,10 +698,48 @@ flops' inverters. Open: that load difference (a matched load on TAP0 or a lighte
     1.208 LSB and INL 0.837, 0.636, 1.256 LSB against 0.25, the errors repeating every four steps at the weight-4
     segments' carries. Cause: about 0.15 LSB (σ) of error per unit of weight, from the minimum-size input devices'
     threshold spread against ramps of about 0.5 V/ns; a carry sums seven units' errors. A longer input (0.5u) on one
-    draw broke the interpolator (INL 5.95 LSB, scratch run), so the unit needs sizing as a whole. Open.
+    draw broke the interpolator (INL 5.95 LSB, scratch run), so the unit needs sizing as a whole. Partly fixed
+    (see "Interpolator's mismatch" under the D path): input PMOS 1.0u/0.22u, DNL 0.146, 0.152, 0.270 LSB and INL
+    0.544, 0.555, 0.537 LSB on the three draws (pi bench, tt, schematic, 2572ed0). Open: INL, from the ramps' kick.
 11. **Lock above 60 cycles at five corner points.** dll bench from EN on 511d01a (hand runs, schematic): 61 (tt
     85 C), 68 (ss 85 C), 72 (ff 85 C), 63 (sf -20 C), 64 (fs 85 C) cycles after DLL_RST. A wider FAST diode (1.8u
     against 1.3u, scratch runs) gave 44-56 cycles at seven points but 79 at fs 85 C: the early detector's threshold
     lies at or past T at the fast-NMOS corners, so COARSE takes one step past T and FINE walks back 45-100 ps at 2-3.5
     ps a cycle; which corner lands there follows where COARSE's steps fall. Not copied into the design. Open: a
     detector threshold a fixed amount below bbpd_r's decision point at every corner, and pump steps that spread less.
+12. **A looser truncation tolerance moves the edges by more than 1 ps.** With the controller's d_cosim in the deck
+    ngspice runs at trtol 1 ("Reducing trtol to 1 for xspice 'A' devices"). The cost map's whole-sensor deck (tt,
+    window 120-220 ns, hand runs on 156711e with `set xtrtol=N`, four at once, schematic) gave 132.3, 103.3, 89.2 and
+    64.3 accepted points a ns at trtol 1, 2, 3 and 7 (3.96, 3.01, 2.67 and 1.89 s a ns of wall time; 578, 458, 410
+    and 298 s of CPU for the whole copy), 32-33% rejected at each. Against trtol 1, TAP16's edges moved by up to
+    3.1, 5.7 and 12.9 ps, the interval from TAP8 to TAP16 by up to 1.5, 3.1 and 7.3 ps, and D's edges by up to 0.4,
+    0.9 and 2.2 ps. None holds the 1 ps that a time-step setting may move an edge, so the sensor's runs keep trtol
+    1; a run's cost is cut by its length and its device count.
+13. **The block benches ran at the default truncation tolerance, the whole sensor at 1.** Without XSPICE devices
+    ngspice keeps trtol 7, so the dll bench locked at other cycles than the sensor's DLL does. The dll bench at tt
+    on 156711e (hand runs, schematic) at trtol 1 against 7: 85 C locked after 76 cycles (61) with 5.6 ps (8.5),
+    FINE's step 3.2 ps, 1,109 s of wall time and 101k accepted points; -20 C after 51 cycles (53) with 4.5 ps, 888
+    s. Fix: `trtol=1` in the [spice] options of sertel.toml, core.toml and the alpha configuration, so every bench
+    integrates as the whole sensor does; a dll run now costs 15-18.5 minutes, so its cycles matter twice.
+14. **The C path's eight off gates cost 16 instances for a load.** The mux leaf's off gates in cpath are a load
+    on one node that only adds a flat offset. Fix: the kit devices of cells/tg with m=8 (2 instances), so the whole
+    sensor holds 993 MOSFET instances (`make devices` on the commit that made it).
+15. **The ripple bench's first run measured its own start, not the ripple.** benches/ripple_phase.sp (tt 30 C, C and
+    D paths open loop on one rail, `make ripple-phase` on the bench's working copy before 5813d6e, schematic) took its
+    operating point at the square's low level (the pulse's first value, 1.18 V), so the DLL filter stored VCTRL
+    against 1.18 V and the line ran 90 ps fast at TAP8 on average: C-D shifted +60 to +112 ps at every phase. Fix: a
+    series source holds the square at 0 until 1 ns before its first rising edge (as the whole-sensor bench's alter
+    does); the rerun gives -27.7 to +23.1 ps. Also: rdll_vstep's vlock 0.532 V is stale on the present DLL (587 ps a
+    tap at tt 30 C); 0.524 V gives 624 ps (two 26 ns runs at 0.515 and 0.525 V).
+16. **R9's ripple budgets are missed block by block; the row holds at the worst phase with 0.58 LSB left.**
+    `make ripple-phase` (tt 30 C, schematic, open loop): worst C-D shift -27.7 ps (-1.42 LSB) at 0 ns after the
+    rising ripple edge; the core's part (VREG's answer through the line) is -43 to +41 ps (budget 5 ps), TAP8's
+    move -20 to +24 ps for the +-20 mV square (rdll budget 15 ps for 40 mV at tap 10), the gates' (clkin, rcell,
+    cpath against tapmux and pi) -7.0 to +7.7 ps (budget 5 ps; mostly rcell, which moves 12 ps and has no moving
+    partner before TAP8). The parts cancel in part (line slower, core faster, on a high supply). Open: the
+    regulator's step answer (4.39 mV against 0.6 mV), the filter split, and the closed DLL loop (not in the bench).
+17. **A PSP library compiled here is no faster than the kit's.** A chain of 100 sg13g2_inv_1 (200 MOSFETs, 5 fF
+    loads, 200 ns, tt, trtol 1) took 132.3 s with the kit's psp103.osdi and 132.6 s with psp103.va compiled by
+    openvaf at its highest optimisation for a generic x86-64 target (hand runs, same edges to 1 fs). perf puts 62%
+    of the time in the model's own eval function and 17% in pow, log and exp: about 4 us an evaluation is the
+    model's, so the kit's library stays and a run's cost is cut only by its length and its device count.
