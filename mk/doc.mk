@@ -1,0 +1,4 @@
+# Documents generated from the project's own tables.
+.PHONY: review
+review:
+	$(PYTHON) doc/review_rst.py

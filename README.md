@@ -1,14 +1,16 @@
 # SERTEL — dual-DLL time-domain temperature sensor (IHP SG13G2)
 
-SERTEL is transistor-level IP for an IHP SG13G2 radio transceiver: it reports die temperature within ±4 C over
+SERTEL is transistor-level IP for an IHP SG13G2 radio transceiver. It reports die temperature within ±4 C over
 -20 to 85 C after a single trim at 30 C, on the 1.2 V supply that the baseband shares. It follows the technique of
-"Dual-DLL-Based CMOS All-Digital Temperature Sensor for Microprocessor Thermal Monitoring" (Woo et al., ISSCC): a
+"Dual-DLL-Based CMOS All-Digital Temperature Sensor for Microprocessor Thermal Monitoring" (Woo et al., ISSCC). A
 delay line's delay separates into T^alpha times a process term, so one trim point removes the process, and a
 reference DLL locked to the 100 MHz clock measures the line's delay against temperature-independent taps.
 
 In production at 30 C the controller picks the sensing-line tap M whose delay lies just before 60% of the clock
-period and stores the code N_C; in use it finds the code N_m = 32 n + k (DLL tap n, interpolator step k, LSB 19.53 ps)
-whose reference edge last precedes the sensing edge, and the radio's firmware computes T = T_C (N_m/N_C)^(1/alpha).
+period and stores the code N_C. In use it finds the code N_m = 32 n + k (DLL tap n, interpolator step k, LSB
+19.53 ps) whose reference edge last precedes the sensing edge, and the radio's firmware computes
+T = T_C (N_m/N_C)^(1/alpha) with the committed alpha of model/alpha.json.
+
 
 ```
  CLK ─► clkin ─┬─► rdll: 16 current-starved cells, TAP0..16 ─► tapmux (9:1 even, 8:1 odd) + shapers ─► pi (10 segments) ─► obuf ─ D ─┐
@@ -20,34 +22,35 @@ whose reference edge last precedes the sensing edge, and the radio's firmware co
       floor search of (n,k) in 3-cycle decisions, dither, 16-code sums; true selects into each block's own kit gates on VDD
 ```
 
-The interpolator has seven units of weight 4 and units of weight 1, 1 and 2 (W0-W6, W7, W8, W9); the controller's
-map from the step k to these lines is in rtl/README.md. Every select that gates a signal path (tapmux, the core's
-mux, the interpolator, the dither) enters through its block's own kit gates on VDD, so it follows the supply. With
-EN low the clock stops at clkin's input, and rdll clears its gear and parks VCTRL and VPB at VSS with no DC path.
+The interpolator has seven units of weight 4 and units of weight 1, 1 and 2 (W0-W6, W7, W8, W9). The controller's
+map from the step k to these lines, its timing and its answers to bad input are in rtl/README.md. Every select
+that gates a signal path enters through its block's own kit gates on VDD, so it follows the supply. With EN low the
+clock stops at clkin's input, and rdll clears its gear and parks VCTRL and VPB at VSS with no DC path.
 
-## State, plainly
+## Ports
 
-The whole sensor has converted on transistors at typical outside CI (`make sensor`, schematic). In CI the sensor
-bench is still cut at 10 minutes, so no whole-sensor row is judged there. Where it stands:
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, shared with the baseband logic |
+| CLK | in | 100 MHz clock |
+| VREF | in | regulator reference, 1.0 V through 10 kOhm in the benches, no load current |
+| RST_N | in | asynchronous reset, clears the stored trim |
+| EN | in | starts the regulator and the DLL; low stops the clock at clkin and parks the DLL |
+| TRIM | in | 1 runs the production trim at 30 C, 0 measures |
+| M_IN[4:0], NC_IN[12:0], LOAD | in | stored trim restored from the radio's fuses; M_IN outside 6-11 is refused |
+| CODE[8:0], CODE_VALID | out | single code N_m and its strobe |
+| AVG[12:0], AVG_VALID | out | sum of 16 dithered single codes |
+| M[4:0], NC[12:0] | out | trimmed tap and trim code |
+| LOCKED, LOCK_FAIL | out | DLL locked; no lock within 512 cycles |
 
-1. **A whole-sensor run costs less, but not yet what CI can hold.** The interpolator in segments, light flops in
-   rdll and the select gates bring the netlist from 1,278 to 993 MOSFET instances, and a conversion from 36 to
-   27 cycles; a simulated ns costs 17% less (cost map below). `make sensor` at tt on 511d01a (hand run, schematic) trimmed
-   to M = 8 and N_C = 282 and read 245 at -20 C and 325 at 85 C: -17.55 C and 86.95 C, 2.45 C off against the
-   row's 4 C. Its measure runs cost 70-80 minutes of wall time each and its trim run with the ripple codes 103 CPU-min,
-   against budgets of 45 and 60, so CI still cuts the sensor bench at 10 minutes.
-2. **The reference DLL locks at all ten corner points from EN** (dll bench, `make dll-corners`, schematic, trtol 1,
-   commit d94c14f): 3.0-11.7 ps from the clock edge after 49-66 cycles; tt 85 C (62), ss 85 C (66), sf 85 C (65),
-   fs -20 C (62) and fs 85 C (64) take more than the 60 cycles that the run's cost budget allows: COARSE ends past T
-   at most points and FINE walks back (docs/failures.md, Reference DLL 25-26).
-3. **The segmented interpolator misses its INL budget.** With input PMOS of 1.0u/0.22u the three fixed-seed
-   mismatch draws give DNL 0.146, 0.152, 0.270 LSB (0.72-1.21 before) and INL 0.544, 0.555, 0.537 LSB against
-   0.25, monotonic; nominal INL 0.398, DNL 0.104 LSB (pi bench, `make pi-mismatch` and `make pi`, tt, schematic,
-   commit 2572ed0). The INL is a bow from the ramps'
-   timing following the number of units enabled on each (docs/failures.md); pi draws 134 uW against 120.
-4. **The error left at tt is the law's bend and the reference's linearity, not alpha's fit.** The sensing delay's
-   log-log slope rises with temperature, so one alpha leaves the two ends warm: 1.48 C at tt with alpha fitted on
-   codes and anchored at the trim point (model/fit_alpha.py, `make alpha-json` on 38bb1af, schematic).
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.14-1.26 V (1.20 V typical), with up to 40 mV peak-to-peak ripple at 12.5 MHz |
+| temperature | -20 to 85 C, trimmed at 30 C |
+| clock | 100 MHz |
+| corners | tt, ss, ff, sf, fs of the kit's sg13_lv devices and cmim capacitors |
 
 ## Results
 
@@ -60,10 +63,10 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 | function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 2.45 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 325 at 85 C reads 86.95 C (+1.95 C) with the committed alpha 0.82435; the run before it (4c1354d's blocks with the earlier FINE pump) gave 3.30 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; open in CI |
 | function: residual at bbpd_m ≤ 1 LSB | 0.44 (30 C), 0.10 (-20 C), 0.93 (85 C) LSB at tt; no code in CI | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; ss and ff not run |
 | resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 325); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs (`make dll-corners` on d94c14f, trtol 1), schematic | met at tt in that run; ss and ff not run |
+| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs (`make dll-corners` on e1a25b7's circuits (before it was committed), trtol 1), schematic | met at tt in that run; ss and ff not run |
 | power ≤ 1.2 mW | 0.892 mW at tt, 30 C, supply power from LOCKED to the first code (0.872 and 0.922 mW in the -20 and 85 C runs); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply, phase not chosen); the bench now takes the ripple codes at the worst phase and 20 ns from it (R21), not yet run whole; the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); `make ripple-phase` on 5813d6e (tt, open loop, schematic); vreg_line, vreg_step hand runs, schematic | ripple met at tt in the 511d01a run at an unchosen phase; dc_supply open |
-| dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on 74f464b (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on d94c14f (the FAST sink 1.6u and the interpolator of 2572ed0), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply, phase not chosen); the bench now takes the ripple codes at the worst phase and 20 ns from it (R21), not yet run whole; the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); `make ripple-phase` on e1a25b7 (tt, open loop, schematic); vreg_line, vreg_step hand runs, schematic | ripple met at tt in the 511d01a run at an unchosen phase; dc_supply open |
+| dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml): CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff, schematic | met on the schematic; the row waits for the layout |
 | error, model_agrees | — | model | open: the model is not built |
@@ -126,7 +129,7 @@ fixed-seed mismatch draws), `python3 benches/pi_quick.py NAME [--seed N]` (the i
 behind ideal taps, a sizing bench, not a signoff figure), `make dll-off` (the DLL's supply current with EN low), `make netlist` (xschem leaf cells),
 `make cosim` (the controller's Verilator library for d_cosim), `make ripple-phase` (the C-D shift against the ripple's phase), `make ctrl-spice` (spice/ctrl.spice from the RTL),
 `make dll`, `make dll-cell`, `make dll-corners`, `make alpha-corners`, `make ctrl-check`, `make flow`,
-`make rtl-bad`, `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
+`make rtl-bad`, `make review` (doc/design_review.rst from docs/review.md), `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
 
 ## Sign-off
 
@@ -144,3 +147,4 @@ rows not yet met and parts not yet built, which CI prints.
     flow/     the controller's OpenROAD flow        signoff/  configurations, locked limits, pending
     tests/    unit tests, cases/, fixtures/, faults/ (deliberate test bugs as patches)
     docs/     review table (docs/review.md: R1-R25), failure notes (docs/failures.md)
+    doc/      design review (doc/design_review.rst, generated from the review table by `make review`)

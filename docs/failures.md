@@ -322,7 +322,7 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     overshoots to T + 96 ps there (the early detector, 21), and FINE walks back for about 25 cycles.
 25. **A detector threshold a fixed margin before T: every delay added to the detector grows at ss 85 C, where
     COARSE's steps are the smallest.** dll_det bench (benches/dll_det.sp: TAP0 and TAP16 from two dcells at VCTRL =
-    0.54 V, TAP16 moving 2 ps a cycle through T, rdll's sampling network; schematic, on 895c05a, `make dll-det`
+    0.54 V, TAP16 moving 2 ps a cycle through T, rdll's sampling network; schematic, one with trtol 1 and e1a25b7's C path, `make dll-det`
     points by hand): rdll's detector decides only 27.3 (tt -20 C), 23.0 (tt 85 C), 37.8-41.2 (ss 85 C), 16.8-17.9
     (ff -20 C) and 15.2 ps (fs 85 C) before bbpd_r, since bbpd_r's data took two inverters as well (21). In the dll
     bench COARSE stops at the first cycle whose D passes the threshold (T - 30 to T + 40 ps) and the pump's last
@@ -339,7 +339,7 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     Open: a margin that follows COARSE's step, or COARSE steps that spread less over the corners (so that one
     margin serves all).
 26. **A wider FAST sink (1.6u against 1.3u) does not bring the lock under 60 cycles.** dll bench from EN, ten points,
-    `make dll-corners DLL_J=3` on 74f464b (schematic, trtol 1): LOCKED after 64 (tt -20 C), 68 (tt 85 C), 40 (ss
+    `make dll-corners DLL_J=3` on e1a25b7's rdll with 156711e's interpolator (schematic, trtol 1): LOCKED after 64 (tt -20 C), 68 (tt 85 C), 40 (ss
     -20 C), 55 (ss 85 C), 53 (ff -20 C), 52 (ff 85 C), 55 (sf -20 C), 55 (sf 85 C), 69 (fs -20 C), 73 (fs 85 C)
     cycles, lock error 3.4-10.4 ps; FAST's least step 92-218 ps a cycle (sf 85 C to ff -20 C; tt 85 C 100.6 against
     80.7 before), largest 554 ps (ff -20 C), FAST now ends 460-870 ps short of T. On 156711e at trtol 1 tt took 51
@@ -348,7 +348,7 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     and walks back 20-25 cycles at 3-5 ps a cycle; where it starts within 10 ps of T (ss at -20 and 85 C) the lock
     takes 40-55 cycles, COARSE's 24-33 ps steps costing 27 cycles at ss 85 C. The sink is kept (the FAST budget, four
     fewer FAST cycles at tt 85 C). Open: the detector's margin (25), then COARSE's spread. With the interpolator's
-    heavier shaper bias on VCTRL and VPB (`make dll-corners` on d94c14f, schematic, trtol 1) the ten points locked
+    heavier shaper bias on VCTRL and VPB (`make dll-corners` on e1a25b7's circuits (before it was committed), schematic, trtol 1) the ten points locked
     after 57, 62, 49, 66, 58, 51, 53, 65, 62 and 64 cycles (same order), 3.0-11.7 ps: five above 60.
 
 ## Core (sensing line, regulator, multiplexer, level shifters)
@@ -584,7 +584,7 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
   1.9 ns falling ramp into the heavier inputs: quick bench typical INL 0.365, DNL 0.110 LSB (an S, -0.33 to +0.37);
   seed 2 INL 0.43, DNL 0.18 LSB, fitted weight-4 errors within 0.2 LSB and the small segments' within 0.06.
   The S that is left misses the 0.25 LSB INL by itself.
-- pi bench behind the locked DLL (tt, schematic, commit 2572ed0; `make pi-mismatch`, `make pi`): DNL 0.146,
+- pi bench behind the locked DLL (tt, schematic, e1a25b7's interpolator; `make pi-mismatch`, `make pi`): DNL 0.146,
   0.152, 0.270 LSB on the three fixed-seed draws (0.724, 0.726, 1.208 at 511d01a), INL 0.544, 0.555,
   0.537 LSB, monotonic in each; nominal INL 0.398, DNL 0.104 LSB, monotonic, span 611.9 ps against a tap
   spacing of 623.4 ps, falling ramp 1.96 ns, pi 134.0 uW. INL misses: a bow, -0.54 LSB at k = 7 and +0.2 late,
@@ -700,7 +700,7 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     threshold spread against ramps of about 0.5 V/ns; a carry sums seven units' errors. A longer input (0.5u) on one
     draw broke the interpolator (INL 5.95 LSB, scratch run), so the unit needs sizing as a whole. Partly fixed
     (see "Interpolator's mismatch" under the D path): input PMOS 1.0u/0.22u, DNL 0.146, 0.152, 0.270 LSB and INL
-    0.544, 0.555, 0.537 LSB on the three draws (pi bench, tt, schematic, 2572ed0). Open: INL, from the ramps' kick.
+    0.544, 0.555, 0.537 LSB on the three draws (pi bench, tt, schematic, e1a25b7's interpolator). Open: INL, from the ramps' kick.
 11. **Lock above 60 cycles at five corner points.** dll bench from EN on 511d01a (hand runs, schematic): 61 (tt
     85 C), 68 (ss 85 C), 72 (ff 85 C), 63 (sf -20 C), 64 (fs 85 C) cycles after DLL_RST. A wider FAST diode (1.8u
     against 1.3u, scratch runs) gave 44-56 cycles at seven points but 79 at fs 85 C: the early detector's threshold
@@ -725,7 +725,7 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     on one node that only adds a flat offset. Fix: the kit devices of cells/tg with m=8 (2 instances), so the whole
     sensor holds 993 MOSFET instances (`make devices` on the commit that made it).
 15. **The ripple bench's first run measured its own start, not the ripple.** benches/ripple_phase.sp (tt 30 C, C and
-    D paths open loop on one rail, `make ripple-phase` on the bench's working copy before 5813d6e, schematic) took its
+    D paths open loop on one rail, `make ripple-phase` on the bench's working copy before e1a25b7, schematic) took its
     operating point at the square's low level (the pulse's first value, 1.18 V), so the DLL filter stored VCTRL
     against 1.18 V and the line ran 90 ps fast at TAP8 on average: C-D shifted +60 to +112 ps at every phase. Fix: a
     series source holds the square at 0 until 1 ns before its first rising edge (as the whole-sensor bench's alter
