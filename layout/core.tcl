@@ -1,0 +1,366 @@
+# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch, the tap mux on taps 6-11 under its
+# taps with its 12 kit select inverters, lvl_up.  The regulator (vreg) is not drawn yet: VREG is a port.
+# Magic on the kit's tech: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds (make layout).
+# Units are microns.  Devices come from the kit's generators, each in its own tap ring (guard 1); the row's cmim
+# loads share one orientation and one metal5 VSS plate rail.
+set out [lindex $argv end]
+
+proc R {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# via n at (x, y): a 0.2 um cut area, 0.05 um of metal round it on both sides
+proc V {n x y} {
+    set lo [lindex {x m1 m2 m3 m4} $n]
+    set hi [lindex {x m2 m3 m4 m5} $n]
+    R $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# TopVia1 from metal5 to TopMetal1
+proc VT {x y} {
+    R m5 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+    R m6 [expr {$x-0.82}] [expr {$y-0.82}] [expr {$x+0.82}] [expr {$y+0.82}]
+    R via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+}
+# vertical and horizontal wires of width 0.3
+proc WV {layer x y1 y2} { R $layer [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
+proc WH {layer y x1 x2} { R $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
+
+# a kit device centred at (x, y)
+proc dev {name type w l x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 1 {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$x - ($x1+$x2)/2.0}]um
+    move n [expr {$y - ($y1+$y2)/2.0}]um
+    select clear
+}
+proc cmim {name x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 2 l 2
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$x - ($x1+$x2)/2.0}]um
+    move n [expr {$y - ($y1+$y2)/2.0}]um
+    select clear
+}
+
+# ---- scell: two equal inverters (MN 2u/1.5u, MP 8u/0.13u), cmim loads, tap buffer ----
+# Columns c1 (first inverter), c2 (second), c3 (tap buffer); NMOS on row yN, PMOS on row yP, loads on yC.
+# Left strip of each device is its source, tied to its tap ring (VSS or VREG).
+# Metal2: device terminals and gate columns; metal3: tracks A (MID) and B (OUT) and the verticals;
+# metal4: the edge from cell to cell; metal5: the loads' VSS plates; TopMetal1: their top plates.
+set P 13.0
+array set S {c1 2.0 c2 6.5 c3 10.5 yN 3.0 yP 12.3 yC 21.5 yA 6.2 yB 5.4}
+proc scell {} {
+    global P S
+    foreach k [array names S] { set $k $S($k) }
+    load scell -silent
+    dev MN1 sg13_lv_nmos 2 1.5 $c1 $yN
+    dev MN2 sg13_lv_nmos 2 1.5 $c2 $yN
+    dev MNT sg13_lv_nmos 1 0.13 $c3 [expr {$yN-0.5}]
+    dev MP1 sg13_lv_pmos 8 0.13 $c1 $yP
+    dev MP2 sg13_lv_pmos 8 0.13 $c2 $yP
+    dev MPT sg13_lv_pmos 2 0.13 $c3 [expr {$yP+3.0}]
+    cmim C1 [expr {$c1+0.255}] $yC
+    cmim C2 [expr {$c2+0.255}] $yC
+    # sources to tap rings
+    foreach c [list $c1 $c2] {
+        R m1 [expr {$c-1.53}] [expr {$yN-0.93}] [expr {$c-0.79}] [expr {$yN+0.93}]
+        R m1 [expr {$c-0.845}] [expr {$yP-3.93}] [expr {$c-0.125}] [expr {$yP+3.93}]
+    }
+    R m1 [expr {$c3-0.845}] [expr {$yN-0.93}] [expr {$c3-0.125}] [expr {$yN-0.07}]
+    R m1 [expr {$c3-0.845}] [expr {$yP+2.07}] [expr {$c3-0.125}] [expr {$yP+3.93}]
+    # rails: VSS under the NMOS rings, VREG over the PMOS rings, one n-well over the PMOS row
+    R m1 0 0.3 $P 1.0
+    foreach x [list [expr {$c1-1.53}] [expr {$c2-1.53}] [expr {$c3-0.845}]] {
+        R m1 $x 0.9 [expr {$x+0.16}] [expr {$yN-1.5}]
+    }
+    R m1 0 [expr {$yP+4.51}] $P [expr {$yP+5.3}]
+    R nwell 0 [expr {$yP-5.05}] $P [expr {$yP+5.05}]
+    # unused gate pads grown to metal2's least area
+    R m2 [expr {$c3-0.1}] [expr {$yN-0.5-1.365}] [expr {$c3+0.1}] [expr {$yN-0.5-0.575}]
+    foreach c [list $c1 $c2] { R m2 [expr {$c-0.1}] [expr {$yP+4.075}] [expr {$c+0.1}] [expr {$yP+4.9}] }
+    R m2 [expr {$c3-0.1}] [expr {$yP+4.075}] [expr {$c3+0.1}] [expr {$yP+4.9}]
+    # gate columns: NMOS top pad to PMOS bottom pad
+    R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP-4.075}]
+    R m2 [expr {$c2-0.1}] [expr {$yN+1.075}] [expr {$c2+0.1}] [expr {$yP-4.075}]
+    R m2 [expr {$c3-0.1}] [expr {$yN+0.075}] [expr {$c3+0.1}] [expr {$yP+1.925}]
+    # IN: metal4 from the left edge, down to the c1 gate column on track B
+    WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
+    V 2 [expr {$c1-0.6}] $yB
+    WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
+    V 3 [expr {$c1-1.2}] $yB
+    WH m4 $yB 0 [expr {$c1-1.05}]
+    # MID: drains of MN1, MP1 on track A to the c2 gate column, up to C1
+    V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
+    WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yA+0.15}]
+    WH m3 $yA [expr {$c1+0.105}] [expr {$c2-0.45}]
+    WH m2 $yA [expr {$c2-0.8}] [expr {$c2+0.1}]
+    V 2 [expr {$c2-0.6}] $yA
+    V 2 [expr {$c1+0.255}] [expr {$yP-3.6}]
+    WV m3 [expr {$c1+0.255}] [expr {$yA-0.15}] 17.5
+    # OUT: drains of MN2, MP2 on track B to the c3 gate column, up to C2, and on metal4 to the right edge
+    V 2 [expr {$c2+0.94}] [expr {$yN+0.6}]
+    WV m3 [expr {$c2+0.94}] [expr {$yN+0.45}] [expr {$yB+0.15}]
+    WH m3 $yB [expr {$c2+0.105}] [expr {$c3-0.45}]
+    WH m2 $yB [expr {$c3-0.8}] [expr {$c3+0.1}]
+    V 2 [expr {$c3-0.6}] $yB
+    V 2 [expr {$c2+0.255}] [expr {$yP-3.6}]
+    WV m3 [expr {$c2+0.255}] [expr {$yB-0.15}] 17.5
+    V 3 [expr {$c3-1.2}] $yB
+    WH m4 $yB [expr {$c3-1.35}] [expr {$P-0.5}]
+    # TAP: drains of MNT, MPT on one metal3 column, down to the cell's foot
+    V 2 [expr {$c3+0.255}] [expr {$yN-0.5}]
+    V 2 [expr {$c3+0.255}] [expr {$yP+3.0}]
+    WV m3 [expr {$c3+0.255}] 0 [expr {$yP+3.15}]
+    # loads: top plates up through metal4, metal5 and TopVia1; bottom plates on one metal5 VSS rail
+    foreach x [list [expr {$c1+0.255}] [expr {$c2+0.255}]] {
+        V 3 $x 17.35
+        WV m4 $x 17.2 18.1
+        V 4 $x 17.95
+        R m5 [expr {$x-0.6}] 17.7 [expr {$x+0.6}] 19.2
+        VT $x 18.75
+        R m6 [expr {$x-0.82}] 17.93 [expr {$x+0.82}] [expr {$yC+0.82}]
+    }
+    R m5 0 [expr {$yC-1.6}] $P [expr {$yC+1.6}]
+    save scell
+}
+
+# a via on a device's own metal strip: the cut and the upper metal only
+proc Vb {n x y} {
+    set hi [lindex {x m2 m3 m4 m5} $n]
+    R $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# metal1 rail to a metal3 column at x, and metal3 to a metal5 rail at x
+proc up13 {x y} { V 1 [expr {$x+0.4}] $y; R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.55}] [expr {$y+0.15}]; V 2 $x $y }
+proc up35 {x y} { V 3 $x $y; R m4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.55}] [expr {$y+0.15}]; V 4 [expr {$x+0.4}] $y }
+# a cmim top plate from metal3 at (x, 17.2) up to TopMetal1
+proc capstack {x yC} {
+    V 3 $x 17.35
+    WV m4 $x 17.2 18.1
+    V 4 $x 17.95
+    R m5 [expr {$x-0.6}] 17.7 [expr {$x+0.6}] 19.2
+    VT $x 18.75
+    R m6 [expr {$x-0.82}] 17.93 [expr {$x+0.82}] [expr {$yC+0.82}]
+}
+
+# ---- lvl_dn: one sensing inverter (MP 4u) with its cmim load; CKC on metal4 at the left, T0 on metal4 at the right ----
+proc lvl_dn {} {
+    global S
+    foreach k [array names S] { set $k $S($k) }
+    set W 5.0
+    load lvl_dn -silent
+    dev MN1 sg13_lv_nmos 2 1.5 $c1 $yN
+    dev MP1 sg13_lv_pmos 4 0.13 $c1 [expr {$yP+2.0}]
+    cmim C1 [expr {$c1+0.255}] $yC
+    R m1 [expr {$c1-1.53}] [expr {$yN-0.93}] [expr {$c1-0.79}] [expr {$yN+0.93}]
+    R m1 [expr {$c1-0.845}] [expr {$yP+2.0-1.93}] [expr {$c1-0.125}] [expr {$yP+2.0+1.93}]
+    R m1 0 0.3 $W 1.0
+    R m1 [expr {$c1-1.53}] 0.9 [expr {$c1-1.37}] [expr {$yN-1.5}]
+    R m1 0 [expr {$yP+4.51}] $W [expr {$yP+5.3}]
+    R nwell 0 [expr {$yP-5.05}] $W [expr {$yP+5.05}]
+    R m2 [expr {$c1-0.1}] [expr {$yP+2.0+2.075}] [expr {$c1+0.1}] [expr {$yP+4.9}]
+    R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP+2.0-2.075}]
+    WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
+    V 2 [expr {$c1-0.6}] $yB
+    WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
+    V 3 [expr {$c1-1.2}] $yB
+    WH m4 $yB 0 [expr {$c1-1.05}]
+    V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
+    WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yB+0.15}]
+    WH m3 $yB [expr {$c1+0.105}] 4.35
+    V 3 4.2 $yB
+    WH m4 $yB 4.05 $W
+    V 2 [expr {$c1+0.255}] [expr {$yP+2.0-1.6}]
+    WV m3 [expr {$c1+0.255}] [expr {$yB-0.15}] 17.5
+    capstack [expr {$c1+0.255}] $yC
+    R m5 0 [expr {$yC-1.6}] $W [expr {$yC+1.6}]
+    save lvl_dn
+}
+
+# ---- tg: the mux leaf under its tap; x from the leaf's axis.  NMOS on the VSS_T rail, PMOS under the VREG_T rail.
+# A (the tap) on the left strips, B (MUXO) on the right strips; EN (MST) from below, ENB (MSB) round the left.
+array set T {yTN -6.4 yTP -3.2 yI -12.8 yM -1.0}
+proc tg {} {
+    global T
+    foreach k [array names T] { set $k $T($k) }
+    load tg -silent
+    dev MN sg13_lv_nmos 0.6 0.13 0 $yTN
+    dev MP sg13_lv_pmos 1.2 0.13 0 $yTP
+    # unused gate pads grown
+    R m2 -0.1 [expr {$yTN+0.375}] 0.1 [expr {$yTN+1.165}]
+    R m2 -0.1 [expr {$yTP-1.465}] 0.1 [expr {$yTP-0.675}]
+    # A and B; the NMOS strips grown to metal2's least area
+    R m2 -0.75 [expr {$yTN-0.165}] -0.155 [expr {$yTN+0.165}]
+    R m2 0.155 [expr {$yTN-0.165}] 0.75 [expr {$yTN+0.165}]
+    R m3 -0.4 [expr {$yTN-0.15}] -0.11 0.2
+    Vb 2 -0.255 $yTN
+    Vb 2 -0.255 $yTP
+    R m3 0.11 [expr {$yTN-0.15}] 0.4 [expr {$yM+0.15}]
+    Vb 2 0.255 $yTN
+    Vb 2 0.255 $yTP
+    R via3 0.155 [expr {$yM-0.1}] 0.355 [expr {$yM+0.1}]
+    R m4 0.105 [expr {$yM-0.15}] 0.405 [expr {$yM+0.15}]
+    # EN: NMOS bottom pad down to the true select inverter's output
+    R m2 -0.1 [expr {$yI+2.45}] 0.1 [expr {$yTN-0.375}]
+    # ENB: PMOS top pad up, left over A, down on metal3 to the complement inverter
+    R m2 -0.1 [expr {$yTP+0.675}] 0.1 [expr {$yTP+1.65}]
+    R m2 -1.59 [expr {$yTP+1.35}] 0.1 [expr {$yTP+1.65}]
+    V 2 -1.44 [expr {$yTP+1.5}]
+    R m3 -1.59 [expr {$yI+2.15}] -1.29 [expr {$yTP+1.65}]
+    save tg
+}
+
+# ---- lvl_up: MUXO (VREG level) to COUT (VDD level); x from xu.  MNK, MN1, MN2 on the VSS_T rail; MP1 (VREG well)
+# under the VREG_T rail, MP2 (VDD well) under a VDD segment.
+proc lvl_up {} {
+    global T
+    foreach k [array names T] { set $k $T($k) }
+    load lvl_up -silent
+    set yK -6.1
+    dev MNK sg13_lv_nmos 0.15 4 -7.2 $yK gate_to_diffcont 0.35
+    dev MN1 sg13_lv_nmos 1 0.13 -2.8 -6.2
+    dev MP1 sg13_lv_pmos 2 0.13 0 -3.6
+    dev MN2 sg13_lv_nmos 2 0.13 3.0 -5.7
+    dev MP2 sg13_lv_pmos 4 0.13 6.0 -4.6
+    # sources to rings
+    R m1 [expr {-7.2-2.94}] [expr {$yK-0.105}] [expr {-7.2-2.2}] [expr {$yK+0.105}]
+    R m1 [expr {-7.2-2.94}] -7.3 [expr {-7.2-2.78}] [expr {$yK-0.6}]
+    # MNK's drain strips grown: metal1 and metal2 least areas
+    R m1 [expr {-7.2+2.2}] [expr {$yK-0.3}] [expr {-7.2+2.6}] [expr {$yK+0.3}]
+    R m2 [expr {-7.2+2.25}] [expr {$yK-0.145}] [expr {-7.2+2.85}] [expr {$yK+0.145}]
+    R m2 [expr {-7.2-2.85}] [expr {$yK-0.145}] [expr {-7.2-2.25}] [expr {$yK+0.145}]
+    R m1 [expr {-2.8-0.845}] [expr {-6.2-0.43}] [expr {-2.8-0.125}] [expr {-6.2+0.43}]
+    R m1 -0.845 [expr {-3.6-0.93}] -0.125 [expr {-3.6+0.93}]
+    R m1 [expr {3.0-0.845}] [expr {-5.7-0.93}] [expr {3.0-0.125}] [expr {-5.7+0.93}]
+    R m1 [expr {6.0-0.845}] [expr {-4.6-1.93}] [expr {6.0-0.125}] [expr {-4.6+1.93}]
+    # VDD segment over MP2's ring
+    R m1 4.6 -2.09 7.5 -1.6
+    # unused gate pads grown
+    R m2 -2.9 [expr {-6.2-1.365}] -2.7 [expr {-6.2-0.575}]
+    R m2 -0.1 [expr {-3.6+1.075}] 0.1 -1.735
+    R m2 2.9 [expr {-5.7-1.865}] 3.1 [expr {-5.7-1.075}]
+    R m2 5.9 [expr {-4.6+2.075}] 6.1 -1.735
+    # MNK gate to VREG_T
+    R m2 -7.35 [expr {$yK+0.16}] -7.05 -1.7
+    V 1 -7.2 -1.85
+    # IN: MNK drain, MN1 and MP1 gates, up to the MUXO bus
+    Vb 2 [expr {-7.2+2.35}] $yK
+    R m3 [expr {-4.85-0.15}] [expr {$yK-0.15}] [expr {-4.85+0.15}] [expr {$yM+0.15}]
+    V 3 -4.85 $yM
+    R m2 -2.9 [expr {-6.2+0.575}] -2.7 -4.675
+    R m2 -5.0 -4.965 0.1 -4.675
+    V 2 -4.85 -4.82
+    # X: MN1, MP1 drains to MN2's top pad, and by metal2 to MP2's bottom pad
+    Vb 2 -2.545 -6.2
+    Vb 2 0.255 -3.6
+    R m3 -2.695 -6.35 0.405 -6.05
+    R m3 0.105 -6.35 0.405 -3.45
+    R m3 0.105 -4.63 3.15 -4.33
+    Vb 2 3.0 -4.48
+    R m2 2.9 [expr {-5.7+1.075}] 4.65 [expr {-5.7+1.365}]
+    R m2 4.35 -6.965 4.65 -4.335
+    R m2 4.35 -6.965 6.1 -6.675
+    # OUT: MN2, MP2 drains, to the right
+    Vb 2 3.255 -5.4
+    Vb 2 6.255 -5.4
+    R m3 3.105 -5.55 8.5 -5.25
+    # MP2's VDD segment down to the VDD rail of the select gates
+    V 1 7.2 -1.85
+    R m2 7.05 [expr {$yI+3.78}] 7.35 -1.85
+    V 1 7.2 [expr {$yI+3.78}]
+    save lvl_up
+}
+
+scell
+lvl_dn
+tg
+lvl_up
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+# ---- core ----
+load core -silent
+set xu 154.0
+proc place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+place lvl_dn -5.0 0
+for {set i 1} {$i <= 24} {incr i} {
+    place scell [expr {($i-1)*$P}] 0
+}
+# the edge runs through cells 1..12; cells 13..24 hold their input on VSS
+for {set i 1} {$i <= 11} {incr i} {
+    WH m4 $S(yB) [expr {$i*$P-0.6}] [expr {$i*$P+0.1}]
+}
+for {set i 13} {$i <= 24} {incr i} {
+    set x [expr {($i-1)*$P+0.3}]
+    R m4 [expr {$x-0.15}] 1.15 [expr {$x+0.15}] [expr {$S(yB)+0.15}]
+    V 3 $x 1.3
+    R m3 [expr {$x-0.15}] 0.7 [expr {$x+0.15}] 1.45
+    V 2 $x 0.85
+    R m2 [expr {$x-0.15}] 0.35 [expr {$x+0.15}] 1.0
+    V 1 $x 0.5
+}
+# tap mux on taps 6..11 and its select gates
+set yI $T(yI)
+for {set k 6} {$k <= 11} {incr k} {
+    set xg [expr {($k-1)*$P+11.01}]
+    place tg $xg 0
+    place sg13g2_inv_1 [expr {$xg-2.41}] $yI
+    place sg13g2_inv_1 [expr {$xg-0.97}] $yI
+    # MST: true inverter output up to the NMOS gate (metal2 in tg)
+    Vb 1 $xg [expr {$yI+2.6}]
+    # MSB: complement output to the true inverter's input and up on metal3
+    R via1 [expr {$xg-1.54}] [expr {$yI+1.585}] [expr {$xg-1.34}] [expr {$yI+1.785}]
+    R via1 [expr {$xg-0.6}] [expr {$yI+1.585}] [expr {$xg-0.4}] [expr {$yI+1.785}]
+    R m2 [expr {$xg-1.55}] [expr {$yI+1.535}] [expr {$xg-0.35}] [expr {$yI+1.835}]
+    R m2 [expr {$xg-1.55}] [expr {$yI+1.535}] [expr {$xg-1.33}] [expr {$yI+2.45}]
+    V 2 [expr {$xg-1.44}] [expr {$yI+2.3}]
+    # MSk: input of the complement inverter, down to the foot
+    R via1 [expr {$xg-2.04}] [expr {$yI+1.585}] [expr {$xg-1.84}] [expr {$yI+1.785}]
+    R m2 [expr {$xg-2.04}] [expr {$yI-3.0}] [expr {$xg-1.84}] [expr {$yI+1.835}]
+    box [expr {$xg-2.04}]um [expr {$yI-3.0}]um [expr {$xg-1.84}]um [expr {$yI-2.8}]um
+    label MS$k FreeSans 0.2 0 0 0 c m2
+}
+place lvl_up $xu 0
+# MUXO bus
+WH m4 $T(yM) [expr {5*$P+11.01+0.105}] [expr {$xu-4.7}]
+# rails
+R m1 -10.0 0.3 0 1.0
+R m1 -8.0 [expr {$S(yP)+4.51}] -5.0 [expr {$S(yP)+5.3}]
+R m5 -10.0 [expr {$S(yC)-1.6}] -5.0 [expr {$S(yC)+1.6}]
+R m1 -8.0 [expr {$T(yTP)+1.11}] [expr {$xu+1.5}] [expr {$T(yTP)+1.6}]
+R m1 -10.0 [expr {$T(yTN)-1.45}] [expr {$xu+4.3}] [expr {$T(yTN)-0.81}]
+R m1 -10.0 [expr {$yI-0.22}] [expr {$xu+7.5}] [expr {$yI+0.22}]
+R m1 -10.0 [expr {$yI+3.56}] [expr {$xu+7.5}] [expr {$yI+4.0}]
+# VSS spine (metal3) from the select gates' rail to the loads' metal5 rail; VREG spine from VREG_T to the row
+R m3 -9.65 [expr {$yI-0.15}] -9.35 [expr {$S(yC)+0.15}]
+up13 -9.5 0.65
+up13 -9.5 [expr {$T(yTN)-1.13}]
+up13 -9.5 $yI
+up35 -9.5 $S(yC)
+R m3 -7.65 [expr {$T(yTP)+1.2}] -7.35 [expr {$S(yP)+5.05}]
+up13 -7.5 [expr {$T(yTP)+1.35}]
+up13 -7.5 [expr {$S(yP)+4.9}]
+# CKC on metal4 from the left
+WH m4 $S(yB) -10.0 [expr {-5.0+0.95}]
+# ports
+proc port {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+port CKC m4 -10.0 [expr {$S(yB)-0.15}] -9.7 [expr {$S(yB)+0.15}]
+port VSS m3 -9.65 5.0 -9.35 5.3
+port VREG m3 -7.65 5.0 -7.35 5.3
+port VDD m1 -10.0 [expr {$yI+3.56}] -9.7 [expr {$yI+4.0}]
+port COUT m3 [expr {$xu+8.2}] -5.55 [expr {$xu+8.5}] -5.25
+select top cell
+save core
+gds write $out
+quit -noprompt

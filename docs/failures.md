@@ -479,6 +479,29 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
 7. **Start-up 0.299 us at tt (budget 0.3 us): no margin.** vreg_start bench, tt, tap 8. The other corners were not
    run in this cut.
 
+### Layout (first cut, layout/core.tcl)
+
+Checked with `make layout-part` (signoff's KLayout deck and netgen on the drawn part, against spice/core.spice less
+the regulator).
+
+1. **Metal1 too close to the VSS rail (M1.e, 48 places).** The rail was drawn over the NMOS tap rings, which made the
+   ring a wide line 0.185 um from the 1.3 um gate pads of the long NMOS. Fix: the rail runs 0.33 um below the rings
+   and joins each ring by a 0.16 um strap.
+2. **Unused gate pads under metal2's least area (M2.d, 96 places).** The generator puts a metal2 pad on both gate
+   ends; on 0.13 um gates the unused one is 0.06 um2. Fix: the script grows each unused pad away from the device.
+3. **The generator's 0.15u/4u keeper (lvl_up MNK) breaks M1.b.** Its gate pads run the gate's whole length and come
+   0.16 um from the drain and source metal of the narrow device. Fix: `gate_to_diffcont 0.35` moves the diffusion
+   contacts out; the gate is unchanged (L = 4 um, W = 0.15 um).
+4. **The core is not whole: the regulator is not drawn.** Where it stands: everything but vreg (lvl_dn, 24 scells,
+   6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC deck with no error and matches
+   its schematic in netgen (236 devices, 11 ports; `make layout-part`). vreg (21 MOSFETs, two rhigh, one rppd, the
+   42u x 42u compensation cmim and the 100u x 100u output cmim) is not drawn, so signoff/core.toml keeps `layout = ""`
+   and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn with its pass device next to the output
+   cmim (split into cells of at most 30u, as Magic's generator allows, with the schematic giving the same area as a
+   multiplier), its input pair as two halves each in ABBA order, and the resistors' EXTBlock and nSD added to the GDS
+   (signoff help drawn); the row's own dummies at both ends are not drawn either (cells 13-24 hold still and
+   cell 12 is the electrical dummy).
+
 ## D path after the taps and C path (tapmux, pi, cpath)
 
 Each entry: what failed, its cause, the fix. Figures are schematic simulations (ngspice, IHP SG13G2 models).
