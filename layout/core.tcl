@@ -1,4 +1,4 @@
-# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch, the tap mux on taps 6-11 under its
+# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch with a dummy cell at each end, the tap mux on taps 6-11 under its
 # taps with its 12 kit select inverters, lvl_up.  The regulator (vreg) is not drawn yet: VREG is a port.
 # Magic on the kit's tech: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds (make layout).
 # Units are microns.  Devices come from the kit's generators, each in its own tap ring (guard 1); the row's cmim
@@ -54,10 +54,13 @@ proc cmim {name x y} {
 # metal4: the edge from cell to cell; metal5: the loads' VSS plates; TopMetal1: their top plates.
 set P 13.0
 array set S {c1 2.0 c2 6.5 c3 10.5 yN 3.0 yP 12.3 yC 21.5 yA 6.2 yB 5.4}
-proc scell {} {
+# A dummy (scell_dummy) has the same devices and loads, each device's drain tied to its source, the gates on VSS
+# and the loads' top plates on their VSS rail.
+proc scell {{dummy 0}} {
     global P S
     foreach k [array names S] { set $k $S($k) }
-    load scell -silent
+    set cell [expr {$dummy ? "scell_dummy" : "scell"}]
+    load $cell -silent
     dev MN1 sg13_lv_nmos 2 1.5 $c1 $yN
     dev MN2 sg13_lv_nmos 2 1.5 $c2 $yN
     dev MNT sg13_lv_nmos 1 0.13 $c3 [expr {$yN-0.5}]
@@ -84,49 +87,71 @@ proc scell {} {
     R m2 [expr {$c3-0.1}] [expr {$yN-0.5-1.365}] [expr {$c3+0.1}] [expr {$yN-0.5-0.575}]
     foreach c [list $c1 $c2] { R m2 [expr {$c-0.1}] [expr {$yP+4.075}] [expr {$c+0.1}] [expr {$yP+4.9}] }
     R m2 [expr {$c3-0.1}] [expr {$yP+4.075}] [expr {$c3+0.1}] [expr {$yP+4.9}]
-    # gate columns: NMOS top pad to PMOS bottom pad
-    R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP-4.075}]
-    R m2 [expr {$c2-0.1}] [expr {$yN+1.075}] [expr {$c2+0.1}] [expr {$yP-4.075}]
-    R m2 [expr {$c3-0.1}] [expr {$yN+0.075}] [expr {$c3+0.1}] [expr {$yP+1.925}]
-    # IN: metal4 from the left edge, down to the c1 gate column on track B
-    WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
-    V 2 [expr {$c1-0.6}] $yB
-    WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
-    V 3 [expr {$c1-1.2}] $yB
-    WH m4 $yB 0 [expr {$c1-1.05}]
-    # MID: drains of MN1, MP1 on track A to the c2 gate column, up to C1
-    V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
-    WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yA+0.15}]
-    WH m3 $yA [expr {$c1+0.105}] [expr {$c2-0.45}]
-    WH m2 $yA [expr {$c2-0.8}] [expr {$c2+0.1}]
-    V 2 [expr {$c2-0.6}] $yA
-    V 2 [expr {$c1+0.255}] [expr {$yP-3.6}]
-    WV m3 [expr {$c1+0.255}] [expr {$yA-0.15}] 17.5
-    # OUT: drains of MN2, MP2 on track B to the c3 gate column, up to C2, and on metal4 to the right edge
-    V 2 [expr {$c2+0.94}] [expr {$yN+0.6}]
-    WV m3 [expr {$c2+0.94}] [expr {$yN+0.45}] [expr {$yB+0.15}]
-    WH m3 $yB [expr {$c2+0.105}] [expr {$c3-0.45}]
-    WH m2 $yB [expr {$c3-0.8}] [expr {$c3+0.1}]
-    V 2 [expr {$c3-0.6}] $yB
-    V 2 [expr {$c2+0.255}] [expr {$yP-3.6}]
-    WV m3 [expr {$c2+0.255}] [expr {$yB-0.15}] 17.5
-    V 3 [expr {$c3-1.2}] $yB
-    WH m4 $yB [expr {$c3-1.35}] [expr {$P-0.5}]
-    # TAP: drains of MNT, MPT on one metal3 column, down to the cell's foot
-    V 2 [expr {$c3+0.255}] [expr {$yN-0.5}]
-    V 2 [expr {$c3+0.255}] [expr {$yP+3.0}]
-    WV m3 [expr {$c3+0.255}] 0 [expr {$yP+3.15}]
-    # loads: top plates up through metal4, metal5 and TopVia1; bottom plates on one metal5 VSS rail
-    foreach x [list [expr {$c1+0.255}] [expr {$c2+0.255}]] {
-        V 3 $x 17.35
-        WV m4 $x 17.2 18.1
-        V 4 $x 17.95
-        R m5 [expr {$x-0.6}] 17.7 [expr {$x+0.6}] 19.2
-        VT $x 18.75
-        R m6 [expr {$x-0.82}] 17.93 [expr {$x+0.82}] [expr {$yC+0.82}]
+    if {!$dummy} {
+        # gate columns: NMOS top pad to PMOS bottom pad
+        R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP-4.075}]
+        R m2 [expr {$c2-0.1}] [expr {$yN+1.075}] [expr {$c2+0.1}] [expr {$yP-4.075}]
+        R m2 [expr {$c3-0.1}] [expr {$yN+0.075}] [expr {$c3+0.1}] [expr {$yP+1.925}]
+        # IN: metal4 from the left edge, down to the c1 gate column on track B
+        WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
+        V 2 [expr {$c1-0.6}] $yB
+        WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
+        V 3 [expr {$c1-1.2}] $yB
+        WH m4 $yB 0 [expr {$c1-1.05}]
+        # MID: drains of MN1, MP1 on track A to the c2 gate column, up to C1
+        V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
+        WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yA+0.15}]
+        WH m3 $yA [expr {$c1+0.105}] [expr {$c2-0.45}]
+        WH m2 $yA [expr {$c2-0.8}] [expr {$c2+0.1}]
+        V 2 [expr {$c2-0.6}] $yA
+        V 2 [expr {$c1+0.255}] [expr {$yP-3.6}]
+        WV m3 [expr {$c1+0.255}] [expr {$yA-0.15}] 17.5
+        # OUT: drains of MN2, MP2 on track B to the c3 gate column, up to C2, and on metal4 to the right edge
+        V 2 [expr {$c2+0.94}] [expr {$yN+0.6}]
+        WV m3 [expr {$c2+0.94}] [expr {$yN+0.45}] [expr {$yB+0.15}]
+        WH m3 $yB [expr {$c2+0.105}] [expr {$c3-0.45}]
+        WH m2 $yB [expr {$c3-0.8}] [expr {$c3+0.1}]
+        V 2 [expr {$c3-0.6}] $yB
+        V 2 [expr {$c2+0.255}] [expr {$yP-3.6}]
+        WV m3 [expr {$c2+0.255}] [expr {$yB-0.15}] 17.5
+        V 3 [expr {$c3-1.2}] $yB
+        WH m4 $yB [expr {$c3-1.35}] [expr {$P-0.5}]
+        # TAP: drains of MNT, MPT on one metal3 column, down to the cell's foot
+        V 2 [expr {$c3+0.255}] [expr {$yN-0.5}]
+        V 2 [expr {$c3+0.255}] [expr {$yP+3.0}]
+        WV m3 [expr {$c3+0.255}] 0 [expr {$yP+3.15}]
+        # loads: top plates up through metal4, metal5 and TopVia1; bottom plates on one metal5 VSS rail
+        foreach x [list [expr {$c1+0.255}] [expr {$c2+0.255}]] {
+            V 3 $x 17.35
+            WV m4 $x 17.2 18.1
+            V 4 $x 17.95
+            R m5 [expr {$x-0.6}] 17.7 [expr {$x+0.6}] 19.2
+            VT $x 18.75
+            R m6 [expr {$x-0.82}] 17.93 [expr {$x+0.82}] [expr {$yC+0.82}]
+        }
+    } else {
+        foreach c [list $c1 $c2] {
+            R m1 [expr {$c+0.79}] [expr {$yN-0.93}] [expr {$c+1.53}] [expr {$yN+0.93}]
+            R m1 [expr {$c+0.125}] [expr {$yP-3.93}] [expr {$c+0.845}] [expr {$yP+3.93}]
+            # gates to their own tap rings, the facing pads grown
+            R m1 [expr {$c-0.15}] [expr {$yN+1.115}] [expr {$c+0.15}] [expr {$yN+1.67}]
+            R m1 [expr {$c-0.15}] [expr {$yP-4.67}] [expr {$c+0.15}] [expr {$yP-4.115}]
+            R m2 [expr {$c-0.1}] [expr {$yP-4.865}] [expr {$c+0.1}] [expr {$yP-4.075}]
+        }
+        R m1 [expr {$c3+0.125}] [expr {$yN-0.93}] [expr {$c3+0.845}] [expr {$yN-0.07}]
+        R m1 [expr {$c3+0.125}] [expr {$yP+2.07}] [expr {$c3+0.845}] [expr {$yP+3.93}]
+        R m1 [expr {$c3-0.15}] [expr {$yN-0.5+0.615}] [expr {$c3+0.15}] [expr {$yN-0.5+1.17}]
+        R m1 [expr {$c3-0.15}] [expr {$yP+3.0-1.67}] [expr {$c3+0.15}] [expr {$yP+3.0-1.115}]
+        R m2 [expr {$c3-0.1}] [expr {$yN-0.5+0.575}] [expr {$c3+0.1}] [expr {$yN-0.5+1.365}]
+        R m2 [expr {$c3-0.1}] [expr {$yP+3.0-1.865}] [expr {$c3+0.1}] [expr {$yP+3.0-1.075}]
+        foreach x [list [expr {$c1+0.255}] [expr {$c2+0.255}]] {
+            R m5 [expr {$x-0.6}] 17.7 [expr {$x+0.6}] 19.95
+            VT $x 18.75
+            R m6 [expr {$x-0.82}] 17.93 [expr {$x+0.82}] [expr {$yC+0.82}]
+        }
     }
     R m5 0 [expr {$yC-1.6}] $P [expr {$yC+1.6}]
-    save scell
+    save $cell
 }
 
 # a via on a device's own metal strip: the cut and the upper metal only
@@ -277,6 +302,7 @@ proc lvl_up {} {
 }
 
 scell
+scell 1
 lvl_dn
 tg
 lvl_up
@@ -290,7 +316,10 @@ proc place {cell x y} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
-place lvl_dn -5.0 0
+set xdn [expr {-$P-5.0}]
+place scell_dummy [expr {-$P}] 0
+place scell_dummy [expr {24*$P}] 0
+place lvl_dn $xdn 0
 for {set i 1} {$i <= 24} {incr i} {
     place scell [expr {($i-1)*$P}] 0
 }
@@ -332,33 +361,37 @@ place lvl_up $xu 0
 # MUXO bus
 WH m4 $T(yM) [expr {5*$P+11.01+0.105}] [expr {$xu-4.7}]
 # rails
-R m1 -10.0 0.3 0 1.0
-R m1 -8.0 [expr {$S(yP)+4.51}] -5.0 [expr {$S(yP)+5.3}]
-R m5 -10.0 [expr {$S(yC)-1.6}] -5.0 [expr {$S(yC)+1.6}]
-R m1 -8.0 [expr {$T(yTP)+1.11}] [expr {$xu+1.5}] [expr {$T(yTP)+1.6}]
-R m1 -10.0 [expr {$T(yTN)-1.45}] [expr {$xu+4.3}] [expr {$T(yTN)-0.81}]
-R m1 -10.0 [expr {$yI-0.22}] [expr {$xu+7.5}] [expr {$yI+0.22}]
-R m1 -10.0 [expr {$yI+3.56}] [expr {$xu+7.5}] [expr {$yI+4.0}]
+R m1 [expr {$xdn-5.0}] 0.3 $xdn 1.0
+R m1 [expr {$xdn-3.0}] [expr {$S(yP)+4.51}] $xdn [expr {$S(yP)+5.3}]
+R m5 [expr {$xdn-5.0}] [expr {$S(yC)-1.6}] $xdn [expr {$S(yC)+1.6}]
+R m1 [expr {$xdn-3.0}] [expr {$T(yTP)+1.11}] [expr {$xu+1.5}] [expr {$T(yTP)+1.6}]
+R m1 [expr {$xdn-5.0}] [expr {$T(yTN)-1.45}] [expr {$xu+4.3}] [expr {$T(yTN)-0.81}]
+R m1 [expr {$xdn-5.0}] [expr {$yI-0.22}] [expr {$xu+7.5}] [expr {$yI+0.22}]
+R m1 [expr {$xdn-5.0}] [expr {$yI+3.56}] [expr {$xu+7.5}] [expr {$yI+4.0}]
 # VSS spine (metal3) from the select gates' rail to the loads' metal5 rail; VREG spine from VREG_T to the row
-R m3 -9.65 [expr {$yI-0.15}] -9.35 [expr {$S(yC)+0.15}]
-up13 -9.5 0.65
-up13 -9.5 [expr {$T(yTN)-1.13}]
-up13 -9.5 $yI
-up35 -9.5 $S(yC)
-R m3 -7.65 [expr {$T(yTP)+1.2}] -7.35 [expr {$S(yP)+5.05}]
-up13 -7.5 [expr {$T(yTP)+1.35}]
-up13 -7.5 [expr {$S(yP)+4.9}]
+set xs [expr {$xdn-4.5}]
+set xr [expr {$xdn-2.5}]
+R m3 [expr {$xs-0.15}] [expr {$yI-0.15}] [expr {$xs+0.15}] [expr {$S(yC)+0.15}]
+up13 $xs 0.65
+up13 $xs [expr {$T(yTN)-1.13}]
+up13 $xs $yI
+up35 $xs $S(yC)
+R m3 [expr {$xr-0.15}] [expr {$T(yTP)+1.2}] [expr {$xr+0.15}] [expr {$S(yP)+5.05}]
+up13 $xr [expr {$T(yTP)+1.35}]
+up13 $xr [expr {$S(yP)+4.9}]
 # CKC on metal4 from the left
-WH m4 $S(yB) -10.0 [expr {-5.0+0.95}]
+WH m4 $S(yB) [expr {$xdn-5.0}] [expr {$xdn+0.95}]
+# T0 over the left dummy to cell 1
+WH m4 $S(yB) [expr {$xdn+4.9}] 0.1
 # ports
 proc port {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.2 0 0 0 c $layer
 }
-port CKC m4 -10.0 [expr {$S(yB)-0.15}] -9.7 [expr {$S(yB)+0.15}]
-port VSS m3 -9.65 5.0 -9.35 5.3
-port VREG m3 -7.65 5.0 -7.35 5.3
-port VDD m1 -10.0 [expr {$yI+3.56}] -9.7 [expr {$yI+4.0}]
+port CKC m4 [expr {$xdn-5.0}] [expr {$S(yB)-0.15}] [expr {$xdn-4.7}] [expr {$S(yB)+0.15}]
+port VSS m3 [expr {$xs-0.15}] 5.0 [expr {$xs+0.15}] 5.3
+port VREG m3 [expr {$xr-0.15}] 5.0 [expr {$xr+0.15}] 5.3
+port VDD m1 [expr {$xdn-5.0}] [expr {$yI+3.56}] [expr {$xdn-4.7}] [expr {$yI+4.0}]
 port COUT m3 [expr {$xu+8.2}] -5.55 [expr {$xu+8.5}] -5.25
 select top cell
 save core

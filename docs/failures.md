@@ -492,15 +492,17 @@ the regulator).
 3. **The generator's 0.15u/4u keeper (lvl_up MNK) breaks M1.b.** Its gate pads run the gate's whole length and come
    0.16 um from the drain and source metal of the narrow device. Fix: `gate_to_diffcont 0.35` moves the diffusion
    contacts out; the gate is unchanged (L = 4 um, W = 0.15 um).
-4. **The core is not whole: the regulator is not drawn.** Where it stands: everything but vreg (lvl_dn, 24 scells,
-   6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC deck with no error and matches
+4. **The core is not whole: the regulator is not drawn.** Where it stands: everything but vreg (lvl_dn, 24 scells
+   and a dummy scell at each end, 6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC deck with no error and matches
    its schematic in netgen (236 devices, 11 ports; `make layout-part`). vreg (21 MOSFETs, two rhigh, one rppd, the
    42u x 42u compensation cmim and the 100u x 100u output cmim) is not drawn, so signoff/core.toml keeps `layout = ""`
    and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn with its pass device next to the output
    cmim (split into cells of at most 30u, as Magic's generator allows, with the schematic giving the same area as a
    multiplier), its input pair as two halves each in ABBA order, and the resistors' EXTBlock and nSD added to the GDS
-   (signoff help drawn); the row's own dummies at both ends are not drawn either (cells 13-24 hold still and
-   cell 12 is the electrical dummy).
+   (signoff help drawn).
+5. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
+   shorted and dropped, the PMOS (drain and source on VREG, gate on VSS) were not. Fix: each dummy device's gate goes
+   to its own tap ring (NMOS on VSS, PMOS on VREG), so every dummy device and load is shorted and dropped.
 
 ## D path after the taps and C path (tapmux, pi, cpath)
 
