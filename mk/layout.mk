@@ -14,7 +14,7 @@ $(LAYOUT_DIR)/core.gds: layout/core.tcl
 	@test -s $@ && ! grep -q 'error\|Failure' $(LAYOUT_DIR)/magic.log || { rm -f $@; cat $(LAYOUT_DIR)/magic.log; exit 1; }
 
 layout-png: $(LAYOUT_DIR)/core.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=docs/core_layout.png -rd w=1400 -rd h=520
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=docs/core_layout.png -rd w=1400 -rd h=260
 
 layout-part: $(LAYOUT_DIR)/core.gds $(NET) spice/core.spice
 	@mkdir -p $(LAYOUT_DIR)/part
