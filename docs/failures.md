@@ -500,7 +500,14 @@ the regulator).
    cmim (split into cells of at most 30u, as Magic's generator allows, with the schematic giving the same area as a
    multiplier), its input pair as two halves each in ABBA order, and the resistors' EXTBlock and nSD added to the GDS
    (signoff help drawn).
-5. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
+5. **The regulator's parts, tried alone (scratch cell rtest: rhigh 0.5u x 60u and 24u, rppd 0.5u x 40u, cmim 42u and
+   100u, Magic's generators, checked with signoff on a scratch configuration).** Magic's cap_cmim generator clamps
+   a cmim to 30u x 30u; calling sg13g2::cap_cmim_draw in a cell of its own draws 42u and 100u, which netgen matches.
+   The kit's deck then refuses the 100u x 100u output cmim (MIM.g: at most 5625 um2 a device), so XCOUT has to
+   become m = 4 of 50u x 50u (same area; 0.5% more fringe) in cells/vreg.sch before it can be drawn. The resistors
+   match in netgen once layout/fix_res.py adds EXTBlock (and nSD on rhigh) over the body and heads; their end pads
+   need growing to metal2's least area (M2.d).
+6. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
    shorted and dropped, the PMOS (drain and source on VREG, gate on VSS) were not. Fix: each dummy device's gate goes
    to its own tap ring (NMOS on VSS, PMOS on VREG), so every dummy device and load is shorted and dropped.
 
