@@ -76,12 +76,12 @@ proc scell {{dummy 0}} {
     }
     R m1 [expr {$c3-0.845}] [expr {$yN-0.93}] [expr {$c3-0.125}] [expr {$yN-0.07}]
     R m1 [expr {$c3-0.845}] [expr {$yP+2.07}] [expr {$c3-0.125}] [expr {$yP+3.93}]
-    # rails: VSS under the NMOS rings, VREG over the PMOS rings, one n-well over the PMOS row
+    # rails: VSS under the NMOS rings, VREG (3 um of metal1) over the PMOS rings, one n-well over the PMOS row
     R m1 0 0.3 $P 1.0
     foreach x [list [expr {$c1-1.53}] [expr {$c2-1.53}] [expr {$c3-0.845}]] {
         R m1 $x 0.9 [expr {$x+0.16}] [expr {$yN-1.5}]
     }
-    R m1 0 [expr {$yP+4.51}] $P [expr {$yP+5.3}]
+    R m1 0 [expr {$yP+4.51}] $P 19.6
     R nwell 0 [expr {$yP-5.05}] $P [expr {$yP+5.05}]
     # unused gate pads grown to metal2's least area
     R m2 [expr {$c3-0.1}] [expr {$yN-0.5-1.365}] [expr {$c3+0.1}] [expr {$yN-0.5-0.575}]
@@ -186,7 +186,7 @@ proc lvl_dn {} {
     R m1 [expr {$c1-0.845}] [expr {$yP+2.0-1.93}] [expr {$c1-0.125}] [expr {$yP+2.0+1.93}]
     R m1 0 0.3 $W 1.0
     R m1 [expr {$c1-1.53}] 0.9 [expr {$c1-1.37}] [expr {$yN-1.5}]
-    R m1 0 [expr {$yP+4.51}] $W [expr {$yP+5.3}]
+    R m1 0 [expr {$yP+4.51}] $W 19.6
     R nwell 0 [expr {$yP-5.05}] $W [expr {$yP+5.05}]
     R m2 [expr {$c1-0.1}] [expr {$yP+2.0+2.075}] [expr {$c1+0.1}] [expr {$yP+4.9}]
     R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP+2.0-2.075}]
@@ -362,7 +362,7 @@ place lvl_up $xu 0
 WH m4 $T(yM) [expr {5*$P+11.01+0.105}] [expr {$xu-4.7}]
 # rails
 R m1 [expr {$xdn-5.0}] 0.3 $xdn 1.0
-R m1 [expr {$xdn-3.0}] [expr {$S(yP)+4.51}] $xdn [expr {$S(yP)+5.3}]
+R m1 [expr {$xdn-3.0}] [expr {$S(yP)+4.51}] $xdn 19.6
 R m5 [expr {$xdn-5.0}] [expr {$S(yC)-1.6}] $xdn [expr {$S(yC)+1.6}]
 R m1 [expr {$xdn-3.0}] [expr {$T(yTP)+1.11}] [expr {$xu+1.5}] [expr {$T(yTP)+1.6}]
 R m1 [expr {$xdn-5.0}] [expr {$T(yTN)-1.45}] [expr {$xu+4.3}] [expr {$T(yTN)-0.81}]
@@ -376,7 +376,7 @@ up13 $xs 0.65
 up13 $xs [expr {$T(yTN)-1.13}]
 up13 $xs $yI
 up35 $xs $S(yC)
-R m3 [expr {$xr-0.15}] [expr {$T(yTP)+1.2}] [expr {$xr+0.15}] [expr {$S(yP)+5.05}]
+R m3 [expr {$xr-1.0}] [expr {$T(yTP)+1.2}] [expr {$xr+1.6}] [expr {$S(yP)+5.05}]
 up13 $xr [expr {$T(yTP)+1.35}]
 up13 $xr [expr {$S(yP)+4.9}]
 # CKC on metal4 from the left
