@@ -1,6 +1,7 @@
-# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch with a dummy cell at each end, the tap mux on taps 6-11 under its
-# taps with its 12 kit select inverters, lvl_up.  The regulator (vreg) is not drawn yet: VREG is a port.
-# Magic on the kit's tech: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds (make layout).
+# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch with a dummy cell at each end, the
+# tap mux on taps 6-11 under its taps with its 12 kit select inverters, lvl_up.  The regulator (vreg) is not drawn
+# yet: VREG is a port.  Magic on the kit's tech:
+#   magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds      (make layout)
 # Units are microns.  Devices come from the kit's generators, each in its own tap ring (guard 1); the row's cmim
 # loads share one orientation and one metal5 VSS plate rail.
 set out [lindex $argv end]
