@@ -493,13 +493,12 @@ the regulator).
    0.16 um from the drain and source metal of the narrow device. Fix: `gate_to_diffcont 0.35` moves the diffusion
    contacts out; the gate is unchanged (L = 4 um, W = 0.15 um).
 4. **The core is not whole: the regulator is not drawn.** Where it stands: everything but vreg (lvl_dn, 24 scells
-   and a dummy scell at each end, 6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC deck with no error and matches
-   its schematic in netgen (236 devices, 11 ports; `make layout-part`). vreg (21 MOSFETs, two rhigh, one rppd, the
-   42u x 42u compensation cmim and the 100u x 100u output cmim) is not drawn, so signoff/core.toml keeps `layout = ""`
-   and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn with its pass device next to the output
-   cmim (split into cells of at most 30u, as Magic's generator allows, with the schematic giving the same area as a
-   multiplier), its input pair as two halves each in ABBA order, and the resistors' EXTBlock and nSD added to the GDS
-   (signoff help drawn).
+   and a dummy scell at each end, 6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC
+   deck with no error and matches its schematic in netgen (236 devices, 11 ports; `make layout-part`). vreg (21
+   MOSFETs, two rhigh, one rppd, the 42u x 42u compensation cmim and the 100u x 100u output cmim) is not drawn, so
+   signoff/core.toml keeps `layout = ""` and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn,
+   its pass device next to the output cmim (m = 4 of 50u x 50u, entry 5), its input pair as two halves each in ABBA
+   order, its resistors through layout/fix_res.py.
 5. **The regulator's parts, tried alone (scratch cell rtest: rhigh 0.5u x 60u and 24u, rppd 0.5u x 40u, cmim 42u and
    100u, Magic's generators, checked with signoff on a scratch configuration).** Magic's cap_cmim generator clamps
    a cmim to 30u x 30u; calling sg13g2::cap_cmim_draw in a cell of its own draws 42u and 100u, which netgen matches.
