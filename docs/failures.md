@@ -479,6 +479,37 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
 7. **Start-up 0.299 us at tt (budget 0.3 us): no margin.** vreg_start bench, tt, tap 8. The other corners were not
    run in this cut.
 
+### Layout (first cut, layout/core.tcl)
+
+Checked with `make layout-part` (signoff's KLayout deck and netgen on the drawn part, against spice/core.spice less
+the regulator).
+
+1. **Metal1 too close to the VSS rail (M1.e, 48 places).** The rail was drawn over the NMOS tap rings, which made the
+   ring a wide line 0.185 um from the 1.3 um gate pads of the long NMOS. Fix: the rail runs 0.33 um below the rings
+   and joins each ring by a 0.16 um strap.
+2. **Unused gate pads under metal2's least area (M2.d, 96 places).** The generator puts a metal2 pad on both gate
+   ends; on 0.13 um gates the unused one is 0.06 um2. Fix: the script grows each unused pad away from the device.
+3. **The generator's 0.15u/4u keeper (lvl_up MNK) breaks M1.b.** Its gate pads run the gate's whole length and come
+   0.16 um from the drain and source metal of the narrow device. Fix: `gate_to_diffcont 0.35` moves the diffusion
+   contacts out; the gate is unchanged (L = 4 um, W = 0.15 um).
+4. **The core is not whole: the regulator is not drawn.** Where it stands: everything but vreg (lvl_dn, 24 scells
+   and a dummy scell at each end, 6 tg leaves, 12 kit inverters, lvl_up; 187 MOSFETs, 49 cmim) passes the kit's DRC
+   deck with no error and matches its schematic in netgen (236 devices, 11 ports; `make layout-part`). vreg (21
+   MOSFETs, two rhigh, one rppd, the 42u x 42u compensation cmim and the 100u x 100u output cmim) is not drawn, so
+   signoff/core.toml keeps `layout = ""` and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn,
+   its pass device next to the output cmim (m = 4 of 50u x 50u, entry 5), its input pair as two halves each in ABBA
+   order, its resistors through layout/fix_res.py.
+5. **The regulator's parts, tried alone (scratch cell rtest: rhigh 0.5u x 60u and 24u, rppd 0.5u x 40u, cmim 42u and
+   100u, Magic's generators, checked with signoff on a scratch configuration).** Magic's cap_cmim generator clamps
+   a cmim to 30u x 30u; calling sg13g2::cap_cmim_draw in a cell of its own draws 42u and 100u, which netgen matches.
+   The kit's deck then refuses the 100u x 100u output cmim (MIM.g: at most 5625 um2 a device), so XCOUT has to
+   become m = 4 of 50u x 50u (same area; 0.5% more fringe) in cells/vreg.sch before it can be drawn. The resistors
+   match in netgen once layout/fix_res.py adds EXTBlock (and nSD on rhigh) over the body and heads; their end pads
+   need growing to metal2's least area (M2.d).
+6. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
+   shorted and dropped, the PMOS (drain and source on VREG, gate on VSS) were not. Fix: each dummy device's gate goes
+   to its own tap ring (NMOS on VSS, PMOS on VREG), so every dummy device and load is shorted and dropped.
+
 ## D path after the taps and C path (tapmux, pi, cpath)
 
 Each entry: what failed, its cause, the fix. Figures are schematic simulations (ngspice, IHP SG13G2 models).
