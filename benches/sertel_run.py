@@ -333,7 +333,11 @@ def ripple_phase_ns(run, t, raw, rises):
     if len(rises) < 2:
         raise sm.MeasureError(f"{run.name}: no code under the ripple")
     launch = np.floor(rises[1] / CLOCK_PERIOD + 1e-6) * CLOCK_PERIOD - LAUNCH_LAG
-    return (launch - sm.edge_before(ups, launch)) * 1e9
+    # a ripple edge that starts on the launching edge (the worst phase) reads 0, not one ripple period
+    starts = ups[ups <= launch + PHASE_SLACK]
+    if not starts.size:
+        raise sm.MeasureError(f"{run.name}: no ripple edge before the last decision")
+    return max(launch - starts[-1], 0.0) * 1e9
 
 
 def restarted_code(run, t, raw, rises):
@@ -362,6 +366,7 @@ def restarted_code(run, t, raw, rises):
 DECISION_LAG = 10e-9
 CLOCK_PERIOD = 10e-9
 LAUNCH_LAG = 2 * CLOCK_PERIOD  # the last decision's edges leave two clock edges before CODE_VALID's (rtl/README.md)
+PHASE_SLACK = 5e-12          # time-step grain of the ripple's measured edge
 
 
 def where_it_stood(t, raw, vdd):

@@ -155,7 +155,8 @@ def test_the_ripple_phase_is_the_launching_clock_edge_after_the_ripples_rise():
     run = sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=2)
     rises = np.array([1.0003e-6, 1.2703e-6])        # CODE_VALID 0.3 ns after the edges at 1.0 and 1.27 us
     # the last decision's edges left at 1.25 us
-    for t_on, want in ((1.1e-6, 70.0), (1.13e-6, 40.0), (1.25e-6, 0.0), (1.2e-6, 50.0)):
+    for t_on, want in ((1.1e-6, 70.0), (1.13e-6, 40.0), (1.25e-6, 0.0), (1.2e-6, 50.0), (1.250003e-6, 0.0),
+                       (1.249997e-6, 0.003)):
         assert sr.ripple_phase_ns(run, *_ripple_waves(t_on), rises) == pytest.approx(want, abs=0.01)
     with pytest.raises(sm.MeasureError):                              # on before the first code
         sr.ripple_phase_ns(run, *_ripple_waves(0.95e-6), rises)

@@ -60,12 +60,12 @@ estimated wire loads, simulated in ngspice 45 with the kit's PSP models; nothing
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 2.45 C: M = 8, N_C = 282 at 30 C; 245 at -20 C reads -17.55 C (+2.45 C), 325 at 85 C reads 86.95 C (+1.95 C) with the committed alpha 0.82435; the run before it (4c1354d's blocks with the earlier FINE pump) gave 3.30 C; no code in CI (the bench is cut at 10 minutes) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; open in CI |
-| function: residual at bbpd_m ≤ 1 LSB | 0.44 (30 C), 0.10 (-20 C), 0.93 (85 C) LSB at tt; no code in CI | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout) | met at tt in that run; ss and ff not run |
-| resolution ≤ 1.5 C/LSB | 1.35 C/LSB in the whole sensor at tt (codes 245, 282, 325); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt in that run; ss and ff not run |
-| first_code ≤ 3 us | 0.960 us (trim run: LOCKED at 0.660 us, 55 cycles after DLL_RST), 0.910 us (-20 C, LOCKED at 0.700 us), 0.930 us (85 C, LOCKED at 0.720 us) after EN at 60 ns, tt; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll bench hand runs (`make dll-corners` on e1a25b7's circuits (before it was committed), trtol 1), schematic | met at tt in that run; ss and ff not run |
-| power ≤ 1.2 mW | 0.892 mW at tt, 30 C, supply power from LOCKED to the first code (0.872 and 0.922 mW in the -20 and 85 C runs); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply, phase not chosen); the bench now takes the ripple codes at the worst phase and 20 ns from it (R21), not yet run whole; the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); `make ripple-phase` on e1a25b7 (tt, open loop, schematic); vreg_line, vreg_step hand runs, schematic | ripple met at tt in the 511d01a run at an unchosen phase; dc_supply open |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 3.72 C: M = 8, N_C = 280 at 30 C; 243 at -20 C reads -17.89 C (+2.11 C), 324 at 85 C reads 88.72 C (+3.72 C) with the committed alpha 0.82435; at ss (M = 7, N_C = 305): 264 reads -18.70 C (+1.30), 354 reads 90.05 C (+5.05); at ff (M = 10, N_C = 287): 247 reads -20.46 C (-0.46), 330 reads 85.94 C (+0.94); no code in CI (the bench is cut at 10 minutes) | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; the ss and ff figures taken from the runs' raw files with the bench's own measure, since the bench stopped at the supply row's settling check | met at tt in that run, 0.28 C to spare; open in CI |
+| function: residual at bbpd_m ≤ 1 LSB | tt: 0.28 (30 C), 0.54 (-20 C), 0.20 (85 C); ss: 0.39, 0.41, 0.76; ff: 0.33, 0.26, 0.72 LSB | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic | met at tt, ss and ff in those runs; open in CI |
+| resolution ≤ 1.5 C/LSB | 1.351 (tt), 1.220 (ss), 1.279 (ff) C/LSB in the whole sensor; the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
+| first_code ≤ 3 us | tt: 1.070 (trim run), 0.930 (-20 C), 1.020 us (85 C); ss: 0.850, 0.810, 0.880 us; ff: 1.090, 0.820, 0.900 us after EN at 60 ns; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
+| power ≤ 1.2 mW | 0.936 mW at tt, 30 C, supply power from LOCKED to the first code; with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 0 LSB at tt, the codes under the 40 mV, 12.5 MHz square unchanged (trim run 280 and 280, last decision launched at 0 ns from a rising ripple edge, the worst phase of the ripple_phase bench; cold run 243 and 243 at 20 ns); the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not judged: at ss and ff VREG still moved 0.29-1.07 mV during the restarted conversion 150 ns after the supply's move, and the bench refuses such a code | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; `make ripple-phase` on e1a25b7 (tt, open loop, schematic) | ripple met at tt in that run; dc_supply open (the regulator's settling) |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml): CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff, schematic | met on the schematic; the row waits for the layout |
@@ -106,17 +106,16 @@ integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (
 | quantity | value | how it was measured |
 |---|---|---|
 | whole-sensor netlist | 993 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), on the commit that brought cpath to 102 ("C path: the mux leaf's off gates as kit devices with m") |
-| one whole-sensor run | EN at 60 ns, DLL_RST 70-110 ns, LOCKED 55-61 cycles after it, the trim search 2-3 decisions and a conversion 27 cycles: first codes 0.91-0.96 us after EN at tt. Trim run with its two ripple codes: 1.561 us simulated, 103 CPU-min (the kernel's count), 112 min of wall time; -20 C run: 0.971 us, 80 min of wall time; 85 C run: 0.991 us, 70 min of wall time (their CPU was not counted; 30-40 of those minutes shared the 8 cores with CI's 10-16 simulations); 118-140 accepted points a ns over the run, 32% rejected | `make sensor` at tt, commit 511d01a (the bench's own printout from ngspice's rusage) |
-| a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min (the kernel's count) with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, commit 895c05a (hand run, schematic) |
+| one whole-sensor run | tt: trim run with its ripple code 1.401 us simulated, 93.8 CPU-min; cold run with its ripple code 1.261 us, 90.2 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count, with 10 other simulations on the 8 cores, so above an idle machine's); 118-143 accepted points a ns, 31-32% rejected. ss and ff (runs to the supply row's restarted code): 0.91-1.48 us simulated, 74-124 min of wall time each (CPU not printed, since the bench stopped at the supply row's check) | `make sensor` and the same bench at ss and ff on a clean clone of e1a25b7, all nine runs at once (the bench's own printout from ngspice's rusage) |
+| a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
 | CI's total | 2,046 s (34 min) for `.ci/run` on a clean clone of 6a4e153 on an otherwise idle machine (spec on sertel.toml 1,405 s); 2,483 s (41 min) on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
-cut) are not met yet, so CI still gives the sensor bench 10 minutes and its rows stand on signoff/pending. The
-ripple codes no longer lengthen one run: the trim run and the cold run each take one, so the longest run at tt is a
-measure run and one conversion (about 1.29 us). What is left to cut: the lock (49-66 cycles after DLL_RST on the
-present rdll; at most 60 is the plan, and each cycle is about 0.55 CPU-min of a run), and devices that hold still in
-a run (the 12 sensing cells past the dummy, 72 MOSFETs, exist for the layout's row). A PSP library compiled here
-runs no faster than the kit's (docs/failures.md, Whole sensor 17).
+cut) are not met, so CI gives the sensor bench 10 minutes and its rows stand on signoff/pending. A run costs about
+0.55 CPU-min a clock cycle at tt on an idle machine: the start and the lock take 60-70 cycles, a conversion 27, so
+a measure run cannot fall under about 48 CPU-min while the DLL locks in 50-60 cycles. The levers tried so far are in
+docs/failures.md (Whole sensor 8, 12, 14, 17): the segmented interpolator and lighter flops cut 17% a simulated ns;
+no time-step setting holds the edges within 1 ps; a PSP library compiled here is no faster than the kit's.
 
 ## Commands
 

@@ -322,7 +322,7 @@ Each entry: what was seen (schematic, tt 1.20 V unless said), its cause, and the
     overshoots to T + 96 ps there (the early detector, 21), and FINE walks back for about 25 cycles.
 25. **A detector threshold a fixed margin before T: every delay added to the detector grows at ss 85 C, where
     COARSE's steps are the smallest.** dll_det bench (benches/dll_det.sp: TAP0 and TAP16 from two dcells at VCTRL =
-    0.54 V, TAP16 moving 2 ps a cycle through T, rdll's sampling network; schematic, one with trtol 1 and e1a25b7's C path, `make dll-det`
+    0.54 V, TAP16 moving 2 ps a cycle through T, rdll's sampling network; schematic, on 156711e with trtol 1 and e1a25b7's C path, `make dll-det`
     points by hand): rdll's detector decides only 27.3 (tt -20 C), 23.0 (tt 85 C), 37.8-41.2 (ss 85 C), 16.8-17.9
     (ff -20 C) and 15.2 ps (fs 85 C) before bbpd_r, since bbpd_r's data took two inverters as well (21). In the dll
     bench COARSE stops at the first cycle whose D passes the threshold (T - 30 to T + 40 ps) and the pump's last
@@ -774,3 +774,22 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     openvaf at its highest optimisation for a generic x86-64 target (hand runs, same edges to 1 fs). perf puts 62%
     of the time in the model's own eval function and 17% in pow, log and exp: about 4 us an evaluation is the
     model's, so the kit's library stays and a run's cost is cut only by its length and its device count.
+18. **The regulator had not settled when the supply row's code restarted.** The sensor bench at ss and ff (clean
+    clone of e1a25b7, hand runs, schematic) moves VDD to the other end of 1.14-1.26 V in 20 ns, waits 150 ns and
+    restarts the conversion; it refuses the code when VREG moves more than 0.1 mV over that conversion. VREG still
+    moved -0.71 mV (ss, -20 C), -1.07 mV (ss, 85 C), +0.29 mV (ff, -20 C) and +0.50 mV (ff, 85 C), so no supply
+    code was taken. Cause: the regulator's slow tail after a 120 mV step (its step answer is 4.39 mV at tt against
+    the 0.6 mV budget, R9). Open: the regulator's settling, or a longer wait that the run's length then pays for.
+19. **One alpha leaves ss 5 C warm at 85 C.** The same runs read 90.05 C at 85 C at ss (M = 7, N_C = 305, code
+    354; -18.70 C at -20 C), 85.94 C at ff and 88.72 C at tt with the committed alpha 0.82435. Single codes carry
+    up to 0.76 LSB of residual, about 1 C, but the ss error is past that: the path's alpha at ss lies below tt's,
+    as the core bench's spread (0.801-0.843) says, and the ends bend. Open: the error row is the model's, on
+    averaged codes; the model will show whether alpha(M) (the trimmed tap carries the corner) is needed.
+20. **The ripple phase printed 80 ns for 0.** At tt the trim run's ripple started on the launching clock edge, as
+    asked, but the bench took the last ripple edge strictly before that edge and printed one ripple period. Fix:
+    an edge that starts within 5 ps after the launching edge counts as phase 0 (benches/sertel_run.py, tested).
+21. **A run's cost on e1a25b7.** At tt the trim run with its ripple code simulated 1.401 us in 93.8 CPU-min, the
+    cold run 1.261 us in 90.2, the hot run 1.081 us in 64.8, with nine whole-sensor runs and two helpers' jobs on
+    the 8 cores (the kernel's count, which contention inflates). About 0.6 CPU-min a clock cycle; lock and start
+    take 60-70 cycles of a measure run's 108. Three levers measured before (Whole sensor 8, 12, 17) gave nothing,
+    the fourth (R25's device count) 17% a simulated ns.
