@@ -143,8 +143,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CC model=cap_cmim w=42e-6 l=42e-6
 T {CC: cmim 42u x 42u (2.65 pF) to VDD: with RZ the lead-lag; the gate follows VDD steps through it} 1260 1550 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1200 1470 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1200 1530 0 1 {name=l90 lab=Z}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=COUT model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-T {COUT: cmim 100u x 100u (15 pF, 0.01 mm2): output capacitor, the dominant pole at crossover; holds VREG through each line edge} 60 1850 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=COUT model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
+T {COUT: cmim 4 x 50u x 50u (15 pF, 0.01 mm2; the kit's deck takes at most 5625 um2 a device): output capacitor, the dominant pole at crossover; holds VREG through each line edge} 60 1850 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 1770 0 1 {name=l91 lab=VREG}
 C {lab_pin.sym} 0 1830 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 400 1800 0 0 {name=RL w=0.5e-6 l=24e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

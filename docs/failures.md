@@ -506,6 +506,8 @@ the regulator).
    become m = 4 of 50u x 50u (same area; 0.5% more fringe) in cells/vreg.sch before it can be drawn. The resistors
    match in netgen once layout/fix_res.py adds EXTBlock (and nSD on rhigh) over the body and heads; their end pads
    need growing to metal2's least area (M2.d).
+   Done: XCOUT is m = 4 of 50u x 50u; vreg bench at tt, before and after: phase margin 60.836 and 60.819 deg, loop
+   gain 58.528 and 58.528 dB, crossover 35.708 and 35.681 MHz.
 6. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
    shorted and dropped, the PMOS (drain and source on VREG, gate on VSS) were not. Fix: each dummy device's gate goes
    to its own tap ring (NMOS on VSS, PMOS on VREG), so every dummy device and load is shorted and dropped.
