@@ -33,8 +33,9 @@ devices: netlist
 	  spice/pi.spice spice/rcell.spice spice/core.spice spice/cpath.spice spice/ctrl.spice spice/sertel.spice \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-# What CI runs: the project's own tests, then signoff on every configuration, then the pending list.
-test: netlist cosim
+# What CI runs: the project's own tests, then signoff on every configuration (core.toml reads the GDS that `layout`
+# builds), then the pending list.
+test: netlist cosim layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/sertel.toml signoff/core.toml; do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \

@@ -38,6 +38,7 @@ PERIOD = 10e-9                 # bench clock, 100 MHz
 TRIM_LIMIT = 0.6 * PERIOD      # the trim keeps the last tap below 60% of the period
 LSB = PERIOD / 512             # 19.53 ps
 NTAPS = 24                     # cells in the line (the mux covers only the taps named by the core's ports)
+TG_LEAF = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "xschem", "tg.spice")
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 T_SETTLE = 700e-9              # the regulator's recovery from the line's start (checked: the last two edges agree); 500 ns left 1.5 ps at ss, 85 C
 SCAN_DWELL = 20e-9             # each further tap of the 30 C scan is held two periods
@@ -229,7 +230,7 @@ def select_source(k, sched, high):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ")"
 
 
-def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed):
+def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed, leaf=""):
     sched = schedule(taps)
     ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}" for k in muxed)
     pins_ms = " ".join(f"ms{k}" for k in muxed)
@@ -237,7 +238,7 @@ def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed):
     return f"""core bench: taps {taps} at {temp:g} C
 .include "{header}"
 .include "{netlist}"
-.include "{STDCELLS}"
+{leaf}.include "{STDCELLS}"
 * 1 pA/V from every node to ground: without it the operating point was lost at ss, -20 C (NaN in gmin stepping)
 .option rshunt=1e12
 .temp {temp:g}
@@ -277,7 +278,7 @@ def simulate(env, taps, temp, tag):
     path = os.path.join(folder, name + ".sp")
     t_stop = T_SETTLE + 20e-9 + max(0, len(taps) - 1) * SCAN_DWELL
     with open(path, "w") as f:
-        f.write(deck(env["header"], env["netlist"], env["vdd"], taps, temp, out, t_stop, env["muxed"]))
+        f.write(deck(env["header"], env["netlist"], env["vdd"], taps, temp, out, t_stop, env["muxed"], env["leaf"]))
     if os.path.exists(out):
         os.remove(out)
     done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
@@ -314,7 +315,11 @@ def main(argv):
             raise SystemExit(f"core bench: SIGNOFF_{key.upper()} is not set (run it through signoff)")
         env[key] = val
     with open(env["netlist"]) as f:
-        env["muxed"] = mux_taps(f.read())
+        text = f.read()
+    env["muxed"] = mux_taps(text)
+    # the load's tg leaf: the schematic core brings it, the flat extracted core does not
+    has_tg = ".subckt tg " in text.lower() or "/tg.spice" in text
+    env["leaf"] = "" if has_tg else f'.include "{TG_LEAF}"\n'
     # 30 C: settle on the first muxed tap, then step through every further muxed tap
     known, power = simulate(env, env["muxed"], 30.0, "30")
     for t in sorted(known):

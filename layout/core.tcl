@@ -1,7 +1,7 @@
-# SERTEL core drawn (first cut): lvl_dn, the 24-cell sensing row at one pitch with a dummy cell at each end, the
-# tap mux on taps 6-11 under its taps with its 12 kit select inverters, lvl_up.  The regulator (vreg) is not drawn
-# yet: VREG is a port.  Magic on the kit's tech:
-#   magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds      (make layout)
+# SERTEL core drawn: lvl_dn, the 24-cell sensing row at one pitch with a dummy cell at each end, the tap mux on taps
+# 6-11 under its taps with its 12 kit select inverters, lvl_up, and the regulator (vreg) left of the row under its
+# capacitors.  Magic on the kit's tech, then layout/fix_res.py on the GDS (make layout):
+#   magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/core.tcl OUT.gds
 # Units are microns.  Devices come from the kit's generators, each in its own tap ring (guard 1); the row's cmim
 # loads share one orientation and one metal5 VSS plate rail.
 set out [lindex $argv end]
@@ -384,6 +384,189 @@ up13 $xr [expr {$S(yP)+4.9}]
 WH m4 $S(yB) [expr {$xdn-5.0}] [expr {$xdn+0.95}]
 # T0 over the left dummy to cell 1
 WH m4 $S(yB) [expr {$xdn+4.9}] 0.1
+# ---- vreg, left of the row: one row of devices (each in its own tap ring, tops on one line), one channel of
+# metal4 tracks over it (a track a net, metal3 drops from every terminal and ring), the capacitors over the channel
+# (cmim bottom plates down on metal5, top plates on TopMetal1).  VSS and VREG join the core's spines, VDD its rail.
+set vnets {VREF EN VBN SB TAIL FA FX VBP VBC YC Y VBNC X XS Z VREG VSS VDD}
+set i 0
+foreach n $vnets { set TY($n) [expr {2.0 + 0.9*$i}]; incr i }
+set vtop 1.0
+set vcur -25.5
+set vxmin $vcur
+# a drop from (x, y0) up to the net's track: metal3 and a via3
+proc drop {net x y0} {
+    global TY
+    R m3 [expr {$x-0.1}] [expr {$y0-0.15}] [expr {$x+0.1}] [expr {$TY($net)+0.15}]
+    R via3 [expr {$x-0.1}] [expr {$TY($net)-0.1}] [expr {$x+0.1}] [expr {$TY($net)+0.1}]
+}
+# via2 on a 0.2 um metal2 strip, metal3 as narrow as the strip
+proc Vn {x y} {
+    R m3 [expr {$x-0.1}] [expr {$y-0.15}] [expr {$x+0.1}] [expr {$y+0.15}]
+    R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# place a generated cell with its box's right edge at the cursor and its top at vtop; returns the box
+proc vplace {name extra} {
+    global vcur vtop vxmin
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$vcur - $extra - $x2}]um
+    move n [expr {$vtop - $y2}]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set vcur [expr {$x1 - 1.6}]
+    set vxmin $x1
+    return [list $x1 $y1 $x2 $y2]
+}
+# the tap ring to its net: a metal1 tab from the ring's left side, up through metal2 to a drop
+proc ringtie {net rx1 ry2} {
+    set x [expr {$rx1-0.45}]
+    set y [expr {$ry2-0.45}]
+    V 1 $x $y
+    R m1 $x [expr {$y-0.15}] [expr {$rx1+0.16}] [expr {$y+0.15}]
+    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.6}]
+    Vn $x [expr {$y+0.45}]
+    drop $net $x [expr {$y+0.45}]
+}
+# a MOSFET: left strip s, gate g, right strip d, ring to net ring.  Gates of L under 0.44 um leave from the bottom
+# pad and rise beside the ring.
+proc vmos {name type w l s g d ring args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 1 {*}$args
+    set bot [expr {$l < 0.44}]
+    lassign [vplace $name [expr {$bot ? 1.0 : 0.0}]] x1 y1 x2 y2
+    set xc [expr {($x1+$x2)/2.0}]
+    set pm [string match *pmos $type]
+    set yc [expr {$y2 - $w/2.0 - 1.05}]
+    set in 0.38
+    ringtie $ring [expr {$x1+$in}] [expr {$y2-$in}]
+    set o [expr {$l/2.0 + ([lsearch $args gate_to_diffcont] < 0 ? 0.19 : 0.40)}]
+    set h [expr {$w/2.0}]
+    # gate pads grown to metal2's least area
+    R m2 [expr {$xc-0.1}] [expr {$yc+$h+0.075}] [expr {$xc+0.1}] [expr {$yc+$h+0.9}]
+    if {[lsearch $args botc] < 0} { R m2 [expr {$xc-0.1}] [expr {$yc-$h-0.9}] [expr {$xc+0.1}] [expr {$yc-$h-0.075}] }
+    foreach net [list $s $d] sx [list -1 1] {
+        set x [expr {$xc+$sx*$o}]
+        set xv $x
+        if {$w < 1.0} {
+            # short strips grown outward to metal2's least area
+            set hp [expr {max(min($h-0.03, 0.165), 0.145)}]
+            R m2 [expr {min($x, $x+$sx*0.55)}] [expr {$yc-$hp}] [expr {max($x, $x+$sx*0.55)}] [expr {$yc+$hp}]
+            if {$w < 0.5} {
+                # and their metal1 grown to its least area (the contacts moved out from the gate)
+                set xv [expr {$x+$sx*0.25}]
+                R m1 [expr {$x-0.2}] [expr {$yc-0.3}] [expr {$x+0.2}] [expr {$yc+0.3}]
+            }
+        }
+        Vn $xv $yc
+        drop $net $xv $yc
+    }
+    if {$bot} {
+        set yb [expr {$y1-0.5}]
+        set xg [expr {$x2+0.6}]
+        R m2 [expr {$xc-0.1}] [expr {$yb-0.15}] [expr {$xc+0.1}] [expr {$yc-$h-0.075}]
+        R m2 [expr {$xc-0.1}] [expr {$yb-0.15}] [expr {$xg+0.15}] [expr {$yb+0.15}]
+        V 2 $xg $yb
+        drop $g $xg $yb
+    } else {
+        set yg [expr {$yc+$h+0.22}]
+        Vn $xc $yg
+        drop $g $xc $yg
+    }
+}
+# a poly resistor (rhigh, rppd), 0.5 um wide: top head to net top, bottom head to net bot (rising beside the ring)
+proc vres {name type l top bot} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w 0.5 l $l bar 0 guard 1
+    lassign [vplace $name 1.0] x1 y1 x2 y2
+    set xc [expr {($x1+$x2)/2.0}]
+    ringtie VSS [expr {$x1+0.38}] [expr {$y2-0.38}]
+    set yt [expr {$y2-1.21}]
+    set ybh [expr {$y1+1.21}]
+    R m2 [expr {$xc-0.18}] [expr {$yt-0.5}] [expr {$xc+0.18}] [expr {$yt+0.185}]
+    Vn $xc $yt
+    drop $top $xc $yt
+    set yb [expr {$y1-0.5}]
+    set xg [expr {$x2+0.6}]
+    R m2 [expr {$xc-0.18}] [expr {$yb-0.15}] [expr {$xc+0.18}] [expr {$ybh+0.185}]
+    R m2 [expr {$xc-0.18}] [expr {$yb-0.15}] [expr {$xg+0.15}] [expr {$yb+0.15}]
+    V 2 $xg $yb
+    drop $bot $xg $yb
+}
+# devices, from the core outwards: the pass device first, the output capacitor over it
+vmos MPASS sg13_lv_pmos 52 0.13 VDD X VREG VDD
+vres RL rhigh 24 VREG VSS
+vmos MEN sg13_lv_pmos 0.5 0.13 VDD EN X VDD gate_to_diffcont 0.35
+vres RZ rppd 40 X Z
+vmos MNX sg13_lv_nmos 1 1.5 VSS YC XS VSS
+vmos MNCX sg13_lv_nmos 2 2 XS VBNC X VSS
+vmos MNA sg13_lv_nmos 1 1.5 VSS YC Y VSS
+vmos MNCA sg13_lv_nmos 2 2 Y VBNC YC VSS
+vmos MCX sg13_lv_pmos 2 0.5 FX VBC X VDD
+vmos MCA sg13_lv_pmos 2 0.5 FA VBC YC VDD
+vmos MPX sg13_lv_pmos 8 1 VDD VBP FX VDD
+vmos MPA sg13_lv_pmos 8 1 VDD VBP FA VDD
+# the input pair, each side as two halves in A B B A order
+vmos M1b sg13_lv_nmos 1 0.5 TAIL VREG FA VSS
+vmos M2b sg13_lv_nmos 1 0.5 TAIL VREF FX VSS
+vmos M2a sg13_lv_nmos 1 0.5 TAIL VREF FX VSS
+vmos M1a sg13_lv_nmos 1 0.5 TAIL VREG FA VSS
+vmos MT sg13_lv_nmos 4 2 SB VBN TAIL VSS
+vmos MEB sg13_lv_nmos 8 0.13 VSS EN SB VSS
+vmos MBNC sg13_lv_nmos 0.3 6 VSS VBNC VBNC VSS gate_to_diffcont 0.35
+vmos MBP3 sg13_lv_pmos 1 1 VDD VBP VBNC VDD
+vmos MBC sg13_lv_pmos 1 2 VDD VBC VBC VDD
+vmos MBP sg13_lv_pmos 2 1 VDD VBP VBP VDD
+vmos MBN2 sg13_lv_nmos 1 2 SB VBN VBC VSS
+vmos MBN1 sg13_lv_nmos 1 2 SB VBN VBP VSS
+vmos MB sg13_lv_nmos 1 2 SB VBN VBN VSS
+vres RB rhigh 60 VDD VBN
+set vrow $vxmin
+# capacitors over the channel: the four output units next to the pass device, then CC
+set vcb [expr {$TY(VDD)+2.2}]
+proc vcap {name w top bot} {
+    global vcur vcb TY
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w lmax 60 wmax 60
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$vcur - $x2}]um
+    move n [expr {$vcb - $y1}]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set vcur [expr {$x1 - 2.0}]
+    # bottom plate (metal5) down to its track
+    set xb [expr {$x1+1.5}]
+    R m5 [expr {$xb-0.5}] [expr {$TY($bot)-0.15}] [expr {$xb+0.5}] [expr {$y1+0.5}]
+    V 4 $xb $TY($bot)
+    # top plate (TopMetal1) down, TopVia1 to metal5, via4 to its track
+    set xt [expr {$x1+5.0}]
+    set yv [expr {$TY($top)+1.2}]
+    R m6 [expr {$xt-0.82}] [expr {$yv-0.82}] [expr {$xt+0.82}] [expr {$y1+3.0}]
+    VT $xt $yv
+    R m5 [expr {$xt-0.15}] [expr {$TY($top)-0.15}] [expr {$xt+0.15}] $yv
+    V 4 $xt $TY($top)
+    return $x1
+}
+set vcur -25.5
+foreach k {1 2 3 4} { vcap COUT$k 50 VREG VSS }
+set vcl [vcap CC 42 VDD Z]
+# tracks: VREG, VSS and VDD wide; VSS and VREG on to the core's spines, VDD down to its rail
+set vx0 [expr {min($vrow, $vcl) - 1.0}]
+foreach n $vnets {
+    set hw [expr {[lsearch {VREG VSS VDD} $n] >= 0 ? 0.3 : 0.15}]
+    set xe -25.0
+    if {[dict exists {VSS -22.35 VREG -20.35 VDD -23.85} $n]} { set xe [dict get {VSS -22.35 VREG -20.35 VDD -23.85} $n] }
+    R m4 $vx0 [expr {$TY($n)-$hw}] $xe [expr {$TY($n)+$hw}]
+}
+R via3 [expr {$xs-0.1}] [expr {$TY(VSS)-0.1}] [expr {$xs+0.1}] [expr {$TY(VSS)+0.1}]
+R via3 -21.1 [expr {$TY(VREG)-0.1}] -20.9 [expr {$TY(VREG)+0.1}]
+set yV [expr {$yI+3.78}]
+R m1 -24.3 [expr {$yI+3.56}] [expr {$xdn-5.0}] [expr {$yI+4.0}]
+R m3 -24.1 [expr {$yV-0.15}] -23.9 [expr {$TY(VDD)+0.15}]
+R via3 -24.1 [expr {$TY(VDD)-0.1}] -23.9 [expr {$TY(VDD)+0.1}]
+V 2 -24.0 $yV
+R m2 -24.15 [expr {$yV-0.15}] -23.45 [expr {$yV+0.15}]
+V 1 -23.6 $yV
 # ports
 proc port {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -393,6 +576,8 @@ port CKC m4 [expr {$xdn-5.0}] [expr {$S(yB)-0.15}] [expr {$xdn-4.7}] [expr {$S(y
 port VSS m3 [expr {$xs-0.15}] 5.0 [expr {$xs+0.15}] 5.3
 port VREG m3 [expr {$xr-0.15}] 5.0 [expr {$xr+0.15}] 5.3
 port VDD m1 [expr {$xdn-5.0}] [expr {$yI+3.56}] [expr {$xdn-4.7}] [expr {$yI+4.0}]
+port VREF m4 $vx0 [expr {$TY(VREF)-0.15}] [expr {$vx0+0.3}] [expr {$TY(VREF)+0.15}]
+port EN m4 $vx0 [expr {$TY(EN)-0.15}] [expr {$vx0+0.3}] [expr {$TY(EN)+0.15}]
 port COUT m3 [expr {$xu+8.2}] -5.55 [expr {$xu+8.5}] -5.25
 select top cell
 save core

@@ -7,8 +7,8 @@
 * Power: the edge runs through cells 1..12 (cell 12 is the dummy that loads cell 11 like every other cell);
 * cells 13..24 exist (one row at one pitch for the layout) and hold still, their input tied to VSS.
 * With no tap selected the mux bus MUXO is held low by lvl_up's weak pull-down, so COUT is low, never floating.
-* Wire loads are estimates (kit cparasitic) until the layout is extracted: 3 fF on each muxed tap wire and 12 fF on
-* the mux bus (6 taps at about 10 um pitch).
+* No wire loads here: the core is drawn (layout/core.tcl), LVS compares this netlist with it, and signoff/core.toml
+* simulates its extraction. (The estimates it replaced were 3 fF on each muxed tap wire and 12 fF on the mux bus.)
 * Devices: vreg 21 MOS, lvl_dn 2, 24 scells x 6, 6 tg x 2, 12 select inverters x 2, lvl_up 5: 208 MOS; 51 cmim,
 * 3 kit resistors.
 .include ../build/xschem/vreg.spice
@@ -72,12 +72,4 @@ xm10 P10 MUXO MST10 MSB10 VREG VSS tg
 xm11 P11 MUXO MST11 MSB11 VREG VSS tg
 * back to VDD level (non-inverting): COUT rises with CKC; holds MUXO low while no tap is selected
 xup MUXO COUT VREG VDD VSS lvl_up
-* estimated wire loads
-xw6 P6 VSS cparasitic c=3f
-xw7 P7 VSS cparasitic c=3f
-xw8 P8 VSS cparasitic c=3f
-xw9 P9 VSS cparasitic c=3f
-xw10 P10 VSS cparasitic c=3f
-xw11 P11 VSS cparasitic c=3f
-xwmux MUXO VSS cparasitic c=12f
 .ends core

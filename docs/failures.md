@@ -499,6 +499,8 @@ the regulator).
    signoff/core.toml keeps `layout = ""` and core_layout stays pending. Cause: time. Fix: draw vreg beside lvl_dn,
    its pass device next to the output cmim (m = 4 of 50u x 50u, entry 5), its input pair as two halves each in ABBA
    order, its resistors through layout/fix_res.py.
+   Done since (entries 7-11): vreg is drawn left of lvl_dn, and the whole core passes the kit's deck with no error and
+   matches spice/core.spice (275 devices, 113 nets; `make layout-check`, signoff/core.toml).
 5. **The regulator's parts, tried alone (scratch cell rtest: rhigh 0.5u x 60u and 24u, rppd 0.5u x 40u, cmim 42u and
    100u, Magic's generators, checked with signoff on a scratch configuration).** Magic's cap_cmim generator clamps
    a cmim to 30u x 30u; calling sg13g2::cap_cmim_draw in a cell of its own draws 42u and 100u, which netgen matches.
@@ -511,6 +513,21 @@ the regulator).
 6. **Row dummies left a PMOS in LVS (94 against 93).** The first dummy cells had their gates on VSS: the NMOS were
    shorted and dropped, the PMOS (drain and source on VREG, gate on VSS) were not. Fix: each dummy device's gate goes
    to its own tap ring (NMOS on VSS, PMOS on VREG), so every dummy device and load is shorted and dropped.
+7. **Ring ties notched the regulator's tap rings (M1.b, 17 places).** The ring's edge was taken from Magic's cell box,
+   which runs 0.28 um beyond the GDS's pSD, so each metal1 tab stopped 0.12 um short of the 0.16 um ring's inner
+   edge. Fix: ring edges at the box less 0.38 um (NMOS, PMOS and resistors alike), the tab flush with the inner edge.
+8. **MBNC (0.3u/6u): contact strips under metal1's least area (M1.d).** The generator's strips are 0.3 x 0.21 um
+   (0.09 um2 needed), boxed in by the gate pads. Leaving out the bottom gate contact (botc 0) brought pSD 0.22 um from
+   the gate (pSD.j). Fix: `gate_to_diffcont 0.35` moves the strips out, and they are grown to 0.4 x 0.6 um.
+9. **MEN (0.5u/0.13u): metal2 strips grown to their full height put the gate pads 0.118 um off their corners (M2.b,
+   8 places).** Fix: `gate_to_diffcont 0.35` on MEN, and grown strips kept within 0.165 um of the strip's centre.
+10. **LVS refused the schematic: ideal elements.** spice/core.spice held the wire-load estimates (kit cparasitic on
+   P6..P11 and MUXO), which cannot be drawn. Fix: the estimates are gone from spice/core.spice; core.toml simulates
+   the extraction, which puts 5.1-5.2 fF on each muxed tap (estimate 3 fF) and 21.3 fF on MUXO (estimate 12 fF).
+   The whole sensor's schematic runs (sertel.toml) now see the core with no wire load on those nets.
+11. **The core bench failed on the extracted core (unknown subckt tg).** COUT's load is built of tg leaves, whose
+   subcircuit came in through the schematic core's includes; the extraction is flat. Fix: benches/core.py includes
+   build/xschem/tg.spice when the netlist does not bring it.
 
 ## D path after the taps and C path (tapmux, pi, cpath)
 
