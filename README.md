@@ -69,7 +69,7 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 1 LSB at tt (the trim run's codes 282, then 282 and 281 with the 40 mV, 12.5 MHz square on the supply, phase not chosen); the bench now takes the ripple codes at the worst phase and 20 ns from it (R21), not yet run whole; the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not run (ss and ff); the regulator misses its own budgets (line 0.52-1.29 mV against 0.5, step 4.39 mV against 0.6; PMOS-4u line) | `make sensor` at tt on 511d01a (hand run, schematic; the bench's own printout); `make ripple-phase` on e1a25b7 (tt, open loop, schematic); vreg_line, vreg_step hand runs, schematic | ripple met at tt in the 511d01a run at an unchosen phase; dc_supply open |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
-| core_resolution ≤ 1.5 C/LSB | extracted: 1.260 at tt (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C); schematic: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml), extracted: hand run on the layout2 branch at tt; schematic: CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff | met at tt on the extraction; ss and ff not yet run on it |
+| core_resolution ≤ 1.5 C/LSB | extracted: 1.260 at tt (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C; the schematic with 6090b6f's wire-load estimates, same bench: 1.312, tap 8 at 5.520, 4.776, 6.355 ns); schematic: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml), extracted: hand run on the layout2 branch at tt; schematic: CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff | met at tt on the extraction; ss and ff not yet run on it |
 | core layout (drc, lvs of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (275 devices, 113 nets; the row's end dummies dropped as shorted), 80,949 um2 | `make layout-check` (`signoff run signoff/core.toml --only drc`, `--only lvs`), hand runs on the layout2 branch | met |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
