@@ -230,6 +230,13 @@ def select_source(k, sched, high):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ")"
 
 
+def leaf_include(netlist_text):
+    """The .include of the tg leaf that the bench's load needs: the schematic core brings it, the flat extracted
+    core does not."""
+    has_tg = ".subckt tg " in netlist_text.lower() or "/tg.spice" in netlist_text
+    return "" if has_tg else f'.include "{TG_LEAF}"\n'
+
+
 def deck(header, netlist, vdd, taps, temp, out, t_stop, muxed, leaf=""):
     sched = schedule(taps)
     ms_src = "\n".join(f"vms{k} ms{k} 0 {select_source(k, sched, True)}" for k in muxed)
@@ -317,9 +324,7 @@ def main(argv):
     with open(env["netlist"]) as f:
         text = f.read()
     env["muxed"] = mux_taps(text)
-    # the load's tg leaf: the schematic core brings it, the flat extracted core does not
-    has_tg = ".subckt tg " in text.lower() or "/tg.spice" in text
-    env["leaf"] = "" if has_tg else f'.include "{TG_LEAF}"\n'
+    env["leaf"] = leaf_include(text)
     # 30 C: settle on the first muxed tap, then step through every further muxed tap
     known, power = simulate(env, env["muxed"], 30.0, "30")
     for t in sorted(known):

@@ -70,13 +70,13 @@ def candidate_taps(delays, limit, last, margin):
 def predicted_taps(folder, vdd):
     """The trim's candidate taps as a short run of the core alone at 30 C predicts them."""
     netlist = os.environ["SIGNOFF_NETLIST"]
-    muxed = core.mux_taps(Path(netlist).read_text())
+    text = Path(netlist).read_text()
     env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "dir": str(folder), "vdd": str(vdd),
-           "muxed": muxed}
+           "muxed": core.mux_taps(text), "leaf": core.leaf_include(text)}
     folder.mkdir(parents=True, exist_ok=True)
-    delays, _ = core.simulate(env, muxed, 30.0, "predict")
+    delays, _ = core.simulate(env, env["muxed"], 30.0, "predict")
     offset = json.loads((sr.ROOT / "model/alpha.json").read_text())["offsets_ps"]["30"] * 1e-12
-    return candidate_taps(delays, core.TRIM_LIMIT - offset, muxed[-1], MARGIN_LSB * sm.LSB_S)
+    return candidate_taps(delays, core.TRIM_LIMIT - offset, env["muxed"][-1], MARGIN_LSB * sm.LSB_S)
 
 
 def measure_runs(m, vdd, corner):

@@ -20,7 +20,7 @@ def _setup(tmp_path, monkeypatch, delays_ns):
     seen = {}
 
     def fake(env, taps, temp, tag):
-        seen["taps"], seen["temp"], seen["muxed"] = list(taps), temp, env["muxed"]
+        seen["taps"], seen["temp"], seen["muxed"], seen["leaf"] = list(taps), temp, env["muxed"], env["leaf"]
         return {t: delays_ns[t] * 1e-9 for t in taps}, 0.0
     monkeypatch.setattr(core, "simulate", fake)
     return seen
@@ -70,3 +70,14 @@ def test_a_netlist_without_the_core_fails(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text(".subckt rdll A B\n.ends\n")
     with pytest.raises(ValueError):
         sensor.predicted_taps(tmp_path / "p", 1.2)
+
+
+def test_the_extracted_core_gets_the_tg_leaf(tmp_path, monkeypatch):
+    # the flat extraction has no tg subcircuit, so the prediction's deck includes the leaf; a schematic that brings
+    # tg (through cpath or the core) gets none
+    seen = _setup(tmp_path, monkeypatch, {t: 0.61 * t for t in range(6, 12)})
+    sensor.predicted_taps(tmp_path / "p", 1.2)
+    assert seen["leaf"].startswith(".include") and seen["leaf"].rstrip().endswith('tg.spice"')
+    (tmp_path / "cells.spice").write_text(CORE_LINE + ".ends\n.subckt tg A B G GB VP VN\n.ends\n")
+    sensor.predicted_taps(tmp_path / "p", 1.2)
+    assert seen["leaf"] == ""

@@ -812,3 +812,7 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     the 8 cores (the kernel's count, which contention inflates). About 0.6 CPU-min a clock cycle; lock and start
     take 60-70 cycles of a measure run's 108. Three levers measured before (Whole sensor 8, 12, 17) gave nothing,
     the fourth (R25's device count) 17% a simulated ns.
+22. **The sensor bench stopped at its tap prediction once the core was drawn.** CI on a clean clone of fb6f9ba: the
+    sensor bench exited at once at tt, ss and ff with KeyError 'leaf', since the core bench's deck had learnt to
+    include the tg leaf for the flat extracted core and the sensor bench's prediction did not give it. Fix:
+    `core.leaf_include` serves both benches, and a test gives the prediction a netlist with and without tg.
