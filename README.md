@@ -69,13 +69,13 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 0 LSB at tt, the codes under the 40 mV, 12.5 MHz square unchanged (trim run 280 and 280, last decision launched at 0 ns from a rising ripple edge, the worst phase of the ripple_phase bench; cold run 243 and 243 at 20 ns); the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not judged: at ss and ff VREG still moved 0.29-1.07 mV during the restarted conversion 150 ns after the supply's move, and the bench refuses such a code | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; `make ripple-phase` on e1a25b7 (tt, open loop, schematic) | ripple met at tt in that run; dc_supply open (the regulator's settling) |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
-| core_resolution ≤ 1.5 C/LSB | extracted: 1.260 at tt (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C; the schematic with 6090b6f's wire-load estimates, same bench: 1.312, tap 8 at 5.520, 4.776, 6.355 ns); schematic: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff) | core bench (core.toml), extracted: hand run on the layout2 branch at tt; schematic: CI on 511d01a and 6a4e153 at tt (1.3127), `make alpha-corners` hand runs on 38bb1af at ss and ff | met at tt on the extraction; ss and ff not yet run on it |
-| core layout (drc, lvs of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (275 devices, 113 nets; the row's end dummies dropped as shorted), 80,949 um2 | `make layout-check` (`signoff run signoff/core.toml --only drc`, `--only lvs`), hand runs on the layout2 branch | met |
+| core_resolution ≤ 1.5 C/LSB | extracted: 1.2158-1.3607 C/LSB over tt, ss and ff (worst ss) in CI; at tt 1.260 (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C) against the schematic with 6090b6f's wire-load estimates, same bench: 1.312, tap 8 at 5.520, 4.776, 6.355 ns | core bench (core.toml) on the extraction: CI on fb6f9ba, and a hand run on 4d52354 at tt beside the schematic | met on the extracted core |
+| core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (262 devices and 13 ports; the row's end dummies dropped as shorted), 1,397 fF of extracted wiring, 80,949 um2 | CI on fb6f9ba (signoff run signoff/core.toml); `make layout-check` hand runs on 4d52354 | met |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
 
-CI: `.ci/run` on a clean clone of commit 1e15fb1 (the commits after it change only the README and review table), with an empty HOME and a copy of shared/ beside the clone, beside two of the dll bench's hand runs for its first 15 minutes: passed in 4,103 s (spec on sertel.toml 2,798 s, with the dll bench's ten runs at trtol 1; core.toml 1,254 s). SIGNOFF OPEN for both configurations, lock passed, 7 of 16 spec items of sertel.toml passed (dll_lock 3.0-11.7 ps at the ten points), the faults ctrl_floor and vreg_cc_node caught. Earlier: `.ci/run` on a clean clone of commit 6a4e153 (the commit after it changes only the README), with an empty HOME and a copy of shared/ beside the clone, on an otherwise idle machine: passed in 2,046 s, with the lock check passed and the same figures as the run on 511d01a below. On 511d01a, beside the three-run sensor bench: passed in 2,483 s. It printed SIGNOFF OPEN for sertel.toml (the model rows, and the sensor bench's rows with the bench cut at 10 minutes; dll_lock, vreg_stability and the five logic rows met) and for core.toml (core_resolution waits for the layout); the faults ctrl_floor and vreg_cc_node were caught. The clone had no ../shared beside it, so signoff's lock check read N/A there; `signoff lock` in the work tree printed LOCK PASS. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of fb6f9ba, with an empty HOME and a copy of shared/ beside the clone, passed in 3,769 s (seven block runs shared the machine for its first 8 minutes, a sensor bench check its last 25). sertel.toml: SIGNOFF OPEN, lock passed, 7 of 16 spec items passed in 2,480 s (dll_lock 3.0-11.7 ps at the ten points, vreg_stability 57.1° worst, the five logic rows), faults vreg_cc_node and ctrl_floor caught; the sensor bench stopped at its tap prediction with the extracted core (KeyError, docs/failures.md, Whole sensor 22), mended in c3cdfc4, whose sensor bench was started by hand at tt on the extracted core (prediction M = 8, its three runs started; not rerun in CI). core.toml: SIGNOFF PASS in 1,219 s of spec: DRC 0 violations, LVS 262 devices and 13 ports matched, 1,397 fF of extracted wiring, core_resolution 1.2158-1.3607 C/LSB on the extracted core. Earlier: `.ci/run` on a clean clone of 6a4e153 passed in 2,046 s on an otherwise idle machine. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17, R25)
 
@@ -109,7 +109,7 @@ integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (
 | whole-sensor netlist | 993 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), on the commit that brought cpath to 102 ("C path: the mux leaf's off gates as kit devices with m") |
 | one whole-sensor run | tt: trim run with its ripple code 1.401 us simulated, 93.8 CPU-min; cold run with its ripple code 1.261 us, 90.2 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count, with 10 other simulations on the 8 cores, so above an idle machine's); 118-143 accepted points a ns, 31-32% rejected. ss and ff (runs to the supply row's restarted code): 0.91-1.48 us simulated, 74-124 min of wall time each (CPU not printed, since the bench stopped at the supply row's check) | `make sensor` and the same bench at ss and ff on a clean clone of e1a25b7, all nine runs at once (the bench's own printout from ngspice's rusage) |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
-| CI's total | 2,046 s (34 min) for `.ci/run` on a clean clone of 6a4e153 on an otherwise idle machine (spec on sertel.toml 1,405 s); 2,483 s (41 min) on a clean clone of 511d01a (signoff's spec on sertel.toml 1,784 s, with the dll bench's ten runs from EN to 5 cycles after LOCKED and the sensor bench cut at 10 minutes at each corner) beside the three-run sensor bench above; 2,987 s on 38bb1af; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| CI's total | 3,769 s (63 min) for `.ci/run` on a clean clone of fb6f9ba (sertel.toml's spec 2,480 s with the dll bench's ten runs at trtol 1 and the sensor bench stopped at once; core.toml's spec 1,219 s on the extracted core); 2,046 s on a clean clone of 6a4e153 on an idle machine; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
 cut) are not met, so CI gives the sensor bench 10 minutes and its rows stand on signoff/pending. A run costs about
