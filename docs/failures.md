@@ -481,7 +481,7 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
 
 ### Layout (first cut, layout/core.tcl)
 
-Checked with `make layout-part` (signoff's KLayout deck and netgen on the drawn part, against spice/core.spice less
+Checked with `make layout-part` (since replaced by `make layout-check`) (signoff's KLayout deck and netgen on the drawn part, against spice/core.spice less
 the regulator).
 
 1. **Metal1 too close to the VSS rail (M1.e, 48 places).** The rail was drawn over the NMOS tap rings, which made the
