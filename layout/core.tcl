@@ -27,6 +27,14 @@ proc VT {x y} {
 # vertical and horizontal wires of width 0.3
 proc WV {layer x y1 y2} { R $layer [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
 proc WH {layer y x1 x2} { R $layer $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
+# an input from the left edge on metal4, down to the gate column at c1 on track y
+proc IN_ROUTE {c1 y} {
+    WH m2 $y [expr {$c1-0.8}] [expr {$c1+0.1}]
+    V 2 [expr {$c1-0.6}] $y
+    WH m3 $y [expr {$c1-1.35}] [expr {$c1-0.45}]
+    V 3 [expr {$c1-1.2}] $y
+    WH m4 $y 0 [expr {$c1-1.05}]
+}
 
 # a kit device centred at (x, y)
 proc dev {name type w l x y args} {
@@ -94,11 +102,7 @@ proc scell {{dummy 0}} {
         R m2 [expr {$c2-0.1}] [expr {$yN+1.075}] [expr {$c2+0.1}] [expr {$yP-4.075}]
         R m2 [expr {$c3-0.1}] [expr {$yN+0.075}] [expr {$c3+0.1}] [expr {$yP+1.925}]
         # IN: metal4 from the left edge, down to the c1 gate column on track B
-        WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
-        V 2 [expr {$c1-0.6}] $yB
-        WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
-        V 3 [expr {$c1-1.2}] $yB
-        WH m4 $yB 0 [expr {$c1-1.05}]
+        IN_ROUTE $c1 $yB
         # MID: drains of MN1, MP1 on track A to the c2 gate column, up to C1
         V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
         WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yA+0.15}]
@@ -191,11 +195,7 @@ proc lvl_dn {} {
     R nwell 0 [expr {$yP-5.05}] $W [expr {$yP+5.05}]
     R m2 [expr {$c1-0.1}] [expr {$yP+2.0+2.075}] [expr {$c1+0.1}] [expr {$yP+4.9}]
     R m2 [expr {$c1-0.1}] [expr {$yN+1.075}] [expr {$c1+0.1}] [expr {$yP+2.0-2.075}]
-    WH m2 $yB [expr {$c1-0.8}] [expr {$c1+0.1}]
-    V 2 [expr {$c1-0.6}] $yB
-    WH m3 $yB [expr {$c1-1.35}] [expr {$c1-0.45}]
-    V 3 [expr {$c1-1.2}] $yB
-    WH m4 $yB 0 [expr {$c1-1.05}]
+    IN_ROUTE $c1 $yB
     V 2 [expr {$c1+0.94}] [expr {$yN+0.6}]
     WV m3 [expr {$c1+0.94}] [expr {$yN+0.45}] [expr {$yB+0.15}]
     WH m3 $yB [expr {$c1+0.105}] 4.35
