@@ -6,12 +6,11 @@ Three whole-sensor runs at the corner's process and supply (architecture, "Verif
 The measure runs start beside the trim run with the tap that a short run of the core alone predicts (benches/core.py,
 the trim rule at 30 C, the C path's offset at code 0 from model/alpha.json included); where the core's delay at that
 tap or the next lies within 2 LSB of the trim's threshold, they start at both candidate taps (R24). If the trim then
-picks a tap that none started with, they are run again with it. After its first code:
-  at tt the trim run and the cold run each switch a 40 mV peak-to-peak 12.5 MHz square ripple onto the supply and
-  take one more code, whose last decision samples at the ripple's worst phase (trim run) and 20 ns from it (cold
-  run), so that no run is longer than a measure run and one conversion (R21);
-  at ss and ff each measure run moves its supply to the other end of 1.14-1.26 V (a 20 ns ramp) and, once VREG has
-  settled, a LOAD pulse restarts the conversion: that code is the supply row's (R24).
+picks a tap that none started with, they are run again with it.
+  At tt two more measure runs start with them: the ripple bench's clean run and its run of restarts under the 40 mV
+  12.5 MHz square (benches/ripple.py), whose worst-cycle codes are the ripple row's.
+  At ss and ff each measure run, after its first code, moves its supply to the other end of 1.14-1.26 V (a 20 ns
+  ramp) and, once VREG has settled, a LOAD pulse restarts the conversion: that code is the supply row's (R24).
 
 Prints (figures of rows resolution, first_code, power, function_tt, function, ripple, dc_supply):
   first_code_us         the slowest of the three runs from EN to the first CODE_VALID
@@ -19,16 +18,13 @@ Prints (figures of rows resolution, first_code, power, function_tt, function, ri
   power_mw              supply power while converting after lock, trim run (30 C)
   resolution_c_per_lsb  the largest temperature step per code between -20/30/85 C
   abs_error_c           the largest |T from T = T_C (N_m/N_C)^(1/alpha) - true T| at -20 and 85 C
-  ripple_shift_lsb      (tt) the largest |code under ripple - first code| of the trim and cold runs
-  ripple_phase_ns, ripple_phase2_ns  (tt) the clock edge that launched those codes' last decisions, after the
-                        start of a rising ripple edge
+  ripple_shift_lsb, ripple_edge_lsb, ripple_code_clean, ripple_phase_ns  (tt) the ripple bench's figures
   supply_shift_lsb      (ss, ff) the largest |code at the other supply end - first code| of the measure runs
   cpu_min_RUN, wall_min_RUN, sim_us_RUN  each run's CPU minutes (the kernel's count for the ngspice process), its
                         wall-clock minutes (ngspice's rusage) and its simulated length, RUN = trim, cold, hot
 alpha is the committed constant of model/alpha.json (its generator is model/fit_alpha.py).
 The core is simulated as signoff supplies it: its schematic with estimated wire loads until it is drawn.
 """
-import dataclasses
 import json
 import os
 import sys
@@ -36,17 +32,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core                   # noqa: E402
+import ripple as rp           # noqa: E402
 import sertel_meas as sm      # noqa: E402
 import sertel_run as sr       # noqa: E402
 
-RIPPLE_MV = 40.0              # the ripple row: 40 mV peak to peak, 12.5 MHz square, at typical
 SUPPLY_ENDS = (1.14, 1.26)    # the supply row's range
 SUPPLY_CORNERS = ("ss", "ff")  # the supply row is held at the slow and fast corners
 RIPPLE_CORNERS = ("tt",)       # the ripple row at typical
-# The C-D delay moves most (-1.42 LSB) for edges launched as the ripple rises, and 0.53 LSB 20 ns later
-# (`make ripple-phase`, tt, open loop, schematic)
-RIPPLE_PHASE_NS = 0.0          # worst phase: launching clock edge after the ripple's rising edge
-RIPPLE_OTHER_NS = 20.0         # the second ripple code's phase from the worst
 MARGIN_LSB = 2.0               # a predicted tap this close to the trim's threshold gets its neighbour's runs too
 
 
@@ -82,11 +74,8 @@ def predicted_taps(folder, vdd):
 def measure_runs(m, vdd, corner):
     move = other_end(vdd) if corner in SUPPLY_CORNERS else 0.0
     cold = sr.Run(f"cold_m{m}", -20.0, vdd, trim=False, m_in=m, vdd_after=move, codes=2 if move else 1)
-    if corner in RIPPLE_CORNERS:
-        cold = dataclasses.replace(cold, ripple_mv=RIPPLE_MV, codes=2,
-                                   ripple_phase_ns=(RIPPLE_PHASE_NS + RIPPLE_OTHER_NS) % (sr.RIPPLE_PERIOD * 1e9))
     hot = sr.Run(f"hot_m{m}", 85.0, vdd, trim=False, m_in=m, vdd_after=move, codes=2 if move else 1)
-    return [cold, hot]
+    return [cold, hot] + (rp.runs(m, vdd) if corner in RIPPLE_CORNERS else [])
 
 
 def main():
@@ -98,8 +87,7 @@ def main():
           + (f", with {guesses[1]} within {MARGIN_LSB:g} LSB of the threshold" if len(guesses) > 1 else ""),
           file=sys.stderr)
     ripple = corner in RIPPLE_CORNERS
-    trim = sr.Run("trim30", 30.0, vdd, trim=True, ripple_mv=RIPPLE_MV if ripple else 0.0, codes=2 if ripple else 1,
-                  ripple_phase_ns=RIPPLE_PHASE_NS)
+    trim = sr.Run("trim30", 30.0, vdd, trim=True)
     runs = [trim] + [r for m in guesses for r in measure_runs(m, vdd, corner)]
     started = {run.name: (run, sr.simulate(run, folder / run.name)) for run in runs}
     try:
@@ -113,6 +101,9 @@ def main():
             for run in measure_runs(a.m, vdd, corner):
                 started[run.name] = (run, sr.simulate(run, folder / run.name))
         b, c = (sr.finish(started[n][0], folder / n, started[n][1]) for n in (f"cold_m{a.m}", f"hot_m{a.m}"))
+        if ripple:
+            clean, restarts = (sr.finish(started[n][0], folder / n, started[n][1])
+                               for n in (f"clean_m{a.m}", f"ripple_m{a.m}"))
     finally:
         for run, process in started.values():
             if process.poll() is None:
@@ -140,9 +131,7 @@ def main():
     print(f"resolution_c_per_lsb = {sm.resolution_c_per_lsb([(-20.0, b.code), (30.0, a.code), (85.0, c.code)]):.4f}")
     print(f"abs_error_c = {sm.worst_abs(errors):.3f}")
     if ripple:
-        print(f"ripple_shift_lsb = {sm.worst_abs(r.codes[1] - r.codes[0] for r in (a, b))}")
-        print(f"ripple_phase_ns = {a.ripple_phase_ns:.2f}")
-        print(f"ripple_phase2_ns = {b.ripple_phase_ns:.2f}")
+        rp.report(clean, restarts)
     if corner in SUPPLY_CORNERS:
         print(f"supply_shift_lsb = {sm.worst_abs(r.codes[1] - r.codes[0] for r in (b, c))}")
         print(f"vreg_settle_mv = {sm.worst_abs(r.vreg_settle_mv for r in (b, c)):.4f}")

@@ -7,6 +7,7 @@ real source impedance with a real edge. The run stops once the first CODE_VALID 
 run costs only the time to its first code.
 """
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -26,6 +27,8 @@ DECISION_CYCLES = 3   # clock cycles a decision (rtl/README.md)
 CONVERSION_S = 9 * DECISION_CYCLES * 10e-9  # back-to-back conversions: 9 decisions
 RIPPLE_PERIOD = 80e-9  # the ripple row's 12.5 MHz square
 RIPPLE_EDGE = 1e-9     # its rise and fall times
+RIPPLE_START = 30e-9   # its first rising edge starts here, on a clock edge; it is low from power-up until then
+LOAD_LEAD = 5e-9       # a restart's LOAD pulse rises this long before its clock edge and falls as long after it
 T_MOVE = 20e-9        # the supply's move to the other end of its range, a ramp
 T_SUPPLY_SETTLE = 150e-9  # after the move, before LOAD restarts the conversion (VREG's settling, checked in measure)
 T_LOAD_AGAIN = 15e-9  # the restart's LOAD pulse: high over one clock edge
@@ -39,8 +42,8 @@ class Run:
     vdd: float                  # V at the supply source
     trim: bool                  # TRIM input: 1 = production trim, 0 = measure
     m_in: int = 0               # M_IN loaded with LOAD before EN (measure runs)
-    ripple_mv: float = 0.0      # peak-to-peak square ripple switched on after the first CODE_VALID (12.5 MHz)
-    ripple_phase_ns: float = 0.0  # the next code's last decision launched this long after a ripple edge (R21)
+    ripple_mv: float = 0.0      # peak-to-peak square ripple (12.5 MHz) on the supply from power-up
+    restarts: tuple = ()        # decisions (1-9) that restarts by LOAD put on a rising ripple edge, one a conversion
     vdd_after: float = 0.0      # volts: the supply ramps here from the first CODE_VALID on; once VREG has settled,
                                 # a LOAD pulse restarts the conversion, whose code is the supply row's (R24)
     codes: int = 1              # back-to-back single codes to wait for (with vdd_after: 2, the first and the restarted)
@@ -63,7 +66,7 @@ class Result:
     points_per_ns: float = 0.0  # accepted time points a simulated ns
     rejected_pct: float = 0.0   # rejected time points, % of all
     vreg_settle_mv: float = 0.0  # supply runs: VREG before the restart against before the supply code
-    ripple_phase_ns: float = -1.0  # ripple runs: as asked of Run, as measured
+    reads: list = dataclasses.field(default_factory=list)  # the first code's decisions: Read, decision 1 to 9
 
 
 def mux_taps(path=ROOT / "spice/core.spice"):
@@ -97,10 +100,12 @@ def deck(run, header, netlist, folder):
              + ["LOCKED", "LOCK_FAIL"])
     # Power-up: the supply ramps from 0 V in 2 ns, so the run starts from the all-zero state, which always solves
     # (an operating point with every latch and the regulator biased failed to converge at -20 C: docs/failures.md).
-    # The ripple source and the supply's ramp source sit at zero until the first CODE_VALID, when the control
-    # script alters them (the ripple row's codes under ripple against the first code; the supply row's codes at the
-    # other end of 1.14-1.26 V against the first code).
-    supply, ripple = f"pwl(0 0 {T_RAMP} {vdd})", "pulse(0 0 0 1n 1n 39n 80n)"
+    # The ripple runs from power-up, low until its first rising edge. The supply's move source sits at zero until
+    # the first CODE_VALID, when the control script sets its ramp.
+    supply = f"pwl(0 0 {T_RAMP} {vdd})"
+    half = run.ripple_mv / 2000
+    ripple = (f"pulse({-half} {half} {RIPPLE_START} {RIPPLE_EDGE} {RIPPLE_EDGE} {RIPPLE_PERIOD / 2 - RIPPLE_EDGE} "
+              f"{RIPPLE_PERIOD})" if run.ripple_mv else "dc 0")
     lines = [
         f"* SERTEL whole-sensor run {run.name}: {'trim' if run.trim else 'measure'} at {run.temp} C, {vdd} V",
         f".include {rel(header, folder)}",
@@ -113,7 +118,7 @@ def deck(run, header, netlist, folder):
         f".param vdd={vdd}",
         "* supply: the shared 1.2 V rail behind 0.5 Ohm of source resistance (its ripple, if any, is at the source)",
         f"VSUP vsup0 0 {supply}",
-        "* the square ripple (12.5 MHz, 1 ns edges) in series with the source: 0 V until the control script sets it",
+        "* the square ripple (12.5 MHz, 1 ns edges) in series with the source",
         f"VRIP vsup1 vsup0 {ripple}",
         "* the supply's move to the other end of its range: 0 V until the control script sets its ramp",
         "VMOVE vsup vsup1 pwl(0 0 1 0)",
@@ -145,13 +150,15 @@ def deck(run, header, netlist, folder):
     if run.ripple_mv:
         saved += ["v(vsup1)", "v(vsup0)"]
     high = 0.92 * vdd
-    t_stop = T_STOP + after_first_code(run)
+    t_stop = T_STOP + after_trigger(run)
+    trigger = "v(locked)" if run.restarts else "v(code_valid)"
     lines += [".save " + " ".join(saved),
               f".tran 100p {t_stop}",
               ".control",
-              "* Run in chunks of 250 ns, echoing the time reached (progress in run.log), until the first CODE_VALID,",
-              "* then on to the last code wanted and 1 ns past it so that every bus has settled; LOCK_FAIL ends it.",
-              f"stop when v(code_valid) > {high}",
+              "* Run in chunks of 250 ns, echoing the time reached (progress in run.log), until the first CODE_VALID",
+              "* (LOCKED for a run of restarts), then on to the last code wanted and 1 ns past it so that every bus has",
+              "* settled; LOCK_FAIL ends it.",
+              f"stop when {trigger} > {high}",
               f"stop when v(lock_fail) > {high}",
               "stop when time > 250n",
               "run",
@@ -164,9 +171,9 @@ def deck(run, header, netlist, folder):
               "  echo progress $&t_now",
               "  write run.raw " + " ".join(saved),
               "  if seen = 0",
-              f"    if v(code_valid)[n] > {high}",
+              f"    if {trigger}[n] > {high}",
               "      let seen = 1",
-              f"      let t_end = t_now + {after_first_code(run) + 1e-9}",
+              f"      let t_end = t_now + {after_trigger(run) + 1e-9}",
               *event_lines(run),
               "    end",
               "  end",
@@ -179,7 +186,7 @@ def deck(run, header, netlist, folder):
               "  if busy > 0",
               "    delete all",
               "    if seen = 0",
-              f"      stop when v(code_valid) > {high}",
+              f"      stop when {trigger} > {high}",
               "    end",
               f"    stop when v(lock_fail) > {high}",
               "    let t_next = t_now + 250n",
@@ -200,35 +207,60 @@ def deck(run, header, netlist, folder):
     return path
 
 
-def after_first_code(run):
-    """Simulated time that a run needs after its first CODE_VALID."""
+def after_trigger(run):
+    """Simulated time that a run needs after its first CODE_VALID (after LOCKED for a run of restarts: an upper
+    bound, since the control script sets the end from the restarts' edges)."""
     if run.vdd_after:
         return 1e-9 + T_MOVE + T_SUPPLY_SETTLE + T_LOAD_AGAIN + CONVERSION_S + 2 * DECISION_CYCLES * 10e-9
+    if run.restarts:
+        return len(run.restarts) * (CONVERSION_S + RIPPLE_PERIOD) + 2 * CLOCK_PERIOD
     return (run.codes - 1) * CONVERSION_S
 
 
+def restart_residues(run):
+    """For each restart, the LOAD edge's phase (ns, 0-79) against the ripple's rising edges at RIPPLE_START +
+    k x 80 ns, for which that conversion's decision d reads the edges launched on a rising ripple edge: a search
+    restarted at edge E launches decision d's edges at E + 10 ns + 30 ns (d - 1) (rtl/README.md)."""
+    period, step = round(RIPPLE_PERIOD * 1e9), round(CLOCK_PERIOD * 1e9)
+    start = round(RIPPLE_START * 1e9)
+    for d in run.restarts:
+        if not 1 <= d <= 9:
+            raise sm.MeasureError(f"{run.name}: decision {d} is not one of a conversion's 9")
+    return [(start - step - DECISION_CYCLES * step * (d - 1)) % period for d in run.restarts]
+
+
 def event_lines(run):
-    """Control lines run once, at the first CODE_VALID: the ripple switched on, or the supply's move started and,
-    once VREG has settled, a LOAD pulse (the same M_IN) that restarts the conversion at the new supply (R24)."""
+    """Control lines run once, at the trigger: the supply's move started and, once VREG has settled, a LOAD pulse
+    (the same M_IN) that restarts the conversion at the new supply (R24); or, for a run of restarts, one LOAD pulse
+    a restart, each on the first clock edge of its phase (restart_residues) at least one conversion and one clock
+    period after the last, so that each restarted conversion runs whole."""
     if run.ripple_mv and run.vdd_after:
         raise sm.MeasureError(f"{run.name}: a run takes the ripple or the supply move, not both")
-    if run.ripple_mv:
-        # The next code's last decision takes the C and D edges that the clock edge two periods before its
-        # CODE_VALID launched (CLK's source edges lie on the 10 ns grid). The ripple starts its rising edge the phase
-        # ahead of that edge, whole periods earlier while it still starts after the first code.
-        half = run.ripple_mv / 2000
-        return ["      let t_v = floor(t_now / 10n) * 10n",
-                f"      let t_on = t_v + {CONVERSION_S - LAUNCH_LAG - run.ripple_phase_ns * 1e-9}",
-                f"      while t_on - {RIPPLE_PERIOD} > t_now + 1n",
-                f"        let t_on = t_on - {RIPPLE_PERIOD}",
-                "      end",
-                f"      alter @vrip[pulse] = [ {-half} {half} $&t_on {RIPPLE_EDGE} {RIPPLE_EDGE} "
-                f"{RIPPLE_PERIOD / 2 - RIPPLE_EDGE} {RIPPLE_PERIOD} ]"]
+    if run.restarts and (run.trim or not run.ripple_mv):
+        raise sm.MeasureError(f"{run.name}: restarts are a measure run's under the ripple")
+    l0, l1 = T_LOAD
+    first = f"0 0 {l0} 0 {l0 + 1e-10} {run.vdd} {l1} {run.vdd} {l1 + 1e-10} 0"
+    if run.restarts:
+        # clock edges in whole ns, so that the phase test is exact
+        lines = [f"      let e_ns = floor(t_now * 1e9 / {round(CLOCK_PERIOD * 1e9)}) * {round(CLOCK_PERIOD * 1e9)}"
+                 f" + {2 * round(CLOCK_PERIOD * 1e9)}"]
+        pulses = []
+        for k, residue in enumerate(restart_residues(run)):
+            period = round(RIPPLE_PERIOD * 1e9)
+            lines += [f"      while (e_ns - {residue}) - {period} * floor((e_ns - {residue}) / {period}) > 0.5",
+                      f"        let e_ns = e_ns + {round(CLOCK_PERIOD * 1e9)}",
+                      "      end",
+                      f"      let l{k}a = e_ns * 1e-9 - {LOAD_LEAD}",
+                      f"      let l{k}b = l{k}a + 0.1n",
+                      f"      let l{k}c = e_ns * 1e-9 + {LOAD_LEAD}",
+                      f"      let l{k}d = l{k}c + 0.1n",
+                      f"      let t_end = e_ns * 1e-9 + {CONVERSION_S + 1e-9}",
+                      f"      let e_ns = e_ns + {round((CONVERSION_S + CLOCK_PERIOD) * 1e9)}"]
+            pulses.append(f"$&l{k}a 0 $&l{k}b {run.vdd} $&l{k}c {run.vdd} $&l{k}d 0")
+        return lines + [f"      alter @vload[pwl] = [ {first} {' '.join(pulses)} ]"]
     if run.vdd_after:
         if run.trim:
             raise sm.MeasureError(f"{run.name}: LOAD restarts a trim from its search; the supply move is a measure run's")
-        l0, l1 = T_LOAD
-        first = f"0 0 {l0} 0 {l0 + 1e-10} {run.vdd} {l1} {run.vdd} {l1 + 1e-10} 0"
         return ["      let t_a = t_now + 1n", f"      let t_b = t_a + {T_MOVE}",
                 f"      alter @vmove[pwl] = [ 0 0 $&t_a 0 $&t_b {run.vdd_after - run.vdd} ]",
                 f"      let t_c = t_b + {T_SUPPLY_SETTLE}", "      let t_d = t_c + 0.1n",
@@ -250,7 +282,8 @@ def finish(run, folder, process):
     simulator, reported with its signal and deck (R20), never measured and never retried."""
     code, cpu_s = wait_cpu(process)
     check_exit(run.name, folder, code)
-    return dataclasses.replace(measure(run, folder), cpu_min=cpu_s / 60)
+    result = measure_restarts(run, folder) if run.restarts else measure(run, folder)
+    return dataclasses.replace(result, cpu_min=cpu_s / 60)
 
 
 def wait_cpu(process):
@@ -309,35 +342,130 @@ def measure(run, folder):
     if periods < 10:
         raise sm.MeasureError(f"{run.name}: only {periods} clock periods from LOCKED to the first code")
     power = sm.average_power_w(t, raw["i(vsup)"], vdd, t_valid - periods * 10e-9, t_valid)
-    phase = ripple_phase_ns(run, t, raw, rises) if run.ripple_mv else -1.0
+    start = clock_edge(t_valid) - CONVERSION_S
+    reads = [decision_read(start, d, code, d_edges, c_edges) for d in range(1, 10)]
+    return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid,
+                  str(folder / "run.log"), vreg_settle_mv=settle * 1e3, reads=reads, **cost_figures(run, folder, t, text))
+
+
+def cost_figures(run, folder, t, text):
+    """ngspice's own count of a run: wall minutes, simulated length, accepted points a ns, rejected share."""
     cost = sm.parse_rusage(text)
     if not cost:
         raise sm.MeasureError(f"{run.name}: no rusage figures in {folder / 'run.log'}")
     last = cost[-1]
     points = last["accepted"] + last["rejected"]
-    return Result(run.name, code, m, codes, (t_valid - t_en) * 1e6, residual, power * 1e3, t_valid,
-                  str(folder / "run.log"), wall_min=last["wall_s"] / 60, sim_us=t[-1] * 1e6,
-                  points_per_ns=last["accepted"] / (t[-1] * 1e9), rejected_pct=100 * last["rejected"] / points,
-                  vreg_settle_mv=settle * 1e3, ripple_phase_ns=phase)
+    return {"wall_min": last["wall_s"] / 60, "sim_us": t[-1] * 1e6,
+            "points_per_ns": last["accepted"] / (t[-1] * 1e9), "rejected_pct": 100 * last["rejected"] / points}
 
 
-def ripple_phase_ns(run, t, raw, rises):
-    """The phase of the ripple code's last decision (R21): the clock edge that launched its C and D edges, in ns
-    after the start of the ripple's last rising edge before it. The ripple must be off through the first code."""
+@dataclasses.dataclass
+class Read:
+    decision: int               # 1 to 9, most significant first
+    trial: int                  # the code tried
+    cd_s: float                 # sensing edge less reference edge at bbpd_m, as that decision read them
+    launch: float               # the clock edge that launched those edges
+
+
+@dataclasses.dataclass
+class Restarts:
+    name: str
+    m: int
+    codes: list                 # the restarted conversions' codes, in the order of Run.restarts
+    reads: list                 # Read of the decision that each restart put on a rising ripple edge
+    phases_ns: list             # those edges' launch after the start of the ripple's rising edge (0 wanted)
+    cpu_min: float = 0.0
+    wall_min: float = 0.0
+    sim_us: float = 0.0
+    points_per_ns: float = 0.0
+    rejected_pct: float = 0.0
+
+
+def clock_edge(when):
+    """The clock edge (on the 10 ns grid of CLK's source) at or just before a time: the controller's outputs
+    cross a few hundred ps after their edge."""
+    return math.floor(when / CLOCK_PERIOD + 1e-6) * CLOCK_PERIOD
+
+
+def decision_read(start, decision, code, d_edges, c_edges):
+    """What decision d (1 to 9) of a conversion whose search began at clock edge `start` read: its trial (the code's
+    bits above the decision's weight, and that weight) and C - D at bbpd_m. The decision is taken 3 d cycles after
+    the start on EARLY as it stood one period earlier, so its reference edge is the last D edge before then
+    (rtl/README.md, "One decision")."""
+    if not 1 <= decision <= 9:
+        raise sm.MeasureError(f"decision {decision} is not one of a conversion's 9")
+    if not 0 <= code <= 511:
+        raise sm.MeasureError(f"code {code} lies outside 0-511")
+    shift = 10 - decision
+    trial = (code >> shift << shift) | (1 << (9 - decision))
+    taken = start + DECISION_CYCLES * CLOCK_PERIOD * decision
+    launch = taken - LAUNCH_LAG
+    t_d = sm.edge_before(d_edges, taken - DECISION_LAG)
+    if t_d < launch - CLOCK_PERIOD:
+        raise sm.MeasureError(f"no reference edge for the decision taken at {taken * 1e9:.1f} ns")
+    c_edges = np.asarray(c_edges, float)
+    if not c_edges.size:
+        raise sm.MeasureError("no sensing edge")
+    t_c = c_edges[abs(c_edges - t_d).argmin()]
+    if abs(t_c - t_d) > CLOCK_PERIOD / 2:
+        raise sm.MeasureError(f"no sensing edge within half a period of the reference edge at {t_d * 1e9:.3f} ns")
+    return Read(decision, trial, float(t_c - t_d), launch)
+
+
+def measure_restarts(run, folder):
+    """The codes of a run of restarts (Run.restarts) and, for each, the decision that its LOAD put on a rising
+    ripple edge. LOCKED must rise before the first restart and stay up to the end."""
+    text = (folder / "run.log").read_text(errors="replace")
+    sm.check_log(run.name, text, folder / "run.log")
+    raw = sm.read_raw(folder / "run.raw")
+    t, vdd = raw["time"], run.vdd
+    if raw["v(lock_fail)"].max() > vdd / 2:
+        raise sm.MeasureError(f"{run.name}: LOCK_FAIL rose at {sm.first_rise(t, raw['v(lock_fail)'], vdd) * 1e6:.3f} us")
+    t_en = sm.first_rise(t, raw["v(en)"], vdd)
+    loaded = sm.bus_at(t, [raw[f"v(m{k})"] for k in range(5)], t_en, vdd)
+    if loaded != run.m_in:
+        raise sm.MeasureError(f"{run.name}: M reads {loaded} at EN, not the M_IN = {run.m_in} loaded (R15)")
+    if not sm.crossings(t, raw["v(locked)"], vdd / 2, "rise").size:
+        raise sm.MeasureError(f"{run.name}: no lock by {t[-1] * 1e6:.3f} us; " + where_it_stood(t, raw, vdd))
+    codes, reads, phases = restart_reads(run, t, raw)
+    taps = mux_taps()
+    m = taps[sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in taps], reads[-1].launch, vdd)]
+    return Restarts(run.name, m, codes, reads, phases, **cost_figures(run, folder, t, text))
+
+
+def restart_reads(run, t, raw):
+    """Codes, worst-cycle reads and their ripple phases (ns) of a run of restarts, from its waves."""
+    vdd = run.vdd
+    t_locked = sm.first_rise(t, raw["v(locked)"], vdd)
+    if sm.crossings(t, raw["v(locked)"], vdd / 2, "fall").size:
+        raise sm.MeasureError(f"{run.name}: LOCKED fell after it rose: the DLL restarted")
+    loads = sm.crossings(t, raw["v(load)"], vdd / 2, "rise")
+    again = [round((x + LOAD_LEAD) / CLOCK_PERIOD) * CLOCK_PERIOD for x in loads[loads > t_locked]]
+    if len(again) != len(run.restarts) or len(loads) != len(again) + 1:
+        raise sm.MeasureError(f"{run.name}: {len(loads)} LOAD pulses, {len(again)} after LOCKED; "
+                              f"one before EN and {len(run.restarts)} restarts wanted")
+    valid = sm.crossings(t, raw["v(code_valid)"], vdd / 2, "rise")
     ripple = raw["v(vsup1)"] - raw["v(vsup0)"]
     ups = sm.crossings(t, ripple, 0.0, "rise") - RIPPLE_EDGE / 2
-    if not ups.size:
-        raise sm.MeasureError(f"{run.name}: the ripple never came on")
-    if ups[0] <= rises[0]:
-        raise sm.MeasureError(f"{run.name}: the ripple came on at {ups[0] * 1e6:.4f} us, before the first code")
-    if len(rises) < 2:
-        raise sm.MeasureError(f"{run.name}: no code under the ripple")
-    launch = np.floor(rises[1] / CLOCK_PERIOD + 1e-6) * CLOCK_PERIOD - LAUNCH_LAG
-    # a ripple edge that starts on the launching edge (the worst phase) reads 0, not one ripple period
-    starts = ups[ups <= launch + PHASE_SLACK]
-    if not starts.size:
-        raise sm.MeasureError(f"{run.name}: no ripple edge before the last decision")
-    return max(launch - starts[-1], 0.0) * 1e9
+    d_edges = sm.crossings(t, raw["v(xs.d)"], vdd / 2, "rise")
+    c_edges = sm.crossings(t, raw["v(xs.xcp.c)"], vdd / 2, "rise")
+    codes, reads, phases = [], [], []
+    for start, decision in zip(again, run.restarts):
+        end = start + CONVERSION_S
+        inside = valid[(valid > start + CLOCK_PERIOD / 2) & (valid < end + CLOCK_PERIOD / 2)]
+        if inside.size != 1 or round(clock_edge(inside[0]) / CLOCK_PERIOD) != round(end / CLOCK_PERIOD):
+            raise sm.MeasureError(f"{run.name}: the search restarted at {start * 1e9:.0f} ns gave CODE_VALID at "
+                                  f"{[round(x * 1e9, 1) for x in inside]} ns, one at {end * 1e9:.0f} ns wanted")
+        code = sm.bus_at(t, [raw[f"v(code{k})"] for k in range(9)], inside[0] + 0.5e-9, vdd)
+        read = decision_read(start, decision, code, d_edges, c_edges)
+        earlier = ups[ups <= read.launch + PHASE_SLACK]
+        if not earlier.size:
+            raise sm.MeasureError(f"{run.name}: no rising ripple edge before the edge launched at "
+                                  f"{read.launch * 1e9:.0f} ns")
+        codes.append(code)
+        reads.append(read)
+        phases.append(max(read.launch - earlier[-1], 0.0) * 1e9)
+    return codes, reads, phases
 
 
 def restarted_code(run, t, raw, rises):

@@ -7,3 +7,8 @@ ripple-phase: netlist
 	signoff sim signoff/sertel.toml ripple_phase --corner tt --at dv=0,0.04 -j 2 --out $(RIPPLE_OUT)
 	$(PYTHON) benches/ripple_phase.py $(RIPPLE_OUT)/spec/ripple_phase/tt_dv_0.04/run.log \
 	  $(RIPPLE_OUT)/spec/ripple_phase/tt_dv_0.0/run.log | tee $(RIPPLE_OUT)/phase.txt
+
+# The ripple row's worst case alone (benches/ripple.py at tt: a clean run and a run of restarts under the ripple)
+.PHONY: ripple
+ripple: netlist cosim layout
+	signoff sim signoff/sertel.toml ripple --corner tt

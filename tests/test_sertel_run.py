@@ -1,7 +1,6 @@
 """Short tests of the whole-sensor run wrapper (benches/sertel_run.py) and the sensor bench's choices
 (benches/sensor.py): a simulator that ends on a signal is reported as a crash (R20), decks name their files by
-relative paths, the ripple and the supply move are set at the first code, the ripple code's phase, and the supply
-row's other end."""
+relative paths, the restarts' LOAD edges and the supply move, and the supply row's other end."""
 import os
 import signal
 import subprocess
@@ -62,9 +61,35 @@ def test_deck_names_every_file_by_a_relative_path_and_writes_as_it_goes(tmp_path
     assert sr.T_RST < 20e-9 < sr.T_LOAD[0] < 40e-9 < sr.T_LOAD[1] < sr.T_EN
 
 
-def test_event_lines_set_the_ripple_or_the_supply_move_but_not_both():
-    ripple = sr.event_lines(sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=3))
-    assert any("alter @vrip[pulse] = [ -0.02 0.02" in line for line in ripple)
+def test_a_ripple_run_has_the_square_from_power_up_and_restarts_wait_for_lock(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    run = sr.Run("ripple", 29.4, 1.2, trim=False, m_in=8, ripple_mv=40.0, restarts=(6, 7, 8))
+    text = sr.deck(run, header, netlist, tmp_path).read_text()
+    assert "VRIP vsup1 vsup0 pulse(-0.02 0.02 3e-08 1e-09 1e-09 3.9e-08 8e-08)" in text
+    assert "stop when v(locked) > 1.104" in text and "stop when v(code_valid)" not in text
+    plain = sr.deck(sr.Run("hot", 85.0, 1.2, trim=False, m_in=8), header, netlist, tmp_path).read_text()
+    assert "VRIP vsup1 vsup0 dc 0" in plain and "stop when v(code_valid) > 1.104" in plain
+
+
+def test_event_lines_set_the_restarts_or_the_supply_move_but_not_both():
+    # restarts on the decisions of weight 8, 4, 2: LOAD edges 30, 0 and 50 ns after a multiple of 80 ns, since the
+    # ripple rises at 30 ns + k x 80 ns and decision d leaves 10 + 30 (d - 1) ns after its search's edge
+    run = sr.Run("ripple", 29.4, 1.2, trim=False, m_in=8, ripple_mv=40.0, restarts=(6, 7, 8))
+    assert sr.restart_residues(run) == [30, 0, 50]
+    assert sr.restart_residues(sr.Run("r", 29.4, 1.2, trim=False, m_in=8, ripple_mv=40.0, restarts=(9, 1))) == [20, 20]
+    lines = sr.event_lines(run)
+    assert [line.strip() for line in lines if line.strip().startswith("while")] == [
+        f"while (e_ns - {r}) - 80 * floor((e_ns - {r}) / 80) > 0.5" for r in (30, 0, 50)]
+    assert sum("let e_ns = e_ns + 280" in line for line in lines) == 3
+    load = [line for line in lines if "alter @vload[pwl]" in line]
+    assert len(load) == 1 and load[0].count("$&l") == 12 and f"{sr.T_LOAD[0]} 0 {sr.T_LOAD[0] + 1e-10} 1.2" in load[0]
+    assert sr.event_lines(sr.Run("hot", 85.0, 1.2, trim=False, m_in=9, ripple_mv=40.0)) == []
+    with pytest.raises(sm.MeasureError):                                  # restarts need the ripple
+        sr.event_lines(sr.Run("bad", 29.4, 1.2, trim=False, m_in=8, restarts=(7,)))
+    with pytest.raises(sm.MeasureError):                                  # a conversion has 9 decisions
+        sr.restart_residues(sr.Run("bad", 29.4, 1.2, trim=False, m_in=8, ripple_mv=40.0, restarts=(10,)))
     move = sr.event_lines(sr.Run("cold", -20.0, 1.14, trim=False, m_in=9, vdd_after=1.26, codes=2))
     assert any("alter @vmove[pwl]" in line and line.rstrip().endswith(f"{1.26 - 1.14} ]") for line in move)
     # the restart: LOAD keeps its first pulse and gets a second one, at 1.14 V high, after the settling time
@@ -111,7 +136,9 @@ def test_the_supply_row_moves_to_the_far_end():
     runs = sensor.measure_runs(9, 1.14, "ss")
     assert [r.vdd_after for r in runs] == [1.26, 1.26] and [r.codes for r in runs] == [2, 2]
     assert [r.name for r in runs] == ["cold_m9", "hot_m9"] and [r.temp for r in runs] == [-20.0, 85.0]
-    assert [r.vdd_after for r in sensor.measure_runs(9, 1.2, "tt")] == [0.0, 0.0]
+    typical = sensor.measure_runs(9, 1.2, "tt")
+    assert [r.vdd_after for r in typical] == [0.0] * 4 and [r.name for r in typical][2:] == ["clean_m9", "ripple_m9"]
+    assert [r.ripple_mv for r in typical] == [0.0, 0.0, 0.0, 40.0] and typical[3].restarts == (6, 7, 8)
 
 
 def test_mux_taps_reads_the_cores_select_ports(tmp_path):
@@ -140,44 +167,3 @@ def test_wait_cpu_counts_the_childs_cpu_and_its_signal():
     crash = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGSEGV)"])
     code, _ = sr.wait_cpu(crash)
     assert code == -signal.SIGSEGV
-
-
-def _ripple_waves(t_on):
-    """The ripple (1 ns edges) from t_on, -20 mV before; vsup0 flat."""
-    t = np.linspace(0.9e-6, 1.3e-6, 400001)
-    phase = (t - t_on) % 80e-9
-    ripple = np.where(t < t_on, -0.02, np.where(phase < 1e-9, -0.02 + 0.04 * phase / 1e-9,
-                                                 np.where(phase < 40e-9, 0.02, -0.02)))
-    return t, {"v(vsup1)": ripple, "v(vsup0)": np.zeros_like(t)}
-
-
-def test_the_ripple_phase_is_the_launching_clock_edge_after_the_ripples_rise():
-    run = sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=2)
-    rises = np.array([1.0003e-6, 1.2703e-6])        # CODE_VALID 0.3 ns after the edges at 1.0 and 1.27 us
-    # the last decision's edges left at 1.25 us
-    for t_on, want in ((1.1e-6, 70.0), (1.13e-6, 40.0), (1.25e-6, 0.0), (1.2e-6, 50.0), (1.250003e-6, 0.0),
-                       (1.249997e-6, 0.003)):
-        assert sr.ripple_phase_ns(run, *_ripple_waves(t_on), rises) == pytest.approx(want, abs=0.01)
-    with pytest.raises(sm.MeasureError):                              # on before the first code
-        sr.ripple_phase_ns(run, *_ripple_waves(0.95e-6), rises)
-    t, raw = _ripple_waves(1.1e-6)
-    raw["v(vsup1)"] = np.full_like(t, -0.02)                          # never on
-    with pytest.raises(sm.MeasureError):
-        sr.ripple_phase_ns(run, t, raw, rises)
-    with pytest.raises(sm.MeasureError):                              # no code under the ripple
-        sr.ripple_phase_ns(run, *_ripple_waves(1.1e-6), rises[:1])
-
-
-def test_the_ripple_starts_the_phase_ahead_of_the_launching_edge():
-    lines = sr.event_lines(sr.Run("trim30", 30.0, 1.2, trim=True, ripple_mv=40.0, codes=2, ripple_phase_ns=30.0))
-    assert any(line.strip() == "let t_v = floor(t_now / 10n) * 10n" for line in lines)
-    assert any(line.strip() == f"let t_on = t_v + {sr.CONVERSION_S - 20e-9 - 30e-9}" for line in lines)
-    assert any("alter @vrip[pulse] = [ -0.02 0.02 $&t_on 1e-09 1e-09" in line and line.rstrip().endswith("8e-08 ]")
-               for line in lines)
-
-
-def test_at_typical_the_trim_and_cold_runs_take_the_ripple_codes_twenty_ns_apart():
-    cold, hot = sensor.measure_runs(9, 1.2, "tt")
-    assert (cold.ripple_mv, cold.codes, hot.ripple_mv, hot.codes) == (40.0, 2, 0.0, 1)
-    assert (cold.ripple_phase_ns - sensor.RIPPLE_PHASE_NS) % 80 == pytest.approx(20.0)
-    assert all(r.ripple_mv == 0.0 for r in sensor.measure_runs(9, 1.14, "ss"))
