@@ -21,20 +21,20 @@ C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=SB}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=EN}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MT: tail 4u/2u: four times the bias, about 18 uA: the gain stage's output current sets how fast the pass gate slews} 1260 50 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MT l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT: tail 6u/2u: six times the bias, about 27 uA: sets the input pair's gm, and with it the gain at the gate above the lead-lag zero} 1260 50 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=SB}
 C {lab_pin.sym} 1220 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1: input pair 2u/0.5u, feedback side: moderate inversion, so the current per gm is high (slewing); its fold feeds the mirror diode} 60 350 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: input pair 6u/0.5u, feedback side: near weak inversion for the most gm from the tail; its fold feeds the mirror diode} 60 350 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=FA}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=FB}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M2: input pair 2u/0.5u, reference side; gate current-free, as VREF allows} 460 350 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2: input pair 6u/0.5u, reference side; gate current-free, as VREF allows} 460 350 0 0 0.12 0.12 {}
 C {lab_pin.sym} 420 270 0 1 {name=l19 lab=FX}
 C {lab_pin.sym} 380 300 0 0 {name=l20 lab=VREF}
 C {lab_pin.sym} 420 330 0 1 {name=l21 lab=TAIL}
@@ -63,14 +63,14 @@ C {lab_pin.sym} 420 570 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 380 600 0 0 {name=l36 lab=VBC}
 C {lab_pin.sym} 420 630 0 1 {name=l37 lab=VBC}
 C {lab_pin.sym} 420 600 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MPA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPA: fold source 8u/1u: four times MBP, about 18 uA} 860 650 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MPA l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPA: fold source 12u/1u: six times MBP, about 27 uA} 860 650 0 0 0.12 0.12 {}
 C {lab_pin.sym} 820 570 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l40 lab=VBP}
 C {lab_pin.sym} 820 630 0 1 {name=l41 lab=FA}
 C {lab_pin.sym} 820 600 0 1 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPX l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPX: fold source 8u/1u, output side} 1260 650 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPX l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPX: fold source 12u/1u, output side} 1260 650 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1220 570 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1180 600 0 0 {name=l44 lab=VBP}
 C {lab_pin.sym} 1220 630 0 1 {name=l45 lab=FX}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l76 lab=VBNC}
 C {lab_pin.sym} 1220 1230 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPASS l=0.13u w=52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPASS: pass 64u/0.13u: carries the long-NMOS line's 175-185 uA and stays saturated at 220 uA with 140 mV headroom (VDD 1.14 V, ss, -20 C: loop gain 50 dB there)} 60 1550 0 0 0.12 0.12 {}
+T {MPASS: pass 52u/0.13u: carries the long-NMOS line's 175-185 uA and stays saturated at 220 uA with 140 mV headroom (VDD 1.14 V, ss, -20 C: loop gain 50 dB there)} 60 1550 0 0 0.12 0.12 {}
 C {lab_pin.sym} 20 1470 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} -20 1500 0 0 {name=l80 lab=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l81 lab=VREG}
@@ -135,20 +135,26 @@ C {lab_pin.sym} 420 1470 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 380 1500 0 0 {name=l84 lab=EN}
 C {lab_pin.sym} 420 1530 0 1 {name=l85 lab=X}
 C {lab_pin.sym} 420 1500 0 1 {name=l86 lab=VDD}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RZ w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RZ: rppd 0.5u x 40u (21 kOhm): lead-lag zero near 3 MHz; above it the gate node is this resistance, so the output capacitor is the dominant pole at crossover (gain stage about 6 there)} 860 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RZ w=0.5e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RZ: rppd 0.5u x 60u (31 kOhm): lead-lag zero near 2 MHz; above it the gate node is this resistance, so the output capacitance is the dominant pole at crossover. A supply step reaches the gate late by RZ times the gate's capacitance to nets that do not follow VDD, so RZ is no larger than stability asks} 860 1550 0 0 0.12 0.12 {}
 C {lab_pin.sym} 800 1470 0 1 {name=l87 lab=X}
 C {lab_pin.sym} 800 1530 0 1 {name=l88 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CC model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
-T {CC: cmim 42u x 42u (2.65 pF) to VDD: with RZ the lead-lag; the gate follows VDD steps through it} 1260 1550 0 0 0.12 0.12 {}
+T {CC: cmim 42u x 42u (2.65 pF) to VDD: with RZ the lead-lag; the gate follows VDD steps through it. Larger, it slows the gate's swing at start-up} 1260 1550 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1200 1470 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1200 1530 0 1 {name=l90 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=COUT model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
-T {COUT: cmim 4 x 50u x 50u (15 pF, 0.01 mm2; the kit's deck takes at most 5625 um2 a device): output capacitor, the dominant pole at crossover; holds VREG through each line edge} 60 1850 0 0 0.12 0.12 {}
+T {COUT: cmim 4 x 50u x 50u (15 pF, 0.01 mm2; the kit's deck takes at most 5625 um2 a device): output capacitor with MCAP; holds VREG through each line edge} 60 1850 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 1770 0 1 {name=l91 lab=VREG}
 C {lab_pin.sym} 0 1830 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 400 1800 0 0 {name=RL w=0.5e-6 l=24e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {RL: rhigh 0.5u x 24u (about 66 kOhm): 15 uA minimum load; keeps the pass device's gm (and the loop's crossover) above the lead-lag zero when the line is idle} 460 1850 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MCAP l=4u w=10u ng=1 m=231 model=sg13_lv_nmos spiceprefix=X}
+T {MCAP: NMOS gate capacitance, 231 fingers of 10u/4u (about 115 pF) under the cmim row, eight times as dense as cmim: with COUT the output capacitance. A VDD step charges VREG through the pass device's output conductance and the gate's lag before the loop (crossover near 12 MHz) answers; this capacitance slows that charge} 860 1850 0 0 0.12 0.12 {}
+C {lab_pin.sym} 820 1770 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 780 1800 0 0 {name=l96 lab=VREG}
+C {lab_pin.sym} 820 1830 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 820 1800 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 400 1800 0 0 {name=RL w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RL: rhigh 0.5u x 8u (about 22 kOhm): 45 uA minimum load; keeps the pass device's gm (and the loop's crossover) above the lead-lag zero when the line is idle, against the large output capacitance} 460 1850 0 0 0.12 0.12 {}
 C {lab_pin.sym} 400 1770 0 1 {name=l93 lab=VREG}
 C {lab_pin.sym} 400 1830 0 1 {name=l94 lab=VSS}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=VREF}

@@ -385,19 +385,32 @@ WH m4 $S(yB) [expr {$xdn-5.0}] [expr {$xdn+0.95}]
 # T0 over the left dummy to cell 1
 WH m4 $S(yB) [expr {$xdn+4.9}] 0.1
 # ---- vreg, left of the row: one row of devices (each in its own tap ring, tops on one line), one channel of
-# metal4 tracks over it (a track a net, metal3 drops from every terminal and ring), the capacitors over the channel
-# (cmim bottom plates down on metal5, top plates on TopMetal1).  VSS and VREG join the core's spines, VDD its rail.
-set vnets {VREF EN VBN SB TAIL FA FX VBP VBC YC Y VBNC X XS Z VREG VSS VDD}
+# metal4 tracks over it (metal3 drops from every terminal and ring; each track cut to its drops, so nets that do not
+# overlap share a level), MCAP's columns over the channel and the capacitors over those (cmim bottom plates on
+# metal5, top plates on TopMetal1).  VSS and VREG join the core's spines, VDD its rail.
+# Levels, bottom up: the pass gate X between VDD and Z, which follow VDD, and a VDD track (VDDs) over Z along X's
+# span; the quiet nets that cross that span (EN, VREG) far above.
+set vlev {VDD {X XS Y FA SB} {Z YC TAIL VBN} {VDDs VBNC} FX VBC VBP VREF EN VREG}
 set i 0
-foreach n $vnets { set TY($n) [expr {2.0 + 0.9*$i}]; incr i }
+foreach lv $vlev {
+    foreach n $lv { set TY($n) [expr {2.0 + 0.9*$i}] }
+    incr i
+}
+# two 2 um rails over the levels: VSS (every ring, MCAP, COUT's bottom plates) and VREG's for MCAP and COUT, whose
+# top edge is the capacitor row's foot
+set TY(VSS) [expr {2.0 + 0.9*$i + 0.9}]
+set yCV [expr {$TY(VSS) + 2.8}]
+set vcb [expr {$yCV + 1.2}]
 set vtop 1.0
 set vcur -25.5
 set vxmin $vcur
-# a drop from (x, y0) up to the net's track: metal3 and a via3
+# a drop from (x, y0) up to the net's track: metal3 and a via3 (on VSS's rail low, under MCAP's legs)
 proc drop {net x y0} {
-    global TY
-    R m3 [expr {$x-0.1}] [expr {$y0-0.15}] [expr {$x+0.1}] [expr {$TY($net)+0.15}]
-    R via3 [expr {$x-0.1}] [expr {$TY($net)-0.1}] [expr {$x+0.1}] [expr {$TY($net)+0.1}]
+    global TY DX
+    set y [expr {$TY($net) - ($net eq "VSS" ? 0.7 : 0.0)}]
+    R m3 [expr {$x-0.1}] [expr {$y0-0.15}] [expr {$x+0.1}] [expr {$y+0.15}]
+    R via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    lappend DX($net) $x
 }
 # via2 on a 0.2 um metal2 strip, metal3 as narrow as the strip
 proc Vn {x y} {
@@ -492,25 +505,26 @@ proc vres {name type l top bot} {
     V 2 $xg $yb
     drop $bot $xg $yb
 }
-# devices, from the core outwards: the pass device first, the output capacitor over it
+# devices, from the core outwards: the pass gate's five first (X short, its span clear of quiet devices), then the
+# gain stage's mirror, folds and pair, and the bias
 vmos MPASS sg13_lv_pmos 52 0.13 VDD X VREG VDD
-vres RL rhigh 24 VREG VSS
 vmos MEN sg13_lv_pmos 0.5 0.13 VDD EN X VDD gate_to_diffcont 0.35
-vres RZ rppd 40 X Z
-vmos MNX sg13_lv_nmos 1 1.5 VSS YC XS VSS
-vmos MNCX sg13_lv_nmos 2 2 XS VBNC X VSS
-vmos MNA sg13_lv_nmos 1 1.5 VSS YC Y VSS
-vmos MNCA sg13_lv_nmos 2 2 Y VBNC YC VSS
+vres RZ rppd 60 X Z
 vmos MCX sg13_lv_pmos 2 0.5 FX VBC X VDD
+vmos MNCX sg13_lv_nmos 2 2 XS VBNC X VSS
+vmos MNX sg13_lv_nmos 1 1.5 VSS YC XS VSS
+vmos MNA sg13_lv_nmos 1 1.5 Y YC VSS VSS
+vmos MNCA sg13_lv_nmos 2 2 YC VBNC Y VSS
 vmos MCA sg13_lv_pmos 2 0.5 FA VBC YC VDD
-vmos MPX sg13_lv_pmos 8 1 VDD VBP FX VDD
-vmos MPA sg13_lv_pmos 8 1 VDD VBP FA VDD
+vmos MPA sg13_lv_pmos 12 1 VDD VBP FA VDD
+vmos MPX sg13_lv_pmos 12 1 VDD VBP FX VDD
 # the input pair, each side as two halves in A B B A order
-vmos M1b sg13_lv_nmos 1 0.5 TAIL VREG FA VSS
-vmos M2b sg13_lv_nmos 1 0.5 TAIL VREF FX VSS
-vmos M2a sg13_lv_nmos 1 0.5 TAIL VREF FX VSS
-vmos M1a sg13_lv_nmos 1 0.5 TAIL VREG FA VSS
-vmos MT sg13_lv_nmos 4 2 SB VBN TAIL VSS
+vmos M1b sg13_lv_nmos 3 0.5 TAIL VREG FA VSS
+vmos M2b sg13_lv_nmos 3 0.5 TAIL VREF FX VSS
+vmos M2a sg13_lv_nmos 3 0.5 TAIL VREF FX VSS
+vmos M1a sg13_lv_nmos 3 0.5 TAIL VREG FA VSS
+vres RL rhigh 8 VREG VSS
+vmos MT sg13_lv_nmos 6 2 SB VBN TAIL VSS
 vmos MEB sg13_lv_nmos 8 0.13 VSS EN SB VSS
 vmos MBNC sg13_lv_nmos 0.3 6 VSS VBNC VBNC VSS gate_to_diffcont 0.35
 vmos MBP3 sg13_lv_pmos 1 1 VDD VBP VBNC VDD
@@ -521,49 +535,145 @@ vmos MBN1 sg13_lv_nmos 1 2 SB VBN VBP VSS
 vmos MB sg13_lv_nmos 1 2 SB VBN VBN VSS
 vres RB rhigh 60 VDD VBN
 set vrow $vxmin
-# capacitors over the channel: the four output units next to the pass device, then CC
-set vcb [expr {$TY(VDD)+2.2}]
-proc vcap {name w top bot} {
-    global vcur vcb TY
+# capacitor row over the channel, from the core outwards: CC over the pass gate's devices, then the four output
+# units
+proc vcap {name w {lift 0.0}} {
+    global vcur vcb
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w lmax 60 wmax 60
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move e [expr {$vcur - $x2}]um
-    move n [expr {$vcb - $y1}]um
+    move n [expr {$vcb + $lift - $y1}]um
     lassign [box values] x1 y1 x2 y2
     select clear
     set vcur [expr {$x1 - 2.0}]
-    # bottom plate (metal5) down to its track
-    set xb [expr {$x1+1.5}]
-    R m5 [expr {$xb-0.5}] [expr {$TY($bot)-0.15}] [expr {$xb+0.5}] [expr {$y1+0.5}]
-    V 4 $xb $TY($bot)
-    # top plate (TopMetal1) down, TopVia1 to metal5, via4 to its track
-    set xt [expr {$x1+5.0}]
-    set yv [expr {$TY($top)+1.2}]
-    R m6 [expr {$xt-0.82}] [expr {$yv-0.82}] [expr {$xt+0.82}] [expr {$y1+3.0}]
-    VT $xt $yv
-    R m5 [expr {$xt-0.15}] [expr {$TY($top)-0.15}] [expr {$xt+0.15}] $yv
-    V 4 $xt $TY($top)
-    return $x1
+    return [list $x1 $y1 $x2 $y2]
 }
 set vcur -25.5
-foreach k {1 2 3 4} { vcap COUT$k 50 VREG VSS }
-set vcl [vcap CC 42 VDD Z]
-# tracks: VREG, VSS and VDD wide; VSS and VREG on to the core's spines, VDD down to its rail
+set CB(1) [vcap CC 42 3.0]
+foreach k {1 2 3 4} { set OB($k) [vcap COUT$k 50] }
+set vcl [lindex $OB(4) 0]
 set vx0 [expr {min($vrow, $vcl) - 1.0}]
-foreach n $vnets {
-    set hw [expr {[lsearch {VREG VSS VDD} $n] >= 0 ? 0.3 : 0.15}]
-    set xe -25.0
-    if {[dict exists {VSS -22.35 VREG -20.35 VDD -23.85} $n]} { set xe [dict get {VSS -22.35 VREG -20.35 VDD -23.85} $n] }
-    R m4 $vx0 [expr {$TY($n)-$hw}] $xe [expr {$TY($n)+$hw}]
+set ycap [expr {$vcb + 51.2}]
+# metal4 plates as combs of teeth under 30 um wide, which need no slits
+proc comb {x1 x2 y1 y2 {g 1.0}} {
+    set n [expr {int(ceil(($x2-$x1+$g)/30.0))}]
+    set t [expr {($x2-$x1+$g)/$n - $g}]
+    for {set k 0} {$k < $n} {incr k} {
+        R m4 [expr {$x1+$k*($t+$g)}] $y1 [expr {$x1+$k*($t+$g)+$t}] $y2
+    }
 }
+# under Z (CC lifted 3 um, clear of MCAP's pads): a VDD shield over MCAP, joined to CC's VDD plate right of the
+# row and to the VDD column
+set xcc [lindex $CB(1) 0]
+R m4 [expr {$xcc-1.3}] [expr {$vcb+0.5}] -23.7 [expr {$vcb+1.6}]
+comb [expr {$xcc-1.3}] -23.7 [expr {$vcb+0.5}] [expr {$vcb+50.6}] 0.7
+# and a VDD strip on metal5 between Z and the first output unit's VSS plate
+R m5 [expr {$xcc-1.25}] [expr {$vcb+1.0}] [expr {$xcc-0.75}] [expr {$vcb+50.0}]
+for {set y [expr {$vcb+2.0}]} {$y < $vcb+50.0} {set y [expr {$y+8.0}]} { V 4 [expr {$xcc-1.0}] $y }
+set ys [expr {$vcb+4.5}]
+R m6 [expr {[lindex $CB(1) 2]-1.5}] [expr {$ys-0.82}] -23.58 [expr {$ys+6.0}]
+VT -24.4 $ys
+R m5 -24.8 [expr {$ys-1.35}] -24.0 $ys
+V 4 -24.4 [expr {$ys-1.2}]
+# CC's Z down to its track at the pass device
+R m5 -26.2 [expr {$TY(Z)-0.15}] -25.9 [expr {$vcb+3.5}]
+V 4 -26.05 $TY(Z)
+lappend DX(Z) -26.05
+# the output units: bottom plates (VSS) down on metal5 to the VSS rail; top plates (VREG) down on TopMetal1 to a
+# TopVia1 under the row's foot, via4 to VREG's rail, which grows into a metal4 comb under them
+foreach k {1 2 3 4} {
+    lassign $OB($k) x1 y1 x2 y2
+    set xb [expr {$x1+1.5}]
+    R m5 [expr {$xb-0.5}] [expr {$TY(VSS)-0.45}] [expr {$xb+0.5}] [expr {$y1+0.5}]
+    V 4 [expr {$xb-0.25}] $TY(VSS)
+    V 4 [expr {$xb+0.25}] $TY(VSS)
+    set xt [expr {$x1+5.0}]
+    set yv [expr {$vcb-0.8}]
+    R m6 [expr {$xt-0.82}] [expr {$yv-0.82}] [expr {$xt+0.82}] [expr {$y1+3.0}]
+    VT $xt $yv
+    R m5 [expr {$xt-0.4}] [expr {$vcb-1.75}] [expr {$xt+0.4}] $yv
+    V 4 [expr {$xt-0.25}] [expr {$vcb-1.6}]
+    V 4 [expr {$xt+0.25}] [expr {$vcb-1.6}]
+}
+comb $vcl [lindex $OB(1) 2] [expr {$yCV+0.5}] $ycap
+# MCAP: columns of 10u/4u fingers under the capacitor row, turned so that the fingers stack upwards; gates joined
+# on both sides (conn_gates).  VSS: every strip up to a metal3 plate over the column (via1 on its left half, via2
+# on its right), the end strips into the ring, the plate down to the VSS rail.  VREG: both gate bars down to a
+# metal2 bar under the column and a metal3 pad on VREG's rail.
+set mnf 11
+set mpitch 11.8
+proc mcol {name xc} {
+    global vcb yCV TY mnf
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos $name w 10 l 4 nf $mnf guard 1 conn_gates 1 viasrc 0 viadrn 0 doports 0
+    select cell $name
+    clockwise 90
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$xc - ($x1+$x2)/2.0}]um
+    move n [expr {$vcb + 0.22 - $y1}]um
+    select clear
+    set yc [expr {$vcb + 0.22 + ($y2-$y1)/2.0}]
+    set hs [expr {$mnf*4.38/2.0}]
+    for {set k 0} {$k <= $mnf} {incr k} {
+        set y [expr {$yc - $hs + $k*4.38}]
+        R m2 [expr {$xc-4.6}] [expr {$y-0.13}] [expr {$xc+4.6}] [expr {$y+0.13}]
+        R via1 [expr {$xc-4.4}] [expr {$y-0.1}] [expr {$xc-0.4}] [expr {$y+0.1}]
+        R via2 [expr {$xc+0.4}] [expr {$y-0.1}] [expr {$xc+4.4}] [expr {$y+0.1}]
+    }
+    foreach sy {-1 1} {
+        R m1 [expr {$xc-4.93}] [expr {$yc+$sy*($hs+0.13)}] [expr {$xc+4.93}] [expr {$yc+$sy*($hs+0.43)}]
+    }
+    R m3 [expr {$xc-4.9}] [expr {$vcb+0.3}] [expr {$xc+4.9}] [expr {$yc+$hs+0.6}]
+    R m3 [expr {$xc-4.9}] [expr {$TY(VSS)-0.2}] [expr {$xc-0.2}] [expr {$vcb+0.3}]
+    R via3 [expr {$xc-4.7}] $TY(VSS) [expr {$xc-0.4}] [expr {$TY(VSS)+0.7}]
+    foreach sx {-1 1} {
+        R m2 [expr {$xc+$sx*5.075}] [expr {$vcb-0.5}] [expr {$xc+$sx*5.365}] [expr {$yc-$hs+1.0}]
+    }
+    R m2 [expr {$xc-5.365}] [expr {$vcb-0.5}] [expr {$xc+5.365}] [expr {$vcb-0.1}]
+    R m3 [expr {$xc+0.3}] [expr {$yCV-0.9}] [expr {$xc+5.4}] $vcb
+    R via2 [expr {$xc+0.5}] [expr {$vcb-0.4}] [expr {$xc+5.2}] [expr {$vcb-0.2}]
+    R via3 [expr {$xc+0.5}] [expr {$yCV-0.8}] [expr {$xc+5.2}] [expr {$yCV+0.6}]
+}
+set mn 0
+for {set xc -31.0} {$xc - 5.8 >= $vcl} {set xc [expr {$xc - $mpitch}]} {
+    incr mn
+    mcol MCAP$mn $xc
+}
+# VDDs: over Z along X's span, down to the VDD column
+set DX(VDDs) [list [::tcl::mathfunc::min {*}$DX(X)]]
+R via3 -24.1 [expr {$TY(VDDs)-0.1}] -23.9 [expr {$TY(VDDs)+0.1}]
+# tracks, each from its first drop to its last; VREF and EN from the left edge, VDD and VREG on to the core
+set vend {VDD -23.85 VDDs -23.85 VREG -20.35}
+foreach lv $vlev {
+    set spans {}
+    foreach n $lv {
+        set xa [expr {[::tcl::mathfunc::min {*}$DX($n)] - 0.3}]
+        set xb [expr {[::tcl::mathfunc::max {*}$DX($n)] + 0.3}]
+        if {$n in {VREF EN}} { set xa $vx0 }
+        if {[dict exists $vend $n]} { set xb [dict get $vend $n] }
+        set hw [expr {$n in {VDD VDDs VREG} ? 0.3 : 0.15}]
+        R m4 $xa [expr {$TY($n)-$hw}] $xb [expr {$TY($n)+$hw}]
+        lappend spans [list $xa $xb $n]
+    }
+    set spans [lsort -real -index 0 $spans]
+    for {set k 1} {$k < [llength $spans]} {incr k} {
+        if {[lindex $spans $k 0] < [lindex $spans [expr {$k-1}] 1] + 0.4} { error "level overlap: $spans" }
+    }
+}
+# the rails: VSS to the core's spine, VREG's to its spine
+R m4 $vx0 [expr {$TY(VSS)-1.0}] -22.35 [expr {$TY(VSS)+1.0}]
 R via3 [expr {$xs-0.1}] [expr {$TY(VSS)-0.1}] [expr {$xs+0.1}] [expr {$TY(VSS)+0.1}]
+R m4 $vx0 [expr {$yCV-1.0}] -20.35 [expr {$yCV+1.0}]
+R via3 -21.1 [expr {$yCV-0.1}] -20.9 [expr {$yCV+0.1}]
 R via3 -21.1 [expr {$TY(VREG)-0.1}] -20.9 [expr {$TY(VREG)+0.1}]
+# VDD: the column from the select gates' rail up through the channel to the shield
 set yV [expr {$yI+3.78}]
 R m1 -24.3 [expr {$yI+3.56}] [expr {$xdn-5.0}] [expr {$yI+4.0}]
-R m3 -24.1 [expr {$yV-0.15}] -23.9 [expr {$TY(VDD)+0.15}]
+R m3 -24.1 [expr {$yV-0.15}] -23.9 [expr {$vcb+1.15}]
 R via3 -24.1 [expr {$TY(VDD)-0.1}] -23.9 [expr {$TY(VDD)+0.1}]
+R via3 -24.1 [expr {$vcb+0.9}] -23.9 [expr {$vcb+1.1}]
 V 2 -24.0 $yV
 R m2 -24.15 [expr {$yV-0.15}] -23.45 [expr {$yV+0.15}]
 V 1 -23.6 $yV
