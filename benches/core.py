@@ -23,7 +23,8 @@ Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST
 runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
 extracted core. Before it measures, each run checks that the regulator has settled (over the last eight
 edges before the scan, the mean delay of the last four agrees with that of the four before within 1 ps), and fails otherwise; a failed simulation also exits non-zero. Each run
-is about 0.7-0.8 us of simulated time (about 4-6 minutes on one thread). Run by signoff as a command bench
+is about 0.7-0.8 us of simulated time (the 30 C run on the extraction: 19 minutes at tt beside eleven other
+simulations on 8 cores). Run by signoff as a command bench
 (cell core); by hand: `python3 benches/core.py --help`.
 The stimulus follows the line's input stage: a pulse source with 60 ps edges through 50 Ohm and two sg13g2_inv_2
 inverters; VREF is 1.00 V through 10 kOhm; EN and the one-hot selects come from ideal logic levels (bridges);

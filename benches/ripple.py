@@ -10,13 +10,16 @@ for the trim (benches/sensor.py):
 A decision that reads a cycle whose C - D time has moved by s LSB drops or keeps the wrong bit whenever the sensing
 edge lies less than s LSB from that trial, and the later decisions then fill in below it: the code moves by up to
 the next whole LSB above s. RIPPLE_TEMP puts the sensing edge at tt just over 2 LSB above the trial of weight 4
-(the code 294 on 8cd2b9c's design), where a shift of 2.3 LSB moves the code by 3.
+(code 294, trial 292), where a move of 2.3 LSB moves the code by 3.
 
 Prints:
   ripple_shift_lsb   the largest |code under ripple - clean code| of the three restarted conversions
   ripple_edge_lsb    the largest |C - D shift| at the three worst-cycle decisions, against the clean run's C - D at
                      the same trial (the clean run's decision of the same weight; where the trials differ, its C - D
                      moved by their difference in LSB)
+  ripple_edge_any_lsb, ripple_edge_any_phase_ns
+                     the same over all 27 decisions of the restarted conversions, which read cycles launched at each
+                     10 ns phase of the ripple, and the launch phase of the largest
   ripple_code_clean, ripple_phase_ns (the worst of the three launch phases, 0 wanted), and each run's CPU minutes,
   wall minutes and simulated length (cpu_min_clean, cpu_min_ripple, ...)
 """
@@ -41,12 +44,12 @@ def runs(m, vdd):
     return [clean, ripple]
 
 
-def edge_shifts_lsb(clean, ripple):
-    """C - D at each worst-cycle read against the clean run's C - D at the same trial, in LSB (positive: the sensing
-    edge later, the code higher)."""
+def edge_shifts_lsb(clean, reads):
+    """C - D at each read under the ripple against the clean run's C - D at the same trial, in LSB (positive: the
+    sensing edge later, the code higher)."""
     by_decision = {read.decision: read for read in clean.reads}
     shifts = []
-    for read in ripple.reads:
+    for read in reads:
         if read.decision not in by_decision:
             raise sm.MeasureError(f"the clean run has no read of decision {read.decision}")
         ref = by_decision[read.decision]
@@ -65,15 +68,21 @@ def figures(clean, ripple):
     late = [p for p in ripple.phases_ns if abs(p) > PHASE_SLACK_NS]
     if late:
         raise sm.MeasureError(f"decisions launched {late} ns after a rising ripple edge, 0 wanted")
+    if len(ripple.every) != 9 * len(RESTARTS):
+        raise sm.MeasureError(f"{len(ripple.every)} decisions read, {9 * len(RESTARTS)} wanted")
+    every = edge_shifts_lsb(clean, [read for read, _ in ripple.every])
+    worst = max(range(len(every)), key=lambda k: abs(every[k]))
     return {"ripple_shift_lsb": sm.worst_abs(code - clean.code for code in ripple.codes),
-            "ripple_edge_lsb": sm.worst_abs(edge_shifts_lsb(clean, ripple)),
+            "ripple_edge_lsb": sm.worst_abs(edge_shifts_lsb(clean, ripple.reads)),
+            "ripple_edge_any_lsb": sm.worst_abs(every),
+            "ripple_edge_any_phase_ns": ripple.every[worst][1],
             "ripple_code_clean": clean.code,
             "ripple_phase_ns": sm.worst_abs(ripple.phases_ns)}
 
 
 def report(clean, ripple):
     """Figures on stdout, the runs' details on stderr."""
-    for read, code, shift in zip(ripple.reads, ripple.codes, edge_shifts_lsb(clean, ripple)):
+    for read, code, shift in zip(ripple.reads, ripple.codes, edge_shifts_lsb(clean, ripple.reads)):
         print(f"# restart, decision {read.decision} (weight {1 << (9 - read.decision)}) on the rising ripple edge: "
               f"trial {read.trial}, C - D {read.cd_s * 1e12:+.1f} ps ({shift:+.2f} LSB against the clean run), "
               f"code {code} against {clean.code}", file=sys.stderr)

@@ -18,12 +18,12 @@ Prints (figures of rows resolution, first_code, power, function_tt, function, ri
   power_mw              supply power while converting after lock, trim run (30 C)
   resolution_c_per_lsb  the largest temperature step per code between -20/30/85 C
   abs_error_c           the largest |T from T = T_C (N_m/N_C)^(1/alpha) - true T| at -20 and 85 C
-  ripple_shift_lsb, ripple_edge_lsb, ripple_code_clean, ripple_phase_ns  (tt) the ripple bench's figures
+  ripple_shift_lsb, ripple_edge_lsb, ripple_edge_any_lsb, ...  (tt) the ripple bench's figures (benches/ripple.py)
   supply_shift_lsb      (ss, ff) the largest |code at the other supply end - first code| of the measure runs
   cpu_min_RUN, wall_min_RUN, sim_us_RUN  each run's CPU minutes (the kernel's count for the ngspice process), its
                         wall-clock minutes (ngspice's rusage) and its simulated length, RUN = trim, cold, hot
 alpha is the committed constant of model/alpha.json (its generator is model/fit_alpha.py).
-The core is simulated as signoff supplies it: its schematic with estimated wire loads until it is drawn.
+The core is simulated as signoff supplies it: the drawn core's extraction, which sertel.toml names.
 """
 import json
 import os

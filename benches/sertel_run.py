@@ -374,6 +374,7 @@ class Restarts:
     codes: list                 # the restarted conversions' codes, in the order of Run.restarts
     reads: list                 # Read of the decision that each restart put on a rising ripple edge
     phases_ns: list             # those edges' launch after the start of the ripple's rising edge (0 wanted)
+    every: list                 # (Read, phase in ns) of every decision of the restarted conversions
     cpu_min: float = 0.0
     wall_min: float = 0.0
     sim_us: float = 0.0
@@ -427,14 +428,15 @@ def measure_restarts(run, folder):
         raise sm.MeasureError(f"{run.name}: M reads {loaded} at EN, not the M_IN = {run.m_in} loaded (R15)")
     if not sm.crossings(t, raw["v(locked)"], vdd / 2, "rise").size:
         raise sm.MeasureError(f"{run.name}: no lock by {t[-1] * 1e6:.3f} us; " + where_it_stood(t, raw, vdd))
-    codes, reads, phases = restart_reads(run, t, raw)
+    codes, reads, phases, every = restart_reads(run, t, raw)
     taps = mux_taps()
     m = taps[sm.one_hot_at(t, [raw[f"v(xs.ms{k})"] for k in taps], reads[-1].launch, vdd)]
-    return Restarts(run.name, m, codes, reads, phases, **cost_figures(run, folder, t, text))
+    return Restarts(run.name, m, codes, reads, phases, every, **cost_figures(run, folder, t, text))
 
 
 def restart_reads(run, t, raw):
-    """Codes, worst-cycle reads and their ripple phases (ns) of a run of restarts, from its waves."""
+    """Codes, worst-cycle reads and their ripple phases (ns) of a run of restarts, from its waves; and every decision
+    of the restarted conversions as (Read, phase), which covers each phase of the ripple."""
     vdd = run.vdd
     t_locked = sm.first_rise(t, raw["v(locked)"], vdd)
     if sm.crossings(t, raw["v(locked)"], vdd / 2, "fall").size:
@@ -449,7 +451,15 @@ def restart_reads(run, t, raw):
     ups = sm.crossings(t, ripple, 0.0, "rise") - RIPPLE_EDGE / 2
     d_edges = sm.crossings(t, raw["v(xs.d)"], vdd / 2, "rise")
     c_edges = sm.crossings(t, raw["v(xs.xcp.c)"], vdd / 2, "rise")
-    codes, reads, phases = [], [], []
+
+    def phase_ns(read):
+        earlier = ups[ups <= read.launch + PHASE_SLACK]
+        if not earlier.size:
+            raise sm.MeasureError(f"{run.name}: no rising ripple edge before the edge launched at "
+                                  f"{read.launch * 1e9:.0f} ns")
+        return max(read.launch - earlier[-1], 0.0) * 1e9
+
+    codes, reads, phases, every = [], [], [], []
     for start, decision in zip(again, run.restarts):
         end = start + CONVERSION_S
         inside = valid[(valid > start + CLOCK_PERIOD / 2) & (valid < end + CLOCK_PERIOD / 2)]
@@ -457,15 +467,12 @@ def restart_reads(run, t, raw):
             raise sm.MeasureError(f"{run.name}: the search restarted at {start * 1e9:.0f} ns gave CODE_VALID at "
                                   f"{[round(x * 1e9, 1) for x in inside]} ns, one at {end * 1e9:.0f} ns wanted")
         code = sm.bus_at(t, [raw[f"v(code{k})"] for k in range(9)], inside[0] + 0.5e-9, vdd)
-        read = decision_read(start, decision, code, d_edges, c_edges)
-        earlier = ups[ups <= read.launch + PHASE_SLACK]
-        if not earlier.size:
-            raise sm.MeasureError(f"{run.name}: no rising ripple edge before the edge launched at "
-                                  f"{read.launch * 1e9:.0f} ns")
+        all_nine = [decision_read(start, d, code, d_edges, c_edges) for d in range(1, 10)]
+        every += [(read, phase_ns(read)) for read in all_nine]
         codes.append(code)
-        reads.append(read)
-        phases.append(max(read.launch - earlier[-1], 0.0) * 1e9)
-    return codes, reads, phases
+        reads.append(all_nine[decision - 1])
+        phases.append(phase_ns(all_nine[decision - 1]))
+    return codes, reads, phases, every
 
 
 def restarted_code(run, t, raw, rises):

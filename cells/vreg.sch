@@ -147,8 +147,8 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=COUT model=cap_cmim w=50e-6 l=50e-6 
 T {COUT: cmim 4 x 50u x 50u (15 pF, 0.01 mm2; the kit's deck takes at most 5625 um2 a device): output capacitor with MCAP; holds VREG through each line edge} 60 1850 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 1770 0 1 {name=l91 lab=VREG}
 C {lab_pin.sym} 0 1830 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MCAP l=4u w=10u ng=1 m=231 model=sg13_lv_nmos spiceprefix=X}
-T {MCAP: NMOS gate capacitance, 231 fingers of 10u/4u (about 115 pF) under the cmim row, eight times as dense as cmim: with COUT the output capacitance. A VDD step charges VREG through the pass device's output conductance and the gate's lag before the loop (crossover near 12 MHz) answers; this capacitance slows that charge} 860 1850 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MCAP l=4.6u w=48u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
+T {MCAP: NMOS gate capacitance, 42 fingers of 48u/4.6u (about 115 pF; 21 two-finger devices, few so that a run evaluates few) under the cmim row, eight times as dense as cmim: with COUT the output capacitance. A VDD step charges VREG through the pass device's output conductance and the gate's lag before the loop (crossover near 12 MHz) answers; this capacitance slows that charge} 860 1850 0 0 0.12 0.12 {}
 C {lab_pin.sym} 820 1770 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 780 1800 0 0 {name=l96 lab=VREG}
 C {lab_pin.sym} 820 1830 0 1 {name=l97 lab=VSS}

@@ -598,39 +598,44 @@ foreach k {1 2 3 4} {
     V 4 [expr {$xt+0.25}] [expr {$vcb-1.6}]
 }
 comb $vcl [lindex $OB(1) 2] [expr {$yCV+0.5}] $ycap
-# MCAP: columns of 10u/4u fingers under the capacitor row, turned so that the fingers stack upwards; gates joined
-# on both sides (conn_gates).  VSS: every strip up to a metal3 plate over the column (via1 on its left half, via2
-# on its right), the end strips into the ring, the plate down to the VSS rail.  VREG: both gate bars down to a
-# metal2 bar under the column and a metal3 pad on VREG's rail.
-set mnf 11
+# MCAP: columns under the capacitor row, each one kit device of two 48u/4.6u fingers (42 devices in all, so that
+# the extraction holds 42 MOSFETs rather than one a 10u finger); neighbouring tap rings overlap.  VSS: each of the
+# three source/drain strips under a metal2 strip, via1 and via2 along it up to a metal3 plate over the column, the
+# outer strips into the ring on metal1, the plate down to the VSS rail.  VREG: the gates' bottom metal2 bar (the
+# kit's conn_gates) down to a metal2 bar under the column and a metal3 pad on VREG's rail.
+set mnf 2
 set mpitch 11.8
 proc mcol {name xc} {
     global vcb yCV TY mnf
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $name w 10 l 4 nf $mnf guard 1 conn_gates 1 viasrc 0 viadrn 0 doports 0
+    magic::gencell sg13g2::sg13_lv_nmos $name w 48 l 4.6 nf $mnf guard 1 conn_gates 1 viasrc 0 viadrn 0 doports 0
     select cell $name
-    clockwise 90
     lassign [box values] x1 y1 x2 y2
-    move e [expr {$xc - ($x1+$x2)/2.0}]um
-    move n [expr {$vcb + 0.22 - $y1}]um
+    set dx [expr {$xc - ($x1+$x2)/2.0}]
+    set dy [expr {$vcb + 0.22 - $y1}]
+    move e ${dx}um
+    move n ${dy}um
     select clear
-    set yc [expr {$vcb + 0.22 + ($y2-$y1)/2.0}]
-    set hs [expr {$mnf*4.38/2.0}]
-    for {set k 0} {$k <= $mnf} {incr k} {
-        set y [expr {$yc - $hs + $k*4.38}]
-        R m2 [expr {$xc-4.6}] [expr {$y-0.13}] [expr {$xc+4.6}] [expr {$y+0.13}]
-        R via1 [expr {$xc-4.4}] [expr {$y-0.1}] [expr {$xc-0.4}] [expr {$y+0.1}]
-        R via2 [expr {$xc+0.4}] [expr {$y-0.1}] [expr {$xc+4.4}] [expr {$y+0.1}]
+    # the kit's cell: source/drain strips at local x 0.51, 5.49, 10.47 (metal1, y 0.66-48.52), gate bars on metal2
+    # at local y 0.225-0.515 and 48.665-48.955, tap ring from -0.08
+    set ya [expr {$dy + 1.0}]
+    set yb [expr {$dy + 48.2}]
+    foreach lx {0.51 5.49 10.47} {
+        set x [expr {$dx + $lx}]
+        R m2 [expr {$x-0.15}] [expr {$ya-0.2}] [expr {$x+0.15}] [expr {$yb+0.15}]
+        for {set y [expr {$ya+0.5}]} {$y < $yb} {set y [expr {$y+4.0}]} {
+            V 1 $x $y
+            V 2 $x [expr {$y+2.0}]
+        }
     }
-    foreach sy {-1 1} {
-        R m1 [expr {$xc-4.93}] [expr {$yc+$sy*($hs+0.13)}] [expr {$xc+4.93}] [expr {$yc+$sy*($hs+0.43)}]
+    foreach y [list [expr {$dy+11.5}] [expr {$dy+23.5}] [expr {$dy+35.5}]] {
+        R m1 [expr {$dx-0.1}] [expr {$y-0.2}] [expr {$dx+0.6}] [expr {$y+0.2}]
+        R m1 [expr {$dx+10.38}] [expr {$y-0.2}] [expr {$dx+11.08}] [expr {$y+0.2}]
     }
-    R m3 [expr {$xc-4.9}] [expr {$vcb+0.3}] [expr {$xc+4.9}] [expr {$yc+$hs+0.6}]
-    R m3 [expr {$xc-4.9}] [expr {$TY(VSS)-0.2}] [expr {$xc-0.2}] [expr {$vcb+0.3}]
+    R m3 [expr {$xc-5.2}] [expr {$vcb+0.3}] [expr {$xc+5.2}] [expr {$yb+0.6}]
+    R m3 [expr {$xc-5.2}] [expr {$TY(VSS)-0.2}] [expr {$xc-0.2}] [expr {$vcb+0.3}]
     R via3 [expr {$xc-4.7}] $TY(VSS) [expr {$xc-0.4}] [expr {$TY(VSS)+0.7}]
-    foreach sx {-1 1} {
-        R m2 [expr {$xc+$sx*5.075}] [expr {$vcb-0.5}] [expr {$xc+$sx*5.365}] [expr {$yc-$hs+1.0}]
-    }
+    R m2 [expr {$xc-0.6}] [expr {$vcb-0.5}] [expr {$xc+0.6}] [expr {$dy+0.5}]
     R m2 [expr {$xc-5.365}] [expr {$vcb-0.5}] [expr {$xc+5.365}] [expr {$vcb-0.1}]
     R m3 [expr {$xc+0.3}] [expr {$yCV-0.9}] [expr {$xc+5.4}] $vcb
     R via2 [expr {$xc+0.5}] [expr {$vcb-0.4}] [expr {$xc+5.2}] [expr {$vcb-0.2}]

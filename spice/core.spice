@@ -9,7 +9,7 @@
 * With no tap selected the mux bus MUXO is held low by lvl_up's weak pull-down, so COUT is low, never floating.
 * No wire loads here: the core is drawn (layout/core.tcl), LVS compares this netlist with it, and signoff/core.toml
 * simulates its extraction. (The estimates it replaced were 3 fF on each muxed tap wire and 12 fF on the mux bus.)
-* Devices: vreg 21 MOS, lvl_dn 2, 24 scells x 6, 6 tg x 2, 12 select inverters x 2, lvl_up 5: 208 MOS; 51 cmim,
+* Devices: vreg 22 MOS (one the gate capacitor), lvl_dn 2, 24 scells x 6, 6 tg x 2, 12 select inverters x 2, lvl_up 5: 209 MOS; 51 cmim,
 * 3 kit resistors.
 .include ../build/xschem/vreg.spice
 .include ../build/xschem/lvl_dn.spice

@@ -76,14 +76,21 @@ def test_decision_read_finds_the_trial_and_the_edges_of_its_launch():
 
 
 def test_restart_reads_give_each_codes_worst_cycle():
-    codes, reads, phases = sr.restart_reads(RUN, *_waves())
+    codes, reads, phases, every = sr.restart_reads(RUN, *_waves())
     assert codes == [294, 291, 293]
     assert [(r.decision, r.trial) for r in reads] == [(6, 296), (7, 292), (8, 294)]
     assert [r.launch for r in reads] == pytest.approx([830e-9, 1150e-9, 1470e-9])
     assert [r.cd_s for r in reads] == pytest.approx([-10e-12] * 3, abs=0.1e-12)
     assert phases == pytest.approx([0, 0, 0], abs=0.01)
+    # all 27 decisions, each at its own launch (three clock periods apart) and phase; only the three above on the
+    # rising edge
+    assert [r.decision for r, _ in every] == list(range(1, 10)) * 3
+    assert [r.launch for r, _ in every[9:]] == pytest.approx([970e-9 + 30e-9 * k for k in range(9)]
+                                                             + [1260e-9 + 30e-9 * k for k in range(9)])
+    assert sorted(p for _, p in every[9:18]) == pytest.approx([0, 10, 20, 30, 40, 50, 60, 60, 70], abs=0.01)
+    assert [r.cd_s for r, p in every if p < 0.01] == pytest.approx([-10e-12] * 3, abs=0.1e-12)
     # the ripple 10 ns late: every worst-cycle read is then 70 ns after a rising edge
-    _, _, late = sr.restart_reads(RUN, *_waves(ripple_start=40e-9))
+    _, _, late, _ = sr.restart_reads(RUN, *_waves(ripple_start=40e-9))
     assert late == pytest.approx([70, 70, 70], abs=0.01)
 
 
@@ -96,9 +103,22 @@ def test_restart_reads_refuse_a_run_that_did_not_do_as_asked(change):
         sr.restart_reads(RUN, t, raw)
 
 
-def _restarts(codes, shifts_ps, trials=(296, 292, 294), phases=(0.0, 0.0, 0.0), m=8):
+def _restarts(codes, shifts_ps, trials=(296, 292, 294), phases=(0.0, 0.0, 0.0), m=8, others_lsb=None):
+    """Restarts whose worst-cycle reads have C - D shifts_ps; every other decision reads the clean C - D plus
+    others_lsb[k] LSB (k = 0..23) at launch phase 10 x (k % 8 + 1) ns."""
     reads = [sr.Read(d, trial, s * 1e-12, 0.0) for d, trial, s in zip((6, 7, 8), trials, shifts_ps)]
-    return sr.Restarts("ripple_m8", m, list(codes), reads, list(phases))
+    others_lsb = list(others_lsb or [0.0] * 24)
+    clean = {r.decision: r for r in _clean().reads}
+    every, k = [], 0
+    for read in reads:
+        for d in range(1, 10):
+            if d == read.decision:
+                every.append((read, 0.0))
+            else:
+                k += 1
+                every.append((sr.Read(d, clean[d].trial, clean[d].cd_s + others_lsb[k - 1] * LSB, 0.0),
+                              10.0 * ((k - 1) % 8 + 1)))
+    return sr.Restarts("ripple_m8", m, list(codes), reads, list(phases), every)
 
 
 def _clean(code=294, m=8):
@@ -111,11 +131,11 @@ def _clean(code=294, m=8):
 def test_edge_shift_is_against_the_clean_read_of_the_same_trial():
     clean = _clean()
     # decision 7 at trial 292: clean C - D is 2.3 LSB; a read of -0.2 ps is a shift of -2.31 LSB
-    shifts = ripple.edge_shifts_lsb(clean, _restarts((294, 291, 293), (-30.0, -0.2, 5.0)))
+    shifts = ripple.edge_shifts_lsb(clean, _restarts((294, 291, 293), (-30.0, -0.2, 5.0)).reads)
     assert shifts[1] == pytest.approx(-0.2e-12 / LSB - 2.3, abs=1e-6)
     assert shifts[0] == pytest.approx(-30e-12 / LSB + 1.7, abs=1e-6)
     # decision 8 at trial 290 (an earlier bit dropped) against the clean read at 294: clean C - D at 290 is 4.3 LSB
-    other = ripple.edge_shifts_lsb(clean, _restarts((294, 291, 291), (0.0, 0.0, 40.0), trials=(296, 292, 290)))
+    other = ripple.edge_shifts_lsb(clean, _restarts((294, 291, 291), (0.0, 0.0, 40.0), trials=(296, 292, 290)).reads)
     assert other[2] == pytest.approx(40e-12 / LSB - 4.3, abs=1e-6)
 
 
@@ -129,7 +149,25 @@ def test_figures_take_the_worst_code_and_edge_in_either_order():
     assert ripple.figures(clean, _restarts((295, 294, 296), (0, 0, 0)))["ripple_shift_lsb"] == 2
 
 
-@pytest.mark.parametrize("bad", ["phase", "tap", "missing", "count"])
+def test_edge_over_every_decision_takes_the_largest_move_and_its_phase_in_either_order():
+    clean = _clean()
+    # the worst-cycle reads move by -2.3 LSB (trial 292 read at -0.2 ps); two other decisions by +3.1 and -1.0 LSB
+    base = dict(codes=(294, 291, 293), shifts_ps=(-30.0, -0.2, 5.0))
+    for big, small in ((4, 13), (13, 4)):
+        others = [0.0] * 24
+        others[big], others[small] = 3.1, -1.0
+        found = ripple.figures(clean, _restarts(**base, others_lsb=others))
+        assert found["ripple_edge_any_lsb"] == pytest.approx(3.1, abs=1e-6)
+        assert found["ripple_edge_any_phase_ns"] == pytest.approx(10.0 * (big % 8 + 1))
+        assert found["ripple_edge_lsb"] == pytest.approx(0.2e-12 / LSB + 2.3, abs=1e-6)
+    # a negative move counts by its size: -3.5 LSB at phase 30 ns beats +3.1
+    others = [0.0] * 24
+    others[4], others[2] = 3.1, -3.5
+    found = ripple.figures(clean, _restarts(**base, others_lsb=others))
+    assert (found["ripple_edge_any_lsb"], found["ripple_edge_any_phase_ns"]) == pytest.approx((3.5, 30.0))
+
+
+@pytest.mark.parametrize("bad", ["phase", "tap", "missing", "count", "every"])
 def test_figures_refuse_a_case_off_the_worst_cycle_or_incomplete(bad):
     clean = _clean()
     restarts = _restarts((294, 291, 293), (0, 0, 0), phases=(0.0, 20.0, 0.0) if bad == "phase" else (0, 0, 0),
@@ -138,5 +176,7 @@ def test_figures_refuse_a_case_off_the_worst_cycle_or_incomplete(bad):
         clean.reads = clean.reads[:6]
     if bad == "count":
         restarts.codes = restarts.codes[:2]
+    if bad == "every":
+        restarts.every = restarts.every[:20]
     with pytest.raises(sm.MeasureError):
         ripple.figures(clean, restarts)

@@ -61,16 +61,16 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 3.72 C: M = 8, N_C = 280 at 30 C; 243 at -20 C reads -17.89 C (+2.11 C), 324 at 85 C reads 88.72 C (+3.72 C) with the committed alpha 0.82435; at ss (M = 7, N_C = 305): 264 reads -18.70 C (+1.30), 354 reads 90.05 C (+5.05); at ff (M = 10, N_C = 287): 247 reads -20.46 C (-0.46), 330 reads 85.94 C (+0.94); no code in CI (the bench is cut at 10 minutes) | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; the ss and ff figures taken from the runs' raw files with the bench's own measure, since the bench stopped at the supply row's settling check | met at tt in that run, 0.28 C to spare; open in CI |
-| function: residual at bbpd_m ≤ 1 LSB | tt: 0.28 (30 C), 0.54 (-20 C), 0.20 (85 C); ss: 0.39, 0.41, 0.76; ff: 0.33, 0.26, 0.72 LSB | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic | met at tt, ss and ff in those runs; open in CI |
-| resolution ≤ 1.5 C/LSB | 1.351 (tt), 1.220 (ss), 1.279 (ff) C/LSB in the whole sensor; the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
-| first_code ≤ 3 us | tt: 1.070 (trim run), 0.930 (-20 C), 1.020 us (85 C); ss: 0.850, 0.810, 0.880 us; ff: 1.090, 0.820, 0.900 us after EN at 60 ns; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
-| power ≤ 1.2 mW | 0.936 mW at tt, 30 C, supply power from LOCKED to the first code; with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | ripple: 0 LSB at tt, the codes under the 40 mV, 12.5 MHz square unchanged (trim run 280 and 280, last decision launched at 0 ns from a rising ripple edge, the worst phase of the ripple_phase bench; cold run 243 and 243 at 20 ns); the ripple_phase bench gives -1.42 LSB open loop at the worst phase; dc_supply not judged: at ss and ff VREG still moved 0.29-1.07 mV during the restarted conversion 150 ns after the supply's move, and the bench refuses such a code | `make sensor` and the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic; `make ripple-phase` on e1a25b7 (tt, open loop, schematic) | ripple met at tt in that run; dc_supply open (the regulator's settling) |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 1.93 C: M = 8, N_C = 294 at 30 C; 255 at -20 C reads -18.07 C (+1.93 C), 338 at 85 C reads 85.88 C (+0.88 C) with the committed alpha 0.82435; on e1a25b7 at ss (M = 7, N_C = 305): 264 reads -18.70 C (+1.30), 354 reads 90.05 C (+5.05); at ff (M = 10, N_C = 287): 247 reads -20.46 C (-0.46), 330 reads 85.94 C (+0.94); no code in CI (the bench is cut at 10 minutes) | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since), read from the runs' raw files with the bench's own measure | met at tt in that run; open in CI |
+| function: residual at bbpd_m ≤ 1 LSB | tt: 0.91 (30 C), 0.36 (-20 C), 0.99 (85 C) LSB; on e1a25b7 ss: 0.39, 0.41, 0.76; ff: 0.33, 0.26, 0.72 LSB | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since) | met at tt (0.01 LSB to spare at 85 C), ss and ff in those runs; open in CI |
+| resolution ≤ 1.5 C/LSB | 1.282 C/LSB at tt in the whole sensor; on e1a25b7 1.220 (ss), 1.279 (ff); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
+| first_code ≤ 3 us | tt: 1.100 (trim run), 0.950 (-20 C), 0.990 us (85 C); on e1a25b7 ss: 0.850, 0.810, 0.880 us; ff: 1.090, 0.820, 0.900 us after EN at 60 ns; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
+| power ≤ 1.2 mW | 0.995 mW at tt, 30 C, supply power from LOCKED to the first code; with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` on 19ea1c0, hand run, extracted core; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff (and the bench on e1a25b7 took no supply code at ss and ff, since VREG still moved 0.29-1.07 mV during the conversion restarted 150 ns after the supply's move); ripple: a single code moves by more than 2 LSB when the decision of weight 4 reads a cycle launched on a rising ripple edge: on 8c228f0 the codes 294, 291 and 292 against 294 (3 LSB) and C - D moves of -2.54, -2.53 and -2.53 LSB at the decisions of weight 8, 4 and 2; with the regulator of 19ea1c0 the whole sensor's ripple run has not finished; that regulator's leaf holds VREG within 1.09 mV at tt under the square over an edge's flight (vreg_ripple, 4.03 mV before) | dc_supply: the same bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic); ripple: `make ripple` on 8c228f0 (hand run, extracted core); vreg_ripple bench (`signoff sim signoff/sertel.toml vreg_ripple --corner tt`, schematic leaf) on 19ea1c0 and c7745f0 | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff; ripple fails (8c228f0), the repair not yet shown on the whole sensor |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
-| vreg_stability ≥ 45° | 60.8° (tt), 60.6° (ss), 57.3° (ff), 59.3° (sf), 57.1° (fs), the worse of the light and heavy line (PMOS-8u line); CI on 511d01a and 6a4e153: 57.1° worst | vreg bench, hand runs on 38bb1af and CI, schematic | met |
+| vreg_stability ≥ 45° | 63.0° (tt), 64.1° (ss), 63.8° (ff), 61.0° (sf), 65.2° (fs), the worse of the idle and running line; loop gain 53.9 dB at ss | vreg bench, hand runs on 19ea1c0, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | extracted: 1.2158-1.3607 C/LSB over tt, ss and ff (worst ss) in CI; at tt 1.260 (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C) against the schematic with 6090b6f's wire-load estimates, same bench: 1.312, tap 8 at 5.520, 4.776, 6.355 ns | core bench (core.toml) on the extraction: CI on fb6f9ba, and a hand run on 4d52354 at tt beside the schematic | met on the extracted core |
-| core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (262 devices and 13 ports; the row's end dummies dropped as shorted), 1,397 fF of extracted wiring, 80,949 um2 | CI on fb6f9ba (signoff run signoff/core.toml); `make layout-check` hand runs on 4d52354 | met |
+| core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (263 devices and 13 ports; the row's end dummies dropped as shorted), 4,194 fF of extracted wiring (most of it the regulator's gate capacitor and its plates between VREG, VSS and VDD), 78,762 um2; the extraction holds 264 MOSFETs, 42 of them the gate capacitor's fingers | `make layout-check`, `signoff run signoff/core.toml --only pex` and `signoff extract signoff/core.toml core`, hand runs on the layout that draws the gate capacitor as 21 two-finger devices | met |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
@@ -106,7 +106,7 @@ integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 993 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 208 (with 24 select-gate devices), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py), on the commit that brought cpath to 102 ("C path: the mux leaf's off gates as kit devices with m") |
+| whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py) on 19ea1c0 |
 | one whole-sensor run | tt: trim run with its ripple code 1.401 us simulated, 93.8 CPU-min; cold run with its ripple code 1.261 us, 90.2 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count, with 10 other simulations on the 8 cores, so above an idle machine's); 118-143 accepted points a ns, 31-32% rejected. ss and ff (runs to the supply row's restarted code): 0.91-1.48 us simulated, 74-124 min of wall time each (CPU not printed, since the bench stopped at the supply row's check) | `make sensor` and the same bench at ss and ff on a clean clone of e1a25b7, all nine runs at once (the bench's own printout from ngspice's rusage) |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
 | CI's total | 3,769 s (63 min) for `.ci/run` on a clean clone of fb6f9ba (sertel.toml's spec 2,480 s with the dll bench's ten runs at trtol 1 and the sensor bench stopped at once; core.toml's spec 1,219 s on the extracted core); 2,046 s on a clean clone of 6a4e153 on an idle machine; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
@@ -124,11 +124,14 @@ no time-step setting holds the edges within 1 ps; a PSP library compiled here is
     make test       # what CI runs: the project's tests, signoff on every configuration, the pending list
 
 `make sensor` prints the trimmed tap, the three codes, the temperature error, the first-code time, the residual at
-the phase detector, the power, the resolution, and each run's CPU minutes and simulated length. Other targets:
+the phase detector, the power, the resolution, the ripple row's figures and each run's CPU minutes and simulated
+length. At tt it runs five whole-sensor runs at once: the trim at 30 C, measures at -20 and 85 C, and the ripple
+bench's pair at 29.4 C (a clean run, and a run under the 40 mV 12.5 MHz square whose LOAD restarts put the decisions
+of weight 8, 4 and 2 on the cycle launched at a rising ripple edge). `make ripple` runs that pair alone. Other targets:
 `make cost-map` (points and CPU a simulated ns with blocks removed), `make pi-mismatch` (the interpolator with three
 fixed-seed mismatch draws), `python3 benches/pi_quick.py NAME [--seed N]` (the interpolator alone
 behind ideal taps, a sizing bench, not a signoff figure), `make dll-off` (the DLL's supply current with EN low), `make netlist` (xschem leaf cells),
-`make cosim` (the controller's Verilator library for d_cosim), `make ripple-phase` (the C-D shift against the ripple's phase), `make ctrl-spice` (spice/ctrl.spice from the RTL),
+`make cosim` (the controller's Verilator library for d_cosim), `make ripple-phase` (the C-D shift against the ripple's phase), `signoff sim signoff/sertel.toml vreg_ripple --corner tt` (VREG under the ripple over a line edge's flight), `make ctrl-spice` (spice/ctrl.spice from the RTL),
 `make dll`, `make dll-cell`, `make dll-corners`, `make alpha-corners`, `make ctrl-check`, `make flow`,
 `make rtl-bad`, `make review` (doc/design_review.rst from docs/review.md), `make devices` (device count of the whole-sensor netlist), and the block sweeps listed in mk/*.mk.
 `make layout` (build/layout/core.gds from layout/core.tcl and layout/fix_res.py), `make layout-png`

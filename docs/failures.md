@@ -479,6 +479,47 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
 7. **Start-up 0.299 us at tt (budget 0.3 us): no margin.** vreg_start bench, tt, tap 8. The other corners were not
    run in this cut.
 
+#### Regulator, third cut (the ripple row)
+
+8. **A code moved 3 LSB under the supply ripple (extracted core, tt).** The ripple bench (benches/ripple.py, hand
+   run on 8c228f0 at tt, 29.4 C, M = 8, extracted core) gave the clean code 294; under the 40 mV square the
+   decisions of weight 8, 4 and 2, each read on the cycle launched at a rising ripple edge, saw C - D move by -2.54,
+   -2.53 and -2.53 LSB (about -49.5 ps), and the restarted conversions gave 294, 291 and 292: 3 LSB against the
+   row's 2. The sensor bench had passed the row, since it put only the last decision (weight 1) on that cycle
+   (Whole sensor 23). Cause: the regulator's answer to
+   a supply step. The pass gate X reaches a VDD step only through RZ, so it lags VDD by RZ times X's capacitance to
+   nets that do not follow VDD, and the pass device's output conductance adds its own current; both charge VREG
+   before the loop answers. The drawn channel ran X's metal4 track beside XS and VBNC over the regulator's whole
+   width: 54.3 fF from X to quiet nets on the extraction (21.4 to XS, 22.0 to VBNC, 7.7 to VSS) against about 13 fF
+   in the schematic, four times the lag's charge. The vreg_ripple bench (schematic leaf, tt, on c7745f0's regulator)
+   puts VREG, averaged over the 1-8 ns that an edge launched on the rising ripple edge spends in the line, 4.03 mV
+   high (35 ps at 8.7 ps a mV). Fix: X's track between VDD and Z, every channel track cut to its own span and the
+   pass gate's devices placed first, so X sees 5.8 fF of quiet nets (extracted); 231 fingers of NMOS gate
+   capacitance (10u/4u, about 115 pF) under the cmim row beside COUT's 15 pF; the input pair at 6u/0.5u on a 27 uA
+   tail for more gain at the gate above the lead-lag zero; RZ 60u; a 45 uA minimum load (RL 8u), which holds the
+   idle line's phase margin against the larger capacitance. vreg_ripple after (schematic leaf): 1.09 mV at tt (the
+   worst window, 10 ns after the rising edge), 0.91 (ff), 1.86 (ss), 2.02 (sf), 0.72 (fs); vreg bench: phase margin
+   61.0 deg worst (sf, idle line), loop gain 53.9 dB at ss; vreg_line: 0.34 mV (ss), 0.57 (tt), 1.56 (ff, against
+   1.29 before). @@NEW@@
+9. **Four CC units slowed the start threefold.** A first cut of the fix with CC at 4 x 42u x 42u (10.6 pF, the zero
+   near 0.6 MHz) and 363 fingers was stable on the schematic (61-72 deg) but took 0.81 us to settle at tt and over
+   1.3 us at ss (scratch runs of the vreg leaf alone, heavy load): the gain stage slews Z through CC with its 27 uA.
+   Fix: CC stays one 42u x 42u unit, and the 45 uA minimum load keeps the idle line's margin instead.
+10. **What did not help (scratch runs of the vreg leaf alone, tt).** A capacitor from X straight to VDD: the charge
+   that reaches X through RZ is RZ times its quiet capacitance times the step, whatever X's capacitance to VDD. A
+   longer pass device (104u/0.26u): its output conductance fell from 0.33 to 0.19 mS, but its gate grew fourfold,
+   so the lag and the gate's pole grew with it. More output capacitance alone (60 pF of cmim): the spike fell, but
+   the plateau after it, set by the gain at the gate above the lead-lag zero, did not.
+11. **The gate capacitor's 231 fingers stopped CI.** On 19ea1c0 MCAP was drawn as 21 columns of eleven 10u/4u
+   fingers; Magic extracts each finger as a device, so the extracted core held 453 MOSFETs against 209 in the
+   schematic, and the core bench's first run at each corner took over 17 minutes (about 5 before). core.toml's spec
+   timed out at the bench's 30 minutes at tt, ss and ff (CI on 19ea1c0 failed; the same in a clean clone by hand),
+   and every whole-sensor run paid for the 231 devices too. Fix: each column is one kit device of two 48u/4.6u
+   fingers in the same footprint (9,274 um2 of gate against 9,240), so the extraction holds 42 of them; DRC 0, LVS
+   matched, the vreg bench unchanged to 0.1 deg. 150 ns of the core bench's deck at tt now cost 199 s of analysis
+   against 350 s with the 231 fingers and 172 s with none (scratch runs, same load); the 30 C run still took 19
+   minutes with eleven simulations on the 8 cores, so core.toml gives the bench 60 minutes.
+
 ### Layout (first cut, layout/core.tcl)
 
 Checked with `make layout-part` (since replaced by `make layout-check`) (signoff's KLayout deck and netgen on the drawn part, against spice/core.spice less
@@ -816,3 +857,14 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     sensor bench exited at once at tt, ss and ff with KeyError 'leaf', since the core bench's deck had learnt to
     include the tg leaf for the flat extracted core and the sensor bench's prediction did not give it. Fix:
     `core.leaf_include` serves both benches, and a test gives the prediction a netlist with and without tg.
+23. **The sensor bench passed the ripple row on a design that misses it.** The bench switched the ripple on after
+    the first code and timed it so that only the next code's last decision (weight 1) read the cycle launched at a
+    rising ripple edge; such a decision moves a code by 1 LSB at most, and the decisions of weight 2, 4 and 8 never
+    met that cycle. The ripple_phase bench that chose the phase ran the DLL open loop on the schematic core. Fix: the
+    ripple bench (benches/ripple.py, run by the sensor bench at tt and alone by `make ripple`): the square runs from
+    power-up, and after LOCKED three LOAD restarts put the decisions of weight 8, 4 and 2 in turn on that cycle, at
+    29.4 C, where the sensing edge lies just over 2 LSB above the trial of weight 4; it prints the largest code move
+    and the largest C - D move at those decisions against a clean run at the same trial (row ripple_edge of
+    signoff/sertel.toml). On 8c228f0 it gave 3 LSB and 2.54 LSB (Core, Regulator third cut, 8). Cost: the run of
+    restarts 1.601 us simulated in 191.5 CPU-min, the clean run 0.861 us in 98.2, with up to nine simulations on the
+    8 cores.

@@ -1,6 +1,6 @@
 # SERTEL review table
 
-Each finding of the SERTEL design review (R1-R25) and of the second review of the plan, the bench or test that
+Each finding of the SERTEL design review (R1-R25), of the second review of the plan and of the landings, the bench or test that
 shows it handled, and its state: **shown** (the named run shows the fix working, figure quoted), **built** (the
 fix is in the circuit, logic or bench; the showing run is partial or missing), **open** (the fix is missing or the
 run shows it short; the row, if any, is on signoff/pending). Figures are schematic simulations in ngspice 45 with
@@ -21,8 +21,8 @@ table by doc/review_rst.py (`make review`).
 |  R5 alpha budget | major | long-NMOS sensing cell (R16) with the PMOS at 8u, where the NMOS's and PMOS's bends of the law cancel best; alpha one constant at tt, fitted on codes (core delay plus the C path's offset at code 0) and anchored at the trim point, committed in model/alpha.json by model/fit_alpha.py (`make alpha-json`) | `make alpha-corners` (core bench, five corners, hand runs on 38bb1af, PMOS 8u): path alpha (least squares) 0.801 (sf) to 0.843 (fs), spread ±2.52% against ±3%; `make alpha-json`: alpha 0.82435, the law's bend leaving 1.48 C at the ends at tt (1.99 C with PMOS 4u) | spread shown on the core's schematic; the bend is not in the architecture's error table (design failures, Whole sensor 5); the model's error row is not built ; in the whole sensor (e1a25b7, hand runs) the committed alpha reads 88.72 C at tt, 90.05 C at ss and 85.94 C at ff for 85 C (docs/failures.md, Whole sensor 19) |
 | R6 interpolator INL | major | long-enable units as current sources, 432 fF on the summing node, shapers biased from the DLL's mirror; since R25 ten segments of those units' devices with kit m (seven of weight 4 above 1, 1 and 2); since e1a25b7 input PMOS of 1.0u/0.22u against the units' threshold spread, shaper bias 20u/9.5u for the heavier ramps, pi_rep following | pi bench (benches/pi.sp) behind the locked DLL of 156711e at tt, hand runs, schematic: on e1a25b7's interpolator (before it was committed) nominal (`make pi`) INL 0.398 LSB, DNL 0.104 LSB, monotonic, pi 134 uW; three fixed-seed mismatch draws (`make pi-mismatch`) INL 0.544, 0.555, 0.537 LSB, DNL 0.146, 0.152, 0.270 LSB, monotonic; on 511d01a with minimum inputs: nominal INL 0.306, DNL 0.158; draws INL 0.837, 0.636, 1.256, DNL 0.724, 0.726, 1.208 LSB | open: INL 0.40-0.56 LSB against 0.25 (a bow: each ramp arrives later the more units are enabled on it, docs/failures.md), DNL 0.270 on the third draw, pi 134 uW against 120; ss and ff not run |
 | R7 noiseless codes average nothing | major | 2-bit dither: two NMOS gate loads on obuf's output, switched by DTHB0/DTHB1 through the C path's kit buffers; the controller steps it every 4 codes at trim and in use | dither bench (benches/dither.sp) behind the DLL of 38bb1af at tt, hand run (`make dither` on 38bb1af), schematic: steps 0.243, 0.488, 0.726 LSB against 1/4, 1/2, 3/4 (worst 0.024 LSB off), cpath 146.5 uW; ctrl bench checks the sequence | shown at tt; ss and ff not run |
-| R8 DC supply budget | major | folded-cascode gain stage, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs, heavy/light line load: ss 0.52/0.16 mV, tt 0.65/0.27 mV, ff 1.29/0.82 mV; loop gain 50.3 dB at ss -20 C | open: above 0.5 mV at ff, tt and (by 0.02 mV) ss; the gain stage's bias follows VDD |
-| R9 ripple budget | major | pass gate referenced to VDD through the compensation; DLL filter split between VSS and VDD | vreg_step hand run at tt: 4.39 mV peak, 1.27 mV at 40 ns, against 0.6 mV; ripple_phase bench (`make ripple-phase` on e1a25b7, tt 30 C, C and D paths open loop on one rail with the 40 mV square, schematic): the core's part -43 to +41 ps, the DLL's TAP8 -20 to +24 ps, the other gates of C against D -7.0 to +7.7 ps, in sum at most -27.7 ps (-1.42 LSB) | open: the three block budgets missed (the parts cancel in part); the row's open-loop sum leaves 0.58 LSB |
+| R8 DC supply budget | major | folded-cascode gain stage on a 27 uA tail, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs on 19ea1c0, heavy/light line load, schematic: ss 0.34/0.11 mV, tt 0.57/0.24 mV, ff 1.56/0.68 mV; loop gain 53.9 dB at ss -20 C (vreg bench) | open: above 0.5 mV at ff and tt; the gain stage's bias follows VDD |
+| R9 ripple budget | major | pass gate referenced to VDD through the compensation, its gate track drawn between VDD-following nets (5.8 fF to quiet nets, extracted), 115 pF of NMOS gate capacitance on VREG beside COUT; DLL filter split between VSS and VDD | vreg_ripple bench (schematic leaf, VREG under the 40 mV square averaged over an edge's flight): 1.09 mV at tt, 0.91 (ff), 1.86 (ss), 2.02 (sf), 0.72 (fs) on 19ea1c0, 4.03 mV at tt on c7745f0; ripple_phase bench (`make ripple-phase` on e1a25b7, tt 30 C, open loop, schematic): the core's part -43 to +41 ps, the DLL's TAP8 -20 to +24 ps, the other gates of C against D -7.0 to +7.7 ps | open: the block budgets of 0.6 mV are missed; the whole sensor's ripple row is R21's |
 | R10 model follows the controller | major | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
 |  R11 rows' whole-sensor runs don't fit CI | major | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): at tt the measure runs 1.081 and 1.261 us in 64.8 and 90.2 CPU-min, the trim run with its ripple code 1.401 us in 93.8 CPU-min, nine runs sharing the 8 cores; ss and ff runs 0.91-1.48 us, 74-124 min of wall time | open (see R17): the sensor bench is cut at 10 minutes in CI |
 |  R12 the trim wraps a period | fatal | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners; `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): the whole sensor's trim kept M = 8 (tt), 7 (ss) and 10 (ff), the taps that the core alone predicted | shown at tt, ss and ff |
@@ -34,7 +34,7 @@ table by doc/review_rst.py (`make review`).
 | R18 selects at the clean supply | major | the interpolator makes each segment's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice, 10 segments since R25); the dither lines through the C path's kit buffers; since R23 the tapmux and core selects too; no bridge on a complement or on an output that no block reads (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run in CI (open) |
 | R19 the DLL cell's matching and timing share a device | major | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
 | R20 ngspice crashes at start on some decks | major | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
-|  R21 the ripple row taken at one phase | major | the ripple_phase bench (benches/ripple_phase.sp, benches/ripple_phase.py) gives the C-D shift against the phase of the launching clock edge after a rising ripple edge; the sensor bench starts the ripple so that the last decision of the trim run's second code leaves at the worst phase (0 ns) and the cold run's at 20 ns, and prints both phases as measured (benches/sensor.py, benches/sertel_run.py) | `make ripple-phase` on e1a25b7 (tt, open loop, schematic): -1.42 LSB at 0 ns, -0.56 at 10, -0.53 at 20, +1.18 at 40 ns; `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): trim run 280 then 280 under the ripple, its last decision launched on a rising ripple edge (0 ns), cold run 243 then 243 at 20 ns; tests/test_sertel_run.py (phase known answers, an edge on the launching edge reads 0, a ripple before the first code and a missing ripple fail) | shown at tt (0 LSB at the worst phase and 20 ns from it); R9's block budgets stay open; not in CI |
+|  R21 the ripple row taken at one phase | major | the ripple bench (benches/ripple.py, in `make sensor` at tt and `make ripple`): the square from power-up, and three LOAD restarts that put the decisions of weight 8, 4 and 2 each on the cycle launched at a rising ripple edge, at 29.4 C, against a clean run; it also prints the largest C - D move over all 27 decisions and its phase | `make ripple` on 8c228f0 (hand run, extracted core): codes 294, 291, 292 against 294, C - D moves -2.54, -2.53, -2.53 LSB; tests/test_ripple.py (known answers, worst in either order, a read off the rising edge, a missing restart and a short run fail) | open: the row fails on 8c228f0 (3 LSB); the regulator's repair (19ea1c0) not yet shown on the whole sensor; not in CI |
 | R22 EN low does not switch the sensor off | major | clkin's input gate is a kit nand2 on CLK and VREG_EN, so both stages stop alike (spice/clkin.spice); with VREG_EN low rdll clears its start count, flags and gear, parks VCTRL and VPB at VSS and cuts the pump's bias header (cells/cp.sch, spice/rdll.spice), so nothing in rdll has a DC path; the controller keeps DLL_RST low and the selects at rest while EN is low | dll_off deck (benches/dll_off.sp, `make dll-off`: rdll with its loads and clkin, the clock running at clkin's input, EN low, average over 0.4-0.5 us, on 511d01a, schematic): 26.1 nA (rdll) and -13.0 nA (clkin, clock coupling), 15.8 nW, at tt 30 C; 120 nA and 6.8 nA, 152 nW, at tt 85 C; `make sensor` at tt on 511d01a (schematic): VCTRL at 27-31 mV before EN, the reset then sets it to 0.66-0.68 V | shown for rdll and clkin; the whole sensor's current with EN low is not taken |
 | R23 selects at a fixed level when the supply moves | major | every select that gates a signal path enters through two kit inverters on VDD in its own block: tapmux (SE0-8, SO0-7), the core's mux (MS6-11), the interpolator (W0-9, as R18); the controller's bridges carry only true selects (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py (the bridged list), tests/test_core_measure.py (the core takes no complements); core bench at tt with the select gates (core.toml's core bench at tt on 511d01a, schematic): delays 4.7787, 5.5226, 6.3598 ns at -20, 30, 85 C against 4.7782, 5.5223, 6.3598 before, 1.313 C/LSB | built; the supply and ripple rows that show it need whole-sensor runs at ss, ff and tt |
 |  R24 long supply runs and a missed tap prediction | minor | a supply run takes its first code, moves the supply (20 ns), waits 150 ns and pulses LOAD with the same M_IN, which restarts the conversion at the new supply: two codes, none wasted; the run fails unless VREG moved less than 0.1 mV between the restart and that code; the measure runs start at both candidate taps where the core's delay at the predicted tap or the next lies within 2 LSB of the trim's threshold, the C path's offset at code 0 included (benches/sensor.py, benches/sertel_run.py) | tests/test_sertel_run.py (the restart's LOAD pulse, the restarted code, VREG not settled fails), tests/test_sensor_predict.py (the offset and both candidates); `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): at ss the measure runs started at taps 6 and 7 and those at 6 were stopped when the trim chose 7; at ss and ff the bench refused the restarted codes, VREG still moving 0.29-1.07 mV 150 ns after the supply's move (docs/failures.md, Whole sensor 18) | built; the supply code is not taken at ss or ff (the regulator's settling): open |
@@ -45,3 +45,9 @@ table by doc/review_rst.py (`make review`).
 | case | severity | fix | shown by | state |
 |---|---|---|---|---|
 | 1. EN low erased the stored trim, so a sensor switched off between readings lost M and N_C | fatal | only RST_N clears M and NC; EN low resets the search, the lock and the sums; LOAD is taken with EN low or high; M_IN outside the trim bracket is refused (rtl/README.md) | ctrl bench: EN off-on case after a LOAD and after a trim, 0 failures | shown |
+
+## Findings of the landings
+
+| finding | severity | fix in the design | shown by | state |
+|---|---|---|---|---|
+| The ripple row missed: a VDD step reached VREG before the regulator answered, and the sensor bench never put a decision of weight 2-8 on a ripple edge | major | ripple bench restarts; regulator gate shielded, gate capacitance | benches/ripple.py | open |
