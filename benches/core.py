@@ -6,7 +6,7 @@ CKC to COUT lies below 60% of the 10 ns clock period at 30 C, with the corner's 
 only the taps that the trim can reach (its ports MSk/MSBk name them; the bench reads them from the `.subckt core`
 line of the netlist). The bench finds the trim's tap from one 30 C run (the regulator settles on the first muxed tap
 for 700 ns, then the mux steps through every further muxed tap, two periods each), then runs that tap at -20 and
-85 C, and prints
+85 C side by side, and prints
 
     tapK_30_ns                    CKC rising to COUT rising at every muxed tap K at 30 C (the trim's bounded search
                                   must find each of them within T/2 = 5 ns of the 6 ns reference)
@@ -23,8 +23,8 @@ Each deck includes $SIGNOFF_HEADER (models, corner, supply) and $SIGNOFF_NETLIST
 runs in $SIGNOFF_DIR, and only the bench's own nodes (CKC, COUT, VREG) are read, so that the same deck serves the
 extracted core. Before it measures, each run checks that the regulator has settled (over the last eight
 edges before the scan, the mean delay of the last four agrees with that of the four before within 1 ps), and fails otherwise; a failed simulation also exits non-zero. Each run
-is about 0.7-0.8 us of simulated time (the 30 C run on the extraction: 19 minutes at tt beside eleven other
-simulations on 8 cores). Run by signoff as a command bench
+is about 0.7-0.8 us of simulated time (on the extraction 13-16 minutes a run in CI on a62cd17, where the three
+ran in turn). Run by signoff as a command bench
 (cell core); by hand: `python3 benches/core.py --help`.
 The stimulus follows the line's input stage: a pulse source with 60 ps edges through 50 Ohm and two sg13g2_inv_2
 inverters; VREF is 1.00 V through 10 kOhm; EN and the one-hot selects come from ideal logic levels (bridges);
@@ -34,6 +34,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 PERIOD = 10e-9                 # bench clock, 100 MHz
 TRIM_LIMIT = 0.6 * PERIOD      # the trim keeps the last tap below 60% of the period
@@ -333,8 +334,11 @@ def main(argv):
     tap = choose_tap(known, last=env["muxed"][-1])
     print(f"tap_window_ns = {tap_window(known) * 1e9:.5f}")
     delays = {30.0: known[tap]}
-    for t in (-20.0, 85.0):
-        delays[t] = simulate(env, [tap], t, f"{t:g}".replace("-", "m"))[0][tap]
+    # -20 and 85 C side by side: two decks that share nothing, each on its own thread of ngspice
+    with ThreadPoolExecutor(2) as pool:
+        runs = {t: pool.submit(simulate, env, [tap], t, f"{t:g}".replace("-", "m")) for t in (-20.0, 85.0)}
+    for t, run in runs.items():
+        delays[t] = run.result()[0][tap]
     print(f"tap = {tap}")
     print(f"delay_m20_ns = {delays[-20.0] * 1e9:.5f}")
     print(f"delay_30_ns = {delays[30.0] * 1e9:.5f}")
