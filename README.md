@@ -68,14 +68,14 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | power ≤ 1.2 mW | 0.995 mW at tt, 30 C, supply power from LOCKED to the first code; with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` on 19ea1c0, hand run, extracted core; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff (and the bench on e1a25b7 took no supply code at ss and ff, since VREG still moved 0.29-1.07 mV during the conversion restarted 150 ns after the supply's move); ripple: a single code moves by more than 2 LSB when the decision of weight 4 reads a cycle launched on a rising ripple edge: on 8c228f0 the codes 294, 291 and 292 against 294 (3 LSB) and C - D moves of -2.54, -2.53 and -2.53 LSB at the decisions of weight 8, 4 and 2; with the regulator of 19ea1c0 the whole sensor's ripple run has not finished; that regulator's leaf holds VREG within 1.09 mV at tt under the square over an edge's flight (vreg_ripple, 4.03 mV before) | dc_supply: the same bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic); ripple: `make ripple` on 8c228f0 (hand run, extracted core); vreg_ripple bench (`signoff sim signoff/sertel.toml vreg_ripple --corner tt`, schematic leaf) on 19ea1c0 and c7745f0 | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff; ripple fails (8c228f0), the repair not yet shown on the whole sensor |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
-| vreg_stability ≥ 45° | 63.0° (tt), 64.1° (ss), 63.8° (ff), 61.0° (sf), 65.2° (fs), the worse of the idle and running line; loop gain 53.9 dB at ss | vreg bench, hand runs on 19ea1c0, schematic | met |
-| core_resolution ≤ 1.5 C/LSB | extracted: 1.2158-1.3607 C/LSB over tt, ss and ff (worst ss) in CI; at tt 1.260 (tap 8: 5.786 ns at 30 C, 5.011 ns at -20 C, 6.651 ns at 85 C) against the schematic with 6090b6f's wire-load estimates, same bench: 1.312, tap 8 at 5.520, 4.776, 6.355 ns | core bench (core.toml) on the extraction: CI on fb6f9ba, and a hand run on 4d52354 at tt beside the schematic | met on the extracted core |
-| core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (263 devices and 13 ports; the row's end dummies dropped as shorted), 4,194 fF of extracted wiring (most of it the regulator's gate capacitor and its plates between VREG, VSS and VDD), 78,762 um2; the extraction holds 264 MOSFETs, 42 of them the gate capacitor's fingers | `make layout-check`, `signoff run signoff/core.toml --only pex` and `signoff extract signoff/core.toml core`, hand runs on the layout that draws the gate capacitor as 21 two-finger devices | met |
+| vreg_stability ≥ 45° | 63.0° (tt), 64.1° (ss), 63.8° (ff), 61.0° (sf), 65.2° (fs), the worse of the idle and running line; loop gain 53.9 dB at ss; CI: 60.96° worst | vreg bench, hand runs on 19ea1c0 and again on a62cd17 (the same to 0.01°), CI on a62cd17, schematic | met |
+| core_resolution ≤ 1.5 C/LSB | extracted: 1.2598 (tt, tap 8: 5.794 ns at 30 C, 5.019 ns at -20 C, 6.660 ns at 85 C), 1.3598 (ss, tap 6), 1.2195 C/LSB (ff, tap 10) | core bench (core.toml) on the extraction, CI on a62cd17 | met on the extracted core |
+| core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (263 devices and 13 ports; the row's end dummies dropped as shorted), 4,194 fF of extracted wiring (most of it the regulator's gate capacitor and its plates between VREG, VSS and VDD), 78,762 um2; the extraction holds 264 MOSFETs, 42 of them the gate capacitor's fingers | `make layout-check`, `signoff run signoff/core.toml --only pex` and `signoff extract signoff/core.toml core`, hand runs and CI on a62cd17 | met |
 | error, model_agrees | — | model | open: the model is not built |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | ctrl bench (Icarus), logic, CI on 511d01a | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.75 ns setup (slow), +0.096 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 511d01a | met |
 
-CI: `.ci/run` on a clean clone of fb6f9ba, with an empty HOME and a copy of shared/ beside the clone, passed in 3,769 s (seven block runs shared the machine for its first 8 minutes, a sensor bench check its last 25). sertel.toml: SIGNOFF OPEN, lock passed, 7 of 16 spec items passed in 2,480 s (dll_lock 3.0-11.7 ps at the ten points, vreg_stability 57.1° worst, the five logic rows), faults vreg_cc_node and ctrl_floor caught; the sensor bench stopped at its tap prediction with the extracted core (KeyError, docs/failures.md, Whole sensor 22), mended in c3cdfc4, whose sensor bench was started by hand at tt on the extracted core (prediction M = 8, its three runs started; not rerun in CI). core.toml: SIGNOFF PASS in 1,219 s of spec: DRC 0 violations, LVS 262 devices and 13 ports matched, 1,397 fF of extracted wiring, core_resolution 1.2158-1.3607 C/LSB on the extracted core. Earlier: `.ci/run` on a clean clone of 6a4e153 passed in 2,046 s on an otherwise idle machine. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of a62cd17, with an empty HOME and shared/ beside the clone, passed in 7,444 s (the ripple bench's run of restarts shared the machine throughout, and the ss and ff sensor benches at the lowest priority for its first 80 minutes). sertel.toml: SIGNOFF OPEN, lock passed, 7 of 17 spec items passed in 4,634 s (dll_lock 11.7 ps worst at the ten points, vreg_stability 60.96° worst, the five logic rows), faults vreg_cc_node and ctrl_floor caught; the sensor bench was cut at its 10 minutes at every corner, in the core's tap prediction. core.toml: SIGNOFF PASS in 2,722 s of spec: DRC 0 violations, LVS 263 devices and 13 ports matched, 4,194 fF of extracted wiring, core_resolution 1.2195-1.3598 C/LSB on the extracted core. cc3b0ab then runs the core bench's -20 and 85 C runs side by side: `signoff run signoff/core.toml` on a clean clone of it (after `make netlist cosim layout` and the project's tests, 183 passed) gave SIGNOFF PASS with the same figures in 1,933 s of spec; the whole of `.ci/run` was not run again on it. The CI run on 19ea1c0 failed: its core bench timed out (docs/failures.md, Core, Regulator third cut, 11). Earlier: fb6f9ba passed in 3,769 s, 6a4e153 in 2,046 s on an otherwise idle machine. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17, R25)
 
@@ -106,10 +106,10 @@ integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (
 
 | quantity | value | how it was measured |
 |---|---|---|
-| whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads | `make devices` (benches/devices.py) on 19ea1c0 |
-| one whole-sensor run | tt: trim run with its ripple code 1.401 us simulated, 93.8 CPU-min; cold run with its ripple code 1.261 us, 90.2 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count, with 10 other simulations on the 8 cores, so above an idle machine's); 118-143 accepted points a ns, 31-32% rejected. ss and ff (runs to the supply row's restarted code): 0.91-1.48 us simulated, 74-124 min of wall time each (CPU not printed, since the bench stopped at the supply row's check) | `make sensor` and the same bench at ss and ff on a clean clone of e1a25b7, all nine runs at once (the bench's own printout from ngspice's rusage) |
+| whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; with the core's extraction in place of its schematic (264 MOSFETs, 42 of them the regulator's gate capacitor's fingers) a whole-sensor run simulates 1,049 | `make devices` (benches/devices.py) on 19ea1c0 |
+| one whole-sensor run | tt on 19ea1c0's extracted core (its gate capacitor drawn as 231 devices, 453 MOSFETs in the core): trim run 1.161 us simulated in 175.6 min of wall time, cold run 1.011 us in 163.7, hot run 1.051 us in 142.6, the ripple bench's clean run 0.901 us in 132.0 (ngspice's elapsed time, five runs at once with the ss bench's and other simulations, 10-12 on the 8 cores, so not CPU minutes); 115-138 accepted points a ns, 31-32% rejected; the core's tap prediction 26 min. On e1a25b7 (schematic): trim run with its ripple code 1.401 us, 93.8 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count with 10 other simulations) | `make sensor` on 19ea1c0 (hand run; the bench's process ended with the session, so its figures were taken from the finished runs' logs and raw files with the bench's own measure); `make sensor` on a clean clone of e1a25b7 |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
-| CI's total | 3,769 s (63 min) for `.ci/run` on a clean clone of fb6f9ba (sertel.toml's spec 2,480 s with the dll bench's ten runs at trtol 1 and the sensor bench stopped at once; core.toml's spec 1,219 s on the extracted core); 2,046 s on a clean clone of 6a4e153 on an idle machine; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line |
+| CI's total | 7,444 s (124 min) for `.ci/run` on a clean clone of a62cd17 (sertel.toml's spec 4,634 s, with the dll bench's ten runs and the sensor bench cut at 10 minutes at five corners; core.toml's spec 2,722 s, the core bench's three runs of 13-16 min each in turn on the extracted core, 1,933 s on cc3b0ab with the -20 and 85 C runs side by side), with one whole-sensor run beside it; 3,769 s on fb6f9ba, 2,046 s on 6a4e153 on an idle machine; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line and signoff's report |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
 cut) are not met, so CI gives the sensor bench 10 minutes and its rows stand on signoff/pending. A run costs about

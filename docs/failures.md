@@ -517,8 +517,9 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
    and every whole-sensor run paid for the 231 devices too. Fix: each column is one kit device of two 48u/4.6u
    fingers in the same footprint (9,274 um2 of gate against 9,240), so the extraction holds 42 of them; DRC 0, LVS
    matched, the vreg bench unchanged to 0.1 deg. 150 ns of the core bench's deck at tt now cost 199 s of analysis
-   against 350 s with the 231 fingers and 172 s with none (scratch runs, same load); the 30 C run still took 19
-   minutes with eleven simulations on the 8 cores, so core.toml gives the bench 60 minutes.
+   against 350 s with the 231 fingers and 172 s with none (scratch runs, same load). In CI on a62cd17 each of the
+   bench's three runs still took 13-16 minutes (2,722 s of spec) and the whole of CI 7,444 s, against the machine's
+   120 minutes; core.toml gives the bench 60 minutes, and the -20 and 85 C runs go side by side (cc3b0ab).
 
 ### Layout (first cut, layout/core.tcl)
 

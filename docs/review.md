@@ -24,13 +24,13 @@ table by doc/review_rst.py (`make review`).
 | R8 DC supply budget | major | folded-cascode gain stage on a 27 uA tail, PMOS pass 52u/0.13u (cells/vreg.sch) | vreg_line hand runs on 19ea1c0, heavy/light line load, schematic: ss 0.34/0.11 mV, tt 0.57/0.24 mV, ff 1.56/0.68 mV; loop gain 53.9 dB at ss -20 C (vreg bench) | open: above 0.5 mV at ff and tt; the gain stage's bias follows VDD |
 | R9 ripple budget | major | pass gate referenced to VDD through the compensation, its gate track drawn between VDD-following nets (5.8 fF to quiet nets, extracted), 115 pF of NMOS gate capacitance on VREG beside COUT; DLL filter split between VSS and VDD | vreg_ripple bench (schematic leaf, VREG under the 40 mV square averaged over an edge's flight): 1.09 mV at tt, 0.91 (ff), 1.86 (ss), 2.02 (sf), 0.72 (fs) on 19ea1c0, 4.03 mV at tt on c7745f0; ripple_phase bench (`make ripple-phase` on e1a25b7, tt 30 C, open loop, schematic): the core's part -43 to +41 ps, the DLL's TAP8 -20 to +24 ps, the other gates of C against D -7.0 to +7.7 ps | open: the block budgets of 0.6 mV are missed; the whole sensor's ripple row is R21's |
 | R10 model follows the controller | major | the controller's rules are written for it (rtl/README.md, with the trim bracket [6, 11]) | — | open: the model is not built |
-|  R11 rows' whole-sensor runs don't fit CI | major | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): at tt the measure runs 1.081 and 1.261 us in 64.8 and 90.2 CPU-min, the trim run with its ripple code 1.401 us in 93.8 CPU-min, nine runs sharing the 8 cores; ss and ff runs 0.91-1.48 us, 74-124 min of wall time | open (see R17): the sensor bench is cut at 10 minutes in CI |
+|  R11 rows' whole-sensor runs don't fit CI | major | single codes; runs stop at their first code; measure runs start with the trim's predicted tap | README, "Simulation speed": `make sensor` on 19ea1c0 (hand run, extracted core, 453 MOSFETs in it): at tt runs of 0.90-1.16 us in 132-176 min of wall time with 10-12 simulations on the 8 cores; on e1a25b7 (schematic) the measure runs 64.8 and 90.2 CPU-min; the extracted core now holds 264 MOSFETs | open (see R17): the sensor bench is cut at 10 minutes in CI |
 |  R12 the trim wraps a period | fatal | the trim bisects only [M_LO, M_HI] = [6, 11], the taps that the core bench puts within T/2 of the reference at every corner (largest distance 2.61 ns, ss tap 11), first trial 8; M_IN outside it refused (rtl/sertel_ctrl.sv, one parameter pair; spice/ctrl.spice generated from it) | ctrl bench `+wrap` (0.92 ns cell: every trial within T/2, the trim fails safely with M = 0; with [1, 24] forced it lands on tap 16 and the bench fails, tests/test_ctrl_trim_wrap.py); core bench trimmed taps 7-10 over five corners; `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): the whole sensor's trim kept M = 8 (tt), 7 (ss) and 10 (ff), the taps that the core alone predicted | shown at tt, ss and ff |
 | R13 code zero is not the line's zero | major | rcell (spice/rcell.spice): the DLL's dcell on VCTRL/VPB ahead of the core, its OUT loaded as XL0's; alpha fitted on codes: the core bench's delay at the trimmed tap plus the paths bench's offset at code 0, at -20, 30 and 85 C (model/fit_alpha.py) | paths bench on the sensor's own blocks (clkin with its replica output, rdll, tapmux, pi, rcell, core at tap 8, cpath; no stand-in), tt, hand runs (`make alpha-json`'s paths runs on 38bb1af, PMOS-8u core, the earlier FINE pump): offset at code 0 18.0, 15.6, 15.6 ps (0.92, 0.80, 0.80 LSB) at -20, 30, 85 C | shown at tt with the 32-unit interpolator; not run again with the segmented one (511d01a), and model/alpha.json's offsets come from those runs; ss and ff not run |
 | R14 DLL_RST does not reach minimum delay at ss | fatal | reset diode of the cells' length fed through a 1.2 kOhm rppd while RST is high (cells/cp.sch); the dll bench starts from a supply ramp and EN, with VCTRL parked at VSS while EN was low (R22), and measures the line as 16 tap spacings | dll bench hand runs (`make dll-corners` on 511d01a, schematic): reset delay 6.86 ns (ss -20 C), 7.61 ns (ss 85 C), 4.36/5.16 (ff), 5.37/6.12 (tt), 5.86/6.56 (sf), 4.94/5.75 (fs) at -20/85 C | shown: below 8 ns at ss at both temperatures, below T everywhere |
 | R15 M_IN never loaded | fatal | the deck's LOAD is high 38-52 ns (taken at the 40 ns edge, the controller acting from the third edge after RST_N), EN at 60 ns; a measure run fails unless M reads M_IN at EN (benches/sertel_run.py) | ctrl bench, every seed: M = M_IN after 40 ns, M = 0 for the old 8.1-12 ns LOAD; tests/test_ctrl_cosim_r15.py through ngspice's d_cosim: M = 7 at 45 ns, 0 at 35 ns; `make sensor` at tt: both measure runs read M = 8 back at EN and converted (241 at -20 C, 323 at 85 C) | shown |
 | R16 the sensing law too flat | major | two equal inverters, NMOS 2u/1.5u, PMOS 8u/0.13u (4u bent the law twice as much, design failures, Whole sensor 5), cmim 2u x 2u; tap buffer 2u/1u; mux on taps 6-11 only; lvl_up 2u/1u on VREG then 4u/2u on VDD; the edge stops after cell 12 (cells 13-24 hold still) | core bench hand runs (`make alpha-corners` on 38bb1af, PMOS 8u): 1.312 (tt), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB; slopes 14.5-16.4 ps/C; core 255-358 uW; trimmed taps 7-10 | shown on the core's schematic (core_resolution met at tt, ss, ff); the core's 358 uW at ff is over the line's 300 uW column |
-|  R17 a whole-sensor run costs an hour | major | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE; since R25 fewer devices and 3-cycle decisions | cost map (`make cost-map`, tt, schematic; README, "Simulation speed"): 4.18 CPU-s a simulated ns with 1,278 MOSFETs on 4c1354d, 3.46 with 1,007 on 511d01a (the machine busier); KLU 5% faster over 0-40 ns (earlier hand runs); lock 46-72 cycles after DLL_RST (dll bench, `make dll-corners` on 511d01a) | open: a measure run 65-90 CPU-min against 45 (R25); lock above 60 cycles at five points; no whole-sensor run fits CI |
+|  R17 a whole-sensor run costs an hour | major | `.options klu`; runs from EN to the first code; three runs at once; win at TAP9 and the early detector for a short COARSE; since R25 fewer devices and 3-cycle decisions | cost map (`make cost-map`, tt, schematic; README, "Simulation speed"): 4.18 CPU-s a simulated ns with 1,278 MOSFETs on 4c1354d, 3.46 with 1,007 on 511d01a (the machine busier); KLU 5% faster over 0-40 ns (earlier hand runs); lock 46-72 cycles after DLL_RST (dll bench, `make dll-corners` on 511d01a) | open: a measure run 65-90 CPU-min against 45 on e1a25b7 (R25), more on the extracted core; lock above 60 cycles at five points; no whole-sensor run fits CI |
 | R18 selects at the clean supply | major | the interpolator makes each segment's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice, 10 segments since R25); the dither lines through the C path's kit buffers; since R23 the tapmux and core selects too; no bridge on a complement or on an output that no block reads (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run in CI (open) |
 | R19 the DLL cell's matching and timing share a device | major | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
 | R20 ngspice crashes at start on some decks | major | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
