@@ -66,7 +66,7 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | resolution ≤ 1.5 C/LSB | 1.282 C/LSB at tt in the whole sensor; on e1a25b7 1.220 (ss), 1.279 (ff); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
 | first_code ≤ 3 us | tt: 1.100 (trim run), 0.950 (-20 C), 0.990 us (85 C); on e1a25b7 ss: 0.850, 0.810, 0.880 us; ff: 1.090, 0.820, 0.900 us after EN at 60 ns; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
 | power ≤ 1.2 mW | 0.995 mW at tt, 30 C, supply power from LOCKED to the first code; with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` on 19ea1c0, hand run, extracted core; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
-| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff (and the bench on e1a25b7 took no supply code at ss and ff, since VREG still moved 0.29-1.07 mV during the conversion restarted 150 ns after the supply's move); ripple: a single code moves by more than 2 LSB when the decision of weight 4 reads a cycle launched on a rising ripple edge: on 8c228f0 the codes 294, 291 and 292 against 294 (3 LSB) and C - D moves of -2.54, -2.53 and -2.53 LSB at the decisions of weight 8, 4 and 2; with the regulator of 19ea1c0 the whole sensor's ripple run has not finished; that regulator's leaf holds VREG within 1.09 mV at tt under the square over an edge's flight (vreg_ripple, 4.03 mV before) | dc_supply: the same bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic); ripple: `make ripple` on 8c228f0 (hand run, extracted core); vreg_ripple bench (`signoff sim signoff/sertel.toml vreg_ripple --corner tt`, schematic leaf) on 19ea1c0 and c7745f0 | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff; ripple fails (8c228f0), the repair not yet shown on the whole sensor |
+| dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff (and the bench on e1a25b7 took no supply code at ss and ff, since VREG still moved 0.29-1.07 mV during the conversion restarted 150 ns after the supply's move); ripple: 1 LSB at tt: codes 294, 293 and 293 against 294 (1 LSB) with the decisions of weight 8, 4 and 2 each on the cycle launched at a rising ripple edge, C - D moved -0.44, -0.23 and -0.59 LSB there, and at most 1.20 LSB over all 27 decisions (decision 2 at 40 ns, 90 LSB from its trial); on 8c228f0, before the regulator's repair, 3 LSB and 2.54 LSB | dc_supply: the same bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic); ripple: the ripple bench's pair in `make sensor` on 19ea1c0 at tt, 29.4 C, M = 8 (hand run, extracted core; the run of restarts rerun alone from the bench's own deck after the session's end cut it at 1.17 us); `make ripple` on 8c228f0 (hand run, extracted core) | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff; ripple met at tt in that run, open in CI |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
 | vreg_stability ≥ 45° | 63.0° (tt), 64.1° (ss), 63.8° (ff), 61.0° (sf), 65.2° (fs), the worse of the idle and running line; loop gain 53.9 dB at ss; CI: 60.96° worst | vreg bench, hand runs on 19ea1c0 and again on a62cd17 (the same to 0.01°), CI on a62cd17, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | extracted: 1.2598 (tt, tap 8: 5.794 ns at 30 C, 5.019 ns at -20 C, 6.660 ns at 85 C), 1.3598 (ss, tap 6), 1.2195 C/LSB (ff, tap 10) | core bench (core.toml) on the extraction, CI on a62cd17 | met on the extracted core |
@@ -107,7 +107,7 @@ integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (
 | quantity | value | how it was measured |
 |---|---|---|
 | whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; with the core's extraction in place of its schematic (264 MOSFETs, 42 of them the regulator's gate capacitor's fingers) a whole-sensor run simulates 1,049 | `make devices` (benches/devices.py) on 19ea1c0 |
-| one whole-sensor run | tt on 19ea1c0's extracted core (its gate capacitor drawn as 231 devices, 453 MOSFETs in the core): trim run 1.161 us simulated in 175.6 min of wall time, cold run 1.011 us in 163.7, hot run 1.051 us in 142.6, the ripple bench's clean run 0.901 us in 132.0 (ngspice's elapsed time, five runs at once with the ss bench's and other simulations, 10-12 on the 8 cores, so not CPU minutes); 115-138 accepted points a ns, 31-32% rejected; the core's tap prediction 26 min. On e1a25b7 (schematic): trim run with its ripple code 1.401 us, 93.8 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count with 10 other simulations) | `make sensor` on 19ea1c0 (hand run; the bench's process ended with the session, so its figures were taken from the finished runs' logs and raw files with the bench's own measure); `make sensor` on a clean clone of e1a25b7 |
+| one whole-sensor run | tt on 19ea1c0's extracted core (its gate capacitor drawn as 231 devices, 453 MOSFETs in the core): trim run 1.161 us simulated in 175.6 min of wall time, cold run 1.011 us in 163.7, hot run 1.051 us in 142.6, the ripple bench's clean run 0.901 us in 132.0, its run of restarts 1.601 us in 258.2 (rerun alone beside CI; 131 points a ns) (ngspice's elapsed time, five runs at once with the ss bench's and other simulations, 10-12 on the 8 cores, so not CPU minutes); 115-138 accepted points a ns, 31-32% rejected; the core's tap prediction 26 min. On e1a25b7 (schematic): trim run with its ripple code 1.401 us, 93.8 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count with 10 other simulations) | `make sensor` on 19ea1c0 (hand run; the bench's process ended with the session, so its figures were taken from the finished runs' logs and raw files with the bench's own measure); `make sensor` on a clean clone of e1a25b7 |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
 | CI's total | 7,444 s (124 min) for `.ci/run` on a clean clone of a62cd17 (sertel.toml's spec 4,634 s, with the dll bench's ten runs and the sensor bench cut at 10 minutes at five corners; core.toml's spec 2,722 s, the core bench's three runs of 13-16 min each in turn on the extracted core, 1,933 s on cc3b0ab with the -20 and 85 C runs side by side), with one whole-sensor run beside it; 3,769 s on fb6f9ba, 2,046 s on 6a4e153 on an idle machine; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line and signoff's report |
 

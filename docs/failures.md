@@ -500,7 +500,9 @@ sg13_lv devices, kit cap_cmim and poly resistors), at the corner named.
    idle line's phase margin against the larger capacitance. vreg_ripple after (schematic leaf): 1.09 mV at tt (the
    worst window, 10 ns after the rising edge), 0.91 (ff), 1.86 (ss), 2.02 (sf), 0.72 (fs); vreg bench: phase margin
    61.0 deg worst (sf, idle line), loop gain 53.9 dB at ss; vreg_line: 0.34 mV (ss), 0.57 (tt), 1.56 (ff, against
-   1.29 before). @@NEW@@
+   1.29 before). The ripple bench on 19ea1c0 (in `make sensor` at
+   tt, extracted core): codes 294, 293, 293 against 294 (1 LSB); C - D moved -0.44, -0.23, -0.59 LSB at the
+   decisions of weight 8, 4 and 2 and at most 1.20 LSB over all 27 decisions.
 9. **Four CC units slowed the start threefold.** A first cut of the fix with CC at 4 x 42u x 42u (10.6 pF, the zero
    near 0.6 MHz) and 363 fingers was stable on the schematic (61-72 deg) but took 0.81 us to settle at tt and over
    1.3 us at ss (scratch runs of the vreg leaf alone, heavy load): the gain stage slews Z through CC with its 27 uA.

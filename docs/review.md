@@ -34,7 +34,7 @@ table by doc/review_rst.py (`make review`).
 | R18 selects at the clean supply | major | the interpolator makes each segment's W and WB from the bridge's W with two kit inverters on VDD (spice/pi.spice, 10 segments since R25); the dither lines through the C path's kit buffers; since R23 the tapmux and core selects too; no bridge on a complement or on an output that no block reads (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py, tests/test_ctrl_spice_gen.py | built; the ripple and power rows that show it need a whole-sensor run in CI (open) |
 | R19 the DLL cell's matching and timing share a device | major | σ measured before the timing (dll_cell bench, 16 separate cells a draw); the starving NMOS 4u/3u, chain inverter and tap buffer resized | dll_cell hand runs at tt, VCTRL 0.55 V, the earlier cell: σ 2.11, 1.53, 1.71, 1.03% on four draws; shares: starving NMOS 1.08%, chain inverter 1.03%, tap buffer 1.50% (0.84% resized) | open: the resized cell is estimated at 1.3-1.4%, not measured; 0.4% would take about 25 times the area, so the error budget's tap-spacing share moves (the model is to show the cost) |
 | R20 ngspice crashes at start on some decks | major | decks name their files by relative paths from their run folder (benches/sertel_run.py `rel`); a run that ends on a signal is reported as a crash of the simulator with its deck, never measured, never retried | tests/test_sertel_run.py: a process killed by SIGSEGV is reported with its signal and deck; a deck's includes are all relative | shown in the tests; the supply bench's crash case is gone with the supply bench |
-|  R21 the ripple row taken at one phase | major | the ripple bench (benches/ripple.py, in `make sensor` at tt and `make ripple`): the square from power-up, and three LOAD restarts that put the decisions of weight 8, 4 and 2 each on the cycle launched at a rising ripple edge, at 29.4 C, against a clean run; it also prints the largest C - D move over all 27 decisions and its phase | `make ripple` on 8c228f0 (hand run, extracted core): codes 294, 291, 292 against 294, C - D moves -2.54, -2.53, -2.53 LSB; tests/test_ripple.py (known answers, worst in either order, a read off the rising edge, a missing restart and a short run fail) | open: the row fails on 8c228f0 (3 LSB); the regulator's repair (19ea1c0) not yet shown on the whole sensor; not in CI |
+|  R21 the ripple row taken at one phase | major | the ripple bench (benches/ripple.py, in `make sensor` at tt and `make ripple`): the square from power-up, and three LOAD restarts that put the decisions of weight 8, 4 and 2 each on the cycle launched at a rising ripple edge, at 29.4 C, against a clean run; it also prints the largest C - D move over all 27 decisions and its phase | `make sensor` on 19ea1c0 (hand run, extracted core): codes 294, 293, 293 against 294, C - D moves -0.44, -0.23, -0.59 LSB, at most 1.20 LSB over all 27 decisions; on 8c228f0 (`make ripple`) 294, 291, 292 and -2.54 LSB; tests/test_ripple.py (known answers, worst in either order, a read off the rising edge, a missing restart and a short run fail) | shown at tt on 19ea1c0 (1 LSB against 2); not in CI |
 | R22 EN low does not switch the sensor off | major | clkin's input gate is a kit nand2 on CLK and VREG_EN, so both stages stop alike (spice/clkin.spice); with VREG_EN low rdll clears its start count, flags and gear, parks VCTRL and VPB at VSS and cuts the pump's bias header (cells/cp.sch, spice/rdll.spice), so nothing in rdll has a DC path; the controller keeps DLL_RST low and the selects at rest while EN is low | dll_off deck (benches/dll_off.sp, `make dll-off`: rdll with its loads and clkin, the clock running at clkin's input, EN low, average over 0.4-0.5 us, on 511d01a, schematic): 26.1 nA (rdll) and -13.0 nA (clkin, clock coupling), 15.8 nW, at tt 30 C; 120 nA and 6.8 nA, 152 nW, at tt 85 C; `make sensor` at tt on 511d01a (schematic): VCTRL at 27-31 mV before EN, the reset then sets it to 0.66-0.68 V | shown for rdll and clkin; the whole sensor's current with EN low is not taken |
 | R23 selects at a fixed level when the supply moves | major | every select that gates a signal path enters through two kit inverters on VDD in its own block: tapmux (SE0-8, SO0-7), the core's mux (MS6-11), the interpolator (W0-9, as R18); the controller's bridges carry only true selects (spice/ctrl.spice, generated) | tests/test_ctrl_spice_ports.py (the bridged list), tests/test_core_measure.py (the core takes no complements); core bench at tt with the select gates (core.toml's core bench at tt on 511d01a, schematic): delays 4.7787, 5.5226, 6.3598 ns at -20, 30, 85 C against 4.7782, 5.5223, 6.3598 before, 1.313 C/LSB | built; the supply and ripple rows that show it need whole-sensor runs at ss, ff and tt |
 |  R24 long supply runs and a missed tap prediction | minor | a supply run takes its first code, moves the supply (20 ns), waits 150 ns and pulses LOAD with the same M_IN, which restarts the conversion at the new supply: two codes, none wasted; the run fails unless VREG moved less than 0.1 mV between the restart and that code; the measure runs start at both candidate taps where the core's delay at the predicted tap or the next lies within 2 LSB of the trim's threshold, the C path's offset at code 0 included (benches/sensor.py, benches/sertel_run.py) | tests/test_sertel_run.py (the restart's LOAD pulse, the restarted code, VREG not settled fails), tests/test_sensor_predict.py (the offset and both candidates); `make sensor` and the bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic): at ss the measure runs started at taps 6 and 7 and those at 6 were stopped when the trim chose 7; at ss and ff the bench refused the restarted codes, VREG still moving 0.29-1.07 mV 150 ns after the supply's move (docs/failures.md, Whole sensor 18) | built; the supply code is not taken at ss or ff (the regulator's settling): open |
@@ -50,4 +50,4 @@ table by doc/review_rst.py (`make review`).
 
 | finding | severity | fix in the design | shown by | state |
 |---|---|---|---|---|
-| The ripple row missed: a VDD step reached VREG before the regulator answered, and the sensor bench never put a decision of weight 2-8 on a ripple edge | major | ripple bench restarts; regulator gate shielded, gate capacitance | benches/ripple.py | open |
+| The ripple row missed: a VDD step reached VREG before the regulator answered; the bench never put weight 2-8 decisions on a ripple edge | major | ripple bench restarts; regulator gate shielded, gate capacitance | benches/ripple.py: 1 LSB (19ea1c0) | shown at tt |
