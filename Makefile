@@ -33,10 +33,12 @@ devices: netlist
 	  spice/pi.spice spice/rcell.spice spice/core.spice spice/cpath.spice spice/ctrl.spice spice/sertel.spice \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-# What CI runs: the project's own tests, then signoff on every configuration (core.toml reads the GDS that `layout`
-# builds), then the pending list.
+# What CI runs: the project's own tests, then signoff on both configurations, then the pending list. core.toml
+# (whose bench reads the GDS that `layout` builds) runs beside sertel.toml at the lowest priority: its runs take the
+# cores that sertel.toml leaves idle once the first wave of dll runs ends. Its report follows sertel.toml's.
 test: netlist cosim layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in signoff/sertel.toml signoff/core.toml; do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	@status=0; nice -n 19 signoff run signoff/core.toml >build/signoff-core.log 2>&1 & core=$$!; \
+	  echo "== signoff run signoff/sertel.toml"; signoff run signoff/sertel.toml || status=1; \
+	  wait $$core || status=1; echo "== signoff run signoff/core.toml"; cat build/signoff-core.log; \
 	  echo "== signoff/pending: rows not yet met and parts not yet built"; cat signoff/pending; exit $$status

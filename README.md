@@ -102,7 +102,8 @@ sensor 8). A looser truncation tolerance cuts points but moves edges by more tha
 at trtol 1, 2, 3 and 7 took 132.3, 103.3, 89.2 and 64.3 accepted points a ns and moved TAP16's edges by up to 3.1,
 5.7 and 12.9 ps against trtol 1 (hand runs on 156711e, tt, schematic; Whole sensor 12). ngspice runs at trtol 1
 whenever the controller's d_cosim is in the deck, so every configuration sets `trtol=1` and the block benches
-integrate as the whole sensor does; a dll run then costs 15-18.5 minutes at tt (Whole sensor 13).
+integrate as the whole sensor does; a dll run then cost 15-18.5 minutes at tt on 156711e (Whole sensor 13), and
+1,635-2,232 s at the five corners in `.ci/run` on a clean clone of 5be944b (Whole sensor 24).
 
 | quantity | value | how it was measured |
 |---|---|---|
