@@ -871,3 +871,11 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     signoff/sertel.toml). On 8c228f0 it gave 3 LSB and 2.54 LSB (Core, Regulator third cut, 8). Cost: the run of
     restarts 1.601 us simulated in 191.5 CPU-min, the clean run 0.861 us in 98.2, with up to nine simulations on the
     8 cores.
+24. **CI failed on the landing of 5be944b after 7,031 s.** Its printed tail shows only the pending list, so the
+    failing item is not known. On a clean clone here the same commit was green in 6,083 s; the ten dll runs took
+    1,635-2,232 s each against the bench's 45 minutes, the longest (fs, 85 C, 64 cycles to LOCKED) with the machine
+    almost idle. The landing machine ran about 1.16 times slower (7,031 against 6,083 s), which puts that run at
+    its cap: the likely cause. Fix: the dll bench's cap at 75 minutes, and core.toml beside sertel.toml at the
+    lowest priority, so that its runs fill the cores that the second wave of dll runs leaves idle. `.ci/run` on a
+    clean clone of 3b3a2de: green in 5,222 s, dll runs 2,046-2,593 s (slower beside the waiting runs or on a busier
+    host; not separated), DRC 2,409 s and LVS 438 s while waiting for cores.
