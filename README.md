@@ -103,14 +103,14 @@ at trtol 1, 2, 3 and 7 took 132.3, 103.3, 89.2 and 64.3 accepted points a ns and
 5.7 and 12.9 ps against trtol 1 (hand runs on 156711e, tt, schematic; Whole sensor 12). ngspice runs at trtol 1
 whenever the controller's d_cosim is in the deck, so every configuration sets `trtol=1` and the block benches
 integrate as the whole sensor does; a dll run then cost 15-18.5 minutes at tt on 156711e (Whole sensor 13), and
-1,635-2,232 s at the five corners in `.ci/run` on a clean clone of 5be944b (Whole sensor 24).
+1,635-2,232 s at the five corners in `.ci/run` on a clean clone of 5be944b (schematic; Whole sensor 24).
 
 | quantity | value | how it was measured |
 |---|---|---|
 | whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; with the core's extraction in place of its schematic (264 MOSFETs, 42 of them the regulator's gate capacitor's fingers) a whole-sensor run simulates 1,049 | `make devices` (benches/devices.py) on 19ea1c0 |
 | one whole-sensor run | tt on 19ea1c0's extracted core (its gate capacitor drawn as 231 devices, 453 MOSFETs in the core): trim run 1.161 us simulated in 175.6 min of wall time, cold run 1.011 us in 163.7, hot run 1.051 us in 142.6, the ripple bench's clean run 0.901 us in 132.0, its run of restarts 1.601 us in 258.2 (rerun alone beside CI; 131 points a ns) (ngspice's elapsed time, five runs at once with the ss bench's and other simulations, 10-12 on the 8 cores, so not CPU minutes); 115-138 accepted points a ns, 31-32% rejected; the core's tap prediction 26 min. On e1a25b7 (schematic): trim run with its ripple code 1.401 us, 93.8 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count with 10 other simulations) | `make sensor` on 19ea1c0 (hand run; the bench's process ended with the session, so its figures were taken from the finished runs' logs and raw files with the bench's own measure); `make sensor` on a clean clone of e1a25b7 |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
-| CI's total | 5,222 s (87 min) for `.ci/run` on a clean clone of 3b3a2de on an idle machine, core.toml beside sertel.toml at the lowest priority (sertel.toml's spec 4,881 s: the dll bench's ten runs 2,046-2,593 s each in two waves, the sensor bench cut at 10 minutes at five corners; core.toml's core bench 4,825-5,178 s a corner, mostly waiting); 6,083 s (101 min) on 5be944b with the two in turn (dll runs 1,635-2,232 s, core.toml's spec 1,904 s); the landing of 5be944b took 7,031 s and failed; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line and signoff's report |
+| CI's total | 5,222 s (87 min) for `.ci/run` on a clean clone of 3b3a2de on an idle machine, core.toml beside sertel.toml at the lowest priority (sertel.toml's spec 4,881 s: the dll bench's ten runs 2,046-2,593 s each in two waves (schematic), the sensor bench cut at 10 minutes at five corners; core.toml's core bench 4,825-5,178 s a corner on the extracted core, mostly waiting); 6,083 s (101 min) on 5be944b with the two in turn (dll runs 1,635-2,232 s, core.toml's spec 1,904 s); the landing of 5be944b took 7,031 s and failed; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line and signoff's report |
 
 The run's budgets (a measure run at tt within 45 CPU-min, the longest within 60, CI within 90 minutes with no bench
 cut) are not met, so CI gives the sensor bench 10 minutes and its rows stand on signoff/pending. A run costs about

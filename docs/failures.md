@@ -872,7 +872,7 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     restarts 1.601 us simulated in 191.5 CPU-min, the clean run 0.861 us in 98.2, with up to nine simulations on the
     8 cores.
 24. **CI failed on the landing of 5be944b after 7,031 s.** Its printed tail shows only the pending list, so the
-    failing item is not known. On a clean clone here the same commit was green in 6,083 s; the ten dll runs took
+    failing item is not known. On a clean clone here the same commit was green in 6,083 s; the ten dll runs (schematic) took
     1,635-2,232 s each against the bench's 45 minutes, the longest (fs, 85 C, 64 cycles to LOCKED) with the machine
     almost idle. The landing machine ran about 1.16 times slower (7,031 against 6,083 s), which puts that run at
     its cap: the likely cause. Fix: the dll bench's cap at 75 minutes, and core.toml beside sertel.toml at the
