@@ -4,9 +4,9 @@ The baseband's ripple runs free against the conversions, so the row must hold at
 the controller's decisions. Two whole-sensor measure runs at RIPPLE_TEMP with the tap that the core alone predicts
 for the trim (benches/sensor.py):
   clean   no ripple, to the first single code;
-  ripple  the 40 mV peak-to-peak 12.5 MHz square on the supply from power-up; once LOCKED has risen, LOAD (the same
-          M_IN) restarts the search three times, each conversion timed so that one of its decisions of weight 8, 4
-          and 2 reads the edges launched on a rising ripple edge, the worst cycle.
+  ripple  the 40 mV peak-to-peak 12.5 MHz square on the supply from power-up; once the search runs (LOCKED, and
+          VREG's hold over), LOAD (the same M_IN) restarts it three times, each conversion timed so that one of its
+          decisions of weight 8, 4 and 2 reads the edges launched on a rising ripple edge, the worst cycle.
 A decision that reads a cycle whose C - D time has moved by s LSB drops or keeps the wrong bit whenever the sensing
 edge lies less than s LSB from that trial, and the later decisions then fill in below it: the code moves by up to
 the next whole LSB above s. RIPPLE_TEMP puts the sensing edge at tt just over 2 LSB above the trial of weight 4

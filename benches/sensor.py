@@ -15,7 +15,7 @@ picks a tap that none started with, they are run again with it.
 Prints (figures of rows resolution, first_code, power, function_tt, function, ripple, dc_supply):
   first_code_us         the slowest of the three runs from EN to the first CODE_VALID
   residual_lsb          the largest |sensing edge - reference edge at the found code| at bbpd_m, in LSB
-  power_mw              supply power while converting after lock, trim run (30 C)
+  power_mw              supply power while converting, from the search's start, trim run (30 C)
   resolution_c_per_lsb  the largest temperature step per code between -20/30/85 C
   abs_error_c           the largest |T from T = T_C (N_m/N_C)^(1/alpha) - true T| at -20 and 85 C
   ripple_shift_lsb, ripple_edge_lsb, ripple_edge_any_lsb, ...  (tt) the ripple bench's figures (benches/ripple.py)

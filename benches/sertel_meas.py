@@ -206,3 +206,28 @@ def parse_rusage(text):
     if current:
         raise MeasureError(f"rusage: a block ends without {sorted(RUSAGE.keys() - current.keys())}")
     return blocks
+
+
+def vreg_hold_cycles(text):
+    """The controller's VREG_HOLD (clock cycles from VREG_EN to the earliest search), from sertel_ctrl.sv's text."""
+    found = re.findall(r"localparam\s+logic\s*\[\s*\d+\s*:\s*0\s*\]\s*VREG_HOLD\s*=\s*(\d+)'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise MeasureError(f"the controller defines VREG_HOLD {len(found)} times, once wanted")
+    width, value = (int(x) for x in found[0])
+    if value < 1 or value >= 2 ** width:
+        raise MeasureError(f"VREG_HOLD = {width}'d{value} is no hold")
+    return value
+
+
+def settle_ns(text):
+    """The vreg_start deck's settle_ns, from its log: exactly one, a number of 0 ns or more."""
+    found = re.findall(r"^settle_ns\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} settle_ns lines, one wanted")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"settle_ns = {found[0]}: not a number") from None
+    if not value >= 0:
+        raise MeasureError(f"settle_ns = {found[0]}: negative")
+    return value

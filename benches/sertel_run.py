@@ -69,6 +69,13 @@ class Result:
     reads: list = dataclasses.field(default_factory=list)  # the first code's decisions: Read, decision 1 to 9
 
 
+def search_earliest(rtl=ROOT / "rtl/sertel_ctrl.sv"):
+    """The deck's earliest search: EN rises just after the clock edge at T_EN, so the next edge is the first with
+    EN high (VREG_EN rises there), and the controller searches from VREG_HOLD cycles later (rtl/README.md)."""
+    first = (math.floor(T_EN / CLOCK_PERIOD + 1e-6) + 1) * CLOCK_PERIOD
+    return first + sm.vreg_hold_cycles(Path(rtl).read_text()) * CLOCK_PERIOD
+
+
 def mux_taps(path=ROOT / "spice/core.spice"):
     """The sensing taps that the core's mux has (its MSk ports), in order; the controller's trim bracket is the same."""
     text = Path(path).read_text().replace("\n+", " ")
@@ -242,8 +249,11 @@ def event_lines(run):
     first = f"0 0 {l0} 0 {l0 + 1e-10} {run.vdd} {l1} {run.vdd} {l1 + 1e-10} 0"
     if run.restarts:
         # clock edges in whole ns, so that the phase test is exact
+        # the first restart two edges after LOCKED, and not before the search runs (VREG's hold)
+        go_ns = round(search_earliest() * 1e9) + 2 * round(CLOCK_PERIOD * 1e9)
         lines = [f"      let e_ns = floor(t_now * 1e9 / {round(CLOCK_PERIOD * 1e9)}) * {round(CLOCK_PERIOD * 1e9)}"
-                 f" + {2 * round(CLOCK_PERIOD * 1e9)}"]
+                 f" + {2 * round(CLOCK_PERIOD * 1e9)}",
+                 f"      if e_ns < {go_ns}", f"        let e_ns = {go_ns}", "      end"]
         pulses = []
         for k, residue in enumerate(restart_residues(run)):
             period = round(RIPPLE_PERIOD * 1e9)
@@ -337,10 +347,10 @@ def measure(run, folder):
     t_d = sm.edge_before(d_edges, t_valid - DECISION_LAG)
     t_c = c_edges[abs(c_edges - t_d).argmin()]
     residual = sm.residual_lsb(t_c, t_d, code, code | 1)
-    t_locked = sm.first_rise(t, raw["v(locked)"], vdd)
-    periods = int((t_valid - t_locked) / 10e-9)
+    t_search = max(sm.first_rise(t, raw["v(locked)"], vdd), search_earliest())
+    periods = int((t_valid - t_search) / 10e-9)
     if periods < 10:
-        raise sm.MeasureError(f"{run.name}: only {periods} clock periods from LOCKED to the first code")
+        raise sm.MeasureError(f"{run.name}: only {periods} clock periods from the search's start to the first code")
     power = sm.average_power_w(t, raw["i(vsup)"], vdd, t_valid - periods * 10e-9, t_valid)
     start = clock_edge(t_valid) - CONVERSION_S
     reads = [decision_read(start, d, code, d_edges, c_edges) for d in range(1, 10)]

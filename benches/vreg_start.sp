@@ -33,11 +33,29 @@ xleafinva leafoa leafa vdd 0 sg13g2_inv_4
 
 .save v(vrega)
 .control
-tran 100p 800n
-meas tran vreg_v avg v(vrega) from=780n to=800n
+tran 100p 1200n
+meas tran vreg_v avg v(vrega) from=1150n to=1200n
 let lo = vreg_v - 0.01
 meas tran tin when v(vrega)=lo cross=last
 let start_us = (tin - 20n)/1e-6
 echo "start_us = $&start_us"
+* settling, clock period by clock period: VREG's mean over each period (the line's own ripple averaged out), on
+* a uniform 100 ps grid
+linearize v(vrega)
+let vv = v(vrega)
+let vfin = mean(vv[11500, 12000])
+let tset = 20n
+let k = 0
+while k < 117
+  let i1 = (21n + k*10n)/100p
+  let vk = mean(vv[i1, i1 + 99])
+  echo "# period from $&i1 x 100 ps: $&vk V"
+  if abs(vk - vfin) ge 0.5m
+    let tset = 31n + k*10n
+  end
+  let k = k + 1
+end
+let settle_ns = (tset - 20n)/1e-9
+echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -1,4 +1,4 @@
-// SERTEL controller: start, lock detection, trim search of the sensing tap M, floor search of the code
+// SERTEL controller: start, lock detection, VREG's hold, trim search of the sensing tap M, floor search of the code
 // N = 32 n + k, dither and 16-code averaging (the architecture, sections "Controller" and "Reference DLL start
 // and lock"; the design review R1, R3, R7, R10, R12, R15, R18, R23, R25). rtl/README.md states every rule.
 //
@@ -70,6 +70,10 @@ module sertel_ctrl #(
   localparam logic [4:0] M_TOP = 5'(M_HI + 1);  // hi at the start: past the bracket
   localparam logic [4:0] M_FIRST = 5'((M_LO + M_HI) / 2);  // first trial of the trim
   localparam logic [8:0] LOCK_TIMEOUT = 9'd511;  // LOCK_FAIL at the 512th edge after DLL_RST rose
+  // No search before VREG has settled: the first trial is set VREG_HOLD cycles after VREG_EN rose at the earliest.
+  // VREG's mean over a clock period comes within 0.5 mV of its final value 241-661 ns after VREG_EN (vreg_start,
+  // extracted core, five corners; 661 at ss), and row vreg_ready holds it against this hold.
+  localparam logic [7:0] VREG_HOLD = 8'd80;
 
   // A bracket outside the line's 24 taps cannot be built.
   if (M_LO < 1 || M_HI > 24 || M_LO > M_HI) begin : g_bad_bracket
@@ -152,6 +156,8 @@ module sertel_ctrl #(
 
   // ---- State ----
   logic [2:0] st, st_d;
+  logic [7:0] vcnt, vcnt_d;  // edges since VREG_EN rose, held at VREG_HOLD
+  logic go, go_d;  // a search may run: locked, and VREG_HOLD cycles since VREG_EN rose
   logic [1:0] tcnt, tcnt_d;  // DLL_RST length, then blanking
   logic [8:0] fcnt, fcnt_d;  // cycles since DLL_RST rose, without lock
   logic [15:0] hist, hist_d;  // qualified BBPD alternations of the last 16 cycles
@@ -197,9 +203,12 @@ module sertel_ctrl #(
   assign ccnt_n = ccnt + 4'd1;
   logic decide;  // the decision's edge, third after the setting
   assign decide = (ph == 2'd2);
+  logic vreg_ready;  // VREG_HOLD cycles or more since VREG_EN rose
+  assign vreg_ready = (vcnt == VREG_HOLD);
 
   always_comb begin
     st_d = st;
+    vcnt_d = (!EN) ? 8'd0 : (vreg_ready ? vcnt : vcnt + 8'd1);
     tcnt_d = tcnt;
     fcnt_d = fcnt;
     hist_d = hist;
@@ -326,9 +335,10 @@ module sertel_ctrl #(
       endcase
     end
 
-    // A restart of the search: lock just found, TRIM changed while running, or a LOAD accepted while running.
-    if (EN && ((st == S_ACQ && st_d == S_RUN) ||
-               (st == S_RUN && st_d == S_RUN && (TRIM != mode_trim || load_ok)))) begin
+    // A search runs only while locked with VREG settled. It (re)starts at the first such edge (lock found, or the
+    // hold ended while locked), where TRIM changed while running, or where a LOAD is accepted while running.
+    go_d = EN && (st_d == S_RUN) && vreg_ready;
+    if (go_d && (!go || TRIM != mode_trim || load_ok)) begin
       mode_trim_d = TRIM;
       ph_d = 2'd0;
       ccnt_d = 4'd0;
@@ -362,8 +372,8 @@ module sertel_ctrl #(
       end
     end
 
-    // Outside RUN nothing is searched: reference at N = 0, no sensing tap, dither 0.
-    if (st_d != S_RUN) begin
+    // Outside a search nothing is searched: reference at N = 0, no sensing tap, dither 0.
+    if (!go_d) begin
       rs_d = R_IDLE;
       ph_d = 2'd0;
       mcur_d = 5'd0;
@@ -387,6 +397,8 @@ module sertel_ctrl #(
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n) begin
       st <= S_OFF;
+      vcnt <= 8'd0;
+      go <= 1'b0;
       tcnt <= 2'd0;
       fcnt <= 9'd0;
       hist <= 16'd0;
@@ -422,6 +434,8 @@ module sertel_ctrl #(
       LOCK_FAIL <= 1'b0;
     end else begin
       st <= st_d;
+      vcnt <= vcnt_d;
+      go <= go_d;
       tcnt <= tcnt_d;
       fcnt <= fcnt_d;
       hist <= hist_d;

@@ -167,3 +167,23 @@ def test_wait_cpu_counts_the_childs_cpu_and_its_signal():
     crash = subprocess.Popen([sys.executable, "-c", "import os, signal; os.kill(os.getpid(), signal.SIGSEGV)"])
     code, _ = sr.wait_cpu(crash)
     assert code == -signal.SIGSEGV
+
+
+def test_the_earliest_search_follows_the_controllers_hold(tmp_path):
+    # EN rises after the 60 ns edge: 70 ns is the first edge with EN high, and the hold counts from there
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("  localparam logic [7:0] VREG_HOLD = 8'd80;\n")
+    assert sr.search_earliest(rtl) == pytest.approx(870e-9, abs=1e-15)
+    rtl.write_text("  localparam logic [7:0] VREG_HOLD = 8'd40;\n")
+    assert sr.search_earliest(rtl) == pytest.approx(470e-9, abs=1e-15)
+    rtl.write_text("  // no hold\n")
+    with pytest.raises(sm.MeasureError):
+        sr.search_earliest(rtl)
+
+
+def test_the_first_restart_waits_for_the_hold():
+    run = sr.Run("ripple", 29.4, 1.2, trim=False, m_in=8, ripple_mv=40.0, restarts=(6, 7, 8))
+    go = round(sr.search_earliest() * 1e9) + 20
+    lines = sr.event_lines(run)
+    assert f"      if e_ns < {go}" in lines and f"        let e_ns = {go}" in lines
+    assert lines.index(f"      if e_ns < {go}") < next(k for k, x in enumerate(lines) if x.strip().startswith("while"))

@@ -5,6 +5,8 @@
 // It checks, against its own reference of the rules in rtl/README.md:
 //   - start and lock, cycle by cycle: VREG_EN, DLL_RST (4 cycles), LOCKED (4 BBPD alternations in FINE within
 //     16 cycles with WIN), the restart when WIN reads 0, LOCK_FAIL 512 cycles after DLL_RST rose, EN low;
+//   - VREG's hold: no search (selects at rest, no code) before dut.VREG_HOLD cycles after VREG_EN rose, also when
+//     the DLL locks earlier (a LOAD and a change of TRIM during the hold take effect at its end);
 //   - every code: the floor (largest N whose reference edge precedes the sensing edge, from the model's delays at
 //     the model's temperature and dither), its latency (27 cycles a code, 3 a decision, the trim's decisions
 //     before the first),
@@ -24,8 +26,8 @@
 // dropped mid-conversion, 85 C by a LOAD while running, WIN lost while locked, LOAD while running (accepted and
 // refused), TRIM raised while measuring, BBPD alternating too slowly (no lock, LOCK_FAIL) and just fast enough,
 // lock on the DLL's FINE limit cycle (runs of 1-4 cycles; the bang-bang loop with pump latency 0-2 and spread) at
-// four TAP0 phases, the bracket's ends (every tap precedes: M = M_HI; none does: failed trim), a DLL with no
-// edges, a trim with no sensing edge, measuring with M = 0.
+// four TAP0 phases, a lock before VREG's hold ends, the bracket's ends (every tap precedes: M = M_HI; none does:
+// failed trim), a DLL with no edges, a trim with no sensing edge, measuring with M = 0.
 // +bad runs only the bad-input scenarios and prints what the controller did (make rtl-bad); +wrap runs only the
 // R12 trim; +lockstudy prints lock times over a sweep of limit cycles.
 // Last line: failures = N (N = 0 when every check passed; a time-out or a bench that checked nothing counts).
@@ -38,6 +40,7 @@ module tb_sertel_ctrl;
   localparam int N_TRIM = 307;
   localparam int SEED0 = 11, SEED1 = 2027, SEED2 = 90210, SEED_SS = 4;
   int m_lo, m_hi;  // the trim's bracket, read from the controller's parameters (set where the RTL says)
+  int vreg_hold;  // cycles from VREG_EN to the first search, read from the controller
 
   // ---- DUT ----
   logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, TRIM = 1'b0, LOAD = 1'b0;
@@ -195,13 +198,18 @@ module tb_sertel_ctrl;
   // ---- Reference of the start and lock rules, advanced at every rising edge ----
   int r_ph = 0;  // 0 off, 1 DLL_RST, 2 acquiring, 3 locked, 4 failed
   int r_k = 0, r_since = 0;
+  int r_vc = 0;  // edges with EN high since EN rose, held at the hold
+  bit r_go = 0;  // a search may run: locked, and the hold since VREG_EN rose has passed
   logic [15:0] r_hist = 16'd0;
   logic rb1 = 0, rb2 = 0, rb3 = 0, rw1 = 0, rw2 = 0, rf1 = 0, rf2 = 0, r_vreg = 0;
   always @(posedge CLK or negedge RST_N) begin : ref_lock
     logic b2, b3, w2, f2;
     int cnt;
+    bit ready;
     if (!RST_N) begin
       r_ph = 0;
+      r_vc = 0;
+      r_go = 0;
       {rb1, rb2, rb3, rw1, rw2, rf1, rf2, r_vreg} = '0;
       r_hist = 16'd0;
     end else begin
@@ -217,6 +225,9 @@ module tb_sertel_ctrl;
       rf2 = rf1;
       rf1 = FINE;
       r_vreg = EN;
+      ready = (r_vc == vreg_hold);
+      if (!EN) r_vc = 0;
+      else if (!ready) r_vc++;
       if (!EN) r_ph = 0;
       else begin
         case (r_ph)
@@ -254,6 +265,7 @@ module tb_sertel_ctrl;
           default: ;
         endcase
       end
+      r_go = EN && r_ph == 3 && ready;
     end
   end
 
@@ -265,7 +277,11 @@ module tb_sertel_ctrl;
   int s_start = 0, s_mexp = 0, s_ndec = 0, s_codes = 0, s_sum = 0, s_last = 0;
   int dth_start = 0, dth_prev = 0;
   int codes_seen = 0, last_code = 0, first_code_latency = -1;
-  bit locked_q = 0;
+  bit go_q = 0, locked_q = 0;
+  int ven_cycle = -1;  // the cycle at which VREG_EN rose
+  int lock_cycle = -1;  // the cycle at which LOCKED last rose
+  bit ven_q = 0;
+  int held_starts = 0, free_starts = 0;  // searches that waited for the hold after LOCKED, and those that did not
 
   task automatic search_start(input int start_cycle);
     s_on = 1;
@@ -332,12 +348,23 @@ module tb_sertel_ctrl;
       check(DLL_RST === (r_ph == 1), $sformatf("DLL_RST %b, expected %b", DLL_RST, r_ph == 1));
       check(LOCKED === (r_ph == 3), $sformatf("LOCKED %b, expected %b", LOCKED, r_ph == 3));
       check(LOCK_FAIL === (r_ph == 4), $sformatf("LOCK_FAIL %b, expected %b", LOCK_FAIL, r_ph == 4));
-      if (!LOCKED) check(MS === 24'd0 && npins == 0 && DTH === 2'd0, "selects not at rest outside LOCKED");
+      if (!r_go) check(MS === 24'd0 && npins == 0 && DTH === 2'd0, "selects not at rest outside a search");
+      if (VREG_EN && !ven_q) ven_cycle = cyc;
+      ven_q = VREG_EN;
 
-      // searches
-      if (LOCKED && !locked_q) search_start(cyc);
-      if (!LOCKED) s_on = 0;
+      // searches: none before VREG has had its hold (no trial, no trim decision on an unsettled VREG)
+      if (LOCKED && !locked_q) lock_cycle = cyc;
       locked_q = LOCKED;
+      if (r_go && !go_q) begin
+        check(ven_cycle >= 0 && cyc - ven_cycle >= vreg_hold,
+              $sformatf("a search started %0d cycles after VREG_EN rose, %0d at least", cyc - ven_cycle, vreg_hold));
+        if (verbose) $display("  VREG_EN at %0d, LOCKED at %0d, search at %0d", ven_cycle, lock_cycle, cyc);
+        if (lock_cycle < cyc) held_starts++;
+        else free_starts++;
+        search_start(cyc);
+      end
+      if (!r_go) s_on = 0;
+      go_q = r_go;
 
       if (s_on && s_trim && s_mexp == 0 && cyc == s_start + 3 * s_ndec) begin
         bench_m  = 0;  // failed trim: stores M = 0 and NC = 0
@@ -401,7 +428,7 @@ module tb_sertel_ctrl;
     bit was;
     was  = TRIM;
     TRIM = v;
-    if (v != was && LOCKED) search_start(cyc + 1);
+    if (v != was && r_go) search_start(cyc + 1);
   endtask
 
   task automatic load(input int m, input int nc);
@@ -413,19 +440,22 @@ module tb_sertel_ctrl;
     if (ok) begin
       bench_m  = m;
       bench_nc = nc;
-      if (LOCKED && !(em.win_lost)) search_start(cyc + 1);
+      if (r_go && !(em.win_lost)) search_start(cyc + 1);
     end
     cycles(1);
     LOAD = 1'b0;
     cycles(1);  // LOAD is taken on its rising edge: low again before the next one
   endtask
 
+  // Waits for LOCKED and then for the search's start (VREG's hold may end after the lock).
   task automatic wait_locked(input int timeout);
     int t0;
     t0 = cyc;
     while (!LOCKED && cyc - t0 < timeout) cycles(1);
     if (!LOCKED) fail($sformatf("no lock within %0d cycles", timeout));
     else if (verbose) $display("  LOCKED after %0d cycles", cyc - t0);
+    while (LOCKED && !r_go && cyc - t0 < timeout + vreg_hold) cycles(1);
+    if (LOCKED && !r_go) fail($sformatf("locked, but no search within %0d cycles", timeout + vreg_hold));
   endtask
 
   task automatic wait_codes(input int n);
@@ -724,6 +754,43 @@ module tb_sertel_ctrl;
     for (int i = 1; i <= 24; i++) em.lcell[i] = keep[i];
   endtask
 
+  // A DLL that locks before VREG's hold ends (FAST and COARSE 8 and 4 cycles): LOCKED rises, but nothing is searched
+  // until the hold's end; a LOAD accepted and TRIM raised during the hold take effect there (a trim, whose tap and
+  // codes the monitor judges).
+  task automatic sc_early_lock();
+    int nf, nco, t0, c0, alt;
+    nf = em.nfast;
+    nco = em.ncoarse;
+    EN = 0;
+    TRIM = 0;
+    cycles(3);
+    em.nfast = 8;
+    em.ncoarse = 4;
+    em.temp_c = 30.0;
+    c0 = codes_seen;
+    EN = 1;
+    t0 = cyc;
+    while (!LOCKED && cyc - t0 < 200) cycles(1);
+    check(LOCKED && !r_go, $sformatf("early lock: LOCKED %b after %0d cycles, a search %b (hold %0d)", LOCKED,
+                                     cyc - t0, r_go, vreg_hold));
+    alt = other_tap(bench_m_restore);
+    load(alt, 2500);
+    check(M == alt && NC == 2500, "early lock: LOAD during the hold not taken");
+    set_trim(1);
+    wait_locked(800);
+    check(codes_seen == c0 && cyc - t0 >= vreg_hold, "early lock: a code before the hold's end");
+    wait_trim_done(15 + 16 * 27 + 10);
+    check(M == exp_mc(), $sformatf("early lock: trim after the hold: M %0d, %0d expected", M, exp_mc()));
+    $display("seed %0d: early lock, %0d cycles after EN; a LOAD and TRIM during the hold; trim from its end: M %0d",
+             seed_now, lock_cycle - ven_cycle + 1, M);
+    EN = 0;
+    TRIM = 0;
+    cycles(3);
+    em.nfast = nf;
+    em.ncoarse = nco;
+    if (M == 0) load(bench_m_restore, bench_nc_restore);
+  endtask
+
   // Lock on the DLL's FINE limit cycle, with TAP0 at four phases against CLK (the reference model checks the rule
   // itself on every cycle):
   //   - runs of 1 to 4 cycles of one BBPD value (random draws): LOCKED within 21 cycles of FINE (4 runs of 4, the
@@ -923,6 +990,7 @@ module tb_sertel_ctrl;
     em.fine_half = 1;
     // the DLL's FINE limit cycle, and the trim bracket's ends
     sc_lock_limit_cycles();
+    sc_early_lock();
     sc_trim_ends();
     // bad inputs
     sc_dead_dll();
@@ -935,6 +1003,7 @@ module tb_sertel_ctrl;
     int t_end, m0;
     m_lo = dut.M_LO;
     m_hi = dut.M_HI;
+    vreg_hold = dut.VREG_HOLD;
     $display("trim bracket [M_LO, M_HI] = [%0d, %0d] (rtl/sertel_ctrl.sv)", m_lo, m_hi);
     check_w_map();
     if ($test$plusargs("bad")) begin
@@ -991,6 +1060,10 @@ module tb_sertel_ctrl;
     $display("trim: %0d trials, all inside [%0d, %0d], the farthest %.2f ns from the reference", trials_checked, m_lo,
              m_hi, trial_far);
     if (codes_checked < 10 && !trim_only) fail($sformatf("only %0d codes judged", codes_checked));
+    $display("VREG's hold (%0d cycles from VREG_EN): %0d searches started at its end after an earlier lock, %0d at the lock",
+             vreg_hold, held_starts, free_starts);
+    if (held_starts == 0 && !trim_only && !$test$plusargs("lockstudy") && !$test$plusargs("bad"))
+      fail("no search waited for VREG's hold: the hold was not exercised");
     $display("bench: %0d checks, %0d codes judged against the floor", checks, codes_checked);
     $display("failures = %0d", failures);
     $finish;

@@ -82,7 +82,7 @@ sensing mux has no such tap) and is not a port of `.subckt ctrl`.
 - `MS[m]` = 1 selects the sensing line's tap m (m = M_LO..M_HI, the only taps the sensing mux has), one-hot; all
   zero selects none.
 - The dither step DTH = 0..3 (on the port as `DTHB` = ~DTH) delays the sensing edge by 0, 1/4, 1/2, 3/4 LSB.
-- Outside a search (EN low, DLL reset, acquisition, LOCK_FAIL, idle) the selects rest at N = 0 (`SE[0]`,
+- Outside a search (EN low, DLL reset, acquisition, VREG's hold, LOCK_FAIL, idle) the selects rest at N = 0 (`SE[0]`,
   `SO[0]`, `W` = 0), `MS` = 0 and `DTH` = 0.
 
 ## One decision: 3 cycles
@@ -136,11 +136,22 @@ EARLY = 1 means the sensing edge C precedes the reference edge D.
   cycles, no CODE_VALID.
 - `CODE_VALID` and `AVG_VALID` come only while LOCKED.
 
+## VREG's hold
+
+The sensing line runs on VREG, which needs up to several hundred ns from VREG_EN to settle (the vreg_start bench,
+row vreg_ready), while the DLL, whose lock is to the clock's period, may lock earlier. So no search runs before
+`VREG_HOLD` cycles (a localparam of `sertel_ctrl.sv`) have passed since VREG_EN rose: at the first edge with EN
+high a counter starts, and a search may run only at edges where it has reached VREG_HOLD and the controller is
+locked. Until then the selects rest as outside a search, LOCKED may already be high, no code comes, and a LOAD
+or a change of TRIM is only remembered. The counter is cleared by EN low and RST_N only, so a restart of the DLL
+(WIN lost) does not hold the search again.
+
 ## Searches
 
-A search starts at the edge where LOCKED rises, at an edge where TRIM differs from the TRIM of the running
-search, and at an edge where a LOAD is accepted while locked. Starting a search drops any conversion or trim in
-progress and starts a new group of 16 (DTH = 0); the lock is kept.
+A search starts at the first edge where it may run (the lock found after the hold, or the hold's end while
+locked), at an edge where TRIM differs from the TRIM of the running search, and at an edge where a LOAD is accepted
+while a search runs. Starting a search drops any conversion or trim in progress and starts a new group of 16
+(DTH = 0); the lock is kept.
 
 ### Trim (TRIM = 1)
 
@@ -160,9 +171,9 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
   no sensing edge): the trim has failed. At that edge `M` = 0 and `NC` = 0 are stored, and the controller idles
   (no code) until a new search starts. M = 0 reads as "not trimmed", the same as after RST_N.
 - Otherwise conversions with MS = M_C run back to back from that edge; the first CODE_VALID is the first single
-  code (9 + 27 = 36 cycles after LOCKED at most for 6..11; 15 + 27 for any bracket). At the 16th code `M` = M_C
-  and `NC` = the 16-code sum are stored together, with `AVG` = the same sum and `AVG_VALID`. M and NC do not
-  change before then.
+  code (9 + 27 = 36 cycles after the search's start at most for 6..11; 15 + 27 for any bracket). At the 16th
+  code `M` = M_C and `NC` = the 16-code sum are stored together, with `AVG` = the same sum and `AVG_VALID`.
+  M and NC do not change before then.
 - After the store, conversions go on with that M exactly as in measurement (new groups, AVG every 16 codes),
   storing nothing more, until a new search starts.
 
@@ -195,8 +206,9 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
   (ff to ss at 1.14 V; 0.6 ns at tt), and the first cut's cell at ss, 0.92 ns, which wrapped a period in R12;
   alpha 0.86-0.94, 1% cell mismatch, 3 ps tap errors, the paths' fixed delays (TAP0 1.01 ns after CLK; the C
   path's own level shifters, tap buffer and mux 0.55 ns at tt). Every code is compared with the floor computed
-  from the model's delays at its temperature (-20, 30, 85 C) and dither; the lock, restart and LOCK_FAIL timing
-  cycle by cycle with the bench's own reference of the rules above; M_C (the largest tap of the bracket whose
+  from the model's delays at its temperature (-20, 30, 85 C) and dither; the lock, restart, LOCK_FAIL and VREG
+  hold timing cycle by cycle with the bench's own reference of the rules above (with a DLL that locks 23 cycles
+  after EN, before the hold ends, and a LOAD and TRIM raised during the hold); M_C (the largest tap of the bracket whose
   edge precedes the reference in true time, not modulo T), every trim trial inside the bracket and within T/2
   of the reference, the bracket's two ends, NC, AVG, the dither sequence, the code latency (3 cycles a decision),
   the interpolator's segments on every cycle and for all 64 values of N[5:0], the whole-sensor deck's RST_N, LOAD
@@ -215,7 +227,8 @@ progress and starts a new group of 16 (DTH = 0); the lock is kept.
 - `make ctrl-reset`: Icarus, four-state: `unknown_outputs = N`, output bits X or Z after RST_N.
 - `make ctrl-check`: both, the `ctrl` command bench of signoff/sertel.toml.
 - `tests/faults/ctrl_floor.patch`: a planted slip (the floor keeps a bit on the wrong EARLY polarity) that the
-  bench catches (`failures > 0` when applied to a copy).
+  bench catches (`failures > 0` when applied to a copy); `tests/faults/ctrl_no_hold.patch`: the search gated by
+  the lock alone, without VREG's hold, which the bench's early-lock case catches.
 - `tests/test_ctrl_wmap.py`: the segment map, known answers and the weighted sum for every code.
 - `tests/test_ctrl_trim_wrap.py`: the bench run on the R12 case with the whole line as the bracket (first trial
   12, as in the first cut) must fail; `tests/test_ctrl_cosim_r15.py`: the deck's LOAD timing through ngspice's
