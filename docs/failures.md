@@ -879,3 +879,24 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     lowest priority, so that its runs fill the cores that the second wave of dll runs leaves idle. `.ci/run` on a
     clean clone of 3b3a2de: green in 5,222 s, dll runs 2,046-2,593 s (slower beside the waiting runs or on a busier
     host; not separated), DRC 2,409 s and LVS 438 s while waiting for cores.
+25. **The first code after EN was 10 LSB off at ss: the search started at LOCKED while VREG was still rising.**
+    Whole sensor at ss, 1.14 V, -20 C, M = 6 loaded (extracted core): VREG_EN at 50 ns, VREG 0.90 V at 459 ns and
+    within 1% only at 485 ns; LOCKED at 460 ns, 410 ns after VREG_EN, and the first decision read a sensing edge
+    450 ps later than once VREG had settled. The first code was 256, the next 246; the residual at the first code
+    -10.0 LSB (about 13.5 C). At tt the DLL had always locked after VREG settled, so no bench saw it: the vreg_start
+    bench had no row and was not run at ss after the regulator's third cut, the core bench lets VREG settle
+    500-700 ns, and CI cuts the sensor bench. Cause: nothing held the first decision (nor the trim's bisection)
+    until VREG had settled; the design relied on the DLL locking later than the regulator's start, and the third
+    cut's 115 pF of gate capacitance slowed that start to 0.42 us (1%) at ss. Fix: the controller runs no search
+    before VREG_HOLD = 80 cycles after VREG_EN (rtl/README.md, "VREG's hold"), with LOCKED unchanged; row
+    vreg_ready holds it against VREG's settling to 0.5 mV, clock-period mean (vreg_start, extracted core, tap 8):
+    tt 361, ss 661, ff 241, sf 431, fs 251 ns after EN (ss 631 at 30 C, 621 at 85 C). Against the controller
+    before the fix, which could search from LOCKED, 410 ns after VREG_EN in that run, the row's margin would be
+    -251 ns at ss; with the hold it is 139 ns. Not chosen: a faster regulator start alone, since a DLL may lock
+    far sooner (23 cycles after EN in the ctrl bench's early-lock case), and the ripple repair's capacitance sets
+    the start. On 93e9a9d (hand runs of the sensor bench's runs to the first code, extracted core): at ss, -20 C,
+    M = 6, LOCKED 570 ns after VREG_EN, the search from the hold's end at 870 ns, VREG's period mean 0.99966 V
+    there; the first decision (trial 256) read C - D = -198 ps, and the first code 247 (residual +0.25 LSB) at
+    1.080 us after EN. The ss trim chose M = 6 with N_C = 283 (+0.62 LSB); ff: M = 10, N_C = 298 (+0.52), 343 at
+    85 C (+0.80). Every run locked before the hold's end, so each first code came 1.080 us (measure) or 1.170 us
+    (trim) after EN.
