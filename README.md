@@ -63,10 +63,10 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 
 | row (limit) | figure | from | state |
 |---|---|---|---|
-| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 1.93 C: M = 8, N_C = 294 at 30 C; 255 at -20 C reads -18.07 C (+1.93 C), 338 at 85 C reads 85.88 C (+0.88 C) with the committed alpha 0.82435; at ss (M = 6, N_C = 283): 247 at -20 C reads -16.12 C (+3.88); at ff (M = 10, N_C = 298): 343 at 85 C reads 86.39 C (+1.39); no code in CI (the bench is cut at 10 minutes) | tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C and ff -20 C runs were stopped to leave the cores to CI | met at tt in that run; open in CI |
-| function: residual at bbpd_m ≤ 1 LSB | tt: 0.91 (30 C), 0.36 (-20 C), 0.99 (85 C) LSB; ss: 0.62 (30 C), 0.25 (-20 C); ff: 0.52 (30 C), 0.80 LSB (85 C) | tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C and ff -20 C runs were stopped to leave the cores to CI | met at tt (0.01 LSB to spare at 85 C), ss and ff in those runs (ss 85 C and ff -20 C not run); open in CI |
-| resolution ≤ 1.5 C/LSB | 1.282 C/LSB at tt in the whole sensor; on e1a25b7 1.220 (ss), 1.279 (ff) (schematic core, the regulator before 19ea1c0; at ss and ff on 93e9a9d only two of the three temperatures were run); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
-| first_code ≤ 3 us | ss: 1.170 (trim run), 1.080 us (-20 C); ff: 1.170 (trim run), 1.080 us (85 C) after EN at 60 ns: every run locked before VREG's hold ended (LOCKED 450-720 ns after VREG_EN), so each search started at the hold's end, 800 ns after VREG_EN; tt on 19ea1c0, before the hold: 1.100, 0.950, 0.990 us; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C and ff -20 C runs were stopped to leave the cores to CI; tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
+| function_tt: error at -20/85 C from single codes ≤ 4 C, tt | 1.93 C: M = 8, N_C = 294 at 30 C; 255 at -20 C reads -18.07 C (+1.93 C), 338 at 85 C reads 85.88 C (+0.88 C) with the committed alpha 0.82435; at ss (M = 6, N_C = 283): 247 at -20 C reads -16.12 C (+3.88), 329 at 85 C reads 90.77 C (+5.77); at ff (M = 10, N_C = 298): 343 at 85 C reads 86.39 C (+1.39); no code in CI (the bench is cut at 10 minutes) | tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C run after CI, alone; the ff -20 C run was stopped to leave the cores to CI, and its rerun did not end within the session | met at tt in that run; open in CI |
+| function: residual at bbpd_m ≤ 1 LSB | tt: 0.91 (30 C), 0.36 (-20 C), 0.99 (85 C) LSB; ss: 0.62 (30 C), 0.25 (-20 C), 0.73 (85 C); ff: 0.52 (30 C), 0.80 LSB (85 C) | tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C run after CI, alone; the ff -20 C run was stopped to leave the cores to CI, and its rerun did not end within the session | met at tt (0.01 LSB to spare at 85 C), ss and ff in those runs (ff -20 C not run); open in CI |
+| resolution ≤ 1.5 C/LSB | 1.282 C/LSB at tt in the whole sensor; on e1a25b7 1.220 (ss), 1.279 (ff) (schematic core, the regulator before 19ea1c0); on 93e9a9d 1.389 C/LSB at ss (247, 283, 329 at -20, 30, 85 C; hand runs as in first_code; ff -20 C not run); the core alone: 1.313 (tt, with the select gates), 1.244 (ss), 1.258 (ff), 1.351 (sf), 1.264 (fs) C/LSB at the trimmed tap | tt: `make sensor` on 19ea1c0, hand run, extracted core; ss and ff: the same bench at ss and ff (`signoff sim signoff/sertel.toml sensor_full --corner ss`, `ff`) on a clean clone of e1a25b7, hand runs, schematic core and the regulator before 19ea1c0 (not rerun since); core bench hand runs (`make alpha-corners` on 4c1354d; tt again on 511d01a), schematic | met at tt, ss and ff in those runs; open in CI |
+| first_code ≤ 3 us | ss: 1.170 (trim run), 1.080 (-20 C), 1.080 us (85 C); ff: 1.170 (trim run), 1.080 us (85 C) after EN at 60 ns: every run locked before VREG's hold ended (LOCKED 450-720 ns after VREG_EN), so each search started at the hold's end, 800 ns after VREG_EN; tt on 19ea1c0, before the hold: 1.100, 0.950, 0.990 us; the dll bench locks 49-66 cycles after DLL_RST at the ten corner points | ss and ff: the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, with the taps that the core bench's trim gives (ss 6, ff 10; the trim runs chose the same), no supply move; the ss 85 C run after CI, alone; the ff -20 C run was stopped to leave the cores to CI, and its rerun did not end within the session; tt: `make sensor` on 19ea1c0, hand run, extracted core, with the controller before VREG's hold (LOCKED came 430-700 ns after VREG_EN there, before the hold's end; not rerun); dll bench hand runs (`make dll-corners` on e1a25b7's circuits before it was committed, trtol 1), schematic | met at tt, ss and ff in those runs; open in CI |
 | power ≤ 1.2 mW | 0.995 mW at tt, 30 C, supply power from LOCKED to the first code (the controller before VREG's hold; the bench now starts the window at the search's start); 0.847 mW (ss, 30 C), 1.213 mW (ff, 30 C) from the search's start, 93e9a9d, hand runs as in first_code (the row is held at tt only); with EN low rdll and clkin draw 16 nW at tt 30 C and 152 nW at 85 C | `make sensor` on 19ea1c0, hand run, extracted core; dll_off deck on 511d01a (`make dll-off`), schematic | met at tt in that run; open in CI |
 | dc_supply ≤ 1 LSB, ripple ≤ 2 LSB | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff (and the bench on e1a25b7 took no supply code at ss and ff, since VREG still moved 0.29-1.07 mV during the conversion restarted 150 ns after the supply's move); ripple: 1 LSB at tt: codes 294, 293 and 293 against 294 (1 LSB) with the decisions of weight 8, 4 and 2 each on the cycle launched at a rising ripple edge, C - D moved -0.44, -0.23 and -0.59 LSB there, and at most 1.20 LSB over all 27 decisions (decision 2 at 40 ns, 90 LSB from its trial); on 8c228f0, before the regulator's repair, 3 LSB and 2.54 LSB | dc_supply: the same bench at ss and ff on a clean clone of e1a25b7 (hand runs, schematic); ripple: the ripple bench's pair in `make sensor` on 19ea1c0 at tt, 29.4 C, M = 8 (hand run, extracted core; the run of restarts rerun alone from the bench's own deck after the session's end cut it at 1.17 us); `make ripple` on 8c228f0 (hand run, extracted core) | dc_supply fails: the core alone moves by more than 1 LSB across 1.14-1.26 V at ss and ff; ripple met at tt in that run, open in CI |
 | dll_lock ≤ 19.5 ps | 4.4 (tt -20 C), 5.6 (tt 85 C), 3.0 (ss -20 C), 4.2 (ss 85 C), 7.8 (ff -20 C), 4.3 (ff 85 C), 8.5 (sf -20 C), 4.1 (sf 85 C), 11.7 (fs -20 C), 8.8 (fs 85 C) ps after 57, 62, 49, 66, 58, 51, 53, 65, 62, 64 cycles; on e1a25b7's rdll with 156711e's interpolator (before the interpolator's shaper bias): 3.4-10.4 ps after 40-73 cycles | dll bench from EN, `make dll-corners` on e1a25b7's circuits (before it was committed) (the FAST sink 1.6u and the interpolator of e1a25b7), schematic, trtol 1, eight runs at once | met; lock above 60 cycles at five points |
@@ -112,7 +112,7 @@ integrate as the whole sensor does; a dll run then cost 15-18.5 minutes at tt on
 |---|---|---|
 | whole-sensor netlist | 994 MOSFET instances: rdll 415 (18 dcells, cp, four light flops cells/dffr, two kit flops, two kit latches), core 209 (with 24 select-gate devices and the regulator's gate capacitor), pi 130 (10 segments, 20 select inverters), cpath 102 (the mux leaf's eight off gates as two kit devices with m=8), tapmux 112 (with 68 select-gate devices), clkin 14, rcell 12; 64 cap_cmim instances, 4 kit resistors, 35 estimated wire loads; with the core's extraction in place of its schematic (264 MOSFETs, 42 of them the regulator's gate capacitor's fingers) a whole-sensor run simulates 1,049 | `make devices` (benches/devices.py) on 19ea1c0 |
 | one whole-sensor run | tt on 19ea1c0's extracted core (its gate capacitor drawn as 231 devices, 453 MOSFETs in the core): trim run 1.161 us simulated in 175.6 min of wall time, cold run 1.011 us in 163.7, hot run 1.051 us in 142.6, the ripple bench's clean run 0.901 us in 132.0, its run of restarts 1.601 us in 258.2 (rerun alone beside CI; 131 points a ns) (ngspice's elapsed time, five runs at once with the ss bench's and other simulations, 10-12 on the 8 cores, so not CPU minutes); 115-138 accepted points a ns, 31-32% rejected; the core's tap prediction 26 min. On e1a25b7 (schematic): trim run with its ripple code 1.401 us, 93.8 CPU-min; hot run 1.081 us, 64.8 CPU-min (the kernel's count with 10 other simulations) | `make sensor` on 19ea1c0 (hand run; the bench's process ended with the session, so its figures were taken from the finished runs' logs and raw files with the bench's own measure); `make sensor` on a clean clone of e1a25b7 |
-| whole-sensor runs on 93e9a9d | extracted core, to the first code: ss trim run 1.231 us simulated in 104.3 CPU-min, ss -20 C 1.141 us in 103.1, ff trim run 1.231 us in 118.0, ff 85 C 1.141 us in 104.2 (the kernel's count, with CI's simulations on the same 8 cores); 126 accepted points a ns, 31% rejected (ff 85 C) | the hand runs of the first_code row |
+| whole-sensor runs on 93e9a9d | extracted core, to the first code: ss trim run 1.231 us simulated in 104.3 CPU-min, ss -20 C 1.141 us in 103.1, ff trim run 1.231 us in 118.0, ff 85 C 1.141 us in 104.2 (the kernel's count, with CI's simulations on the same 8 cores); ss 85 C 1.141 us in 68.5 after CI, beside one other run; 126 accepted points a ns, 31% rejected (ff 85 C) | the hand runs of the first_code row |
 | a trim run with one ripple code | 1.291 us simulated, first code 0.960 us after EN, 81.3 CPU-min with seven other simulations on the 8 cores; codes 282 and 282 | the trim run of benches/sertel_run.py alone through a scratch bench, tt, on 156711e with trtol 1 and e1a25b7's C path (hand run, schematic) |
 | CI's total | 5,724 s (95 min) for `.ci/run` on a clean clone of 93e9a9d, beside four whole-sensor hand runs at normal priority (sertel.toml's spec 4,600 s with the vreg_start bench's five runs of about 14 minutes, extracted core; core.toml's spec 5,676 s, its niced core bench waiting behind the hand runs; DRC 1,320 s, LVS 505 s); 5,222 s (87 min) on a clean clone of 3b3a2de on an idle machine, core.toml beside sertel.toml at the lowest priority (sertel.toml's spec 4,881 s: the dll bench's ten runs 2,046-2,593 s each in two waves (schematic), the sensor bench cut at 10 minutes at five corners; core.toml's core bench 4,825-5,178 s a corner on the extracted core, mostly waiting); 6,083 s (101 min) on 5be944b with the two in turn (dll runs 1,635-2,232 s, core.toml's spec 1,904 s); the landing of 5be944b took 7,031 s and failed; the architecture's aim is 30 minutes, its bound 90 | the CI run's own wall-time line and signoff's report |
 
