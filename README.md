@@ -1,7 +1,8 @@
 # SERTEL — dual-DLL time-domain temperature sensor (IHP SG13G2)
 
-SERTEL is transistor-level IP for an IHP SG13G2 radio transceiver. It reports die temperature within ±4 C over
--20 to 85 C after a single trim at 30 C, on the 1.2 V supply that the baseband shares. It follows the technique of
+SERTEL is transistor-level IP for an IHP SG13G2 radio transceiver. It is specified to report die temperature within
+±4 C over -20 to 85 C after a single trim at 30 C, on the 1.2 V supply that the baseband shares. At the slow corner
+the transistors miss this today: 85 C reads 5.77 C warm (Results). It follows the technique of
 "Dual-DLL-Based CMOS All-Digital Temperature Sensor for Microprocessor Thermal Monitoring" (Woo et al., ISSCC). A
 delay line's delay separates into T^alpha times a process term, so one trim point removes the process, and a
 reference DLL locked to the 100 MHz clock measures the line's delay against temperature-independent taps.
@@ -73,7 +74,7 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | vreg_stability ≥ 45° | 63.0° (tt), 64.1° (ss), 63.8° (ff), 61.0° (sf), 65.2° (fs), the worse of the idle and running line; loop gain 53.9 dB at ss; CI: 60.96° worst | vreg bench, hand runs on 19ea1c0 and again on a62cd17 (the same to 0.01°), CI on a62cd17, schematic | met |
 | core_resolution ≤ 1.5 C/LSB | extracted: 1.2598 (tt, tap 8: 5.794 ns at 30 C, 5.019 ns at -20 C, 6.660 ns at 85 C), 1.3598 (ss, tap 6), 1.2195 C/LSB (ff, tap 10) | core bench (core.toml) on the extraction, CI on a62cd17 | met on the extracted core |
 | core layout (drc, lvs, pex of core.toml) | the whole core with the regulator: DRC 0 violations (kit deck), LVS matched (263 devices and 13 ports; the row's end dummies dropped as shorted), 4,194 fF of extracted wiring (most of it the regulator's gate capacitor and its plates between VREG, VSS and VDD), 78,762 um2; the extraction holds 264 MOSFETs, 42 of them the gate capacitor's fingers | `make layout-check`, `signoff run signoff/core.toml --only pex` and `signoff extract signoff/core.toml core`, hand runs and CI on a62cd17 | met |
-| error, model_agrees | — | model | open: the model is not built |
+| error, model_agrees | ss, single codes after the 30 C trim (M = 6, N_C = 283): 247 at -20 C reads +3.88 C, 329 at 85 C reads +5.77 C with the committed alpha 0.82435; no averaged code, no mismatch draws | the sensor bench's runs (benches/sertel_run.py) on 93e9a9d through a scratch command bench, hand runs, extracted core, to the first code, tap 6, no supply move; the 85 C run after CI, alone | fails at ss on transistors; the model is not built |
 | vreg_ready ≥ 0 ns | hold 800 ns less VREG's settling to 0.5 mV: 439 (tt, settled 361 ns after EN), 139 (ss, 661), 559 (ff, 241), 369 (sf, 431), 549 ns (fs, 251); at ss also settled 631 ns (30 C) and 621 ns (85 C); start to 1%: 0.21 (tt), 0.42 (ss), 0.12 (ff), 0.22 (sf), 0.21 us (fs), against the architecture's budget of 0.3 us, missed at ss | vreg_start bench with benches/vreg_ready.py, extracted core at tap 8, CI on 93e9a9d; the ss temperatures: hand runs | met |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs; 13 searches waited for VREG's hold after an earlier lock | ctrl bench (Icarus), logic, CI on 93e9a9d | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.77 ns setup (slow), +0.097 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 93e9a9d | met |

@@ -52,3 +52,4 @@ table by doc/review_rst.py (`make review`).
 |---|---|---|---|---|
 | The ripple row missed: a VDD step reached VREG before the regulator answered; the bench never put weight 2-8 decisions on a ripple edge | major | ripple bench restarts; regulator gate shielded, gate capacitance | benches/ripple.py: 1 LSB (19ea1c0) | shown at tt |
 | First code 10 LSB off at ss: search started at LOCKED while VREG rose | fatal | no search before 80 cycles from VREG_EN | row vreg_ready; ctrl bench early-lock case; fault ctrl_no_hold; ss first code +0.25 LSB | shown at ss, ff |
+| README claimed ±4 C as a property while ss reads 85 C 5.77 C warm | major | none yet; README states ±4 C as the specification's aim | README results row error; signoff/pending | open: fails at ss on transistors |
