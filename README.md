@@ -79,7 +79,7 @@ extraction (C only, `signoff extract signoff/core.toml core`), which core.toml s
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs; 13 searches waited for VREG's hold after an earlier lock | ctrl bench (Icarus), logic, CI on 93e9a9d | met |
 | flow_route, flow_setup, flow_hold | 0 violations; +2.77 ns setup (slow), +0.097 ns hold (fast) | flow (OpenROAD, ihp-sg13g2, slow/fast, 5% derate), hand run and CI on 93e9a9d | met |
 
-CI: `.ci/run` on a clean clone of 93e9a9d, with an empty HOME and shared/ beside the clone, passed in 5,724 s: sertel.toml SIGNOFF OPEN, 8 of 18 spec items passed (dll_lock 3.0-11.7 ps, vreg_stability 60.96° worst, vreg_ready 139-559 ns, the five logic rows), faults ctrl_floor, ctrl_no_hold and vreg_cc_node caught, the sensor bench cut at its 10 minutes; core.toml SIGNOFF PASS (DRC 0, LVS matched, core_resolution 1.2195-1.3598 C/LSB). Earlier: `.ci/run` on a clean clone of a62cd17, with an empty HOME and shared/ beside the clone, passed in 7,444 s (the ripple bench's run of restarts shared the machine throughout, and the ss and ff sensor benches at the lowest priority for its first 80 minutes). sertel.toml: SIGNOFF OPEN, lock passed, 7 of 17 spec items passed in 4,634 s (dll_lock 11.7 ps worst at the ten points, vreg_stability 60.96° worst, the five logic rows), faults vreg_cc_node and ctrl_floor caught; the sensor bench was cut at its 10 minutes at every corner, in the core's tap prediction. core.toml: SIGNOFF PASS in 2,722 s of spec: DRC 0 violations, LVS 263 devices and 13 ports matched, 4,194 fF of extracted wiring, core_resolution 1.2195-1.3598 C/LSB on the extracted core. cc3b0ab then runs the core bench's -20 and 85 C runs side by side: `signoff run signoff/core.toml` on a clean clone of it (after `make netlist cosim layout` and the project's tests, 183 passed) gave SIGNOFF PASS with the same figures in 1,933 s of spec; the whole of `.ci/run` was not run again on it. The CI run on 19ea1c0 failed: its core bench timed out (docs/failures.md, Core, Regulator third cut, 11). Earlier: fb6f9ba passed in 3,769 s, 6a4e153 in 2,046 s on an otherwise idle machine. The other figures above are hand runs.
+CI: `.ci/run` on a clean clone of ad13824 (documents only since 93e9a9d), with an empty HOME and shared/ beside the clone, passed in 3,699 s on an otherwise idle machine: sertel.toml SIGNOFF OPEN, 8 of 18 spec items, faults 3 of 3; core.toml SIGNOFF PASS. Earlier: 93e9a9d passed in 5,724 s: sertel.toml SIGNOFF OPEN, 8 of 18 spec items passed (dll_lock 3.0-11.7 ps, vreg_stability 60.96° worst, vreg_ready 139-559 ns, the five logic rows), faults ctrl_floor, ctrl_no_hold and vreg_cc_node caught, the sensor bench cut at its 10 minutes; core.toml SIGNOFF PASS (DRC 0, LVS matched, core_resolution 1.2195-1.3598 C/LSB). Earlier: `.ci/run` on a clean clone of a62cd17, with an empty HOME and shared/ beside the clone, passed in 7,444 s (the ripple bench's run of restarts shared the machine throughout, and the ss and ff sensor benches at the lowest priority for its first 80 minutes). sertel.toml: SIGNOFF OPEN, lock passed, 7 of 17 spec items passed in 4,634 s (dll_lock 11.7 ps worst at the ten points, vreg_stability 60.96° worst, the five logic rows), faults vreg_cc_node and ctrl_floor caught; the sensor bench was cut at its 10 minutes at every corner, in the core's tap prediction. core.toml: SIGNOFF PASS in 2,722 s of spec: DRC 0 violations, LVS 263 devices and 13 ports matched, 4,194 fF of extracted wiring, core_resolution 1.2195-1.3598 C/LSB on the extracted core. cc3b0ab then runs the core bench's -20 and 85 C runs side by side: `signoff run signoff/core.toml` on a clean clone of it (after `make netlist cosim layout` and the project's tests, 183 passed) gave SIGNOFF PASS with the same figures in 1,933 s of spec; the whole of `.ci/run` was not run again on it. The CI run on 19ea1c0 failed: its core bench timed out (docs/failures.md, Core, Regulator third cut, 11). Earlier: fb6f9ba passed in 3,769 s, 6a4e153 in 2,046 s on an otherwise idle machine. The other figures above are hand runs.
 
 ## Simulation speed (R11, R17, R25)
 
