@@ -848,6 +848,8 @@ smooth bow (residual 0.005-0.017 LSB), so a draw gives each segment's error.
     up to 0.76 LSB of residual, about 1 C, but the ss error is past that: the path's alpha at ss lies below tt's,
     as the core bench's spread (0.801-0.843) says, and the ends bend. Open: the error row is the model's, on
     averaged codes; the model will show whether alpha(M) (the trimmed tap carries the corner) is needed.
+    On 93e9a9d (hand runs, extracted core, ss, M = 6, N_C = 283) 247 and 329 read +3.88 C and +5.77 C, so the
+    error row fails at ss on transistors before averaging and mismatch (README, Results).
 20. **The ripple phase printed 80 ns for 0.** At tt the trim run's ripple started on the launching clock edge, as
     asked, but the bench took the last ripple edge strictly before that edge and printed one ripple period. Fix:
     an edge that starts within 5 ps after the launching edge counts as phase 0 (benches/sertel_run.py, tested).
